@@ -1,0 +1,301 @@
+// ============================================================================
+// arcs.cpp   Liberty functions and the arcs a cell is timed on
+// ============================================================================
+#include "char/arcs.h"
+
+#include <algorithm>
+#include <cctype>
+#include <set>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+namespace bm::characterise {
+
+// ----------------------------------------------------------------------------
+// Function parser
+// ----------------------------------------------------------------------------
+
+struct LogicFunction::Node {
+    char                  op = 0;   // v variable, c constant, ! not, ^ & |
+    std::string           name;
+    bool                  value = false;
+    std::shared_ptr<Node> left;
+    std::shared_ptr<Node> right;
+};
+
+namespace {
+
+using NodePtr = std::shared_ptr<LogicFunction::Node>;
+
+class Parser {
+public:
+    Parser(const std::string& text, std::vector<std::string>& variables)
+        : text_(text), variables_(variables)
+    {
+    }
+
+    NodePtr parse()
+    {
+        NodePtr node = parse_or();
+        skip_space();
+        if (position_ != text_.size())
+            fail("unexpected text");
+        return node;
+    }
+
+private:
+    [[noreturn]] void fail(const std::string& what) const
+    {
+        throw std::runtime_error(fmt::format("function \"{}\": {} at column {}", text_, what, position_ + 1));
+    }
+
+    void skip_space()
+    {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
+            ++position_;
+    }
+
+    char peek()
+    {
+        skip_space();
+        return position_ < text_.size() ? text_[position_] : '\0';
+    }
+
+    static NodePtr binary(char op, NodePtr left, NodePtr right)
+    {
+        auto node = std::make_shared<LogicFunction::Node>();
+        node->op = op;
+        node->left = std::move(left);
+        node->right = std::move(right);
+        return node;
+    }
+
+    NodePtr parse_or()
+    {
+        NodePtr node = parse_and();
+        while (peek() == '|' || peek() == '+') {
+            ++position_;
+            node = binary('|', node, parse_and());
+        }
+        return node;
+    }
+
+    // A space between two operands is an AND, as Liberty allows
+    NodePtr parse_and()
+    {
+        NodePtr node = parse_xor();
+        while (true) {
+            char next = peek();
+            if (next == '&' || next == '*') {
+                ++position_;
+                node = binary('&', node, parse_xor());
+            } else if (next == '!' || next == '(' || next == '_' || std::isalnum(static_cast<unsigned char>(next))) {
+                node = binary('&', node, parse_xor());
+            } else {
+                return node;
+            }
+        }
+    }
+
+    NodePtr parse_xor()
+    {
+        NodePtr node = parse_unary();
+        while (peek() == '^') {
+            ++position_;
+            node = binary('^', node, parse_unary());
+        }
+        return node;
+    }
+
+    NodePtr parse_unary()
+    {
+        char next = peek();
+        NodePtr node;
+        if (next == '!') {
+            ++position_;
+            node = binary('!', parse_unary(), nullptr);
+        } else if (next == '(') {
+            ++position_;
+            node = parse_or();
+            if (peek() != ')')
+                fail("missing )");
+            ++position_;
+        } else if (next == '0' || next == '1') {
+            ++position_;
+            node = std::make_shared<LogicFunction::Node>();
+            node->op = 'c';
+            node->value = next == '1';
+        } else if (next == '_' || std::isalpha(static_cast<unsigned char>(next))) {
+            size_t start = position_;
+            while (position_ < text_.size()
+                   && (text_[position_] == '_' || std::isalnum(static_cast<unsigned char>(text_[position_]))))
+                ++position_;
+            node = std::make_shared<LogicFunction::Node>();
+            node->op = 'v';
+            node->name = text_.substr(start, position_ - start);
+            if (std::find(variables_.begin(), variables_.end(), node->name) == variables_.end())
+                variables_.push_back(node->name);
+        } else {
+            fail(next ? fmt::format("unexpected '{}'", next) : std::string("missing operand"));
+        }
+        while (peek() == '\'') {
+            ++position_;
+            node = binary('!', node, nullptr);
+        }
+        return node;
+    }
+
+    const std::string&        text_;
+    std::vector<std::string>& variables_;
+    size_t                    position_ = 0;
+};
+
+bool evaluate(const LogicFunction::Node& node, const std::map<std::string, bool>& levels)
+{
+    switch (node.op) {
+    case 'c':
+        return node.value;
+    case 'v': {
+        auto found = levels.find(node.name);
+        if (found == levels.end())
+            throw std::runtime_error(fmt::format("no level given for {}", node.name));
+        return found->second;
+    }
+    case '!':
+        return !evaluate(*node.left, levels);
+    case '&':
+        return evaluate(*node.left, levels) && evaluate(*node.right, levels);
+    case '|':
+        return evaluate(*node.left, levels) || evaluate(*node.right, levels);
+    case '^':
+        return evaluate(*node.left, levels) != evaluate(*node.right, levels);
+    }
+    throw std::runtime_error("corrupt function tree");
+}
+
+}  // namespace
+
+LogicFunction::LogicFunction(const std::string& text) : text_(text)
+{
+    if (text.find_first_not_of(" \t") == std::string::npos)
+        throw std::runtime_error("empty function string");
+    root_ = Parser(text_, variables_).parse();
+}
+
+bool LogicFunction::eval(const std::map<std::string, bool>& levels) const
+{
+    return evaluate(*root_, levels);
+}
+
+const char* edge_name(Edge edge)
+{
+    return edge == Edge::rise ? "rise" : "fall";
+}
+
+// ----------------------------------------------------------------------------
+// Side states
+// ----------------------------------------------------------------------------
+
+std::vector<SideState> sensitising_states(const LogicFunction& function,
+                                          const std::string& related_pin,
+                                          const std::vector<std::string>& inputs)
+{
+    std::vector<std::string> sides;
+    for (const auto& pin : inputs)
+        if (pin != related_pin)
+            sides.push_back(pin);
+    if (std::find(inputs.begin(), inputs.end(), related_pin) == inputs.end())
+        throw std::runtime_error(fmt::format("related pin {} is not an input", related_pin));
+
+    std::vector<SideState> states;
+    for (unsigned code = 0; code < (1u << sides.size()); ++code) {
+        std::map<std::string, bool> levels;
+        for (size_t bit = 0; bit < sides.size(); ++bit)
+            levels[sides[bit]] = (code >> bit) & 1u;
+
+        auto low = levels;
+        low[related_pin] = false;
+        auto high = levels;
+        high[related_pin] = true;
+        bool out_low = function.eval(low);
+        bool out_high = function.eval(high);
+        if (out_low == out_high)
+            continue;
+        states.push_back({levels, out_high ? "positive_unate" : "negative_unate"});
+    }
+    return states;
+}
+
+// ----------------------------------------------------------------------------
+// Arc plan
+// ----------------------------------------------------------------------------
+
+std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
+{
+    std::vector<std::string> inputs;
+    for (const auto* pin : cell.inputs())
+        inputs.push_back(pin->name);
+
+    std::vector<ArcEdge> arcs;
+    for (const auto* output : cell.outputs()) {
+        if (output->function.empty())
+            throw std::runtime_error(fmt::format("{} pin {} has no function", cell.name, output->name));
+        LogicFunction function(output->function);
+        for (const auto& name : function.variables())
+            if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+                throw std::runtime_error(fmt::format("{} function of {} names {}, which is not an input",
+                                                     cell.name, output->name, name));
+
+        for (const auto& timing : output->timings) {
+            if (timing.timing_type != "combinational")
+                throw std::runtime_error(fmt::format("{} {} to {}: timing_type {} is not built in this release",
+                                                     cell.name, timing.related_pin, output->name,
+                                                     timing.timing_type));
+            auto states = sensitising_states(function, timing.related_pin, inputs);
+
+            for (Edge output_edge : {Edge::rise, Edge::fall}) {
+                ArcEdge arc;
+                arc.output_pin   = output->name;
+                arc.related_pin  = timing.related_pin;
+                arc.timing_sense = timing.timing_sense;
+                arc.timing_type  = timing.timing_type;
+                arc.output_edge  = output_edge;
+                arc.timing       = &timing;
+
+                // Each kit group is filled only from states of its own sense
+                for (const auto& state : states)
+                    if (timing.timing_sense == "non_unate" || state.sense == timing.timing_sense)
+                        arc.side_states.push_back(state.levels);
+                if (arc.side_states.empty())
+                    throw std::runtime_error(fmt::format("{} {} to {}: no side state gives {}", cell.name,
+                                                         timing.related_pin, output->name, timing.timing_sense));
+                if (timing.timing_sense == "non_unate")
+                    throw std::runtime_error(fmt::format("{} {} to {}: non_unate arcs are not built in this release",
+                                                         cell.name, timing.related_pin, output->name));
+                bool positive = timing.timing_sense == "positive_unate";
+                arc.input_edge = positive ? output_edge : (output_edge == Edge::rise ? Edge::fall : Edge::rise);
+                arcs.push_back(arc);
+            }
+        }
+    }
+    return arcs;
+}
+
+std::string unsupported_reason(const kit::KitCell& cell)
+{
+    for (const auto* output : cell.outputs()) {
+        if (!output->three_state.empty())
+            return "three-state outputs (enable and disable arcs) are not built in this release";
+        for (const auto& timing : output->timings)
+            if (timing.timing_type != "combinational")
+                return fmt::format("timing_type {} is not built in this release", timing.timing_type);
+    }
+    if (cell.inputs().size() > 1)
+        return "side states of multi-input cells are not built in this release";
+    if (cell.outputs().size() != 1)
+        return "cells with other than one output are not built in this release";
+    return "";
+}
+
+}  // namespace bm::characterise

@@ -1,0 +1,261 @@
+// ============================================================================
+// liberty_writer.cpp   one Liberty file per cell and corner
+// ============================================================================
+#include "char/liberty_writer.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+namespace fs = std::filesystem;
+
+namespace bm::characterise {
+
+namespace {
+
+// Six significant digits, as the tables are written
+std::string number(double value)
+{
+    if (value == 0)
+        return "0";
+    return fmt::format("{:.6g}", value);
+}
+
+std::string list(const std::vector<double>& values)
+{
+    std::string text;
+    for (double value : values)
+        text += (text.empty() ? "" : ", ") + number(value);
+    return text;
+}
+
+// Header values copied from the kit keep ten digits, so they read back unchanged
+std::string exact_list(const std::vector<double>& values)
+{
+    std::string text;
+    for (double value : values)
+        text += (text.empty() ? "" : ", ") + fmt::format("{:.10g}", value);
+    return text;
+}
+
+std::string template_name(const Table& table)
+{
+    return fmt::format("del_1_{}_{}", table.index_1.size(), table.index_2.size());
+}
+
+class Writer {
+public:
+    void line(int depth, const std::string& text) { out_ += std::string(4 * depth, ' ') + text + "\n"; }
+    const std::string& text() const { return out_; }
+
+private:
+    std::string out_;
+};
+
+void table_group(Writer& writer, int depth, const char* kind, const Table& table)
+{
+    writer.line(depth, fmt::format("{} (\"{}\") {{", kind, template_name(table)));
+    writer.line(depth + 1, fmt::format("index_1 (\"{}\");", list(table.index_1)));
+    writer.line(depth + 1, fmt::format("index_2 (\"{}\");", list(table.index_2)));
+    for (size_t row = 0; row < table.values.size(); ++row) {
+        std::string head = row == 0 ? "values (" : "        ";
+        std::string tail = row + 1 == table.values.size() ? ");" : ", \\";
+        writer.line(depth + 1, fmt::format("{}\"{}\"{}", head, list(table.values[row]), tail));
+    }
+    writer.line(depth, "}");
+}
+
+}  // namespace
+
+std::string liberty_text(const CellResult& result, const kit::KitCell& cell, const kit::KitHeader& header,
+                         const kit::Corner& corner, const std::string& corner_name)
+{
+    Writer writer;
+    std::string library = cell.name + "__" + corner_name;
+
+    // Header
+    writer.line(0, fmt::format("/* {} at {}, characterised by bay-miller with ngspice */", cell.name, corner_name));
+    writer.line(0, fmt::format("/* units, thresholds, derate, driver waveform and grids from {} */",
+                               header.library_name));
+    writer.line(0, fmt::format("library (\"{}\") {{", library));
+    writer.line(1, "technology (\"cmos\");");
+    writer.line(1, "delay_model : \"table_lookup\";");
+    writer.line(1, "bus_naming_style : \"%s[%d]\";");
+    writer.line(1, fmt::format("time_unit : \"{}\";", header.time_unit));
+    writer.line(1, fmt::format("voltage_unit : \"{}\";", header.voltage_unit));
+    writer.line(1, fmt::format("current_unit : \"{}\";", header.current_unit));
+    writer.line(1, fmt::format("pulling_resistance_unit : \"{}\";", header.pulling_resistance_unit));
+    writer.line(1, fmt::format("leakage_power_unit : \"{}\";", header.leakage_power_unit));
+    writer.line(1, fmt::format("capacitive_load_unit ({}, \"{}\");", number(header.capacitive_load_scale),
+                               header.capacitive_load_unit));
+    writer.line(1, fmt::format("nom_process : {};", number(header.nom_process)));
+    writer.line(1, fmt::format("nom_voltage : {};", number(corner.vdd)));
+    writer.line(1, fmt::format("nom_temperature : {};", number(corner.temp)));
+    writer.line(1, fmt::format("operating_conditions (\"{}\") {{", corner_name));
+    writer.line(2, fmt::format("process : {};", number(header.nom_process)));
+    writer.line(2, fmt::format("voltage : {};", number(corner.vdd)));
+    writer.line(2, fmt::format("temperature : {};", number(corner.temp)));
+    writer.line(1, "}");
+    writer.line(1, fmt::format("default_operating_conditions : \"{}\";", corner_name));
+
+    // Thresholds
+    writer.line(1, fmt::format("input_threshold_pct_rise : {};", number(header.input_threshold_pct_rise)));
+    writer.line(1, fmt::format("input_threshold_pct_fall : {};", number(header.input_threshold_pct_fall)));
+    writer.line(1, fmt::format("output_threshold_pct_rise : {};", number(header.output_threshold_pct_rise)));
+    writer.line(1, fmt::format("output_threshold_pct_fall : {};", number(header.output_threshold_pct_fall)));
+    writer.line(1, fmt::format("slew_lower_threshold_pct_rise : {};", number(header.slew_lower_threshold_pct_rise)));
+    writer.line(1, fmt::format("slew_lower_threshold_pct_fall : {};", number(header.slew_lower_threshold_pct_fall)));
+    writer.line(1, fmt::format("slew_upper_threshold_pct_rise : {};", number(header.slew_upper_threshold_pct_rise)));
+    writer.line(1, fmt::format("slew_upper_threshold_pct_fall : {};", number(header.slew_upper_threshold_pct_fall)));
+    writer.line(1, fmt::format("slew_derate_from_library : {};", number(header.slew_derate_from_library)));
+
+    // Rails at the corner's supply
+    for (const auto& [rail, volts] : header.voltage_map)
+        writer.line(1, fmt::format("voltage_map (\"{}\", {});", rail, number(volts == 0 ? 0 : corner.vdd)));
+
+    // Templates
+    std::map<std::string, const Table*> templates;
+    for (const auto& arc : result.arcs)
+        templates.emplace(template_name(arc.delay), &arc.delay);
+    for (const auto& [name, table] : templates) {
+        writer.line(1, fmt::format("lu_table_template (\"{}\") {{", name));
+        writer.line(2, "variable_1 : \"input_net_transition\";");
+        writer.line(2, "variable_2 : \"total_output_net_capacitance\";");
+        std::vector<double> first(table->index_1.size()), second(table->index_2.size());
+        for (size_t index = 0; index < first.size(); ++index)
+            first[index] = static_cast<double>(index + 1);
+        for (size_t index = 0; index < second.size(); ++index)
+            second[index] = static_cast<double>(index + 1);
+        writer.line(2, fmt::format("index_1 (\"{}\");", list(first)));
+        writer.line(2, fmt::format("index_2 (\"{}\");", list(second)));
+        writer.line(1, "}");
+    }
+
+    // Driver waveform
+    const auto& waveform = header.driver_waveform;
+    writer.line(1, fmt::format("lu_table_template (\"{}\") {{", waveform.template_name));
+    writer.line(2, "variable_1 : \"input_net_transition\";");
+    writer.line(2, "variable_2 : \"normalized_voltage\";");
+    writer.line(2, "index_1 (\"1, 2\");");
+    writer.line(2, "index_2 (\"1, 2\");");
+    writer.line(1, "}");
+    writer.line(1, fmt::format("normalized_driver_waveform (\"{}\") {{", waveform.template_name));
+    writer.line(2, fmt::format("driver_waveform_name : \"{}\";", waveform.waveform_name));
+    writer.line(2, fmt::format("index_1 (\"{}\");", exact_list(waveform.slews)));
+    writer.line(2, fmt::format("index_2 (\"{}\");", exact_list(waveform.voltages)));
+    for (size_t row = 0; row < waveform.times.size(); ++row) {
+        std::string head = row == 0 ? "values (" : "        ";
+        std::string tail = row + 1 == waveform.times.size() ? ");" : ", \\";
+        writer.line(2, fmt::format("{}\"{}\"{}", head, exact_list(waveform.times[row]), tail));
+    }
+    writer.line(1, "}");
+
+    // Cell
+    writer.line(1, fmt::format("cell (\"{}\") {{", cell.name));
+    writer.line(2, fmt::format("area : {};", number(cell.area)));
+    if (!cell.cell_footprint.empty())
+        writer.line(2, fmt::format("cell_footprint : \"{}\";", cell.cell_footprint));
+    if (!cell.driver_waveform_rise.empty())
+        writer.line(2, fmt::format("driver_waveform_rise : \"{}\";", cell.driver_waveform_rise));
+    if (!cell.driver_waveform_fall.empty())
+        writer.line(2, fmt::format("driver_waveform_fall : \"{}\";", cell.driver_waveform_fall));
+
+    for (const auto& pg : cell.pg_pins) {
+        writer.line(2, fmt::format("pg_pin (\"{}\") {{", pg.name));
+        writer.line(3, fmt::format("pg_type : \"{}\";", pg.pg_type));
+        if (!pg.physical_connection.empty())
+            writer.line(3, fmt::format("physical_connection : \"{}\";", pg.physical_connection));
+        if (!pg.related_bias_pin.empty())
+            writer.line(3, fmt::format("related_bias_pin : \"{}\";", pg.related_bias_pin));
+        writer.line(3, fmt::format("voltage_name : \"{}\";", pg.voltage_name));
+        writer.line(2, "}");
+    }
+
+    for (const auto& pin : cell.pins) {
+        writer.line(2, fmt::format("pin (\"{}\") {{", pin.name));
+        writer.line(3, fmt::format("direction : \"{}\";", pin.direction));
+        if (pin.direction == "input") {
+            auto found = std::find_if(result.capacitances.begin(), result.capacitances.end(),
+                                      [&](const PinCapacitance& entry) { return entry.pin == pin.name; });
+            if (found == result.capacitances.end())
+                throw std::runtime_error(fmt::format("{} input {} has no measured capacitance", cell.name, pin.name));
+            writer.line(3, "clock : \"false\";");
+            writer.line(3, fmt::format("capacitance : {};", number((found->rise + found->fall) / 2)));
+            writer.line(3, fmt::format("rise_capacitance : {};", number(found->rise)));
+            writer.line(3, fmt::format("fall_capacitance : {};", number(found->fall)));
+            const ArcResult* any = result.arcs.empty() ? nullptr : &result.arcs.front();
+            if (any)
+                writer.line(3, fmt::format("max_transition : {};", number(any->delay.index_1.back())));
+        }
+        if (!pin.function.empty())
+            writer.line(3, fmt::format("function : \"{}\";", pin.function));
+        if (!pin.three_state.empty())
+            writer.line(3, fmt::format("three_state : \"{}\";", pin.three_state));
+        if (!pin.power_down_function.empty())
+            writer.line(3, fmt::format("power_down_function : \"{}\";", pin.power_down_function));
+        writer.line(3, fmt::format("related_ground_pin : \"{}\";", pin.related_ground_pin));
+        writer.line(3, fmt::format("related_power_pin : \"{}\";", pin.related_power_pin));
+
+        if (pin.direction != "input") {
+            const ArcResult* first = nullptr;
+            for (const auto& arc : result.arcs)
+                if (arc.arc.output_pin == pin.name && !first)
+                    first = &arc;
+            if (first) {
+                writer.line(3, fmt::format("max_capacitance : {};", number(first->delay.index_2.back())));
+                writer.line(3, fmt::format("max_transition : {};", number(first->delay.index_1.back())));
+            }
+
+            // One timing group per kit group, rise and fall edges together
+            for (const auto& timing : pin.timings) {
+                const ArcResult* rise = nullptr;
+                const ArcResult* fall = nullptr;
+                for (const auto& arc : result.arcs) {
+                    if (arc.arc.output_pin != pin.name || arc.arc.timing != &timing)
+                        continue;
+                    (arc.arc.output_edge == Edge::rise ? rise : fall) = &arc;
+                }
+                if (!rise || !fall)
+                    throw std::runtime_error(fmt::format("{} {} to {}: an output edge was not characterised",
+                                                         cell.name, timing.related_pin, pin.name));
+                writer.line(3, "timing () {");
+                writer.line(4, fmt::format("related_pin : \"{}\";", timing.related_pin));
+                writer.line(4, fmt::format("timing_sense : \"{}\";", timing.timing_sense));
+                writer.line(4, fmt::format("timing_type : \"{}\";", timing.timing_type));
+                if (!timing.when.empty())
+                    writer.line(4, fmt::format("when : \"{}\";", timing.when));
+                table_group(writer, 4, "cell_rise", rise->delay);
+                table_group(writer, 4, "rise_transition", rise->slew);
+                table_group(writer, 4, "cell_fall", fall->delay);
+                table_group(writer, 4, "fall_transition", fall->slew);
+                writer.line(3, "}");
+            }
+        }
+        writer.line(2, "}");
+    }
+    writer.line(1, "}");
+    writer.line(0, "}");
+    return writer.text();
+}
+
+void write_liberty(const std::string& path, const CellResult& result, const kit::KitCell& cell,
+                   const kit::KitHeader& header, const kit::Corner& corner, const std::string& corner_name)
+{
+    std::string text = liberty_text(result, cell, header, corner, corner_name);
+    fs::create_directories(fs::path(path).parent_path());
+    std::string temporary = path + ".tmp";
+    {
+        std::ofstream out(temporary);
+        out << text;
+        if (!out)
+            throw std::runtime_error(fmt::format("cannot write {}", temporary));
+    }
+    fs::rename(temporary, path);
+}
+
+}  // namespace bm::characterise

@@ -1,0 +1,30 @@
+// ============================================================================
+// measure.h   .measure results parsed from an ngspice log
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace bm::spice {
+
+using Measures = std::map<std::string, double>;
+
+// Reads the measurement blocks of one point's log. Each expected name must
+// appear exactly once with a finite value; a failed or garbled measure line,
+// an ngspice error, or a transient that stopped short throws MeasureError.
+Measures parse_measures(const std::string& log, const std::vector<std::string>& expected);
+
+// Carries the measures that did parse, so a caller can tell an output that
+// had not settled from other failures
+struct MeasureError : std::runtime_error {
+    explicit MeasureError(const std::string& what, Measures found = {})
+        : std::runtime_error(what), partial(std::move(found))
+    {
+    }
+    Measures partial;
+};
+
+}  // namespace bm::spice

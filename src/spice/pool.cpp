@@ -1,0 +1,134 @@
+// ============================================================================
+// pool.cpp   worker pool that runs simulation jobs
+// ============================================================================
+#include "spice/pool.h"
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <mutex>
+#include <thread>
+
+#include <fmt/format.h>
+
+#include "spice/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace bm::spice {
+
+JobContext::JobContext(int worker, const std::string& run_dir, const std::string& deck_text,
+                       const Cache& cache, const PoolSettings& settings,
+                       std::unique_ptr<Session>& session)
+    : worker_(worker), run_dir_(run_dir), deck_(deck_text), cache_(cache), settings_(settings),
+      session_(session)
+{
+    includes_hash_ = included_files_hash(deck_text, run_dir);
+}
+
+Measures JobContext::measure(const PointRequest& point, const std::vector<std::string>& expected)
+{
+    std::string key = Cache::key(deck_, point_text(point), includes_hash_,
+                                 ngspice_version() + "\n" + settings_.spiceinit);
+
+    // Cached points must still hold every expected measure
+    if (auto cached = cache_.load(key)) {
+        bool complete = true;
+        for (const auto& name : expected)
+            complete = complete && cached->count(name);
+        if (complete) {
+            ++cached_;
+            return *cached;
+        }
+        std::error_code ignored;
+        fs::remove(cache_.path(key), ignored);
+    }
+
+    // A new circuit is loaded only when the netlist changes or the session is full
+    if (!session_ || session_->deck_text() != deck_
+        || session_->points_run() >= settings_.points_per_session) {
+        session_.reset();
+        session_ = std::make_unique<Session>(run_dir_, deck_, settings_.spiceinit);
+        ++loads_;
+    }
+
+    std::string log;
+    try {
+        log = session_->run(point);
+    } catch (const std::exception& error) {
+        session_.reset();
+        throw MeasureError(error.what());
+    }
+    ++simulated_;
+
+    Measures measures = parse_measures(log, expected);
+    cache_.store(key, measures);
+    return measures;
+}
+
+std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolSettings& settings)
+{
+    std::vector<JobOutcome> outcomes(jobs.size());
+    Cache cache(settings.cache_folder);
+    std::atomic<size_t> next{0};
+    std::mutex print_mutex;
+    int done = 0;
+    int failed = 0;
+
+    // Version read once before the workers start
+    ngspice_version();
+
+    auto worker = [&](int index) {
+        std::string run_dir = (fs::path(settings.run_root) / fmt::format("w{}", index)).string();
+        fs::create_directories(run_dir);
+        std::unique_ptr<Session> session;
+
+        while (true) {
+            size_t job_index = next++;
+            if (job_index >= jobs.size())
+                break;
+            const Job& job = jobs[job_index];
+            JobOutcome& outcome = outcomes[job_index];
+            auto start = std::chrono::steady_clock::now();
+
+            try {
+                JobContext context(index, run_dir, job.deck_text, cache, settings, session);
+                try {
+                    job.body(context);
+                    outcome.ok = true;
+                } catch (const std::exception& error) {
+                    outcome.error = error.what();
+                }
+                outcome.points_simulated = context.points_simulated();
+                outcome.points_cached    = context.points_cached();
+                outcome.model_loads      = context.model_loads();
+            } catch (const std::exception& error) {
+                outcome.error = error.what();
+            }
+            outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+            // Progress line
+            std::lock_guard<std::mutex> lock(print_mutex);
+            ++done;
+            if (!outcome.ok)
+                ++failed;
+            if (!settings.quiet)
+                std::printf("[%d/%zu done, %d failed] %s: %d simulated, %d cached, %d loads, %.1f s%s\n",
+                            done, jobs.size(), failed, job.name.c_str(), outcome.points_simulated,
+                            outcome.points_cached, outcome.model_loads, outcome.seconds,
+                            outcome.ok ? "" : " FAILED");
+            std::fflush(stdout);
+        }
+    };
+
+    int count = std::max(1, settings.workers);
+    std::vector<std::thread> threads;
+    for (int index = 0; index < count; ++index)
+        threads.emplace_back(worker, index);
+    for (auto& thread : threads)
+        thread.join();
+    return outcomes;
+}
+
+}  // namespace bm::spice

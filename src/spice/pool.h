@@ -1,0 +1,74 @@
+// ============================================================================
+// pool.h   worker pool that runs simulation jobs
+// ============================================================================
+#pragma once
+
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "spice/cache.h"
+#include "spice/measure.h"
+#include "spice/session.h"
+
+namespace bm::spice {
+
+struct PoolSettings {
+    int         workers            = 2;
+    std::string run_root           = "build/run";
+    std::string cache_folder       = "build/cache";
+    int         points_per_session = 1000;
+    std::string spiceinit;                  // written as .spiceinit beside every deck
+    bool        quiet              = false;
+};
+
+// What a job body sees: measures for points on its deck, from the cache or
+// from the worker's open session
+class JobContext {
+public:
+    JobContext(int worker, const std::string& run_dir, const std::string& deck_text,
+               const Cache& cache, const PoolSettings& settings,
+               std::unique_ptr<Session>& session);
+
+    // Throws MeasureError when the point fails; the log is kept in the run folder
+    Measures measure(const PointRequest& point, const std::vector<std::string>& expected);
+
+    int worker() const { return worker_; }
+    int points_simulated() const { return simulated_; }
+    int points_cached() const { return cached_; }
+    int model_loads() const { return loads_; }
+
+private:
+    int                       worker_;
+    std::string               run_dir_;
+    std::string               deck_;
+    std::string               includes_hash_;
+    const Cache&              cache_;
+    const PoolSettings&       settings_;
+    std::unique_ptr<Session>& session_;
+    int simulated_ = 0;
+    int cached_    = 0;
+    int loads_     = 0;
+};
+
+struct Job {
+    std::string                       name;
+    std::string                       deck_text;
+    std::function<void(JobContext&)>  body;
+};
+
+struct JobOutcome {
+    bool        ok = false;
+    std::string error;
+    int         points_simulated = 0;
+    int         points_cached    = 0;
+    int         model_loads      = 0;
+    double      seconds          = 0;
+};
+
+// Jobs are taken in list order by the first free worker; each worker has its
+// own run folder run_root/wK and its own session. Outcomes are in list order.
+std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolSettings& settings);
+
+}  // namespace bm::spice

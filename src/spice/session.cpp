@@ -1,0 +1,197 @@
+// ============================================================================
+// session.cpp   persistent ngspice process fed on standard input
+// ============================================================================
+#include "spice/session.h"
+
+#include <fcntl.h>
+#include <signal.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <array>
+#include <cerrno>
+#include <cstdio>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "spice/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace bm::spice {
+
+std::string point_text(const PointRequest& point)
+{
+    std::string text;
+    for (const auto& [name, value] : point.params)
+        text += fmt::format("alterparam {}={}\n", name, spice_number(value));
+    text += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax), spice_number(point.tstop),
+                        spice_number(point.tmax));
+    if (point.gear)
+        text += "method gear\n";
+    return text;
+}
+
+Session::Session(const std::string& run_dir, const std::string& deck_text,
+                 const std::string& spiceinit_text)
+    : deck_(deck_text), run_dir_(run_dir)
+{
+    fs::create_directories(run_dir);
+    {
+        std::ofstream deck(fs::path(run_dir) / "deck.sp");
+        deck << deck_text;
+        std::ofstream init(fs::path(run_dir) / ".spiceinit");
+        init << spiceinit_text;
+        if (!deck || !init)
+            throw std::runtime_error(fmt::format("cannot write the deck in {}", run_dir));
+    }
+
+    int to_child[2];
+    int from_child[2];
+    if (pipe(to_child) != 0 || pipe(from_child) != 0)
+        throw std::runtime_error("cannot create pipes for ngspice");
+
+    pid_ = fork();
+    if (pid_ < 0)
+        throw std::runtime_error("cannot fork ngspice");
+    if (pid_ == 0) {
+        // Child: one thread, run folder, merged output
+        dup2(to_child[0], STDIN_FILENO);
+        dup2(from_child[1], STDOUT_FILENO);
+        dup2(from_child[1], STDERR_FILENO);
+        close(to_child[0]);
+        close(to_child[1]);
+        close(from_child[0]);
+        close(from_child[1]);
+        if (chdir(run_dir.c_str()) != 0)
+            _exit(126);
+        setenv("OMP_NUM_THREADS", "1", 1);
+        execlp("ngspice", "ngspice", "-p", "deck.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    close(to_child[0]);
+    close(from_child[1]);
+    to_child_   = to_child[1];
+    from_child_ = from_child[0];
+    signal(SIGPIPE, SIG_IGN);
+}
+
+Session::~Session()
+{
+    if (to_child_ >= 0) {
+        const char quit[] = "quit\n";
+        ssize_t ignored = write(to_child_, quit, sizeof(quit) - 1);
+        (void)ignored;
+        close(to_child_);
+    }
+    if (from_child_ >= 0) {
+        std::array<char, 4096> buffer;
+        while (read(from_child_, buffer.data(), buffer.size()) > 0) {
+        }
+        close(from_child_);
+    }
+    if (pid_ > 0) {
+        int status = 0;
+        waitpid(pid_, &status, 0);
+    }
+}
+
+void Session::send(const std::string& text)
+{
+    size_t done = 0;
+    while (done < text.size()) {
+        ssize_t wrote = write(to_child_, text.data() + done, text.size() - done);
+        if (wrote < 0) {
+            if (errno == EINTR)
+                continue;
+            throw std::runtime_error("ngspice closed its input");
+        }
+        done += static_cast<size_t>(wrote);
+    }
+}
+
+std::string Session::read_until(const std::string& sentinel)
+{
+    std::array<char, 65536> buffer;
+    std::string log;
+    while (true) {
+        // Whole lines only, so the sentinel is matched as a line of its own
+        size_t line_end;
+        while ((line_end = pending_.find('\n')) != std::string::npos) {
+            std::string line = pending_.substr(0, line_end);
+            pending_.erase(0, line_end + 1);
+            if (!line.empty() && line.back() == '\r')
+                line.pop_back();
+            if (line == sentinel)
+                return log;
+            log += line;
+            log += '\n';
+        }
+        ssize_t got = read(from_child_, buffer.data(), buffer.size());
+        if (got < 0 && errno == EINTR)
+            continue;
+        if (got <= 0)
+            throw std::runtime_error(fmt::format(
+                "ngspice in {} exited before the point ended; last output:\n{}", run_dir_,
+                log.size() > 2000 ? log.substr(log.size() - 2000) : log));
+        pending_.append(buffer.data(), static_cast<size_t>(got));
+    }
+}
+
+std::string Session::run(const PointRequest& point)
+{
+    ++points_;
+    std::string sentinel = fmt::format("@@bay-miller-point-{}", points_);
+
+    std::string commands;
+    for (const auto& [name, value] : point.params)
+        commands += fmt::format("alterparam {}={}\n", name, spice_number(value));
+    commands += "reset\n";
+    if (point.gear)
+        commands += "option method=gear\n";
+    commands += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax),
+                            spice_number(point.tstop), spice_number(point.tmax));
+    if (point.gear)
+        commands += "option method=trap\n";
+    commands += "destroy all\n";
+    commands += fmt::format("echo {}\n", sentinel);
+
+    send(commands);
+    std::string log = read_until(sentinel);
+
+    std::ofstream out(fs::path(run_dir_) / "point.log");
+    out << commands << "----\n" << log;
+    return log;
+}
+
+const std::string& ngspice_version()
+{
+    static std::once_flag once;
+    static std::string version;
+    std::call_once(once, [] {
+        FILE* pipe = popen("ngspice -v 2>&1", "r");
+        if (!pipe)
+            throw std::runtime_error("cannot run ngspice -v");
+        std::array<char, 512> line;
+        while (fgets(line.data(), line.size(), pipe)) {
+            std::string text(line.data());
+            if (text.find("ngspice-") != std::string::npos) {
+                while (!text.empty() && (text.back() == '\n' || text.back() == '\r'))
+                    text.pop_back();
+                version = text;
+                break;
+            }
+        }
+        int status = pclose(pipe);
+        if (version.empty() || status != 0)
+            throw std::runtime_error("ngspice -v printed no version line; is ngspice installed?");
+    });
+    return version;
+}
+
+}  // namespace bm::spice

@@ -1,0 +1,218 @@
+// ============================================================================
+// test_corner.cpp   corner names, shipped corners, nearest corner
+// ============================================================================
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <functional>
+#include <stdexcept>
+#include <string>
+
+#include "kit/corner.h"
+#include "kit/kit_library.h"
+
+using namespace bm::kit;
+
+namespace {
+
+std::string thrown_message(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool mentions(const std::string& message, const std::string& word)
+{
+    return message.find(word) != std::string::npos;
+}
+
+ShippedCorner shipped(const std::string& library_name)
+{
+    return ShippedCorner{parse_corner(library_name), library_name, library_name + ".lib", {}};
+}
+
+// A missing PDK_ROOT fails the test instead of skipping it
+class KitFolder : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        const char* root = std::getenv("PDK_ROOT");
+        ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+        pdk_root = root;
+        lib_dir  = pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/lib";
+    }
+
+    std::string pdk_root;
+    std::string lib_dir;
+};
+
+}  // namespace
+
+// ============================================================================
+// Corner names
+// ============================================================================
+TEST(CornerName, SupplyFirst)
+{
+    Corner corner = parse_corner("tt_1v50_085C");
+    EXPECT_EQ(corner.process, "tt");
+    EXPECT_DOUBLE_EQ(corner.vdd, 1.50);
+    EXPECT_DOUBLE_EQ(corner.temp, 85.0);
+    EXPECT_EQ(corner.name(), "tt_1v50_085C");
+}
+
+TEST(CornerName, TemperatureFirst)
+{
+    Corner corner = parse_corner("tt_100C_1v80");
+    EXPECT_DOUBLE_EQ(corner.vdd, 1.80);
+    EXPECT_DOUBLE_EQ(corner.temp, 100.0);
+    EXPECT_EQ(corner.name(), "tt_1v80_100C");
+}
+
+TEST(CornerName, NegativeTemperature)
+{
+    Corner corner = parse_corner("ff_n40C_1v95");
+    EXPECT_EQ(corner.process, "ff");
+    EXPECT_DOUBLE_EQ(corner.temp, -40.0);
+    EXPECT_EQ(corner.name(), "ff_1v95_n40C");
+    EXPECT_DOUBLE_EQ(parse_corner("ss_1v8_n05C").vdd, 1.8);
+    EXPECT_EQ(parse_corner("ss_1v8_n05C").name(), "ss_1v80_n05C");
+}
+
+TEST(CornerName, GarbledToken)
+{
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1x50_085C"); }), "1x50"));
+}
+
+TEST(CornerName, MissingToken)
+{
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1v50"); }), "missing temperature"));
+}
+
+TEST(CornerName, RepeatedToken)
+{
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1v50_1v80"); }), "second supply"));
+}
+
+TEST(CornerName, ExtraToken)
+{
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1v50_085C_fast"); }), "fast"));
+}
+
+TEST(CornerName, UnknownProcess)
+{
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("xx_1v50_085C"); }), "xx"));
+}
+
+// ============================================================================
+// Nearest corner on hand-built lists
+// ============================================================================
+TEST(NearestCorner, Distance)
+{
+    Corner target = parse_corner("tt_1v50_085C");
+    EXPECT_NEAR(corner_distance(target, parse_corner("tt_025C_1v80")), 5.4, 1e-12);
+    EXPECT_NEAR(corner_distance(target, parse_corner("tt_100C_1v80")), 3.6, 1e-12);
+}
+
+TEST(NearestCorner, UnequalDistancesBothOrders)
+{
+    Corner target = parse_corner("tt_1v50_085C");
+    std::vector<ShippedCorner> forward  = {shipped("tt_025C_1v80"), shipped("tt_100C_1v80")};
+    std::vector<ShippedCorner> backward = {shipped("tt_100C_1v80"), shipped("tt_025C_1v80")};
+    EXPECT_EQ(nearest_shipped(target, forward).library_name, "tt_100C_1v80");
+    EXPECT_EQ(nearest_shipped(target, backward).library_name, "tt_100C_1v80");
+}
+
+TEST(NearestCorner, OtherProcessesIgnored)
+{
+    Corner target = parse_corner("tt_1v50_085C");
+    std::vector<ShippedCorner> list = {shipped("ff_085C_1v50"), shipped("tt_025C_1v80"),
+                                       shipped("ss_085C_1v50")};
+    EXPECT_EQ(nearest_shipped(target, list).library_name, "tt_025C_1v80");
+    EXPECT_THROW(nearest_shipped(parse_corner("sf_1v50_085C"), list), std::runtime_error);
+}
+
+TEST(NearestCorner, TieNamesBoth)
+{
+    Corner target = parse_corner("tt_1v50_085C");
+    std::vector<ShippedCorner> list = {shipped("tt_060C_1v50"), shipped("tt_110C_1v50")};
+    std::string message = thrown_message([&] { nearest_shipped(target, list); });
+    EXPECT_TRUE(mentions(message, "tt_060C_1v50")) << message;
+    EXPECT_TRUE(mentions(message, "tt_110C_1v50")) << message;
+}
+
+TEST(NearestCorner, NearerCornerAfterTieWins)
+{
+    Corner target = parse_corner("tt_1v50_085C");
+    std::vector<ShippedCorner> list = {shipped("tt_060C_1v50"), shipped("tt_110C_1v50"),
+                                       shipped("tt_080C_1v50")};
+    EXPECT_EQ(nearest_shipped(target, list).library_name, "tt_080C_1v50");
+}
+
+// ============================================================================
+// Shipped corners of the kit
+// ============================================================================
+TEST_F(KitFolder, VariantsCollapse)
+{
+    auto corners = read_shipped_corners(lib_dir, "sky130_fd_sc_hd");
+    std::size_t files = 0;
+    for (const auto& corner : corners)
+        files += 1 + corner.variant_paths.size();
+    EXPECT_EQ(files, 18u);
+    EXPECT_EQ(corners.size(), 16u);
+
+    for (const char* name : {"ff_n40C_1v95", "ss_n40C_1v60"}) {
+        const ShippedCorner* found = find_shipped(parse_corner(name), corners);
+        ASSERT_NE(found, nullptr) << name;
+        ASSERT_EQ(found->variant_paths.size(), 1u) << name;
+        EXPECT_TRUE(mentions(found->variant_paths.front(), std::string(name) + "_ccsnoise.lib"));
+        EXPECT_TRUE(mentions(found->liberty_path, std::string(name) + ".lib"));
+    }
+}
+
+TEST_F(KitFolder, RequestedCornerNotShipped)
+{
+    auto corners = read_shipped_corners(lib_dir, "sky130_fd_sc_hd");
+    EXPECT_EQ(find_shipped(parse_corner("tt_1v50_085C"), corners), nullptr);
+    EXPECT_NE(find_shipped(parse_corner("tt_100C_1v80"), corners), nullptr);
+}
+
+TEST_F(KitFolder, NearestOfRequestedCorner)
+{
+    auto corners = read_shipped_corners(lib_dir, "sky130_fd_sc_hd");
+    const ShippedCorner& nearest = nearest_shipped(parse_corner("tt_1v50_085C"), corners);
+    EXPECT_EQ(nearest.library_name, "sky130_fd_sc_hd__tt_100C_1v80");
+
+    const ShippedCorner& itself = nearest_shipped(parse_corner("tt_025C_1v80"), corners);
+    EXPECT_EQ(itself.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
+}
+
+TEST_F(KitFolder, WrongKitName)
+{
+    EXPECT_THROW(open_kit("nokit", pdk_root), std::runtime_error);
+    EXPECT_THROW(read_shipped_corners(lib_dir, "nokit"), std::runtime_error);
+}
+
+TEST_F(KitFolder, OpenKit)
+{
+    Kit kit = open_kit("sky130_fd_sc_hd", pdk_root);
+    EXPECT_EQ(kit.lib_dir, lib_dir);
+    EXPECT_THROW(open_kit("sky130_fd_sc_hd", ""), std::runtime_error);
+    EXPECT_THROW(open_kit("sky130_fd_sc_hd", "tests/cases/kit/no_such_root"), std::runtime_error);
+}
+
+TEST(ShippedCorners, HeaderDisagreesWithName)
+{
+    std::string message = thrown_message(
+        [] { read_shipped_corners("tests/cases/kit/bad_nom_voltage", "sky130_fd_sc_hd"); });
+    EXPECT_TRUE(mentions(message, "nom_voltage")) << message;
+}
+
+TEST(ShippedCorners, MissingFolder)
+{
+    EXPECT_THROW(read_shipped_corners("tests/cases/kit/no_such_folder", "sky130_fd_sc_hd"),
+                 std::runtime_error);
+}
