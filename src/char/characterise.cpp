@@ -78,13 +78,7 @@ struct CellPlan {
     std::vector<std::string> expected;
 };
 
-struct Context {
-    kit::Kit        kit;
-    kit::Corner     corner;
-    std::string     corner_name;
-    kit::KitHeader  header;
-    Units           units;
-};
+using Context = CharContext;
 
 std::string render_deck(const Context& context, const kit::KitCell& cell, const std::string& output,
                         const std::vector<std::string>& inputs)
@@ -491,6 +485,34 @@ std::vector<std::string> read_cell_list(const std::string& path)
     return cells;
 }
 
+std::string kit_spiceinit(const kit::Kit& kit)
+{
+    fs::path path = fs::path(kit.model_library).parent_path() / "spinit";
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(fmt::format("cannot read the kit's ngspice init {}", path.string()));
+    std::ostringstream text;
+    text << in.rdbuf();
+
+    // ngspice starts a second, busy thread unless told otherwise, which costs
+    // a core per session for no speed (8.2 s against 9.1 s for 200 points)
+    text << "\nset num_threads=1\n";
+    return text.str();
+}
+
+std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
+                                                 const spice::PoolSettings& settings)
+{
+    CellPlan plan = plan_cell(context, cell);
+    std::vector<PinCapacitance> result;
+    spice::PoolSettings pool = settings;
+    pool.spiceinit = kit_spiceinit(context.kit);
+    auto outcomes = spice::run_jobs({capacitance_job(context, plan, result)}, pool);
+    if (!outcomes.front().ok)
+        throw std::runtime_error(outcomes.front().error);
+    return result;
+}
+
 // ----------------------------------------------------------------------------
 // Command
 // ----------------------------------------------------------------------------
@@ -558,7 +580,7 @@ int run_char(const CharSettings& settings)
     }
 
     spice::PoolSettings pool = settings.pool;
-    pool.spiceinit = "set ngbehavior=hsa\nset ng_nomodcheck\n";
+    pool.spiceinit = kit_spiceinit(context.kit);
     auto outcomes = spice::run_jobs(jobs, pool);
 
     // Results

@@ -83,6 +83,22 @@ struct CellResult {
 // must match the edge (a rising ramp draws charge out of the source)
 double charge_capacitance(double charge, double swing, Edge input_edge);
 
+// What every deck and point of one corner is built from
+struct CharContext {
+    kit::Kit       kit;
+    kit::Corner    corner;
+    std::string    corner_name;
+    kit::KitHeader header;
+    Units          units;
+};
+
+// The kit's own ngspice init, with one thread a session
+std::string kit_spiceinit(const kit::Kit& kit);
+
+// Charge method on every input of a cell, as `char` runs it
+std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
+                                                 const spice::PoolSettings& settings);
+
 struct CharSettings {
     std::string        cells_file;
     std::string        corner;

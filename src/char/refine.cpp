@@ -139,24 +139,43 @@ RefineResult refine_grid(const std::vector<double>& base_slews, const std::vecto
             double load;
         };
         std::vector<Candidate> candidates;
-        auto judge = [&](double x, double y, bool insert_x, bool insert_y) {
+        auto miss_ratio = [&](double x, double y) {
             const GridValue& value = grid.at(x, y);
             double worst = 0;
             for (const auto& miss : misses_at(delay, slew, x, y, value))
                 worst = std::max(worst, ratio(miss, limits.insert_pct, limits.insert_abs));
-            if (worst > 1)
-                candidates.push_back({worst, insert_x ? x : NAN, insert_y ? y : NAN});
+            return worst;
         };
 
+        // Edge midpoints insert in their own axis
+        std::set<Point> flagged;
         for (double x : mid_slews)
             for (double y : loads)
-                judge(x, y, true, false);
+                if (double worst = miss_ratio(x, y); worst > 1) {
+                    candidates.push_back({worst, x, NAN});
+                    flagged.insert({x, y});
+                }
         for (double x : slews)
             for (double y : mid_loads)
-                judge(x, y, false, true);
+                if (double worst = miss_ratio(x, y); worst > 1) {
+                    candidates.push_back({worst, NAN, y});
+                    flagged.insert({x, y});
+                }
+
+        // A cell centre that misses where none of its edge midpoints does is a
+        // twist of the surface, so both of its midpoints are inserted
         for (double x : mid_slews)
-            for (double y : mid_loads)
-                judge(x, y, true, true);
+            for (double y : mid_loads) {
+                double worst = miss_ratio(x, y);
+                if (worst <= 1)
+                    continue;
+                size_t i = interval(slews, x);
+                size_t j = interval(loads, y);
+                bool explained = flagged.count({x, loads[j]}) || flagged.count({x, loads[j + 1]})
+                              || flagged.count({slews[i], y}) || flagged.count({slews[i + 1], y});
+                if (!explained)
+                    candidates.push_back({worst, x, y});
+            }
 
         // Largest misses first, so the cap keeps the worst intervals
         std::stable_sort(candidates.begin(), candidates.end(),
