@@ -36,17 +36,17 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("del_1_14_18") {
+    lu_table_template ("del_1_14_11") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
-    lu_table_template ("del_1_17_20") {
+    lu_table_template ("del_1_17_15") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -114,83 +114,83 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_14_18") {
+                cell_rise ("del_1_14_11") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 0.916163, 1.20237, 1.77477, 2.58108, 3.38739, 4.19369, 5");
-                    index_2 ("0.0005, 0.000955198, 0.0014104, 0.00186559, 0.00232079, 0.00443364, 0.00654649, 0.00865935, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.232079, 1.07722, 5");
-                    values ("0.0451771, 0.0458898, 0.0465747, 0.047238, 0.0478767, 0.0506479, 0.0531762, 0.0555604, 0.0578086, 0.0675416, 0.0765817, 0.0853577, 0.0938957, 0.133015, 0.171644, 0.248514, 0.961506, 4.26811", \
-                            "0.0514558, 0.0521707, 0.0528592, 0.0535192, 0.0541652, 0.0569317, 0.0594657, 0.0618338, 0.0641078, 0.0737838, 0.0828218, 0.0915558, 0.100136, 0.13929, 0.177977, 0.254989, 0.967303, 4.27394", \
-                            "0.0692622, 0.0699852, 0.0706762, 0.0713402, 0.0719842, 0.0747422, 0.0772562, 0.0795802, 0.0818482, 0.0913853, 0.100348, 0.109004, 0.117593, 0.156743, 0.195491, 0.272586, 0.984128, 4.28907", \
-                            "0.0862425, 0.0870825, 0.0878925, 0.0886495, 0.0893825, 0.0924805, 0.0952225, 0.0977335, 0.100172, 0.110022, 0.119132, 0.127819, 0.136524, 0.17551, 0.214294, 0.291552, 1.00499, 4.30478", \
-                            "0.0975098, 0.0984708, 0.0993778, 0.100233, 0.101053, 0.104506, 0.107489, 0.110201, 0.11275, 0.123019, 0.132289, 0.141026, 0.1498, 0.18885, 0.227645, 0.304846, 1.0185, 4.33944", \
-                            "0.116508, 0.117646, 0.118739, 0.119782, 0.120773, 0.12498, 0.128622, 0.131897, 0.134839, 0.14643, 0.156293, 0.165312, 0.174231, 0.213206, 0.251976, 0.329343, 1.04286, 4.35428", \
-                            "0.126751, 0.128014, 0.129218, 0.130356, 0.13148, 0.13618, 0.14026, 0.143983, 0.147272, 0.160216, 0.170795, 0.180232, 0.189374, 0.228523, 0.26719, 0.344351, 1.05796, 4.36509", \
-                            "0.13402, 0.13538, 0.136663, 0.137918, 0.139129, 0.144331, 0.148905, 0.153036, 0.156845, 0.171369, 0.183041, 0.193182, 0.202554, 0.242461, 0.281081, 0.357971, 1.07158, 4.38041", \
-                            "0.136389, 0.137789, 0.139169, 0.140489, 0.141769, 0.147269, 0.152199, 0.156689, 0.160799, 0.176739, 0.189429, 0.200389, 0.210349, 0.251029, 0.289789, 0.366829, 1.08016, 4.38948", \
-                            "0.132475, 0.133975, 0.135445, 0.136855, 0.138235, 0.144245, 0.149665, 0.154685, 0.159245, 0.177415, 0.191915, 0.204375, 0.215415, 0.258565, 0.297805, 0.374975, 1.08836, 4.3957", \
-                            "0.115732, 0.117322, 0.118882, 0.120382, 0.121852, 0.128322, 0.134202, 0.139702, 0.144842, 0.165172, 0.181762, 0.196022, 0.208632, 0.255962, 0.296442, 0.374162, 1.08875, 4.39868", \
-                            "0.0912892, 0.0929392, 0.0945492, 0.0961192, 0.0976592, 0.104469, 0.110699, 0.116539, 0.122049, 0.144089, 0.162319, 0.178079, 0.191989, 0.243839, 0.286159, 0.365009, 1.08172, 4.39145", \
-                            "0.0619562, 0.0636262, 0.0652862, 0.0669162, 0.0685162, 0.0755562, 0.0821062, 0.0882262, 0.0939762, 0.117426, 0.137026, 0.154016, 0.169166, 0.225266, 0.269846, 0.349996, 1.06983, 4.37872", \
-                            "0.0291733, 0.0308833, 0.0325833, 0.0342533, 0.0358933, 0.0431333, 0.0498933, 0.0562433, 0.0622933, 0.0868533, 0.107553, 0.125683, 0.141863, 0.201953, 0.249103, 0.331173, 1.05438, 4.36376");
+                    index_2 ("0.0005, 0.00232079, 0.0107722, 0.0205791, 0.0303861, 0.05, 0.0955198, 0.14104, 0.232079, 1.07722, 5");
+                    values ("0.0451771, 0.0478767, 0.0578086, 0.0675416, 0.0765817, 0.0938957, 0.133015, 0.171644, 0.248514, 0.961506, 4.26811", \
+                            "0.0514558, 0.0541652, 0.0641078, 0.0737838, 0.0828218, 0.100136, 0.13929, 0.177977, 0.254989, 0.967303, 4.27394", \
+                            "0.0692622, 0.0719842, 0.0818482, 0.0913853, 0.100348, 0.117593, 0.156743, 0.195491, 0.272586, 0.984128, 4.28907", \
+                            "0.0862425, 0.0893825, 0.100172, 0.110022, 0.119132, 0.136524, 0.17551, 0.214294, 0.291552, 1.00499, 4.30478", \
+                            "0.0975098, 0.101053, 0.11275, 0.123019, 0.132289, 0.1498, 0.18885, 0.227645, 0.304846, 1.0185, 4.33944", \
+                            "0.116508, 0.120773, 0.134839, 0.14643, 0.156293, 0.174231, 0.213206, 0.251976, 0.329343, 1.04286, 4.35428", \
+                            "0.126751, 0.13148, 0.147272, 0.160216, 0.170795, 0.189374, 0.228523, 0.26719, 0.344351, 1.05796, 4.36509", \
+                            "0.13402, 0.139121, 0.156769, 0.171366, 0.183036, 0.202554, 0.242461, 0.281081, 0.357971, 1.07158, 4.38041", \
+                            "0.136389, 0.141769, 0.160799, 0.176739, 0.189429, 0.210349, 0.251029, 0.289789, 0.366829, 1.08016, 4.38948", \
+                            "0.132475, 0.138235, 0.159245, 0.177415, 0.191915, 0.215415, 0.258565, 0.297805, 0.374975, 1.08836, 4.3957", \
+                            "0.115732, 0.121842, 0.144782, 0.165182, 0.181762, 0.208632, 0.255962, 0.296442, 0.374162, 1.08875, 4.39868", \
+                            "0.0912892, 0.0976592, 0.122049, 0.144089, 0.162319, 0.191989, 0.243839, 0.286159, 0.365009, 1.08172, 4.39145", \
+                            "0.0619562, 0.0685263, 0.0939562, 0.117416, 0.137026, 0.169166, 0.225266, 0.269846, 0.349996, 1.06983, 4.37872", \
+                            "0.0291733, 0.0358933, 0.0622933, 0.0868533, 0.107553, 0.141863, 0.201953, 0.249103, 0.331173, 1.05438, 4.36376");
                 }
-                rise_transition ("del_1_14_18") {
+                rise_transition ("del_1_14_11") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 0.916163, 1.20237, 1.77477, 2.58108, 3.38739, 4.19369, 5");
-                    index_2 ("0.0005, 0.000955198, 0.0014104, 0.00186559, 0.00232079, 0.00443364, 0.00654649, 0.00865935, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.232079, 1.07722, 5");
-                    values ("0.0110624, 0.0116673, 0.0122382, 0.0127944, 0.0133784, 0.0158369, 0.0182576, 0.0206263, 0.023063, 0.0341835, 0.0456202, 0.0572218, 0.0690012, 0.124092, 0.179551, 0.290585, 1.32123, 6.10465", \
-                            "0.0110882, 0.0116853, 0.0122358, 0.0128067, 0.0133504, 0.0158511, 0.0182801, 0.0206393, 0.023113, 0.034211, 0.045641, 0.057227, 0.069033, 0.124095, 0.179553, 0.290583, 1.32122, 6.10473", \
-                            "0.011824, 0.012431, 0.012947, 0.013505, 0.014095, 0.016377, 0.018862, 0.021107, 0.023543, 0.034472, 0.045881, 0.05735, 0.069132, 0.124099, 0.179571, 0.290591, 1.32116, 6.10506", \
-                            "0.014664, 0.015169, 0.015699, 0.016211, 0.016981, 0.019194, 0.021538, 0.023585, 0.026111, 0.036344, 0.047296, 0.058442, 0.070076, 0.12437, 0.179588, 0.290597, 1.32125, 6.10492", \
-                            "0.016851, 0.017599, 0.018074, 0.018741, 0.019404, 0.021653, 0.02399, 0.025964, 0.028612, 0.038183, 0.048704, 0.059669, 0.071112, 0.124933, 0.179993, 0.290684, 1.32119, 6.10468", \
-                            "0.021744, 0.022517, 0.023319, 0.023918, 0.024622, 0.027531, 0.029889, 0.031929, 0.034577, 0.043502, 0.053357, 0.063164, 0.074362, 0.126377, 0.180914, 0.29133, 1.32123, 6.10489", \
-                            "0.025269, 0.026209, 0.027032, 0.027836, 0.028842, 0.031776, 0.034758, 0.036981, 0.039883, 0.048681, 0.058065, 0.067171, 0.078115, 0.128009, 0.181906, 0.291984, 1.32138, 6.10498", \
-                            "0.029694, 0.030685, 0.031676, 0.032345, 0.03318, 0.036753, 0.040179, 0.042743, 0.045284, 0.055051, 0.064411, 0.07287, 0.082349, 0.130799, 0.183478, 0.2926, 1.32177, 6.10502", \
-                            "0.0337, 0.03455, 0.03538, 0.03645, 0.03734, 0.0411, 0.04484, 0.04755, 0.05115, 0.06096, 0.07017, 0.07868, 0.08824, 0.13416, 0.1857, 0.29392, 1.32209, 6.10506", \
-                            "0.04073, 0.04162, 0.04262, 0.04343, 0.04465, 0.04864, 0.05233, 0.05573, 0.05936, 0.07121, 0.08115, 0.08978, 0.09913, 0.14192, 0.19119, 0.29705, 1.32274, 6.1051", \
-                            "0.04959, 0.05068, 0.05166, 0.05244, 0.05337, 0.05769, 0.06181, 0.0654, 0.06908, 0.08309, 0.09443, 0.1039, 0.1127, 0.15377, 0.20017, 0.30239, 1.3243, 6.10531", \
-                            "0.05814, 0.05893, 0.05988, 0.06056, 0.06152, 0.06591, 0.07012, 0.07412, 0.078, 0.09334, 0.1062, 0.11647, 0.12624, 0.16634, 0.21066, 0.30984, 1.32699, 6.10555", \
-                            "0.06607, 0.06694, 0.0677, 0.06845, 0.06945, 0.07368, 0.07781, 0.08197, 0.08591, 0.10266, 0.11643, 0.12768, 0.13792, 0.17902, 0.22146, 0.31745, 1.33062, 6.10552", \
-                            "0.07362, 0.07436, 0.07513, 0.07596, 0.07708, 0.08115, 0.08535, 0.08958, 0.09389, 0.11114, 0.12573, 0.13793, 0.14954, 0.19149, 0.23291, 0.32643, 1.33506, 6.10624");
+                    index_2 ("0.0005, 0.00232079, 0.0107722, 0.0205791, 0.0303861, 0.05, 0.0955198, 0.14104, 0.232079, 1.07722, 5");
+                    values ("0.0110624, 0.0133784, 0.023063, 0.0341835, 0.0456202, 0.0690012, 0.124092, 0.179551, 0.290585, 1.32123, 6.10465", \
+                            "0.0110882, 0.0133504, 0.023113, 0.034211, 0.045641, 0.069033, 0.124095, 0.179553, 0.290583, 1.32122, 6.10473", \
+                            "0.011824, 0.014095, 0.023543, 0.034472, 0.045881, 0.069132, 0.124099, 0.179571, 0.290591, 1.32116, 6.10506", \
+                            "0.014664, 0.016981, 0.026111, 0.036344, 0.047296, 0.070076, 0.12437, 0.179588, 0.290597, 1.32125, 6.10492", \
+                            "0.016851, 0.019404, 0.028612, 0.038183, 0.048704, 0.071112, 0.124933, 0.179993, 0.290684, 1.32119, 6.10468", \
+                            "0.021744, 0.024622, 0.034577, 0.043502, 0.053357, 0.074362, 0.126377, 0.180914, 0.29133, 1.32123, 6.10489", \
+                            "0.025269, 0.028842, 0.039883, 0.048681, 0.058065, 0.078115, 0.128009, 0.181906, 0.291984, 1.32138, 6.10498", \
+                            "0.029694, 0.033319, 0.045665, 0.055039, 0.064411, 0.08235, 0.130799, 0.183478, 0.2926, 1.32177, 6.10502", \
+                            "0.0337, 0.03734, 0.05115, 0.06096, 0.07017, 0.08824, 0.13416, 0.1857, 0.29392, 1.32209, 6.10506", \
+                            "0.04073, 0.04465, 0.05936, 0.07121, 0.08115, 0.09913, 0.14192, 0.19119, 0.29705, 1.32274, 6.1051", \
+                            "0.04959, 0.0535, 0.06965, 0.08308, 0.09451, 0.1127, 0.15377, 0.20017, 0.30239, 1.3243, 6.10531", \
+                            "0.05814, 0.06152, 0.078, 0.09334, 0.1062, 0.12624, 0.16634, 0.21066, 0.30984, 1.32699, 6.10555", \
+                            "0.06607, 0.06937, 0.08603, 0.10265, 0.11643, 0.13792, 0.17902, 0.22146, 0.31745, 1.33062, 6.10552", \
+                            "0.07362, 0.07708, 0.09389, 0.11114, 0.12573, 0.14954, 0.19149, 0.23291, 0.32643, 1.33506, 6.10624");
                 }
-                cell_fall ("del_1_17_20") {
+                cell_fall ("del_1_17_15") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.187548, 0.223607, 0.426784, 0.528373, 0.629961, 0.916163, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 4.19369, 5");
-                    index_2 ("0.0005, 0.0014104, 0.00186559, 0.00232079, 0.00443364, 0.00654649, 0.00865935, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.186559, 0.232079, 0.443364, 0.654649, 1.07722, 5");
-                    values ("0.0653685, 0.0667282, 0.0673893, 0.0679909, 0.0706742, 0.0730187, 0.0752157, 0.0770927, 0.0851347, 0.0917377, 0.0978167, 0.103076, 0.126357, 0.147466, 0.168361, 0.188405, 0.283173, 0.376881, 0.56529, 2.31628", \
-                            "0.0720737, 0.0734558, 0.0741017, 0.0747148, 0.0773927, 0.0797348, 0.0819127, 0.0838747, 0.0918368, 0.0984848, 0.104494, 0.109965, 0.133107, 0.154356, 0.175118, 0.195362, 0.289923, 0.383996, 0.571753, 2.32184", \
-                            "0.0928682, 0.0942542, 0.0948963, 0.0955132, 0.0981662, 0.100507, 0.102654, 0.104647, 0.112514, 0.119178, 0.125143, 0.130744, 0.153812, 0.175154, 0.195857, 0.216413, 0.310832, 0.405121, 0.593592, 2.34231", \
-                            "0.121828, 0.12328, 0.123959, 0.124582, 0.127357, 0.12977, 0.131945, 0.133887, 0.141896, 0.14858, 0.154608, 0.160189, 0.183389, 0.204755, 0.225492, 0.245976, 0.34048, 0.434695, 0.622895, 2.36933", \
-                            "0.134165, 0.135655, 0.136372, 0.137058, 0.139915, 0.142429, 0.14479, 0.14686, 0.155187, 0.162095, 0.168211, 0.173859, 0.197202, 0.218622, 0.239339, 0.259863, 0.35435, 0.448596, 0.637042, 2.38546", \
-                            "0.145343, 0.146933, 0.14765, 0.148334, 0.15134, 0.153993, 0.156385, 0.15857, 0.167172, 0.174294, 0.180603, 0.186508, 0.210067, 0.231575, 0.252296, 0.272952, 0.367304, 0.46158, 0.650161, 2.39809", \
-                            "0.195738, 0.19753, 0.198419, 0.199192, 0.202759, 0.205916, 0.208714, 0.211184, 0.221444, 0.229513, 0.236714, 0.242996, 0.26848, 0.290866, 0.311971, 0.333064, 0.42749, 0.521701, 0.710257, 2.45973", \
-                            "0.216245, 0.218172, 0.219096, 0.21998, 0.223653, 0.227049, 0.229957, 0.232758, 0.243387, 0.252157, 0.259593, 0.266311, 0.292402, 0.315155, 0.336416, 0.35728, 0.452321, 0.54657, 0.73474, 2.48447", \
-                            "0.235013, 0.237003, 0.237991, 0.238816, 0.242736, 0.24616, 0.249349, 0.252229, 0.263366, 0.27256, 0.280395, 0.287057, 0.314213, 0.337331, 0.358765, 0.380078, 0.474762, 0.569302, 0.757692, 2.50725", \
-                            "0.281761, 0.283941, 0.284941, 0.285971, 0.290161, 0.293811, 0.297401, 0.300431, 0.312931, 0.322781, 0.331591, 0.339351, 0.368261, 0.392371, 0.414331, 0.435551, 0.530731, 0.625211, 0.813801, 2.56339", \
-                            "0.322879, 0.325269, 0.326299, 0.327289, 0.331809, 0.335789, 0.339439, 0.342909, 0.355999, 0.366649, 0.376239, 0.384509, 0.415459, 0.440469, 0.463079, 0.485099, 0.580109, 0.674469, 0.863409, 2.61199", \
-                            "0.360697, 0.363027, 0.364257, 0.365267, 0.370007, 0.374107, 0.378017, 0.381657, 0.395487, 0.406697, 0.417017, 0.425687, 0.458497, 0.484567, 0.507617, 0.529517, 0.625467, 0.719837, 0.908087, 2.65809", \
-                            "0.396085, 0.398505, 0.399765, 0.400825, 0.405745, 0.409985, 0.414145, 0.417315, 0.432405, 0.444525, 0.454825, 0.463105, 0.498385, 0.525575, 0.549255, 0.572135, 0.668075, 0.762485, 0.951205, 2.70013", \
-                            "0.487572, 0.490292, 0.491532, 0.492782, 0.497912, 0.502612, 0.507102, 0.511102, 0.527272, 0.540142, 0.552322, 0.562352, 0.600692, 0.630442, 0.656402, 0.679852, 0.778662, 0.873582, 1.0616, 2.81157", \
-                            "0.571379, 0.574249, 0.575529, 0.576799, 0.582289, 0.587239, 0.592149, 0.596749, 0.613819, 0.628119, 0.640519, 0.650119, 0.693359, 0.725579, 0.753619, 0.778439, 0.880199, 0.976139, 1.16577, 2.91484", \
-                            "0.650156, 0.653236, 0.654416, 0.655696, 0.661746, 0.667116, 0.671776, 0.676396, 0.694786, 0.709676, 0.723456, 0.735126, 0.779816, 0.814886, 0.844646, 0.870746, 0.975866, 1.07308, 1.26276, 3.01369", \
-                            "0.725533, 0.728393, 0.729903, 0.731283, 0.737213, 0.742563, 0.747983, 0.751933, 0.772073, 0.787843, 0.802143, 0.812933, 0.862013, 0.899353, 0.930803, 0.957963, 1.06726, 1.16593, 1.35836, 3.10884");
+                    index_2 ("0.0005, 0.00232079, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.186559, 0.232079, 0.443364, 0.654649, 1.07722, 5");
+                    values ("0.0653685, 0.0679909, 0.0770927, 0.0851347, 0.0917377, 0.0978167, 0.103076, 0.126357, 0.147466, 0.168361, 0.188405, 0.283173, 0.376881, 0.56529, 2.31628", \
+                            "0.0720737, 0.0747148, 0.0838747, 0.0918368, 0.0984848, 0.104494, 0.109965, 0.133107, 0.154356, 0.175118, 0.195362, 0.289923, 0.383996, 0.571753, 2.32184", \
+                            "0.0928682, 0.0955132, 0.104647, 0.112514, 0.119178, 0.125143, 0.130744, 0.153812, 0.175154, 0.195857, 0.216413, 0.310832, 0.405121, 0.593592, 2.34231", \
+                            "0.121828, 0.124582, 0.133887, 0.141896, 0.14858, 0.154608, 0.160189, 0.183389, 0.204755, 0.225492, 0.245976, 0.34048, 0.434695, 0.622895, 2.36933", \
+                            "0.134165, 0.137024, 0.146788, 0.155191, 0.162095, 0.168211, 0.173859, 0.197202, 0.218622, 0.239339, 0.259863, 0.35435, 0.448596, 0.637042, 2.38546", \
+                            "0.145343, 0.148334, 0.15857, 0.167172, 0.174294, 0.180603, 0.186508, 0.210067, 0.231575, 0.252296, 0.272952, 0.367304, 0.46158, 0.650161, 2.39809", \
+                            "0.195738, 0.199192, 0.211184, 0.221444, 0.229513, 0.236714, 0.242996, 0.26848, 0.290866, 0.311971, 0.333064, 0.42749, 0.521701, 0.710257, 2.45973", \
+                            "0.216245, 0.219941, 0.232661, 0.243383, 0.252145, 0.259592, 0.26631, 0.292402, 0.315155, 0.336416, 0.35728, 0.452321, 0.54657, 0.73474, 2.48447", \
+                            "0.235013, 0.238816, 0.252229, 0.263366, 0.27256, 0.280395, 0.287057, 0.314213, 0.337331, 0.358765, 0.380078, 0.474762, 0.569302, 0.757692, 2.50725", \
+                            "0.281761, 0.285851, 0.300191, 0.312951, 0.322821, 0.331591, 0.339351, 0.368261, 0.392371, 0.414331, 0.435551, 0.530731, 0.625211, 0.813801, 2.56339", \
+                            "0.322879, 0.327289, 0.342909, 0.355999, 0.366649, 0.376239, 0.384509, 0.415459, 0.440469, 0.463079, 0.485099, 0.580109, 0.674469, 0.863409, 2.61199", \
+                            "0.360697, 0.365227, 0.381157, 0.395447, 0.406717, 0.417027, 0.425687, 0.458497, 0.484567, 0.507617, 0.529517, 0.625467, 0.719837, 0.908087, 2.65809", \
+                            "0.396085, 0.400825, 0.417315, 0.432405, 0.444525, 0.454825, 0.463105, 0.498385, 0.525575, 0.549255, 0.572135, 0.668075, 0.762485, 0.951205, 2.70013", \
+                            "0.487572, 0.492892, 0.510742, 0.527362, 0.540192, 0.552312, 0.562352, 0.600692, 0.630442, 0.656402, 0.679852, 0.778662, 0.873582, 1.0616, 2.81157", \
+                            "0.571379, 0.576799, 0.596749, 0.613819, 0.628119, 0.640519, 0.650119, 0.693359, 0.725579, 0.753619, 0.778439, 0.880199, 0.976139, 1.16577, 2.91484", \
+                            "0.650156, 0.655666, 0.675926, 0.694696, 0.709886, 0.723426, 0.735116, 0.779816, 0.814886, 0.844646, 0.870746, 0.975866, 1.07308, 1.26276, 3.01369", \
+                            "0.725533, 0.731283, 0.751933, 0.772073, 0.787843, 0.802143, 0.812933, 0.862013, 0.899353, 0.930803, 0.957963, 1.06726, 1.16593, 1.35836, 3.10884");
                 }
-                fall_transition ("del_1_17_20") {
+                fall_transition ("del_1_17_15") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.187548, 0.223607, 0.426784, 0.528373, 0.629961, 0.916163, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 4.19369, 5");
-                    index_2 ("0.0005, 0.0014104, 0.00186559, 0.00232079, 0.00443364, 0.00654649, 0.00865935, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.186559, 0.232079, 0.443364, 0.654649, 1.07722, 5");
-                    values ("0.0119157, 0.0128793, 0.0133172, 0.0138334, 0.015578, 0.0172024, 0.0186149, 0.0202059, 0.026034, 0.031737, 0.037002, 0.042584, 0.067428, 0.093008, 0.118991, 0.145489, 0.269936, 0.395502, 0.646959, 2.98124", \
-                            "0.011932, 0.012913, 0.013356, 0.013808, 0.015597, 0.017287, 0.018625, 0.020273, 0.026066, 0.031749, 0.037015, 0.042625, 0.067397, 0.092988, 0.119, 0.14553, 0.269958, 0.395507, 0.646921, 2.98115", \
-                            "0.011961, 0.013049, 0.013343, 0.013923, 0.01571, 0.017419, 0.018761, 0.020523, 0.026166, 0.031843, 0.037133, 0.043165, 0.067509, 0.092995, 0.118984, 0.145619, 0.269929, 0.395527, 0.64693, 2.9812", \
-                            "0.013551, 0.014593, 0.014868, 0.015538, 0.01715, 0.018743, 0.020012, 0.021784, 0.027229, 0.032758, 0.037851, 0.044175, 0.067846, 0.093391, 0.119138, 0.145579, 0.269968, 0.395554, 0.64704, 2.98133", \
-                            "0.014952, 0.016039, 0.016304, 0.016787, 0.018716, 0.020285, 0.02155, 0.02284, 0.028764, 0.03436, 0.039023, 0.044202, 0.068476, 0.093736, 0.119356, 0.145657, 0.269996, 0.39558, 0.646933, 2.98122", \
-                            "0.015964, 0.017091, 0.017622, 0.018192, 0.020054, 0.021817, 0.022937, 0.02568, 0.030305, 0.035384, 0.040436, 0.046716, 0.069485, 0.094354, 0.119735, 0.146182, 0.270055, 0.395591, 0.646991, 2.98133", \
-                            "0.021787, 0.023043, 0.023397, 0.024061, 0.026103, 0.028549, 0.029472, 0.032076, 0.037481, 0.043649, 0.047274, 0.054091, 0.075108, 0.099073, 0.123554, 0.149598, 0.271335, 0.396014, 0.647069, 2.98134", \
-                            "0.024245, 0.025396, 0.025908, 0.026248, 0.029025, 0.031318, 0.032221, 0.034021, 0.040703, 0.046462, 0.050708, 0.055526, 0.077774, 0.101625, 0.125272, 0.150651, 0.272222, 0.396699, 0.647187, 2.98142", \
-                            "0.026125, 0.027575, 0.028023, 0.028574, 0.030903, 0.033518, 0.034633, 0.038328, 0.043464, 0.049572, 0.053497, 0.060293, 0.080395, 0.103631, 0.126906, 0.15321, 0.273066, 0.397119, 0.64797, 2.98128", \
-                            "0.03129, 0.03277, 0.03338, 0.03367, 0.03637, 0.03877, 0.0405, 0.04276, 0.05014, 0.05684, 0.0608, 0.06587, 0.08742, 0.1097, 0.13147, 0.15597, 0.27504, 0.39888, 0.64863, 2.98142", \
-                            "0.03636, 0.03739, 0.03788, 0.03909, 0.04128, 0.0443, 0.04535, 0.04913, 0.05583, 0.06234, 0.06699, 0.0758, 0.09333, 0.11483, 0.13615, 0.16284, 0.27684, 0.40002, 0.64954, 2.98149", \
-                            "0.03966, 0.04138, 0.04147, 0.04279, 0.04531, 0.04876, 0.04943, 0.05154, 0.05999, 0.06744, 0.0724, 0.07749, 0.09946, 0.12143, 0.14074, 0.16356, 0.27881, 0.40115, 0.6501, 2.98169", \
-                            "0.04336, 0.04514, 0.04543, 0.04698, 0.04926, 0.05254, 0.05371, 0.05977, 0.06521, 0.07399, 0.07752, 0.08871, 0.10533, 0.12642, 0.14549, 0.17065, 0.2811, 0.40231, 0.65177, 2.98217", \
-                            "0.05346, 0.05518, 0.05483, 0.05585, 0.0585, 0.06191, 0.06403, 0.06649, 0.07582, 0.08378, 0.0895, 0.09605, 0.11915, 0.14198, 0.1587, 0.18014, 0.28878, 0.40788, 0.65309, 2.98327", \
-                            "0.06214, 0.06418, 0.06341, 0.06646, 0.06778, 0.0713, 0.0721, 0.07691, 0.08609, 0.09627, 0.10051, 0.11799, 0.13281, 0.15613, 0.17159, 0.20099, 0.29766, 0.41455, 0.65756, 2.98435", \
-                            "0.06954, 0.07256, 0.07147, 0.07189, 0.07704, 0.08114, 0.08044, 0.08404, 0.09583, 0.10493, 0.11027, 0.11859, 0.14474, 0.16835, 0.18459, 0.20522, 0.30788, 0.42281, 0.66169, 2.98531", \
-                            "0.07581, 0.07747, 0.07913, 0.08132, 0.08236, 0.08827, 0.08839, 0.09898, 0.10461, 0.11425, 0.11995, 0.14121, 0.15595, 0.18075, 0.19753, 0.2284, 0.3187, 0.43095, 0.67074, 2.9865");
+                    index_2 ("0.0005, 0.00232079, 0.0107722, 0.0205791, 0.0303861, 0.0401931, 0.05, 0.0955198, 0.14104, 0.186559, 0.232079, 0.443364, 0.654649, 1.07722, 5");
+                    values ("0.0119157, 0.0138334, 0.0202059, 0.026034, 0.031737, 0.037002, 0.042584, 0.067428, 0.093008, 0.118991, 0.145489, 0.269936, 0.395502, 0.646959, 2.98124", \
+                            "0.011932, 0.013808, 0.020273, 0.026066, 0.031749, 0.037015, 0.042625, 0.067397, 0.092988, 0.119, 0.14553, 0.269958, 0.395507, 0.646921, 2.98115", \
+                            "0.011961, 0.013923, 0.020523, 0.026166, 0.031843, 0.037133, 0.043165, 0.067509, 0.092995, 0.118984, 0.145619, 0.269929, 0.395527, 0.64693, 2.9812", \
+                            "0.013551, 0.015538, 0.021784, 0.027229, 0.032758, 0.037851, 0.044175, 0.067846, 0.093391, 0.119138, 0.145579, 0.269968, 0.395554, 0.64704, 2.98133", \
+                            "0.014952, 0.016895, 0.022981, 0.028772, 0.03437, 0.039023, 0.044202, 0.068476, 0.093736, 0.119356, 0.145657, 0.269996, 0.39558, 0.646933, 2.98122", \
+                            "0.015964, 0.018192, 0.02568, 0.030305, 0.035384, 0.040436, 0.046716, 0.069485, 0.094354, 0.119735, 0.146182, 0.270055, 0.395591, 0.646991, 2.98133", \
+                            "0.021787, 0.024061, 0.032076, 0.037481, 0.043649, 0.047274, 0.054091, 0.075108, 0.099073, 0.123554, 0.149598, 0.271335, 0.396014, 0.647069, 2.98134", \
+                            "0.024245, 0.026748, 0.034985, 0.040675, 0.04647, 0.05071, 0.055522, 0.077774, 0.101626, 0.125272, 0.150651, 0.272222, 0.396699, 0.647187, 2.98142", \
+                            "0.026125, 0.028574, 0.038328, 0.043464, 0.049572, 0.053497, 0.060293, 0.080395, 0.103631, 0.126906, 0.15321, 0.273066, 0.397119, 0.64797, 2.98128", \
+                            "0.03129, 0.03409, 0.04432, 0.05002, 0.05676, 0.06078, 0.06587, 0.08742, 0.1097, 0.13147, 0.15597, 0.27504, 0.39888, 0.64863, 2.98142", \
+                            "0.03636, 0.03909, 0.04913, 0.05583, 0.06234, 0.06699, 0.0758, 0.09333, 0.11483, 0.13615, 0.16284, 0.27684, 0.40002, 0.64954, 2.98149", \
+                            "0.03966, 0.04297, 0.05491, 0.06043, 0.06689, 0.07242, 0.07745, 0.09946, 0.12143, 0.14074, 0.16356, 0.27881, 0.40115, 0.6501, 2.98169", \
+                            "0.04336, 0.04698, 0.05977, 0.06521, 0.07399, 0.07752, 0.08871, 0.10533, 0.12642, 0.14549, 0.17065, 0.2811, 0.40231, 0.65177, 2.98217", \
+                            "0.05346, 0.0576, 0.07139, 0.0758, 0.08383, 0.08946, 0.09607, 0.11915, 0.14198, 0.1587, 0.18014, 0.28878, 0.40788, 0.65309, 2.98327", \
+                            "0.06214, 0.06646, 0.07691, 0.08609, 0.09627, 0.10051, 0.11799, 0.13281, 0.15613, 0.17159, 0.20099, 0.29766, 0.41455, 0.65756, 2.98435", \
+                            "0.06954, 0.07327, 0.0912, 0.09553, 0.10483, 0.11031, 0.11851, 0.14474, 0.16834, 0.18459, 0.20522, 0.30788, 0.42281, 0.66169, 2.98531", \
+                            "0.07581, 0.08132, 0.09898, 0.10461, 0.11425, 0.11995, 0.14121, 0.15595, 0.18075, 0.19753, 0.2284, 0.3187, 0.43095, 0.67074, 2.9865");
                 }
             }
         }

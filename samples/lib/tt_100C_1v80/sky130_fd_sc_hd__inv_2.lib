@@ -36,16 +36,16 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("del_1_11_12") {
+    lu_table_template ("del_1_10_12") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
     }
-    lu_table_template ("del_1_15_18") {
+    lu_table_template ("del_1_14_18") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18");
     }
     lu_table_template ("driver_waveform_template") {
@@ -114,8 +114,8 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_11_12") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
+                cell_rise ("del_1_10_12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00148578, 0.00295043, 0.00441507, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
                     values ("0.0139899, 0.017957, 0.0235667, 0.0289508, 0.0443267, 0.0593197, 0.103265, 0.146937, 0.276436, 0.405813, 0.791102, 1.17616", \
                             "0.0193873, 0.0229967, 0.0283373, 0.0336201, 0.0490108, 0.0641102, 0.108307, 0.152139, 0.281813, 0.411236, 0.795719, 1.18097", \
@@ -126,11 +126,10 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
                             "0.0580358, 0.0713188, 0.0873708, 0.10088, 0.132876, 0.158085, 0.214955, 0.259709, 0.389246, 0.51894, 0.904241, 1.28926", \
                             "0.0765465, 0.0927455, 0.112494, 0.12932, 0.169964, 0.20255, 0.276555, 0.333398, 0.467045, 0.596338, 0.981258, 1.36626", \
                             "0.0934152, 0.111866, 0.134412, 0.153699, 0.200726, 0.238935, 0.326729, 0.394447, 0.545414, 0.674294, 1.05863, 1.44344", \
-                            "0.129247, 0.151647, 0.179127, 0.202697, 0.260577, 0.308217, 0.420207, 0.508007, 0.704217, 0.853927, 1.23805, 1.62216", \
                             "0.16289, 0.18822, 0.2195, 0.2464, 0.31253, 0.36726, 0.49724, 0.60061, 0.83396, 1.01205, 1.41859, 1.80173");
                 }
-                rise_transition ("del_1_11_12") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
+                rise_transition ("del_1_10_12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00148578, 0.00295043, 0.00441507, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
                     values ("0.0084042, 0.0132218, 0.020379, 0.0275297, 0.0487693, 0.0700065, 0.133101, 0.196178, 0.383655, 0.57112, 1.12815, 1.68526", \
                             "0.0099511, 0.0137595, 0.0203808, 0.0275324, 0.0487728, 0.0700092, 0.133097, 0.196181, 0.383658, 0.571111, 1.12819, 1.68526", \
@@ -141,15 +140,13 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
                             "0.040146, 0.050369, 0.062512, 0.072506, 0.095492, 0.113484, 0.158654, 0.209939, 0.384143, 0.571103, 1.12819, 1.68526", \
                             "0.054211, 0.066586, 0.081852, 0.094738, 0.124953, 0.148411, 0.201103, 0.245192, 0.399326, 0.573908, 1.12821, 1.68528", \
                             "0.067093, 0.081027, 0.098368, 0.113318, 0.149085, 0.177373, 0.240003, 0.288391, 0.427612, 0.589744, 1.12824, 1.68527", \
-                            "0.09504, 0.11128, 0.13201, 0.15013, 0.19494, 0.23152, 0.3141, 0.37665, 0.51771, 0.65721, 1.14437, 1.68528", \
                             "0.12172, 0.13946, 0.16261, 0.18302, 0.23403, 0.2765, 0.37492, 0.45031, 0.61571, 0.74805, 1.19288, 1.70176");
                 }
-                cell_fall ("del_1_15_18") {
-                    index_1 ("0.01, 0.0230506, 0.0380918, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+                cell_fall ("del_1_14_18") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
                     index_2 ("0.0005, 0.00099289, 0.00148578, 0.0022181, 0.00295043, 0.00368275, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0195861, 0.0260526, 0.0389856, 0.0582012, 0.0774168, 0.115848, 0.230048, 0.344248");
                     values ("0.00988287, 0.0109682, 0.0120174, 0.0135208, 0.0149753, 0.016396, 0.0177918, 0.0218509, 0.0258364, 0.033713, 0.0453263, 0.0568952, 0.0799867, 0.114242, 0.14846, 0.216932, 0.420473, 0.624095", \
                             "0.012927, 0.014514, 0.0159147, 0.0177543, 0.0193747, 0.0207936, 0.0221961, 0.0262941, 0.0303201, 0.0382587, 0.0499292, 0.0615342, 0.0846702, 0.118978, 0.153248, 0.221737, 0.425162, 0.628504", \
-                            "0.0147929, 0.0168565, 0.0186844, 0.021092, 0.0232306, 0.0251691, 0.0269535, 0.0316129, 0.0356424, 0.0435931, 0.0552899, 0.0669159, 0.0900819, 0.124419, 0.158709, 0.227242, 0.430707, 0.633957", \
                             "0.0159623, 0.0184106, 0.0205831, 0.0234518, 0.0260054, 0.0283243, 0.030461, 0.0360366, 0.0408196, 0.0490116, 0.0607036, 0.0723356, 0.0955126, 0.129867, 0.16417, 0.232722, 0.436251, 0.639645", \
                             "0.0173685, 0.0205185, 0.0233225, 0.0270335, 0.0303505, 0.0333735, 0.0361625, 0.0434615, 0.0497265, 0.0603525, 0.0733535, 0.0849585, 0.108119, 0.142472, 0.176782, 0.245348, 0.448958, 0.65246", \
                             "0.0178103, 0.0215293, 0.0248403, 0.0292263, 0.0331543, 0.0367363, 0.0400503, 0.0487423, 0.0562213, 0.0689123, 0.0844243, 0.0975533, 0.12083, 0.155146, 0.189443, 0.258, 0.461635, 0.665178", \
@@ -163,12 +160,11 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
                             "-0.0388715, -0.0275915, -0.0174515, -0.00389146, 0.00834854, 0.0195685, 0.0300285, 0.0576885, 0.0817985, 0.123269, 0.174749, 0.218759, 0.293369, 0.384529, 0.461549, 0.590499, 0.876959, 1.0958", \
                             "-0.05224, -0.04027, -0.02946, -0.01497, -0.00187, 0.01017, 0.02138, 0.05109, 0.07701, 0.1216, 0.17703, 0.22446, 0.30492, 0.40335, 0.48659, 0.62615, 0.93636, 1.17272");
                 }
-                fall_transition ("del_1_15_18") {
-                    index_1 ("0.01, 0.0230506, 0.0380918, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+                fall_transition ("del_1_14_18") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
                     index_2 ("0.0005, 0.00099289, 0.00148578, 0.0022181, 0.00295043, 0.00368275, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0195861, 0.0260526, 0.0389856, 0.0582012, 0.0774168, 0.115848, 0.230048, 0.344248");
                     values ("0.0039269, 0.0050458, 0.0062177, 0.0079584, 0.0097015, 0.0114442, 0.0131888, 0.0183677, 0.023548, 0.0339088, 0.0492965, 0.0646881, 0.095475, 0.141218, 0.186947, 0.278438, 0.55027, 0.822083", \
                             "0.0063487, 0.0074394, 0.0083144, 0.0095186, 0.0108632, 0.0122966, 0.0138081, 0.0185389, 0.0235503, 0.033912, 0.0493008, 0.0646907, 0.0954797, 0.141207, 0.186945, 0.278425, 0.550266, 0.822098", \
-                            "0.008591, 0.0099638, 0.0111737, 0.0127919, 0.014249, 0.0155418, 0.0167234, 0.0206429, 0.02499, 0.0343696, 0.0493029, 0.0646944, 0.0954837, 0.141208, 0.186953, 0.278437, 0.550274, 0.822079", \
                             "0.0105941, 0.0122285, 0.0136539, 0.0155365, 0.0172273, 0.0187722, 0.0202254, 0.0239886, 0.0277453, 0.036219, 0.050057, 0.064798, 0.095486, 0.141209, 0.186957, 0.278416, 0.550265, 0.82211", \
                             "0.014639, 0.016773, 0.018632, 0.021064, 0.023212, 0.025172, 0.026988, 0.031779, 0.035995, 0.04334, 0.055058, 0.068066, 0.096319, 0.141213, 0.186964, 0.278421, 0.550236, 0.822112", \
                             "0.018236, 0.020769, 0.022978, 0.025866, 0.02842, 0.03074, 0.032877, 0.038482, 0.043362, 0.051821, 0.062625, 0.074182, 0.100028, 0.142176, 0.186956, 0.278444, 0.550262, 0.822092", \

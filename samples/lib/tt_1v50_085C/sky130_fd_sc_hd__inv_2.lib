@@ -42,11 +42,11 @@ library ("sky130_fd_sc_hd__inv_2__tt_1v50_085C") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
     }
-    lu_table_template ("del_1_12_15") {
+    lu_table_template ("del_1_12_14") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -144,37 +144,37 @@ library ("sky130_fd_sc_hd__inv_2__tt_1v50_085C") {
                             "0.12742, 0.14107, 0.15281, 0.18069, 0.2022, 0.24895, 0.2833, 0.35859, 0.41677, 0.6001, 0.8246, 2.36198", \
                             "0.15887, 0.17546, 0.18987, 0.22456, 0.25173, 0.31035, 0.35317, 0.4442, 0.51288, 0.67978, 0.8793, 2.36242");
                 }
-                cell_fall ("del_1_12_15") {
+                cell_fall ("del_1_12_14") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
-                    index_2 ("0.0005, 0.00099289, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
-                    values ("0.0119826, 0.0133424, 0.0146375, 0.0164775, 0.0182509, 0.0216844, 0.0266522, 0.0315488, 0.0412581, 0.0699255, 0.0985127, 0.183284, 0.268109, 0.520492, 0.772839", \
-                            "0.0169369, 0.0185622, 0.019922, 0.0217672, 0.0235645, 0.0270571, 0.0320977, 0.0370468, 0.0468223, 0.0755762, 0.104206, 0.189133, 0.273963, 0.525929, 0.777812", \
-                            "0.0243185, 0.0269369, 0.0292318, 0.0322195, 0.0348497, 0.0393846, 0.0449766, 0.0499486, 0.0597776, 0.0886316, 0.117312, 0.202339, 0.287261, 0.53939, 0.7913", \
-                            "0.0301085, 0.0336255, 0.0366975, 0.0407005, 0.0442245, 0.0503055, 0.0578205, 0.0641935, 0.0749035, 0.103759, 0.132461, 0.217527, 0.302471, 0.554751, 0.806859", \
-                            "0.0344873, 0.0387853, 0.0425333, 0.0474083, 0.0516953, 0.0590813, 0.0682063, 0.0759413, 0.0889123, 0.118977, 0.147665, 0.232734, 0.31769, 0.570031, 0.822218", \
-                            "0.0416096, 0.0474886, 0.0525936, 0.0592096, 0.0650086, 0.0749756, 0.0872446, 0.0976216, 0.114954, 0.153296, 0.182909, 0.267874, 0.352815, 0.605187, 0.85745", \
-                            "0.0462628, 0.0535308, 0.0598328, 0.0679808, 0.0751078, 0.0873218, 0.102311, 0.114953, 0.13603, 0.182413, 0.217404, 0.303139, 0.388014, 0.640342, 0.892611", \
-                            "0.0518265, 0.0618915, 0.0706015, 0.0818295, 0.0916285, 0.10836, 0.128784, 0.145941, 0.174391, 0.236528, 0.283066, 0.384815, 0.469463, 0.721507, 0.973687", \
-                            "0.0532662, 0.0657252, 0.0765102, 0.0904242, 0.102549, 0.123233, 0.148428, 0.169518, 0.204387, 0.280134, 0.336509, 0.459154, 0.551304, 0.802864, 1.0549", \
-                            "0.0519416, 0.0668316, 0.0797316, 0.0963866, 0.110915, 0.135691, 0.16584, 0.191054, 0.232628, 0.322446, 0.389026, 0.533056, 0.640676, 0.896906, 1.14875", \
-                            "0.0485551, 0.0655861, 0.0803751, 0.0994971, 0.116207, 0.144697, 0.179387, 0.208367, 0.256097, 0.358887, 0.434787, 0.598347, 0.720007, 0.991207, 1.24264", \
-                            "0.03787, 0.05859, 0.07666, 0.1001, 0.12063, 0.15575, 0.19859, 0.23438, 0.2933, 0.41975, 0.51252, 0.71134, 0.85833, 1.17776, 1.43102");
+                    index_2 ("0.0005, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
+                    values ("0.0119826, 0.0146375, 0.0164775, 0.0182509, 0.0216844, 0.0266522, 0.0315488, 0.0412581, 0.0699255, 0.0985127, 0.183284, 0.268109, 0.520492, 0.772839", \
+                            "0.0169369, 0.019922, 0.0217672, 0.0235645, 0.0270571, 0.0320977, 0.0370468, 0.0468223, 0.0755762, 0.104206, 0.189133, 0.273963, 0.525929, 0.777812", \
+                            "0.0243185, 0.0292318, 0.0322195, 0.0348497, 0.0393846, 0.0449766, 0.0499486, 0.0597776, 0.0886316, 0.117312, 0.202339, 0.287261, 0.53939, 0.7913", \
+                            "0.0301085, 0.0366975, 0.0407005, 0.0442245, 0.0503055, 0.0578205, 0.0641935, 0.0749035, 0.103759, 0.132461, 0.217527, 0.302471, 0.554751, 0.806859", \
+                            "0.0344873, 0.0425333, 0.0474083, 0.0516953, 0.0590813, 0.0682063, 0.0759413, 0.0889123, 0.118977, 0.147665, 0.232734, 0.31769, 0.570031, 0.822218", \
+                            "0.0416096, 0.0525936, 0.0592096, 0.0650086, 0.0749756, 0.0872446, 0.0976216, 0.114954, 0.153296, 0.182909, 0.267874, 0.352815, 0.605187, 0.85745", \
+                            "0.0462628, 0.0598328, 0.0679808, 0.0751078, 0.0873218, 0.102311, 0.114953, 0.13603, 0.182413, 0.217404, 0.303139, 0.388014, 0.640342, 0.892611", \
+                            "0.0518265, 0.0706015, 0.0818295, 0.0916285, 0.10836, 0.128784, 0.145941, 0.174391, 0.236528, 0.283066, 0.384815, 0.469463, 0.721507, 0.973687", \
+                            "0.0532662, 0.0765102, 0.0904242, 0.102549, 0.123233, 0.148428, 0.169518, 0.204387, 0.280134, 0.336509, 0.459154, 0.551304, 0.802864, 1.0549", \
+                            "0.0519416, 0.0797276, 0.0963866, 0.110915, 0.135691, 0.16584, 0.191054, 0.232628, 0.322446, 0.389026, 0.533056, 0.640676, 0.896906, 1.14875", \
+                            "0.0485551, 0.0803751, 0.0994971, 0.116207, 0.144697, 0.179387, 0.208367, 0.256097, 0.358887, 0.434787, 0.598347, 0.720007, 0.991207, 1.24264", \
+                            "0.03787, 0.07666, 0.1001, 0.12063, 0.15575, 0.19859, 0.23438, 0.2933, 0.41975, 0.51252, 0.71134, 0.85833, 1.17776, 1.43102");
                 }
-                fall_transition ("del_1_12_15") {
+                fall_transition ("del_1_12_14") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
-                    index_2 ("0.0005, 0.00099289, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
-                    values ("0.0048065, 0.0062447, 0.0076978, 0.0098585, 0.0120171, 0.01634, 0.0227593, 0.0291812, 0.0420195, 0.080178, 0.118331, 0.231727, 0.345114, 0.682056, 1.01897", \
-                            "0.0062882, 0.0072882, 0.0084194, 0.0102519, 0.012201, 0.0163465, 0.0227617, 0.029184, 0.0420256, 0.0801737, 0.118335, 0.231711, 0.34511, 0.682058, 1.01898", \
-                            "0.010842, 0.0124337, 0.013855, 0.0157292, 0.0174286, 0.0203715, 0.0252816, 0.0307189, 0.042452, 0.080183, 0.118349, 0.231722, 0.345117, 0.68206, 1.01895", \
-                            "0.015418, 0.017473, 0.019286, 0.021653, 0.02378, 0.027523, 0.03234, 0.036645, 0.04651, 0.080758, 0.118362, 0.231732, 0.345108, 0.682049, 1.01898", \
-                            "0.019614, 0.022089, 0.024245, 0.027048, 0.02953, 0.03389, 0.039464, 0.044323, 0.053026, 0.083852, 0.119081, 0.231742, 0.34514, 0.682016, 1.019", \
-                            "0.028515, 0.031818, 0.034656, 0.038303, 0.041515, 0.047094, 0.054091, 0.060189, 0.070707, 0.096983, 0.127362, 0.232099, 0.345169, 0.682032, 1.01899", \
-                            "0.036699, 0.040743, 0.044177, 0.048573, 0.052413, 0.059015, 0.067252, 0.07437, 0.086587, 0.114899, 0.141182, 0.23697, 0.345407, 0.682087, 1.01902", \
-                            "0.053949, 0.059498, 0.064174, 0.070091, 0.075191, 0.083861, 0.094512, 0.103597, 0.119088, 0.154561, 0.182675, 0.26246, 0.358248, 0.682092, 1.0191", \
-                            "0.069708, 0.076609, 0.082399, 0.089679, 0.095922, 0.106447, 0.119212, 0.129997, 0.14825, 0.189687, 0.222424, 0.299527, 0.38435, 0.68594, 1.01912", \
-                            "0.086665, 0.094967, 0.101933, 0.110671, 0.11814, 0.130612, 0.145674, 0.158276, 0.179343, 0.226884, 0.263964, 0.34934, 0.42449, 0.70269, 1.02061", \
-                            "0.102658, 0.112225, 0.120292, 0.130405, 0.139012, 0.153397, 0.170593, 0.1849, 0.20867, 0.26165, 0.30283, 0.39712, 0.47233, 0.72885, 1.03177", \
-                            "0.13259, 0.14442, 0.15446, 0.16706, 0.17785, 0.19575, 0.217, 0.23455, 0.2633, 0.32628, 0.37467, 0.48459, 0.57145, 0.80044, 1.07562");
+                    index_2 ("0.0005, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
+                    values ("0.0048065, 0.0076978, 0.0098585, 0.0120171, 0.01634, 0.0227593, 0.0291812, 0.0420195, 0.080178, 0.118331, 0.231727, 0.345114, 0.682056, 1.01897", \
+                            "0.0062882, 0.0084194, 0.0102519, 0.012201, 0.0163465, 0.0227617, 0.029184, 0.0420256, 0.0801737, 0.118335, 0.231711, 0.34511, 0.682058, 1.01898", \
+                            "0.010842, 0.013855, 0.0157292, 0.0174286, 0.0203715, 0.0252816, 0.0307189, 0.042452, 0.080183, 0.118349, 0.231722, 0.345117, 0.68206, 1.01895", \
+                            "0.015418, 0.019286, 0.021653, 0.02378, 0.027523, 0.03234, 0.036645, 0.04651, 0.080758, 0.118362, 0.231732, 0.345108, 0.682049, 1.01898", \
+                            "0.019614, 0.024245, 0.027048, 0.02953, 0.03389, 0.039464, 0.044323, 0.053026, 0.083852, 0.119081, 0.231742, 0.34514, 0.682016, 1.019", \
+                            "0.028515, 0.034656, 0.038303, 0.041515, 0.047094, 0.054091, 0.060189, 0.070707, 0.096983, 0.127362, 0.232099, 0.345169, 0.682032, 1.01899", \
+                            "0.036699, 0.044177, 0.048573, 0.052413, 0.059015, 0.067252, 0.07437, 0.086587, 0.114899, 0.141182, 0.23697, 0.345407, 0.682087, 1.01902", \
+                            "0.053949, 0.064174, 0.070091, 0.075191, 0.083861, 0.094512, 0.103597, 0.119088, 0.154561, 0.182675, 0.26246, 0.358248, 0.682092, 1.0191", \
+                            "0.069708, 0.082399, 0.089679, 0.095922, 0.106447, 0.119212, 0.129997, 0.14825, 0.189687, 0.222424, 0.299527, 0.38435, 0.68594, 1.01912", \
+                            "0.086665, 0.101932, 0.110671, 0.11814, 0.130612, 0.145674, 0.158276, 0.179343, 0.226884, 0.263964, 0.34934, 0.42449, 0.70269, 1.02061", \
+                            "0.102658, 0.120292, 0.130405, 0.139012, 0.153397, 0.170593, 0.1849, 0.20867, 0.26165, 0.30283, 0.39712, 0.47233, 0.72885, 1.03177", \
+                            "0.13259, 0.15446, 0.16706, 0.17785, 0.19575, 0.217, 0.23455, 0.2633, 0.32628, 0.37467, 0.48459, 0.57145, 0.80044, 1.07562");
                 }
             }
         }

@@ -1,0 +1,195 @@
+=============
+Design review
+=============
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a case that failed in the plan, the fix that was made, and the test or run
+of this project that covers it. A row whose part is not built yet names the part that will carry
+its test; that part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The kit's two ``_ccsnoise`` files declare the plain corner, the kit spells corners with
+       temperature first (``tt_100C_1v80``), and the reference corner is itself shipped; a strict
+       name check stopped every ``char`` run.
+     - high
+     - Corner tokens are known by their unit letter in either order; suffixed files are variants
+       of their corner, kept once by process, supply and temperature; a shipped corner runs as a
+       reference corner.
+     - ``CornerName.*``, ``KitFolder.VariantsCollapse``, ``NearestCorner.*`` (unequal distances
+       in both orders, tie), ``KitFolder.WrongKitName`` (``nokit``); CI stage
+       ``char-tt_100C_1v80``.
+   * - R2
+     - ebufn_2 A to Z with the Z pin capacitance taken off the index load gives 80.3 ps against
+       115.4 ps with the index load itself.
+     - high
+     - The deck load at index value C is C itself (built for every cell in ``cell_arc.sp``).
+     - The ebufn_2 one-point second simulation comes with ebufn_2
+       (``project:char:load_rule_check``).
+   * - R3
+     - The ebufn_2 enable arc with a 10 kohm keeper settles Z at 44.5% or 20.4% of the swing, so
+       its measures never fire.
+     - high
+     - Z is set to the opposite rail by a switch that opens 1 ns before TE_B moves.
+     - Enable deck test with ebufn_2 (``project:char:three_state_arcs``).
+   * - R4
+     - A damped switch-factor update diverges where c_c is large against the net's own
+       capacitance (step gain about -6 at 7 fF to ground).
+     - high
+     - S solved as a root; see also review case S4 below.
+     - Two-line solver test with the bus (``project:bus:switch_factor_solver``).
+   * - R5
+     - A second ``read_spef`` in one OpenSTA session replaced the first, so a victim timed with no
+       wire.
+     - high
+     - One OpenSTA session per victim and edge; an unannotated victim fails the case.
+     - With ``check`` (``project:check:command``).
+   * - R6
+     - One slow SPEF for both victim edges plays the falling edge back 10.6% high.
+     - high
+     - Fast and slow SPEF per victim and per edge.
+     - With the decoupled SPEF writer (``project:bus:decoupled_spef``).
+   * - R7
+     - With c_c read 1000 times too large, a stop time taken from the previous point ends the run
+       before the victim crosses, so the fault is caught by a crash.
+     - high
+     - Every bus run takes its stop time from an Elmore estimate of its own network.
+     - The fault's entry with the bus (``project:faults:coupling_unit``).
+   * - R8
+     - The plan's CI budget counted a model load per point batch and per solver iteration, over
+       150 minutes on two cores.
+     - high
+     - Persistent ``ngspice -p`` sessions that run many points on one loaded circuit.
+     - ``Session.RunsPointsOnOneLoadedCircuit``, ``Pool.*``; CI prints each stage's time
+       (datasheet section 7).
+   * - R9
+     - Refinement in log axes at geometric midpoints misses OpenSTA's linear interpolation by 30%
+       on buf_8, so every table filled its load axis.
+     - medium
+     - Interpolation linear in the index values at arithmetic midpoints; later levels only beside
+       inserted points.
+     - ``Table.*`` (off the grid in both axes, last interval, nine unequal values),
+       ``Refine.*``.
+   * - R10
+     - Filling both mux2i_1 S groups from the slowest of both states puts a 87.8 ps delay where
+       the S rise completes in 45.3 ps.
+     - medium
+     - States are classed by the sense they give, and each kit group is filled only from states
+       of its own sense.
+     - ``SideStates.MuxSelectHasOneStateOfEachSense``, ``ArcPlan.InverterEdges``; mux2i_1 itself
+       comes with the multi-input drivers.
+   * - R11
+     - The disable arc at 0.01 ns and 0.1346 pF stops at 2.8 ns, before Z settles (6.2 ns).
+     - medium
+     - Stop time at least the ramp plus 7 times the fixture's RC for three-state arcs.
+     - With ebufn_2 (``project:char:three_state_arcs``).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised the cases below; nothing was simulated
+for them. Each is entered as the plan stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - S1
+     - No delay pattern has both neighbours faster than the victim, so the slow SPEF is picked
+       from patterns reaching c_g + 4.25 c_c while a real bus reaches c_g + 6 c_c, and the
+       dropped-slew fault moves the capacitance by about 5% only.
+     - high
+     - Patterns with both neighbours faster and both slower join the fast and slow choice, and
+       the dropped-slew fault is held to them.
+     - Not built; the rule stands in ``project:bus:coupled_benches`` and
+       ``project:faults:neighbour_slew``.
+   * - S2
+     - Skew set at the buf_8 inputs hardly changes the wire slews, so S stays near its Boolean
+       value and the skew patterns measure nothing new.
+     - high
+     - Skew defined and checked as the slew ratio on the wires, driver outputs aligned at their
+       threshold crossings, and a case fails when the ratio is not reached.
+     - Not built; the rule stands in ``project:bus:coupled_benches``.
+   * - S3
+     - A disable delay timed by Z moving 10% through a pull resistance needs about 29 ohm to match
+       the kit's flat tables, which pulls Z past 10% even with the driver on.
+     - high
+     - Z held by an ideal source away from the driven rail, timed to the driver current falling
+       to a stated fraction; a driver kept enabled must fail the bench.
+     - Not built; the rule stands in ``project:char:three_state_arcs``.
+   * - S4
+     - Separate brackets per switch factor can exclude the joint solution and still stop, and a
+       per-segment 0.2% limit allows 6.4% over 32 segments.
+     - high
+     - All switch factors of a pattern solved together, accepted on the residual as capacitance
+       summed over the whole net.
+     - Not built; the rule stands in ``project:bus:switch_factor_solver``.
+   * - S5
+     - An arc still missing by 7% at the grid cap was written to the library and listed as
+       pending, and one missing by 3% was listed although it meets the bound.
+     - high
+     - What the refinement leaves unseen is judged against the full arc bound (5% or 2 ps); an
+       arc that misses leaves its cell out of the library with the error named, and a passing
+       arc is not listed.
+     - ``Refine.MissLeftAtTheCapIsJudgedAgainstTheArcBound`` (4.9% in, 5.1% out).
+
+3. Changes made while building
+==============================
+
+The cases below changed the plan while the characteriser was built. Each was found by a run or a
+test of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B1
+     - With the plan's cap of 13 points an axis, buf_8 A to X fall at tt_100C_1v80 kept an unseen
+       point 6.15% (4.77 ps) off on the slew table at 1.489 ns and 50 fF: the first level had
+       filled the slew axis, so the second could insert nothing, and buf_8 was left out.
+     - high
+     - The cap is 25 points an axis, the most that two levels can insert from the kit's 7, so the
+       two levels bound refinement and the full-bound judgement of S5 stays.
+     - ``Refine.CapKeepsTheLargerMissInBothOrders``; ``char`` run at tt_100C_1v80 (datasheet
+       section 6).
+   * - B2
+     - The plan's 64 points a session cost 8 to 9 model loads of 4 to 5 s in a 500-point job,
+       about 60% of inv_2's time.
+     - medium
+     - 1000 points a session. One session kept a resident size of 81,288 kB from 4 s to 28 s
+       while it ran 1200 points, so nothing grows that the limit would bound.
+     - CI stage times (datasheet section 7).
+   * - B3
+     - ngspice with OMP_NUM_THREADS=1 still ran a second busy thread (170% CPU), so two workers
+       took more than the two cores of a CI machine.
+     - medium
+     - ``set num_threads=1`` is added to the kit's ngspice init; 200 points took 8.2 s against
+       9.1 s with the second thread.
+     - Every ``char`` run; CI stage times.
+   * - B4
+     - A cell centre that missed inserted its midpoint in both axes, so a miss along the slew axis
+       alone also filled the load axis.
+     - low
+     - A centre inserts both of its midpoints only when none of its edge midpoints missed.
+     - ``Refine.LoadAxisAndCellCentres``, ``Refine.TwistSeenOnlyAtACellCentreInsertsBothAxes``.

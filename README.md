@@ -1,0 +1,60 @@
+# bay-miller
+
+bay-miller is a C++17 characteriser for sky130_fd_sc_hd drivers. It re-characterises cells with
+ngspice at corners the kit does not ship and writes one Liberty file per cell and corner. A later
+release turns coupled met2 bus wiring into decoupled min and max SPEF models by the switch-factor
+method. Every number it writes comes from its own ngspice runs on the kit's transistor netlists and
+tt device models; no table value is taken from the kit's Liberty.
+
+## 1. Set-up and use
+
+Two commands do all the set-up on a fresh machine of this image. Each installs the Debian packages
+that are missing, checks the tools of the image and builds the tool.
+
+| command     | what it does                                                                   |
+|-------------|--------------------------------------------------------------------------------|
+| `make`      | main job: characterises the drivers at both corners and runs `signoff`         |
+| `make test` | builds and passes the unit tests (GoogleTest through ctest)                    |
+
+CI runs `.ci/run`, which calls `make test`, characterises, runs `signoff run` on every
+configuration, prints `signoff/pending` and the time of each stage.
+
+## 2. Commands
+
+The three commands of the tool are listed below. Only `char` is built in this release; the others
+print that they are not built and exit with status 3.
+
+| command | example                                                                                   | status    |
+|---------|-------------------------------------------------------------------------------------------|-----------|
+| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for inv_2 and buf_8 |
+| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | not built |
+| `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
+
+`char` prints the kit's shipped corners, says whether the requested corner is among them, and names
+the nearest shipped corner, whose Liberty header supplies units, thresholds, derate, driver
+waveform and base grids. A cell it cannot build yet is named with the reason and left out, never
+half-written. The binary is build/cmake/bay-miller; `--jobs N` sets the ngspice workers (2).
+`BAY_MILLER_CACHE` moves the point cache from build/cache.
+
+## 3. Tools and packages
+
+The machine image provides ngspice 45, Magic, OpenSTA (`sta`), Yosys and the sky130A kit in
+`$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine. It
+is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means
+that every failure stands in `signoff/pending`, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+The packages that the requirements name are all served by Debian, under the names below.
+
+| requirement  | Debian package      |
+|--------------|---------------------|
+| CLI11        | libcli11-dev        |
+| nlohmann-json| nlohmann-json3-dev  |
+| fmt          | libfmt-dev          |
+| xxHash       | libxxhash-dev       |
+| GoogleTest   | libgtest-dev        |
+| CMake, g++   | cmake, g++          |
+
+## 4. Documents
+
+The datasheet is doc/datasheet.rst, and doc/design_review.rst holds the design review table.
+Everything not yet built or not yet met stands in signoff/pending.
