@@ -5,9 +5,9 @@ Design review
 1. Plan review
 ==============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below is a case that failed in the plan, the fix that was made, and the test or run
-of this project that covers it. A row whose part is not built yet names the part that will carry
+The findings below come from the design review of the plan, held before design work on the
+requirements and the plan alone. Each is a case that failed in the plan, with the fix that was
+made and the test or run of this project that covers it. A row whose part is not built yet names the part that will carry
 its test; that part stands in signoff/pending.
 
 .. list-table::

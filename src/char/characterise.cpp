@@ -245,42 +245,6 @@ PointOutcome run_point(spice::JobContext& job, Prepared prepared, const std::vec
     throw std::runtime_error(fmt::format("point {} failed after {} reruns:{}", label, max_reruns, history));
 }
 
-// Stop time from an Elmore estimate: the driver resistance learned at the
-// nearest point already run (same slew and the next smaller load where there
-// is one), times the load
-class StopEstimator {
-public:
-    double stop(double slew, double ramp, double load) const
-    {
-        return ramp_start + ramp + stop_factor * resistance(slew, load) * (load + parasitic_guess);
-    }
-
-    void learn(double slew, double load, const PointValue& value)
-    {
-        learned_[{slew, load}] = std::max(std::fabs(value.delay), value.slew) / (load + parasitic_guess);
-    }
-
-private:
-    double resistance(double slew, double load) const
-    {
-        const double* best = nullptr;
-        double best_distance = INFINITY;
-        for (const auto& [point, value] : learned_) {
-            double distance = std::fabs(std::log(point.first / slew)) + std::fabs(std::log(point.second / load));
-            // A smaller load of the same slew is preferred, as a row is run
-            if (point.first == slew && point.second <= load)
-                distance -= 1e6;
-            if (distance < best_distance) {
-                best_distance = distance;
-                best = &value;
-            }
-        }
-        return best ? *best : first_resistance;
-    }
-
-    std::map<std::pair<double, double>, double> learned_;
-};
-
 // ----------------------------------------------------------------------------
 // Jobs
 // ----------------------------------------------------------------------------
@@ -402,6 +366,33 @@ void write_report(const std::string& path, const CellResult& result, const std::
 // ----------------------------------------------------------------------------
 // Public helpers
 // ----------------------------------------------------------------------------
+
+double StopEstimator::stop(double slew, double ramp, double load) const
+{
+    return ramp_start + ramp + stop_factor * resistance(slew, load) * (load + parasitic_guess);
+}
+
+void StopEstimator::learn(double slew, double load, const PointValue& value)
+{
+    learned_[{slew, load}] = std::max(std::fabs(value.delay), value.slew) / (load + parasitic_guess);
+}
+
+double StopEstimator::resistance(double slew, double load) const
+{
+    const double* best = nullptr;
+    double best_distance = INFINITY;
+    for (const auto& [point, value] : learned_) {
+        double distance = std::fabs(std::log(point.first / slew)) + std::fabs(std::log(point.second / load));
+        // A smaller load of the same slew is preferred, as a row is run
+        if (point.first == slew && point.second <= load)
+            distance -= 1e6;
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = &value;
+        }
+    }
+    return best ? *best : first_resistance;
+}
 
 Units library_units(const kit::KitHeader& header)
 {

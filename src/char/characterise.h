@@ -49,6 +49,20 @@ struct PointFailure : std::runtime_error {
 // Settle, single crossing, edge order and causality; throws PointFailure
 PointValue evaluate_point(const spice::Measures& measures, const PointCheck& check);
 
+// Stop time from an Elmore estimate: the driver resistance learned at the
+// nearest point already run (same slew and the next smaller load where there
+// is one), times the load. Before any point it assumes a weak 10 kohm driver,
+// so the first stop time errs long. Arguments in seconds and farads.
+class StopEstimator {
+public:
+    double stop(double slew, double ramp, double load) const;
+    void   learn(double slew, double load, const PointValue& value);
+    double resistance(double slew, double load) const;
+
+private:
+    std::map<std::pair<double, double>, double> learned_;
+};
+
 // Fraction of the swing by which the output may miss its final rail
 constexpr double settle_limit = 0.01;
 

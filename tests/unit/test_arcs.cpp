@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include "char/arcs.h"
+#include "inverter_cell.h"
 
 using namespace bm::characterise;
 
@@ -55,21 +56,7 @@ TEST(SideStates, MuxSelectHasOneStateOfEachSense)
 
 TEST(ArcPlan, InverterEdges)
 {
-    bm::kit::KitCell cell;
-    cell.name = "inv";
-    bm::kit::KitPin a;
-    a.name = "A";
-    a.direction = "input";
-    bm::kit::KitPin y;
-    y.name = "Y";
-    y.direction = "output";
-    y.function = "(!A)";
-    bm::kit::KitTiming timing;
-    timing.related_pin = "A";
-    timing.timing_sense = "negative_unate";
-    timing.timing_type = "combinational";
-    y.timings.push_back(timing);
-    cell.pins = {a, y};
+    bm::kit::KitCell cell = inverter_cell("inv");
 
     auto arcs = plan_arcs(cell);
     ASSERT_EQ(arcs.size(), 2u);

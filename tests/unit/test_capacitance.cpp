@@ -7,6 +7,7 @@
 #include <filesystem>
 
 #include "char/characterise.h"
+#include "inverter_cell.h"
 
 namespace fs = std::filesystem;
 using namespace bm::characterise;
@@ -29,23 +30,7 @@ TEST(ChargeMethod, KnownCapacitorThroughTheTestbench)
     context.header = library.header;
     context.units = library_units(context.header);
 
-    bm::kit::KitCell cell;
-    cell.name = "known_cap_5f";
-    bm::kit::KitPin input;
-    input.name = "A";
-    input.direction = "input";
-    bm::kit::KitPin output;
-    output.name = "Y";
-    output.direction = "output";
-    output.function = "(!A)";
-    bm::kit::KitTiming timing;
-    timing.related_pin = "A";
-    timing.timing_sense = "negative_unate";
-    timing.timing_type = "combinational";
-    timing.slew_index = {0.01, 0.1};
-    timing.load_index = {0.0005, 0.01};
-    output.timings.push_back(timing);
-    cell.pins = {input, output};
+    bm::kit::KitCell cell = inverter_cell("known_cap_5f", {0.01, 0.1}, {0.0005, 0.01});
 
     bm::spice::PoolSettings pool;
     pool.workers = 1;

@@ -10,25 +10,11 @@
 
 #include "kit/corner.h"
 #include "kit/kit_library.h"
+#include "thrown.h"
 
 using namespace bm::kit;
 
 namespace {
-
-std::string thrown_message(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& word)
-{
-    return message.find(word) != std::string::npos;
-}
 
 ShippedCorner shipped(const std::string& library_name)
 {

@@ -11,27 +11,13 @@
 
 #include "kit/kit_library.h"
 #include "kit/liberty_parser.h"
+#include "thrown.h"
 
 using namespace bm::kit;
 
 namespace {
 
 const std::string small_library = "tests/cases/kit/small_library.lib";
-
-std::string thrown_message(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& word)
-{
-    return message.find(word) != std::string::npos;
-}
 
 // The tt_100C_1v80 file, parsed once for the suite
 class KitLiberty : public ::testing::Test {

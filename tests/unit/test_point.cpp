@@ -96,3 +96,46 @@ TEST(ChargeMethod, CapacitanceFromChargeAndSign)
     EXPECT_THROW(charge_capacitance(-7.5e-15, 1.5, Edge::fall), std::runtime_error);
     EXPECT_THROW(charge_capacitance(0.0, 1.5, Edge::fall), std::runtime_error);
 }
+
+TEST(StopEstimator, PrefersTheNextSmallerLoadOfTheSameSlewInBothOrders)
+{
+    // Two learned points: 1 kohm at (10 ps, 10 fF) and 4 kohm at (10 ps, 30 fF),
+    // in both orders; a point at 10 ps and 20 fF takes the smaller load's
+    PointValue fast{12e-12, 10e-12};
+    PointValue slow{128e-12, 100e-12};
+    for (bool swapped : {false, true}) {
+        StopEstimator estimator;
+        if (swapped)
+            estimator.learn(10e-12, 30e-15, slow);
+        estimator.learn(10e-12, 10e-15, fast);
+        if (!swapped)
+            estimator.learn(10e-12, 30e-15, slow);
+        EXPECT_NEAR(estimator.resistance(10e-12, 20e-15), 12e-12 / 12e-15, 1e-6) << swapped;
+        EXPECT_NEAR(estimator.resistance(10e-12, 40e-15), 128e-12 / 32e-15, 1e-6) << swapped;
+    }
+
+    // Nothing learned: a weak driver, so the stop time errs long
+    StopEstimator empty;
+    EXPECT_DOUBLE_EQ(empty.resistance(10e-12, 20e-15), 10e3);
+}
+
+TEST(CellList, MissingGarbledAndEmptyListsFail)
+{
+    EXPECT_THROW(read_cell_list("tests/cases/absent_cells.txt"), std::runtime_error);
+    EXPECT_THROW(read_cell_list("tests/cases/char/two_names_a_line.txt"), std::runtime_error);
+    EXPECT_THROW(read_cell_list("tests/cases/char/no_cells.txt"), std::runtime_error);
+    EXPECT_EQ(read_cell_list("tests/cases/drivers.txt").size(), 6u);
+}
+
+TEST(Units, UnknownUnitFails)
+{
+    bm::kit::KitHeader header;
+    header.time_unit = "1ns";
+    header.capacitive_load_unit = "pf";
+    header.capacitive_load_scale = 1;
+    Units units = library_units(header);
+    EXPECT_DOUBLE_EQ(units.time, 1e-9);
+    EXPECT_DOUBLE_EQ(units.capacitance, 1e-12);
+    header.time_unit = "1fortnight";
+    EXPECT_THROW(library_units(header), std::runtime_error);
+}

@@ -53,6 +53,16 @@ TEST(Session, RunsPointsOnOneLoadedCircuit)
         EXPECT_NEAR(measures.at("t_half"), 1e-12 + resistance * 1e-12 * std::log(2.0), 2e-12);
     }
     EXPECT_EQ(session.points_run(), 2);
+
+    // The last rerun of a point uses Gear integration, and the point after it
+    // is back on the trapezoidal rule
+    PointRequest gear = rc_point(1e3);
+    gear.gear = true;
+    std::string gear_log = session.run(gear);
+    EXPECT_NEAR(parse_measures(gear_log, {"t_half"}).at("t_half"), 1e-12 + 1e-9 * std::log(2.0), 2e-12);
+    EXPECT_LT(gear_log.find("option method=gear"), gear_log.find("tran "));
+    EXPECT_GT(gear_log.find("option method=trap"), gear_log.find("tran "));
+    EXPECT_EQ(session.run(rc_point(1e3)).find("method"), std::string::npos);
 }
 
 TEST(Pool, OutcomesFollowTheJobOrderOnTwoWorkers)
