@@ -123,10 +123,10 @@ The Liberty files of inv_2 and buf_8 at both corners are committed under samples
 6. Measured results
 ===================
 
-The figures below were made at commit 4c76f93 on this machine by fresh ``bay-miller char`` runs
-with an empty cache on two cores (``taskset -c 0,1``), followed by ``signoff run`` on both
-configurations. The CI run of ``.ci/run`` on a clean clone of the same commit wrote
-byte-identical Liberty files.
+The figures below come from the CI run of ``.ci/run`` on a clean clone of commit c99b3b7, on two
+cores (``taskset -c 2,3``) with an empty cache and an empty HOME. A separate fresh run of
+``bay-miller char`` at commit 4c76f93 on two other cores gave byte-identical Liberty files and
+the same ``signoff`` figures.
 
 Points run and table sizes per arc edge are listed below. An unseen point is a simulated
 midpoint that the final tables do not hold, and the worst one is the one that uses the largest
@@ -173,20 +173,21 @@ whose input holds only a linear 5 fF capacitor returns 5 fF within 1% on both ed
 test``, characterises both corners, runs ``signoff run`` on both configurations, prints
 signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR.
 
-The stage times of the CI run on a clean clone of commit 4c76f93, on two cores with an empty
-cache and an empty HOME, are listed below.
+The stage times of the same CI run (clean clone of commit c99b3b7) are listed below.
 
 =====================  ==========  =============================================
 stage                  seconds     contents
 =====================  ==========  =============================================
-tests                  35          build and 79 unit tests
-char-tt_1v50_085C      80          2 cells, 4 arc jobs, 1636 points, 4 model loads
-char-tt_100C_1v80      74          2 cells, 4 arc jobs, 1582 points, 4 model loads
+tests                  28          build and 82 unit tests
+char-tt_1v50_085C      76          2 cells, 4 arc jobs, 1636 points, 4 model loads
+char-tt_100C_1v80      76          2 cells, 4 arc jobs, 1582 points, 4 model loads
 signoff-reference      2           lock, rebuilt, liberty, logic, arcs, reference
-signoff-drivers        1           the same but reference (no shipped table)
+signoff-drivers        2           the same but reference (no shipped table)
 =====================  ==========  =============================================
 
-A point costs about 0.04 s on inv_2 and 0.13 s on buf_8, and a model load 4 to 5 s.
+A point costs about 0.04 s on inv_2 and 0.13 s on buf_8, and a model load 4 to 5 s. The whole
+run took 184 s, against the 60-minute limit. In a clone with no ../shared folder beside it the
+lock check of ``signoff`` has nothing to compare and reports N/A.
 
 8. Not built
 ============
