@@ -186,7 +186,7 @@ signoff-drivers        2           the same but reference (no shipped table)
 =====================  ==========  =============================================
 
 A point costs about 0.04 s on inv_2 and 0.13 s on buf_8, and a model load 4 to 5 s. The whole
-run took 184 s, against the 60-minute limit. In a clone with no ../shared folder beside it the
+run took 184 s, against the 60-minute limit. In a clone with no shared lock folder beside it the
 lock check of ``signoff`` has nothing to compare and reports N/A.
 
 8. Not built
