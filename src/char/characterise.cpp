@@ -78,9 +78,7 @@ struct CellPlan {
     std::vector<std::string> expected;
 };
 
-using Context = CharContext;
-
-std::string render_deck(const Context& context, const kit::KitCell& cell, const std::string& output,
+std::string render_deck(const CharContext& context, const kit::KitCell& cell, const std::string& output,
                         const std::vector<std::string>& inputs)
 {
     std::vector<std::string> ports = kit::subckt_ports(context.kit.spice_netlist, cell.name);
@@ -116,7 +114,7 @@ std::string render_deck(const Context& context, const kit::KitCell& cell, const 
                           {"charge_measures", charges}});
 }
 
-CellPlan plan_cell(const Context& context, const kit::KitCell& cell)
+CellPlan plan_cell(const CharContext& context, const kit::KitCell& cell)
 {
     CellPlan plan;
     plan.cell = &cell;
@@ -149,7 +147,7 @@ struct Prepared {
     PointCheck   check;
 };
 
-Prepared prepare(const Context& context, const CellPlan& plan, const Stimulus& stimulus, double tstop)
+Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulus& stimulus, double tstop)
 {
     const auto& header = context.header;
     double vdd = context.corner.vdd;
@@ -199,7 +197,6 @@ Prepared prepare(const Context& context, const CellPlan& plan, const Stimulus& s
 struct PointOutcome {
     PointValue value;
     Measures   measures;
-    double     tstop = 0;
 };
 
 // Runs one point with the reruns allowed: an output that has not settled
@@ -215,7 +212,7 @@ PointOutcome run_point(spice::JobContext& job, Prepared prepared, const std::vec
         try {
             Measures measures = job.measure(prepared.request, expected);
             PointValue value = evaluate_point(measures, prepared.check);
-            return {value, measures, prepared.request.tstop};
+            return {value, measures};
         } catch (const PointFailure& failure) {
             unsettled = failure.unsettled;
             history += fmt::format(" [{}: {}]", attempt + 1, failure.what());
@@ -249,18 +246,13 @@ PointOutcome run_point(spice::JobContext& job, Prepared prepared, const std::vec
 // Jobs
 // ----------------------------------------------------------------------------
 
-struct ArcSlot {
-    ArcResult result;
-};
-
-spice::Job arc_job(const Context& context, const CellPlan& plan, const ArcEdge& arc, ArcSlot& slot)
+spice::Job arc_job(const CharContext& context, const CellPlan& plan, const ArcEdge& arc, ArcResult& result)
 {
     spice::Job job;
     job.name = fmt::format("{} {}->{} {}", plan.cell->name, arc.related_pin, arc.output_pin,
                            edge_name(arc.output_edge));
     job.deck_text = plan.deck;
-    job.body = [&context, &plan, &arc, &slot](spice::JobContext& job_context) {
-        ArcResult& result = slot.result;
+    job.body = [&context, &plan, &arc, &result](spice::JobContext& job_context) {
         result.arc = arc;
         if (arc.side_states.size() != 1)
             throw std::runtime_error("more than one side state is not built in this release");
@@ -293,7 +285,7 @@ spice::Job arc_job(const Context& context, const CellPlan& plan, const ArcEdge& 
 
 // Pin capacitance at the first grid slew and load, with the other inputs in
 // a state that lets the pin switch the output, so the Miller charge is taken
-spice::Job capacitance_job(const Context& context, const CellPlan& plan,
+spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
                            std::vector<PinCapacitance>& slot)
 {
     spice::Job job;
@@ -334,8 +326,10 @@ spice::Job capacitance_job(const Context& context, const CellPlan& plan,
     return job;
 }
 
-void write_report(const std::string& path, const CellResult& result, const std::string& corner)
+void write_report(const std::string& path, const CellResult& result, const CharContext& context)
 {
+    const std::string& corner = context.corner_name;
+    const Units& units = context.units;
     std::ofstream out(path);
     out << fmt::format("{} at {}\n", result.cell, corner);
     out << fmt::format("status           {}\n", result.ok ? "written" : "left out");
@@ -349,11 +343,12 @@ void write_report(const std::string& path, const CellResult& result, const std::
     for (const auto& arc : result.arcs) {
         const auto& refinement = arc.refinement;
         const auto& worst = refinement.worst;
-        out << fmt::format("{:<8} {:<5} {:>6}  {:>6}  {:>6}  {:>5}  {:>5}  {:>6}  {} {:.2f}% ({:.3f} ps), {} ns, {} pF{}\n",
+        out << fmt::format("{:<8} {:<5} {:>6}  {:>6}  {:>6}  {:>5}  {:>5}  {:>6}  {} {:.2f}% ({:.3f} ps), {:.6g} ns, {:.6g} pF{}\n",
                            arc.arc.related_pin + "->" + arc.arc.output_pin, edge_name(arc.arc.output_edge),
                            arc.arc.side_states.size(), arc.points, arc.reruns, arc.delay.index_1.size(),
                            arc.delay.index_2.size(), refinement.unseen_points, worst.table, worst.error_pct(),
-                           worst.error_abs() * 1e3, worst.slew, worst.load,
+                           worst.error_abs() * units.time / 1e-12, worst.slew * units.time / 1e-9,
+                           worst.load * units.capacitance / 1e-12,
                            refinement.within_bound ? "" : "  OUTSIDE THE ARC BOUND");
     }
     out << "\npin   rise_capacitance  fall_capacitance\n";
@@ -511,7 +506,7 @@ std::vector<PinCapacitance> measure_capacitances(const CharContext& context, con
 int run_char(const CharSettings& settings)
 {
     const char* pdk_root = std::getenv("PDK_ROOT");
-    Context context;
+    CharContext context;
     context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
     context.corner = kit::parse_corner(settings.corner);
     context.corner_name = settings.corner;
@@ -556,14 +551,14 @@ int run_char(const CharSettings& settings)
     for (const auto& name : built)
         plans.push_back(plan_cell(context, library.cells.at(name)));
 
-    std::vector<std::vector<ArcSlot>> arc_slots(plans.size());
+    std::vector<std::vector<ArcResult>> arc_results(plans.size());
     std::vector<std::vector<PinCapacitance>> capacitance_slots(plans.size());
     std::vector<spice::Job> jobs;
     std::vector<size_t> job_cell;
     for (size_t index = 0; index < plans.size(); ++index) {
-        arc_slots[index].resize(plans[index].arcs.size());
+        arc_results[index].resize(plans[index].arcs.size());
         for (size_t arc = 0; arc < plans[index].arcs.size(); ++arc) {
-            jobs.push_back(arc_job(context, plans[index], plans[index].arcs[arc], arc_slots[index][arc]));
+            jobs.push_back(arc_job(context, plans[index], plans[index].arcs[arc], arc_results[index][arc]));
             job_cell.push_back(index);
         }
         jobs.push_back(capacitance_job(context, plans[index], capacitance_slots[index]));
@@ -595,15 +590,16 @@ int run_char(const CharSettings& settings)
 
     // An arc whose unseen points miss the arc bound leaves its cell out
     for (size_t index = 0; index < plans.size(); ++index)
-        for (const auto& slot : arc_slots[index]) {
-            const auto& refinement = slot.result.refinement;
+        for (const auto& arc : arc_results[index]) {
+            const auto& refinement = arc.refinement;
             if (results[index].ok && !refinement.within_bound) {
                 results[index].ok = false;
                 results[index].error += fmt::format(
-                    "{}->{} {}: unseen point at slew {}, load {} misses by {:.2f}% ({:.3f} ps) on {}",
-                    slot.result.arc.related_pin, slot.result.arc.output_pin, edge_name(slot.result.arc.output_edge),
-                    refinement.worst.slew, refinement.worst.load, refinement.worst.error_pct(),
-                    refinement.worst.error_abs() * 1e3, refinement.worst.table);
+                    "{}->{} {}: unseen point at slew {:.6g} ns, load {:.6g} pF misses by {:.2f}% ({:.3f} ps) on {}",
+                    arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge),
+                    refinement.worst.slew * context.units.time / 1e-9,
+                    refinement.worst.load * context.units.capacitance / 1e-12, refinement.worst.error_pct(),
+                    refinement.worst.error_abs() * context.units.time / 1e-12, refinement.worst.table);
             }
         }
 
@@ -612,8 +608,7 @@ int run_char(const CharSettings& settings)
     int failed = 0;
     for (size_t index = 0; index < plans.size(); ++index) {
         CellResult& result = results[index];
-        for (auto& slot : arc_slots[index])
-            result.arcs.push_back(slot.result);
+        result.arcs = arc_results[index];
         result.capacitances = capacitance_slots[index];
 
         fs::path liberty = folder / (result.cell + ".lib");
@@ -626,7 +621,7 @@ int run_char(const CharSettings& settings)
             ++failed;
             std::printf("left out %s: %s\n", result.cell.c_str(), result.error.c_str());
         }
-        write_report((folder / (result.cell + ".report")).string(), result, settings.corner);
+        write_report((folder / (result.cell + ".report")).string(), result, context);
     }
     return failed ? 2 : 0;
 }

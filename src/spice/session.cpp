@@ -30,10 +30,13 @@ std::string point_text(const PointRequest& point)
     std::string text;
     for (const auto& [name, value] : point.params)
         text += fmt::format("alterparam {}={}\n", name, spice_number(value));
+    text += "reset\n";
+    if (point.gear)
+        text += "option method=gear\n";
     text += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax), spice_number(point.tstop),
                         spice_number(point.tmax));
     if (point.gear)
-        text += "method gear\n";
+        text += "option method=trap\n";
     return text;
 }
 
@@ -148,16 +151,8 @@ std::string Session::run(const PointRequest& point)
     ++points_;
     std::string sentinel = fmt::format("@@bay-miller-point-{}", points_);
 
-    std::string commands;
-    for (const auto& [name, value] : point.params)
-        commands += fmt::format("alterparam {}={}\n", name, spice_number(value));
-    commands += "reset\n";
-    if (point.gear)
-        commands += "option method=gear\n";
-    commands += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax),
-                            spice_number(point.tstop), spice_number(point.tmax));
-    if (point.gear)
-        commands += "option method=trap\n";
+    // The cache key is this same text, so a point is keyed by what ran
+    std::string commands = point_text(point);
     commands += "destroy all\n";
     commands += fmt::format("echo {}\n", sentinel);
 

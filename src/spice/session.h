@@ -16,7 +16,7 @@ struct PointRequest {
     bool        gear   = false;              // Gear integration in place of trapezoidal
 };
 
-// Text that identifies a point on a deck, for the cache key
+// The commands that run a point on the loaded deck, also its cache key
 std::string point_text(const PointRequest& point);
 
 class Session {
