@@ -43,16 +43,20 @@ reference corner tt_100C_1v80 is shipped and runs as its own nearest corner.
 3. Testbench and measurement
 ============================
 
-One deck is rendered per cell. Every input is an ideal ramp between two deck parameters, the
+One deck is rendered per cell from templates/cell_arc.sp. Every input is an ideal PWL source, the
 rails VPWR and VPB are at the corner's supply and VGND and VNB at 0 V, and the output carries an
-ideal capacitor equal to the table's index value. The session loads the deck once and runs each
-point with ``alterparam``, ``reset`` and ``tran``.
+ideal capacitor. The session loads the deck once and never resets it. Each point sets the
+capacitor to the table's index value and every input's PWL vector with ``alter``, runs ``tran``,
+and sends its measures as ``meas`` commands with the point's thresholds. The measure parser reads
+the line that each echoed ``meas`` command prints. No stage of the characteriser uses
+``alterparam`` or ``reset``, because every value of a point is an instance value. The cache key is
+the same command text with the deck, the contents of every included file and the ngspice version.
 
 The input edge is the header's driver waveform, a straight ramp whose 0 to 100% time is the slew
 divided by the slew threshold span (0.6) and the derate (1.0); the reader checks that the kit's
-normalized_driver_waveform is that ramp. Delay runs from the input's 50% crossing, known from the
-ramp, to the output's 50% crossing. Slew is the time between the 20% and 80% crossings times the
-derate.
+normalized_driver_waveform is that ramp. The ramp starts at 20 ps. Delay runs from the input's
+50% crossing, known from the ramp, to the output's 50% crossing. Slew is the time between the 20%
+and 80% crossings times the derate.
 
 A point is kept only when all of the rules below hold. A failed point is run again, at most twice.
 
@@ -66,16 +70,38 @@ slew thresholds crossed in the order of the edge        4x smaller step, then Ge
 output crosses no earlier than half a slew before input 4x smaller step, then Gear integration
 ======================================================  ==========================================
 
-The stop time is the ramp start (20 ps) plus the ramp plus 20 times an Elmore estimate: the
-driver resistance learned at the nearest point already run, times the load plus 2 fF. The first
-point of a job assumes 10 kohm. The maximum step is the stop time divided by 1000. A point that
-still fails after two reruns fails its arc, and the cell is left out of the library with the
-failing point named.
+The stop time and the maximum step follow the output, not the input ramp. After each point the
+characteriser learns two effective resistances, each a time over the load plus 2 fF: the output
+part, which is the output slew or the time by which the output crossing follows the end of the
+ramp, whichever is longer, and the output edge, which is the slew. A new point takes them from the
+nearest point already run (the next smaller load of the same slew where there is one), or 10 kohm
+before the first point of a job. The timing of a point is then set as below.
+
+=====================  ================================================================
+quantity               rule
+=====================  ================================================================
+stop time              ramp end + 20 x output part
+expected edge          learned edge resistance x (load + 2 fF)
+maximum step           stop time / 1000 or expected edge / 40, whichever is smaller
+edge rerun             a point whose slew is under half the expected edge runs again
+                       at once, timed from its own values
+=====================  ================================================================
+
+A slow input no longer stretches the stop time. At tt_100C_1v80, 1.775 ns and 10.8 fF, buf_8
+crosses 418 ps after its input but within the ramp, with a 55 ps edge, so its stop lies 1.1 ns
+after the ramp instead of 8.4 ns, and its step is 1.4 ps instead of about 20 ps.
+
+The step is checked by count. In every job the first point and every 32nd point after it run
+again with a 4x smaller step, and delay and slew must agree within 0.5% of the finer run or
+0.2 ps, whichever is larger. A disagreement makes both step counts (1000 and 40) four times
+larger and runs the job again from its first point. After two such reductions a further
+disagreement fails the job, and its cell is left out and listed with the point and both values.
 
 Pin capacitance is taken by the charge method at the first grid slew and load. The input's ideal
 source current is integrated from the ramp start to the stop time and divided by the swing, for a
 rising and a falling edge, with the other inputs in a state that lets the pin switch the output.
-capacitance is the mean of rise_capacitance and fall_capacitance.
+capacitance is the mean of rise_capacitance and fall_capacitance. These points run under the same
+step rules as a job of their own.
 
 4. Grid refinement
 ==================
@@ -95,6 +121,8 @@ limit                         value
 refinement levels             2
 points an axis                25
 reruns a point                2
+step check                    one point in 32
+step reductions a job         2
 points an ngspice session     1000
 ============================  ======
 

@@ -193,3 +193,80 @@ test of this project.
      - low
      - A centre inserts both of its midpoints only when none of its edge midpoints missed.
      - ``Refine.LoadAxisAndCellCentres``, ``Refine.TwistSeenOnlyAtACellCentreInsertsBothAxes``.
+
+4. Review of the point runner
+=============================
+
+The point runner was changed to resolve every output edge and to apply points with ``alter``
+(datasheet section 3). The change was written up as an amendment to the plan and given, with the
+requirements and the plan, to one reviewer who had no part in it. The reviewer worked the cases
+below with ngspice on the kit's tt models. The first two rows are the failures that led to the
+change, found by runs of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B5
+     - buf_8 fall_transition at tt_100C_1v80 was 7.95% off at 2.223 ns and 12.5 fF, and off at
+       its own grid points (59.8 ps against 54.9 ps at 1.775 ns and 10.8 fF). The stop time took
+       max(delay, slew) as the output's time, so at a slow input it was some 20 ns for a 55 ps
+       edge, and the step of stop / 1000 blurred the edge.
+     - high
+     - The stop time follows the output's own part (its slew, or its crossing after the ramp
+       ends), the step is at most the expected edge / 40, and a step check by count reruns a
+       point with a 4x smaller step and refines the job's step on a disagreement.
+     - ``EdgeEstimator.SlowInputStopFollowsTheOutputNotTheRamp``, ``StepCheck.*``,
+       ``StepControl.*`` (a step as long as the edge fails the check on the kit's inv_2); CI
+       ``char`` stages.
+   * - B6
+     - Every point re-read the whole circuit with ``alterparam`` and ``reset``.
+     - medium
+     - Points set instance values with ``alter`` and send ``meas`` commands; nothing resets the
+       circuit.
+     - ``Session.RunsPointsOnOneLoadedCircuit`` (alters hold up and down with no reset, an alter
+       of a missing device fails).
+   * - P1
+     - The three-state benches of ebufn_2 cannot run under the combinational rules: Z has no
+       switch or holding source, the ramp starts at 20 ps with no room for the switch that opens
+       1 ns before TE_B, a Z held at half the supply always fails the rail check, and the
+       three-state floor on the stop time is gone.
+     - high
+     - None in this change, because ebufn_2 is not built. Its benches get their own templates,
+       point text, settle rule and stop-time floor beside the combinational runner.
+     - With ebufn_2 (``project:char:three_state_arcs``).
+   * - P2
+     - An ``integ`` window that reaches past the stop time is cut short by ngspice with no
+       error, so a charge point could integrate less than asked.
+     - high
+     - The integral's ``to=`` field is read back and must equal the window's end, and a charge
+       point whose output is still moving after the window fails. (The reviewer also read the
+       parser rule as refusing the ``from=`` and ``to=`` fields; the parser already read them.)
+     - ``ChargeMethod.ChargeMustCoverItsWindow``, ``Measure.ReadsEveryExpectedValue``,
+       ``Measure.GarbledFieldFails``.
+   * - P3
+     - ``option method=gear`` holds in the session, so a point after a Gear rerun could run on
+       Gear under a cache key that does not say so (804.0657 ps against 804.1269 ps).
+     - medium
+     - Every point sets its method before ``tran``, and that text is part of the cache key.
+     - ``Session.RunsPointsOnOneLoadedCircuit`` (a point before and after a Gear point gives the
+       same value exactly).
+   * - P4
+     - The charge window ended at the stop time, which follows learned values and reruns; a
+       slowly charging node moves the result (3.684 to 3.888 fC over windows of 0.25 to 30 ns on
+       ebufn_2 Z with the driver off).
+     - medium
+     - The window runs from the ramp start to 1 ns after the ramp ends, whatever the stop time,
+       and the stop time is at least that long. ebufn_2 Z gets its own window with ebufn_2.
+     - ``ChargeMethod.ChargeMustCoverItsWindow``, ``ChargeMethod.KnownCapacitorThroughTheTestbench``.
+   * - P5
+     - The finer step costs time that the CI budget did not carry: the buf_8 7 x 7 rise grid took
+       26.2 s against 15.6 s, and one point at 5 ns and 0.5 fF needs 7107 steps.
+     - medium
+     - The char stages are measured in CI and the budget is restated from them.
+     - CI stage times (README section 5, datasheet section 7).

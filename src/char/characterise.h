@@ -10,6 +10,7 @@
 #include "char/arcs.h"
 #include "char/refine.h"
 #include "char/table.h"
+#include "char/testbench.h"
 #include "kit/corner.h"
 #include "kit/kit_library.h"
 #include "spice/measure.h"
@@ -17,62 +18,13 @@
 
 namespace bm::characterise {
 
-// Library units in SI
-struct Units {
-    double time = 1e-9;          // seconds per time_unit
-    double capacitance = 1e-12;  // farads per capacitive_load_unit
-};
-Units library_units(const kit::KitHeader& header);
-
-// What a point is judged against
-struct PointCheck {
-    double vdd = 0;
-    Edge   output_edge = Edge::rise;
-    double input_cross = 0;   // s, input at its delay threshold
-    double input_slew = 0;    // s, the table's slew value
-    double derate = 1;
-};
-
-struct PointValue {
-    double delay = 0;   // s
-    double slew  = 0;   // s, derated
-};
-
-struct PointFailure : std::runtime_error {
-    PointFailure(const std::string& what, bool unsettled_output)
-        : std::runtime_error(what), unsettled(unsettled_output)
-    {
-    }
-    bool unsettled;
-};
-
-// Settle, single crossing, edge order and causality; throws PointFailure
-PointValue evaluate_point(const spice::Measures& measures, const PointCheck& check);
-
-// Stop time from an Elmore estimate: the driver resistance learned at the
-// nearest point already run (same slew and the next smaller load where there
-// is one), times the load. Before any point it assumes a weak 10 kohm driver,
-// so the first stop time errs long. Arguments in seconds and farads.
-class StopEstimator {
-public:
-    double stop(double slew, double ramp, double load) const;
-    void   learn(double slew, double load, const PointValue& value);
-    double resistance(double slew, double load) const;
-
-private:
-    std::map<std::pair<double, double>, double> learned_;
-};
-
-// Fraction of the swing by which the output may miss its final rail
-constexpr double settle_limit = 0.01;
-
 struct ArcResult {
     ArcEdge     arc;
     Table       delay;   // library units
     Table       slew;
     int         points = 0;
-    int         reruns = 0;
     RefineResult refinement;
+    StepSummary steps;
 };
 
 struct PinCapacitance {
@@ -87,6 +39,7 @@ struct CellResult {
     std::string                 error;
     std::vector<ArcResult>      arcs;
     std::vector<PinCapacitance> capacitances;
+    StepSummary                 capacitance_steps;
     int                         points_simulated = 0;
     int                         points_cached = 0;
     int                         model_loads = 0;
@@ -96,15 +49,6 @@ struct CellResult {
 // Charge drawn from the ideal source over an edge, as a capacitance; the sign
 // must match the edge (a rising ramp draws charge out of the source)
 double charge_capacitance(double charge, double swing, Edge input_edge);
-
-// What every deck and point of one corner is built from
-struct CharContext {
-    kit::Kit       kit;
-    kit::Corner    corner;
-    std::string    corner_name;
-    kit::KitHeader header;
-    Units          units;
-};
 
 // The kit's own ngspice init, with one thread a session
 std::string kit_spiceinit(const kit::Kit& kit);

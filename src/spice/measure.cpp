@@ -1,5 +1,5 @@
 // ============================================================================
-// measure.cpp   .measure results parsed from an ngspice log
+// measure.cpp   meas results parsed from an ngspice log
 // ============================================================================
 #include "spice/measure.h"
 
@@ -32,12 +32,14 @@ bool starts_with(const std::string& text, const std::string& head)
 Measures parse_measures(const std::string& log, const std::vector<std::string>& expected)
 {
     static const std::regex result_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$)");
-    static const std::regex prompt_line(R"(^ngspice \d+ ->.*$)");
+    static const std::regex command_line(R"(^ngspice \d+ -> (.*)$)");
+    static const std::regex measure_command(R"(^meas(ure)?\s+\S+\s+([A-Za-z_][A-Za-z0-9_]*)(\s.*)?$)");
 
     std::map<std::string, std::vector<double>> seen;
+    std::map<std::string, double> fields;
     std::vector<std::string> problems;
-    bool in_block = false;
-    int  blocks   = 0;
+    std::string current;   // measure whose output the lines belong to
+    int commands = 0;
 
     std::istringstream in(log);
     std::string line;
@@ -55,25 +57,27 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
                  || trimmed.find("simulation(s) aborted") != std::string::npos)
             problems.push_back(fmt::format("line {}: {}", number, trimmed));
 
-        if (trimmed == "Measurements for Transient Analysis") {
-            in_block = true;
-            ++blocks;
-            continue;
-        }
-        if (!in_block)
-            continue;
-        if (trimmed.empty())
-            continue;
-        if (std::regex_match(trimmed, prompt_line)) {
-            in_block = false;
-            continue;
-        }
-        if (starts_with(trimmed, "Error") || trimmed.find("failed!") != std::string::npos)
-            continue;
-
-        // name = value [more fields]
+        // Each command echoed at the prompt opens the output of that command
         std::smatch match;
-        if (!std::regex_match(trimmed, match, result_line)) {
+        if (std::regex_match(trimmed, match, command_line)) {
+            std::string command = match[1].str();
+            std::smatch measure;
+            current.clear();
+            if (std::regex_match(command, measure, measure_command)) {
+                current = lower(measure[2].str());
+                ++commands;
+            }
+            continue;
+        }
+        if (current.empty() || trimmed.empty() || starts_with(trimmed, "Error"))
+            continue;
+        if (trimmed.find("failed") != std::string::npos) {
+            problems.push_back(fmt::format("line {}: measure {} failed", number, current));
+            continue;
+        }
+
+        // name = value [more fields], under the command that named it
+        if (!std::regex_match(trimmed, match, result_line) || lower(match[1].str()) != current) {
             problems.push_back(fmt::format("line {}: unparsed measure line '{}'", number, trimmed));
             continue;
         }
@@ -85,11 +89,25 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
                                            match[1].str(), text_value));
             continue;
         }
-        seen[lower(match[1].str())].push_back(value);
+        seen[current].push_back(value);
+
+        // Trailing fields such as from= and to= of an integral, kept as NAME.FIELD
+        static const std::regex field(R"(([A-Za-z_]+)=\s*(\S+))");
+        std::string rest = match[3].str();
+        for (std::sregex_iterator it(rest.begin(), rest.end(), field), last; it != last; ++it) {
+            std::string text = (*it)[2].str();
+            double field_value = std::strtod(text.c_str(), &end);
+            if (end == text.c_str() || *end != '\0') {
+                problems.push_back(fmt::format("line {}: field {} of measure {} has no number ('{}')", number,
+                                               (*it)[1].str(), current, text));
+                continue;
+            }
+            fields[current + "." + lower((*it)[1].str())] = field_value;
+        }
     }
 
-    if (blocks == 0)
-        problems.push_back("the log holds no measurement block");
+    if (commands == 0)
+        problems.push_back("the log holds no measure command");
 
     Measures measures;
     for (const auto& name : expected) {
@@ -108,6 +126,10 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
             continue;
         }
         measures[lower(name)] = value;
+        std::string prefix = lower(name) + ".";
+        for (auto it = fields.lower_bound(prefix); it != fields.end() && it->first.compare(0, prefix.size(), prefix) == 0;
+             ++it)
+            measures[it->first] = it->second;
     }
 
     if (!problems.empty()) {

@@ -1,5 +1,5 @@
 // ============================================================================
-// measure.h   .measure results parsed from an ngspice log
+// measure.h   meas results parsed from an ngspice log
 // ============================================================================
 #pragma once
 
@@ -12,9 +12,10 @@ namespace bm::spice {
 
 using Measures = std::map<std::string, double>;
 
-// Reads the measurement blocks of one point's log. Each expected name must
-// appear exactly once with a finite value; a failed or garbled measure line,
-// an ngspice error, or a transient that stopped short throws MeasureError.
+// Reads what each `meas` command echoed at the ngspice prompt printed. Each
+// expected name must appear exactly once with a finite value; a failed or
+// garbled measure line or an ngspice error throws MeasureError. Fields after
+// the value (an integral's from= and to=) are kept as NAME.FIELD.
 Measures parse_measures(const std::string& log, const std::vector<std::string>& expected);
 
 // Carries the measures that did parse, so a caller can tell an output that

@@ -27,8 +27,9 @@ JobContext::JobContext(int worker, const std::string& run_dir, const std::string
     includes_hash_ = included_files_hash(deck_text, run_dir);
 }
 
-Measures JobContext::measure(const PointRequest& point, const std::vector<std::string>& expected)
+Measures JobContext::measure(const PointRequest& point)
 {
+    std::vector<std::string> expected = measure_names(point);
     std::string key = Cache::key(deck_, point_text(point), includes_hash_,
                                  ngspice_version() + "\n" + settings_.spiceinit);
 

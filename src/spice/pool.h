@@ -31,8 +31,8 @@ public:
                const Cache& cache, const PoolSettings& settings,
                std::unique_ptr<Session>& session);
 
-    // Throws MeasureError when the point fails; the log is kept in the run folder
-    Measures measure(const PointRequest& point, const std::vector<std::string>& expected);
+    // Every measure the point names, or MeasureError; the log is kept in the run folder
+    Measures measure(const PointRequest& point);
 
     int worker() const { return worker_; }
     int points_simulated() const { return simulated_; }

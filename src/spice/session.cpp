@@ -28,16 +28,31 @@ namespace bm::spice {
 std::string point_text(const PointRequest& point)
 {
     std::string text;
-    for (const auto& [name, value] : point.params)
-        text += fmt::format("alterparam {}={}\n", name, spice_number(value));
-    text += "reset\n";
-    if (point.gear)
-        text += "option method=gear\n";
+    for (const auto& alter : point.alters)
+        text += fmt::format("alter {}={}\n", alter.target, alter.value);
+    // The method is set on every point because an option holds in the session
+    text += fmt::format("option method={}\n", point.gear ? "gear" : "trap");
     text += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax), spice_number(point.tstop),
                         spice_number(point.tmax));
-    if (point.gear)
-        text += "option method=trap\n";
+    for (const auto& measure : point.measures)
+        text += fmt::format("meas tran {} {}\n", measure.name, measure.spec);
     return text;
+}
+
+std::vector<std::string> measure_names(const PointRequest& point)
+{
+    std::vector<std::string> names;
+    for (const auto& measure : point.measures)
+        names.push_back(measure.name);
+    return names;
+}
+
+std::string pwl_vector(const std::vector<std::pair<double, double>>& corners)
+{
+    std::string text = "[";
+    for (const auto& [time, value] : corners)
+        text += fmt::format(" {} {}", spice_number(time), spice_number(value));
+    return text + " ]";
 }
 
 Session::Session(const std::string& run_dir, const std::string& deck_text,

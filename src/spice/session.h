@@ -3,21 +3,42 @@
 // ============================================================================
 #pragma once
 
-#include <map>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace bm::spice {
 
+// An instance value set before a point: a device (cload) or a device
+// parameter (@vin_a[pwl]), with a number or a vector as its value
+struct Alter {
+    std::string target;
+    std::string value;
+};
+
+// A measure sent after the transient as `meas tran NAME SPEC`
+struct MeasureCommand {
+    std::string name;
+    std::string spec;
+};
+
 // One transient point on the loaded circuit
 struct PointRequest {
-    std::map<std::string, double> params;   // alterparam values, SI units
-    double      tstop  = 0;                  // s
-    double      tmax   = 0;                  // s, maximum step
-    bool        gear   = false;              // Gear integration in place of trapezoidal
+    std::vector<Alter>          alters;
+    std::vector<MeasureCommand> measures;
+    double tstop = 0;        // s
+    double tmax  = 0;        // s, maximum step
+    bool   gear  = false;    // Gear integration in place of trapezoidal
 };
 
 // The commands that run a point on the loaded deck, also its cache key
 std::string point_text(const PointRequest& point);
+
+// Names of the point's measures, in order
+std::vector<std::string> measure_names(const PointRequest& point);
+
+// PWL vector text for `alter @source[pwl]`, from (time, value) pairs
+std::string pwl_vector(const std::vector<std::pair<double, double>>& corners);
 
 class Session {
 public:

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 
+#include "scratch.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 
@@ -13,14 +14,6 @@ namespace fs = std::filesystem;
 using bm::spice::Cache;
 
 namespace {
-
-fs::path scratch(const std::string& name)
-{
-    fs::path folder = fs::temp_directory_path() / ("bay_miller_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 void write(const fs::path& path, const std::string& text)
 {
@@ -32,7 +25,7 @@ void write(const fs::path& path, const std::string& text)
 
 TEST(Cache, StoresAndLoads)
 {
-    Cache cache(scratch("cache_store").string());
+    Cache cache(fresh_folder("cache_store").string());
     std::string key = Cache::key("deck", "point", "includes", "ngspice-45");
     EXPECT_FALSE(cache.load(key));
     cache.store(key, {{"t_out", 1.25e-10}, {"v_end", 1e-9}});
@@ -43,7 +36,7 @@ TEST(Cache, StoresAndLoads)
 
 TEST(Cache, GarbledEntryIsDeletedAndRecomputed)
 {
-    Cache cache(scratch("cache_garbled").string());
+    Cache cache(fresh_folder("cache_garbled").string());
     std::string key = Cache::key("deck", "point", "includes", "ngspice-45");
     cache.store(key, {{"t_out", 1.25e-10}});
     write(cache.path(key), "{\"key\": \"" + key + "\", \"measures\": {\"t_out\": ");
@@ -66,7 +59,7 @@ TEST(Cache, KeyFollowsEveryPart)
 
 TEST(Cache, OneByteInAnIncludedModelChangesTheHash)
 {
-    fs::path folder = scratch("cache_includes");
+    fs::path folder = fresh_folder("cache_includes");
     write(folder / "models.lib", "* models\n.lib tt\n.include fet.spice\n.endl tt\n.lib ff\n.include other.spice\n.endl ff\n");
     write(folder / "fet.spice", ".model nfet nmos level=1 vto=0.45\n");
     std::string deck = "* deck\n.lib \"" + (folder / "models.lib").string() + "\" tt\n.end\n";
@@ -82,7 +75,7 @@ TEST(Cache, OneByteInAnIncludedModelChangesTheHash)
 
 TEST(Cache, MissingIncludedFileFails)
 {
-    fs::path folder = scratch("cache_missing");
+    fs::path folder = fresh_folder("cache_missing");
     std::string deck = "* deck\n.include \"" + (folder / "absent.spice").string() + "\"\n.end\n";
     EXPECT_THROW(bm::spice::included_files_hash(deck, folder.string()), std::runtime_error);
 }

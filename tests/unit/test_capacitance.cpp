@@ -8,6 +8,7 @@
 
 #include "char/characterise.h"
 #include "inverter_cell.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace bm::characterise;
@@ -36,7 +37,7 @@ TEST(ChargeMethod, KnownCapacitorThroughTheTestbench)
     pool.workers = 1;
     pool.quiet = true;
     pool.cache_folder = "";
-    pool.run_root = (fs::temp_directory_path() / "bay_miller_test_known_cap").string();
+    pool.run_root = fresh_folder("known_cap").string();
 
     auto capacitances = measure_capacitances(context, cell, pool);
     ASSERT_EQ(capacitances.size(), 1u);

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_measure.cpp   .measure log parser
+// test_measure.cpp   meas log parser
 // ============================================================================
 #include <gtest/gtest.h>
 
@@ -10,18 +10,23 @@ using bm::spice::parse_measures;
 
 namespace {
 
+// As ngspice 45 prints a point in `ngspice -p`, each command echoed at its prompt
 const char* good_log =
-    "ngspice 84 -> tran 1p 3n 0 3p\n"
+    "ngspice 84 -> alter cload=1.07722e-14\n"
+    "ngspice 85 -> tran 1p 3n 0 3p\n"
     "No. of Data Rows : 1016\n"
-    "  Measurements for Transient Analysis\n"
-    "t_out               =  1.069262e-10 at=  1.069262e-10\n"
+    "ngspice 86 -> meas tran t_out when v(X)=0.9 cross=1\n"
+    "t_out               =  1.069262e-10\n"
+    "ngspice 87 -> meas tran v_end find v(X) at=2.997e-09\n"
     "v_end               =  6.622893e-09\n"
+    "ngspice 88 -> meas tran q_a integ i(vin_a) from=2e-11 to=3e-09\n"
     "q_a                 =   -6.07741e-15 from=  2.00000e-11 to=  3.00000e-09\n"
-    "ngspice 85 -> destroy all\n";
+    "ngspice 89 -> destroy all\n";
 
-std::string with_block(const std::string& lines)
+// One measure command with the lines it printed
+std::string measure(const std::string& name, const std::string& lines)
 {
-    return "  Measurements for Transient Analysis\n" + lines + "ngspice 85 -> destroy all\n";
+    return "ngspice 90 -> meas tran " + name + " when v(X)=0.9 cross=1\n" + lines;
 }
 
 }  // namespace
@@ -32,6 +37,15 @@ TEST(Measure, ReadsEveryExpectedValue)
     EXPECT_DOUBLE_EQ(measures.at("t_out"), 1.069262e-10);
     EXPECT_DOUBLE_EQ(measures.at("v_end"), 6.622893e-09);
     EXPECT_DOUBLE_EQ(measures.at("q_a"), -6.07741e-15);
+
+    // The integral's window is kept beside it
+    EXPECT_DOUBLE_EQ(measures.at("q_a.from"), 2e-11);
+    EXPECT_DOUBLE_EQ(measures.at("q_a.to"), 3e-09);
+}
+
+TEST(Measure, GarbledFieldFails)
+{
+    EXPECT_THROW(parse_measures(measure("q_a", "q_a = -6e-15 from= 2e-11 to= 3e-0x9\n"), {"q_a"}), MeasureError);
 }
 
 TEST(Measure, MissingMeasureFails)
@@ -41,45 +55,64 @@ TEST(Measure, MissingMeasureFails)
 
 TEST(Measure, DuplicatedMeasureFails)
 {
-    std::string log = with_block("t_out = 1e-10\nt_out = 2e-10\n");
+    std::string log = measure("t_out", "t_out = 1e-10\n") + measure("t_out", "t_out = 2e-10\n");
     EXPECT_THROW(parse_measures(log, {"t_out"}), MeasureError);
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out = 1e-10\nt_out = 2e-10\n"), {"t_out"}), MeasureError);
 }
 
 TEST(Measure, NonFiniteValueFails)
 {
-    EXPECT_THROW(parse_measures(with_block("t_out = nan\n"), {"t_out"}), MeasureError);
-    EXPECT_THROW(parse_measures(with_block("t_out = inf\n"), {"t_out"}), MeasureError);
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out = nan\n"), {"t_out"}), MeasureError);
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out = inf\n"), {"t_out"}), MeasureError);
 }
 
 TEST(Measure, GarbledLineFails)
 {
-    EXPECT_THROW(parse_measures(with_block("t_out = 1e-10\nthis is not a measure\n"), {"t_out"}), MeasureError);
-    EXPECT_THROW(parse_measures(with_block("t_out = 1.0e-1x0\n"), {"t_out"}), MeasureError);
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out = 1e-10\nthis is not a measure\n"), {"t_out"}),
+                 MeasureError);
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out = 1.0e-1x0\n"), {"t_out"}), MeasureError);
+}
+
+TEST(Measure, ValueUnderAnotherMeasuresCommandFails)
+{
+    // A result line must name the measure whose command printed it
+    EXPECT_THROW(parse_measures(measure("t_out", "t_lo = 1e-10\n"), {"t_lo"}), MeasureError);
 }
 
 TEST(Measure, FailedMeasureFails)
 {
-    std::string log = with_block(
-        "Error: measure  t_lo  trig(TRIG) : out of interval\n"
-        " .measure tran t_lo when v(y)=0.3 cross=1 failed!\n"
-        "t_out = 1e-10\n");
+    // As ngspice 45 prints a crossing that never happens
+    std::string log = measure("t_out", "t_out = 1e-10\n")
+                    + measure("t_lo",
+                              "\n"
+                              "Error: measure  t_lo  when(WHEN) : out of interval\n"
+                              " meas tran t_lo when v(X)=0.36 cross=2 failed!\n"
+                              "\n");
     try {
         parse_measures(log, {"t_out", "t_lo"});
         FAIL() << "a failed measure was accepted";
     } catch (const MeasureError& error) {
         // The measures that did parse are kept for the caller
         EXPECT_EQ(error.partial.count("t_out"), 1u);
+        EXPECT_EQ(error.partial.count("t_lo"), 0u);
     }
+
+    // A failure printed with no Error line still fails
+    EXPECT_THROW(parse_measures(measure("t_lo", "\tmeasure 't_lo'  failed\n"), {"t_lo"}), MeasureError);
 }
 
-TEST(Measure, AbortedTransientFails)
+TEST(Measure, AlterOrRunErrorFails)
 {
-    std::string log = "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n" + with_block("t_out = 1e-10\n");
-    EXPECT_THROW(parse_measures(log, {"t_out"}), MeasureError);
+    std::string alter = "ngspice 83 -> alter @vin_b[pwl]=[ 0 0 1e-9 0 ]\n"
+                        "Error: no such device or model name vin_b\n";
+    EXPECT_THROW(parse_measures(alter + good_log, {"t_out"}), MeasureError);
+
+    std::string aborted = "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n";
+    EXPECT_THROW(parse_measures(aborted + good_log, {"t_out"}), MeasureError);
 }
 
-TEST(Measure, LogWithoutBlockFails)
+TEST(Measure, LogWithoutMeasureCommandFails)
 {
-    EXPECT_THROW(parse_measures("ngspice 1 -> tran 1p 1n\n", {"t_out"}), MeasureError);
+    EXPECT_THROW(parse_measures("ngspice 1 -> tran 1p 1n\nt_out = 1e-10\n", {"t_out"}), MeasureError);
     EXPECT_THROW(parse_measures("", {"t_out"}), MeasureError);
 }

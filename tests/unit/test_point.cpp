@@ -9,7 +9,7 @@ using namespace bm::characterise;
 
 namespace {
 
-// A falling output at 1.5 V whose input crossed at 100 ps
+// A falling output at 1.5 V whose input crossed at 100 ps and ended at 110 ps
 PointCheck falling_check()
 {
     PointCheck check;
@@ -17,6 +17,7 @@ PointCheck falling_check()
     check.output_edge = Edge::fall;
     check.input_cross = 100e-12;
     check.input_slew = 20e-12;
+    check.ramp_end = 110e-12;
     check.derate = 1.0;
     return check;
 }
@@ -33,6 +34,7 @@ TEST(Point, DelayAndSlewFromCrossings)
     PointValue value = evaluate_point(falling_measures(0.0), falling_check());
     EXPECT_NEAR(value.delay, 30e-12, 1e-18);
     EXPECT_NEAR(value.slew, 25e-12, 1e-18);
+    EXPECT_NEAR(value.tail, 20e-12, 1e-18);
 }
 
 TEST(Point, SettleLimit)
@@ -87,6 +89,38 @@ TEST(Point, MissingMeasureFails)
     EXPECT_THROW(evaluate_point(measures, falling_check()), PointFailure);
 }
 
+TEST(ChargeMethod, ChargeMustCoverItsWindow)
+{
+    // Window ends at 1 ns; the output crossed its slew thresholds by 145 ps
+    PointCheck check = falling_check();
+    check.charge_measure = "q_a";
+    check.charge_end = 1e-9;
+    auto measures = falling_measures(0.0);
+    measures["q_a"] = 7.5e-15;
+    measures["q_a.to"] = 1e-9 * (1 + 0.9e-5);
+    EXPECT_DOUBLE_EQ(evaluate_point(measures, check).charge, 7.5e-15);
+
+    // An integral that ngspice cut short, or that reports no window, fails
+    measures["q_a.to"] = 1e-9 * (1 - 1.1e-5);
+    EXPECT_THROW(evaluate_point(measures, check), PointFailure);
+    measures.erase("q_a.to");
+    EXPECT_THROW(evaluate_point(measures, check), PointFailure);
+
+    // An output still moving after the window ends fails, on either edge,
+    // whichever slew threshold it crosses last
+    check.charge_end = 140e-12;
+    measures["q_a.to"] = 140e-12;
+    EXPECT_THROW(evaluate_point(measures, check), PointFailure);
+    PointCheck rising = check;
+    rising.output_edge = Edge::rise;
+    rising.vdd = 1.5;
+    measures["v_end"] = 1.5;
+    std::swap(measures["t_lo"], measures["t_hi"]);
+    EXPECT_THROW(evaluate_point(measures, rising), PointFailure);
+    rising.charge_end = measures["q_a.to"] = 150e-12;
+    EXPECT_NO_THROW(evaluate_point(measures, rising));
+}
+
 TEST(ChargeMethod, CapacitanceFromChargeAndSign)
 {
     // 7.5 fC over 1.5 V is 5 fF; a rising ramp gives a negative integral
@@ -97,26 +131,66 @@ TEST(ChargeMethod, CapacitanceFromChargeAndSign)
     EXPECT_THROW(charge_capacitance(0.0, 1.5, Edge::fall), std::runtime_error);
 }
 
-TEST(StopEstimator, PrefersTheNextSmallerLoadOfTheSameSlewInBothOrders)
+TEST(EdgeEstimator, PrefersTheNextSmallerLoadOfTheSameSlewInBothOrders)
 {
-    // Two learned points: 1 kohm at (10 ps, 10 fF) and 4 kohm at (10 ps, 30 fF),
-    // in both orders; a point at 10 ps and 20 fF takes the smaller load's
-    PointValue fast{12e-12, 10e-12};
-    PointValue slow{128e-12, 100e-12};
+    // Two learned points: a 10 ps edge at (10 ps, 10 fF) and a 96 ps edge at
+    // (10 ps, 30 fF), in both orders; a point at 10 ps and 20 fF takes the
+    // smaller load's
+    PointValue fast{12e-12, 10e-12, 2e-12};
+    PointValue slow{128e-12, 96e-12, 100e-12};
     for (bool swapped : {false, true}) {
-        StopEstimator estimator;
+        EdgeEstimator estimator;
         if (swapped)
             estimator.learn(10e-12, 30e-15, slow);
         estimator.learn(10e-12, 10e-15, fast);
         if (!swapped)
             estimator.learn(10e-12, 30e-15, slow);
-        EXPECT_NEAR(estimator.resistance(10e-12, 20e-15), 12e-12 / 12e-15, 1e-6) << swapped;
-        EXPECT_NEAR(estimator.resistance(10e-12, 40e-15), 128e-12 / 32e-15, 1e-6) << swapped;
+        EXPECT_NEAR(estimator.nearest(10e-12, 20e-15).edge, 10e-12 / 12e-15, 1e-6) << swapped;
+        EXPECT_NEAR(estimator.nearest(10e-12, 40e-15).edge, 96e-12 / 32e-15, 1e-6) << swapped;
+        // The later crossing, 100 ps after the ramp, is the output part there
+        EXPECT_NEAR(estimator.nearest(10e-12, 40e-15).output, 100e-12 / 32e-15, 1e-6) << swapped;
     }
 
     // Nothing learned: a weak driver, so the stop time errs long
-    StopEstimator empty;
-    EXPECT_DOUBLE_EQ(empty.resistance(10e-12, 20e-15), 10e3);
+    EdgeEstimator empty;
+    EXPECT_DOUBLE_EQ(empty.nearest(10e-12, 20e-15).output, 10e3);
+    EXPECT_DOUBLE_EQ(empty.nearest(10e-12, 20e-15).edge, 10e3);
+}
+
+TEST(EdgeEstimator, SlowInputStopFollowsTheOutputNotTheRamp)
+{
+    // buf_8 at tt_100C_1v80, 1.77477 ns and 10.7722 fF: the output crosses
+    // 418 ps after the input, within the 2.958 ns ramp, with a 54.9 ps edge.
+    // The stop lies 20 edges after the ramp, not 20 delays.
+    double slew = 1.77477e-9, load = 10.7722e-15, ramp = slew / 0.6;
+    EdgeEstimator estimator;
+    estimator.learn(slew, load, {418e-12, 54.9e-12, -1.06e-9});
+    PointTiming timing = estimator.timing(slew, ramp, load, StepLimits{});
+    EXPECT_NEAR(timing.tstop, 20e-12 + ramp + 20 * 54.9e-12, 1e-15);
+    EXPECT_NEAR(timing.edge, 54.9e-12, 1e-16);
+
+    // The step follows the edge (54.9 ps / 40) where the stop is long, and
+    // the stop (stop / 1000) where the edge is long beside it
+    EXPECT_NEAR(timing.tmax, 54.9e-12 / 40, 1e-17);
+    PointTiming coarse = estimator.timing(slew, ramp, load, StepLimits{1000, 0.1});
+    EXPECT_NEAR(coarse.tmax, coarse.tstop / 1000, 1e-18);
+}
+
+TEST(StepCheck, AgreementJustInsideAndJustPastEachLimit)
+{
+    // 0.5% of a 100 ps fine delay is 0.5 ps; the coarse run on either side
+    PointValue fine{100e-12, 40e-12, 0};
+    for (double sign : {1.0, -1.0}) {
+        EXPECT_EQ(step_disagreement({100e-12 + sign * 0.49e-12, 40e-12, 0}, fine), "") << sign;
+        EXPECT_NE(step_disagreement({100e-12 + sign * 0.51e-12, 40e-12, 0}, fine), "") << sign;
+        // Slew on its own: 0.2 ps floor above 0.5% of 40 ps
+        EXPECT_EQ(step_disagreement({100e-12, 40e-12 + sign * 0.19e-12, 0}, fine), "") << sign;
+        EXPECT_NE(step_disagreement({100e-12, 40e-12 + sign * 0.21e-12, 0}, fine), "") << sign;
+    }
+
+    // Unequal values in both orders, the fine run giving the limit
+    EXPECT_NE(step_disagreement({100.51e-12, 40e-12, 0}, fine), "");
+    EXPECT_NE(step_disagreement(fine, {100.51e-12, 40e-12, 0}), "");
 }
 
 TEST(CellList, MissingGarbledAndEmptyListsFail)

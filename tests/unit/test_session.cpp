@@ -6,6 +6,8 @@
 #include <cmath>
 #include <filesystem>
 
+#include "scratch.h"
+#include "spice/deck.h"
 #include "spice/pool.h"
 
 namespace fs = std::filesystem;
@@ -16,11 +18,9 @@ namespace {
 // RC low-pass: the 50% point of a step lies at R C ln 2 after the step
 const char* rc_deck =
     "* bay-miller session test: RC low-pass\n"
-    ".param rval = 1k cval = 1p tstop = 10n\n"
-    "vin in 0 pwl(0 0 1p 1)\n"
-    "r1 in out {rval}\n"
-    "c1 out 0 {cval}\n"
-    ".measure tran t_half when v(out)=0.5 cross=1\n"
+    "vin in 0 pwl(0 0 1n 0)\n"
+    "r1 in out 1k\n"
+    "c1 out 0 1p\n"
     ".end\n";
 
 PoolSettings settings(const std::string& name, int workers)
@@ -29,14 +29,16 @@ PoolSettings settings(const std::string& name, int workers)
     pool.workers = workers;
     pool.quiet = true;
     pool.cache_folder = "";
-    pool.run_root = (fs::temp_directory_path() / ("bay_miller_test_" + name)).string();
+    pool.run_root = fresh_folder(name).string();
     return pool;
 }
 
+// A 1 ps step at 0 s into R and 1 pF, both set by alter
 PointRequest rc_point(double resistance)
 {
     PointRequest point;
-    point.params = {{"rval", resistance}, {"cval", 1e-12}, {"tstop", 10e-9}};
+    point.alters = {{"r1", spice_number(resistance)}, {"c1", "1e-12"}, {"@vin[pwl]", pwl_vector({{0, 0}, {1e-12, 1}})}};
+    point.measures = {{"t_half", "when v(out)=0.5 cross=1"}};
     point.tstop = 10e-9;
     point.tmax = 1e-12;
     return point;
@@ -46,23 +48,34 @@ PointRequest rc_point(double resistance)
 
 TEST(Session, RunsPointsOnOneLoadedCircuit)
 {
-    fs::path folder = fs::temp_directory_path() / "bay_miller_test_session";
-    Session session(folder.string(), rc_deck, "");
-    for (double resistance : {1e3, 2e3}) {
+    Session session(fresh_folder("session").string(), rc_deck, "");
+    // Each point's alters hold without a reset, up and down
+    for (double resistance : {1e3, 2e3, 1e3}) {
         auto measures = parse_measures(session.run(rc_point(resistance)), {"t_half"});
         EXPECT_NEAR(measures.at("t_half"), 1e-12 + resistance * 1e-12 * std::log(2.0), 2e-12);
     }
-    EXPECT_EQ(session.points_run(), 2);
+    EXPECT_EQ(session.points_run(), 3);
+    std::string text = point_text(rc_point(1e3));
+    EXPECT_EQ(text.find("reset"), std::string::npos);
+    EXPECT_EQ(text.find("alterparam"), std::string::npos);
 
-    // The last rerun of a point uses Gear integration, and the point after it
-    // is back on the trapezoidal rule
+    // An alter of a device that the deck lacks fails the point
+    PointRequest wrong = rc_point(1e3);
+    wrong.alters.push_back({"r9", "1e3"});
+    EXPECT_THROW(parse_measures(session.run(wrong), {"t_half"}), MeasureError);
+
+    // The last rerun of a point uses Gear integration. Every point names its
+    // method, so a point run after a Gear point gives exactly what it gave before.
+    double before = parse_measures(session.run(rc_point(1e3)), {"t_half"}).at("t_half");
     PointRequest gear = rc_point(1e3);
     gear.gear = true;
+    gear.tmax = 50e-12;
     std::string gear_log = session.run(gear);
     EXPECT_NEAR(parse_measures(gear_log, {"t_half"}).at("t_half"), 1e-12 + 1e-9 * std::log(2.0), 2e-12);
     EXPECT_LT(gear_log.find("option method=gear"), gear_log.find("tran "));
-    EXPECT_GT(gear_log.find("option method=trap"), gear_log.find("tran "));
-    EXPECT_EQ(session.run(rc_point(1e3)).find("method"), std::string::npos);
+    std::string after_log = session.run(rc_point(1e3));
+    EXPECT_LT(after_log.find("option method=trap"), after_log.find("tran "));
+    EXPECT_EQ(parse_measures(after_log, {"t_half"}).at("t_half"), before);
 }
 
 TEST(Pool, OutcomesFollowTheJobOrderOnTwoWorkers)
@@ -71,7 +84,7 @@ TEST(Pool, OutcomesFollowTheJobOrderOnTwoWorkers)
     std::vector<Job> jobs;
     for (size_t index = 0; index < results.size(); ++index)
         jobs.push_back({"rc", rc_deck, [&results, index](JobContext& context) {
-                            auto measures = context.measure(rc_point(1e3 * (index + 1)), {"t_half"});
+                            auto measures = context.measure(rc_point(1e3 * (index + 1)));
                             results[index] = measures.at("t_half");
                         }});
     auto outcomes = run_jobs(jobs, settings("pool", 2));
@@ -85,9 +98,11 @@ TEST(Pool, FailedPointFailsItsJobOnly)
 {
     std::vector<Job> jobs;
     jobs.push_back({"missing measure", rc_deck, [](JobContext& context) {
-                        context.measure(rc_point(1e3), {"t_half", "t_never"});
+                        PointRequest point = rc_point(1e3);
+                        point.measures.push_back({"t_never", "when v(out)=2 cross=1"});
+                        context.measure(point);
                     }});
-    jobs.push_back({"good", rc_deck, [](JobContext& context) { context.measure(rc_point(1e3), {"t_half"}); }});
+    jobs.push_back({"good", rc_deck, [](JobContext& context) { context.measure(rc_point(1e3)); }});
     auto outcomes = run_jobs(jobs, settings("pool_fail", 1));
     EXPECT_FALSE(outcomes[0].ok);
     EXPECT_NE(outcomes[0].error.find("t_never"), std::string::npos);

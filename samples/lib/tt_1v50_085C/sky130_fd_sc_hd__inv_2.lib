@@ -95,9 +95,9 @@ library ("sky130_fd_sc_hd__inv_2__tt_1v50_085C") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00404163;
-            rise_capacitance : 0.00404174;
-            fall_capacitance : 0.00404152;
+            capacitance : 0.00404068;
+            rise_capacitance : 0.00404069;
+            fall_capacitance : 0.00404067;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -117,64 +117,64 @@ library ("sky130_fd_sc_hd__inv_2__tt_1v50_085C") {
                 cell_rise ("del_1_11_12") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00099289, 0.00148578, 0.00295043, 0.00441507, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.344248");
-                    values ("0.0189623, 0.0219052, 0.024726, 0.0326506, 0.0401956, 0.0617901, 0.0829477, 0.145172, 0.20713, 0.390771, 0.575184, 1.67038", \
-                            "0.024947, 0.0276811, 0.0303631, 0.0381206, 0.0456662, 0.0674492, 0.0887782, 0.151342, 0.213497, 0.397432, 0.581004, 1.67538", \
-                            "0.0385676, 0.0420046, 0.0449186, 0.0523296, 0.0596956, 0.0813396, 0.102731, 0.165569, 0.227931, 0.412449, 0.59653, 1.68791", \
-                            "0.0502575, 0.0549505, 0.0590095, 0.0688625, 0.0766275, 0.0980225, 0.119324, 0.182178, 0.244634, 0.429408, 0.613706, 1.70634", \
-                            "0.0599753, 0.0657743, 0.0707883, 0.0829083, 0.0925933, 0.115018, 0.136201, 0.198968, 0.261445, 0.446359, 0.630783, 1.72406", \
-                            "0.0782686, 0.0863006, 0.0932256, 0.109918, 0.123175, 0.153, 0.175646, 0.238106, 0.300495, 0.485486, 0.670026, 1.76439", \
-                            "0.0932598, 0.103206, 0.111793, 0.13247, 0.148873, 0.185574, 0.213276, 0.277587, 0.339842, 0.524758, 0.709329, 1.80424", \
-                            "0.121295, 0.134923, 0.146716, 0.175228, 0.197852, 0.248344, 0.286209, 0.367996, 0.431146, 0.615687, 0.800187, 1.89556", \
-                            "0.144515, 0.161076, 0.175509, 0.210551, 0.238483, 0.300917, 0.347623, 0.448094, 0.522024, 0.707004, 0.891334, 1.98671", \
-                            "0.189427, 0.211207, 0.230337, 0.277447, 0.315397, 0.400957, 0.465197, 0.602937, 0.703557, 0.918337, 1.10223, 2.19684", \
-                            "0.22826, 0.25396, 0.27671, 0.33325, 0.37925, 0.48397, 0.56319, 0.73318, 0.85701, 1.11956, 1.31376, 2.40731");
+                    values ("0.0189633, 0.0219064, 0.0247273, 0.0326526, 0.0401998, 0.0617917, 0.0829521, 0.145172, 0.20713, 0.390771, 0.575183, 1.67037", \
+                            "0.0249467, 0.0276805, 0.0303638, 0.0381234, 0.0456709, 0.0674535, 0.0887859, 0.151342, 0.213498, 0.397432, 0.581004, 1.67538", \
+                            "0.038568, 0.0420049, 0.0449196, 0.0523289, 0.0596961, 0.0813445, 0.102737, 0.165568, 0.227941, 0.412449, 0.59653, 1.68791", \
+                            "0.0502588, 0.0549509, 0.0590123, 0.0688671, 0.0766314, 0.0980251, 0.119331, 0.182187, 0.24465, 0.429408, 0.613706, 1.70634", \
+                            "0.0599763, 0.0657788, 0.0707939, 0.0829128, 0.0925999, 0.115017, 0.136211, 0.198981, 0.261466, 0.446359, 0.630783, 1.72406", \
+                            "0.0782754, 0.0863062, 0.0932331, 0.109923, 0.123186, 0.153007, 0.175646, 0.238111, 0.300524, 0.485505, 0.670071, 1.76439", \
+                            "0.0932614, 0.103212, 0.111799, 0.132476, 0.148881, 0.185586, 0.213292, 0.277584, 0.339863, 0.524781, 0.709393, 1.80424", \
+                            "0.121302, 0.134923, 0.146727, 0.175234, 0.197858, 0.248354, 0.286225, 0.368019, 0.431165, 0.615703, 0.80025, 1.89556", \
+                            "0.144518, 0.161087, 0.175518, 0.210572, 0.238499, 0.300927, 0.347677, 0.448116, 0.5221, 0.707026, 0.891397, 1.98682", \
+                            "0.189439, 0.211209, 0.230353, 0.277448, 0.315418, 0.400963, 0.465245, 0.603006, 0.703655, 0.918367, 1.10226, 2.1971", \
+                            "0.228269, 0.253969, 0.276728, 0.333243, 0.379276, 0.483999, 0.563175, 0.733175, 0.857129, 1.11964, 1.3138, 2.4076");
                 }
                 rise_transition ("del_1_11_12") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00099289, 0.00148578, 0.00295043, 0.00441507, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.344248");
-                    values ("0.0114763, 0.0148504, 0.0182283, 0.028254, 0.0382761, 0.0680406, 0.0978062, 0.186251, 0.274684, 0.537482, 0.800257, 2.36207", \
-                            "0.0114776, 0.0148534, 0.0182315, 0.0282547, 0.0382778, 0.0680436, 0.0978057, 0.186243, 0.274687, 0.537473, 0.800285, 2.362", \
-                            "0.0165855, 0.0186282, 0.0210224, 0.02927, 0.038452, 0.068053, 0.097822, 0.186252, 0.274683, 0.537466, 0.800285, 2.36199", \
-                            "0.023274, 0.026253, 0.02887, 0.034959, 0.042506, 0.06872, 0.097833, 0.186249, 0.274695, 0.537462, 0.800277, 2.36208", \
-                            "0.028936, 0.032443, 0.035506, 0.042934, 0.049059, 0.072173, 0.098947, 0.186256, 0.274695, 0.537458, 0.800281, 2.36197", \
-                            "0.040899, 0.045479, 0.049463, 0.059099, 0.067006, 0.086074, 0.108487, 0.187409, 0.274744, 0.537475, 0.800302, 2.36206", \
-                            "0.051552, 0.057206, 0.062062, 0.073638, 0.082899, 0.10456, 0.123336, 0.194046, 0.275982, 0.537478, 0.800314, 2.36211", \
-                            "0.072949, 0.08083, 0.087506, 0.103297, 0.11572, 0.14364, 0.165436, 0.222944, 0.293431, 0.53777, 0.800355, 2.36203", \
-                            "0.091274, 0.101186, 0.109597, 0.129324, 0.144569, 0.178444, 0.204304, 0.262655, 0.323192, 0.547, 0.80044, 2.36216", \
-                            "0.12742, 0.14107, 0.15281, 0.18069, 0.2022, 0.24895, 0.2833, 0.35859, 0.41677, 0.6001, 0.8246, 2.36198", \
-                            "0.15887, 0.17546, 0.18987, 0.22456, 0.25173, 0.31035, 0.35317, 0.4442, 0.51288, 0.67978, 0.8793, 2.36242");
+                    values ("0.0114753, 0.014851, 0.0182261, 0.0282512, 0.0382734, 0.0680436, 0.0978072, 0.186251, 0.274684, 0.537482, 0.800252, 2.36207", \
+                            "0.0114758, 0.0148509, 0.0182261, 0.0282519, 0.0382716, 0.0680434, 0.0978091, 0.186244, 0.274687, 0.537473, 0.800285, 2.362", \
+                            "0.0165794, 0.0186196, 0.0210169, 0.0292633, 0.0384344, 0.0680447, 0.0978071, 0.186244, 0.274678, 0.537466, 0.800283, 2.36199", \
+                            "0.0232619, 0.0262258, 0.0288499, 0.0349306, 0.0424677, 0.0686981, 0.0978117, 0.186242, 0.274687, 0.537463, 0.800279, 2.36208", \
+                            "0.0289221, 0.0324097, 0.0354637, 0.0429179, 0.0490079, 0.0721491, 0.0989351, 0.186253, 0.274692, 0.537458, 0.800279, 2.36197", \
+                            "0.0408777, 0.0454606, 0.0494107, 0.0590627, 0.0669373, 0.0860625, 0.108394, 0.18738, 0.274697, 0.537478, 0.800292, 2.36206", \
+                            "0.0515345, 0.0571892, 0.0619967, 0.0735745, 0.0828876, 0.104498, 0.123204, 0.194038, 0.275918, 0.537491, 0.800245, 2.36211", \
+                            "0.0729046, 0.0807823, 0.0874656, 0.103241, 0.115605, 0.143512, 0.165238, 0.222834, 0.293214, 0.537737, 0.800302, 2.36203", \
+                            "0.0912439, 0.101153, 0.109543, 0.12926, 0.144538, 0.178327, 0.204136, 0.262459, 0.322995, 0.546763, 0.800296, 2.36205", \
+                            "0.127343, 0.141014, 0.152758, 0.180588, 0.202162, 0.24878, 0.283332, 0.358426, 0.416295, 0.599813, 0.82414, 2.36203", \
+                            "0.158832, 0.175378, 0.189786, 0.224483, 0.251581, 0.310193, 0.352972, 0.443886, 0.512244, 0.679413, 0.87845, 2.36217");
                 }
                 cell_fall ("del_1_12_14") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
-                    values ("0.0119826, 0.0146375, 0.0164775, 0.0182509, 0.0216844, 0.0266522, 0.0315488, 0.0412581, 0.0699255, 0.0985127, 0.183284, 0.268109, 0.520492, 0.772839", \
-                            "0.0169369, 0.019922, 0.0217672, 0.0235645, 0.0270571, 0.0320977, 0.0370468, 0.0468223, 0.0755762, 0.104206, 0.189133, 0.273963, 0.525929, 0.777812", \
-                            "0.0243185, 0.0292318, 0.0322195, 0.0348497, 0.0393846, 0.0449766, 0.0499486, 0.0597776, 0.0886316, 0.117312, 0.202339, 0.287261, 0.53939, 0.7913", \
-                            "0.0301085, 0.0366975, 0.0407005, 0.0442245, 0.0503055, 0.0578205, 0.0641935, 0.0749035, 0.103759, 0.132461, 0.217527, 0.302471, 0.554751, 0.806859", \
-                            "0.0344873, 0.0425333, 0.0474083, 0.0516953, 0.0590813, 0.0682063, 0.0759413, 0.0889123, 0.118977, 0.147665, 0.232734, 0.31769, 0.570031, 0.822218", \
-                            "0.0416096, 0.0525936, 0.0592096, 0.0650086, 0.0749756, 0.0872446, 0.0976216, 0.114954, 0.153296, 0.182909, 0.267874, 0.352815, 0.605187, 0.85745", \
-                            "0.0462628, 0.0598328, 0.0679808, 0.0751078, 0.0873218, 0.102311, 0.114953, 0.13603, 0.182413, 0.217404, 0.303139, 0.388014, 0.640342, 0.892611", \
-                            "0.0518265, 0.0706015, 0.0818295, 0.0916285, 0.10836, 0.128784, 0.145941, 0.174391, 0.236528, 0.283066, 0.384815, 0.469463, 0.721507, 0.973687", \
-                            "0.0532662, 0.0765102, 0.0904242, 0.102549, 0.123233, 0.148428, 0.169518, 0.204387, 0.280134, 0.336509, 0.459154, 0.551304, 0.802864, 1.0549", \
-                            "0.0519416, 0.0797276, 0.0963866, 0.110915, 0.135691, 0.16584, 0.191054, 0.232628, 0.322446, 0.389026, 0.533056, 0.640676, 0.896906, 1.14875", \
-                            "0.0485551, 0.0803751, 0.0994971, 0.116207, 0.144697, 0.179387, 0.208367, 0.256097, 0.358887, 0.434787, 0.598347, 0.720007, 0.991207, 1.24264", \
-                            "0.03787, 0.07666, 0.1001, 0.12063, 0.15575, 0.19859, 0.23438, 0.2933, 0.41975, 0.51252, 0.71134, 0.85833, 1.17776, 1.43102");
+                    values ("0.0119821, 0.0146375, 0.0164777, 0.0182515, 0.0216858, 0.0266534, 0.031551, 0.0412624, 0.0699255, 0.0985126, 0.183284, 0.268109, 0.520492, 0.772839", \
+                            "0.0169376, 0.0199219, 0.0217672, 0.0235646, 0.0270576, 0.0320991, 0.0370488, 0.0468262, 0.075579, 0.104211, 0.189133, 0.273964, 0.525929, 0.777812", \
+                            "0.024319, 0.0292326, 0.0322212, 0.0348507, 0.0393872, 0.044978, 0.0499492, 0.0597789, 0.0886344, 0.11732, 0.202338, 0.28726, 0.539389, 0.791299", \
+                            "0.0301094, 0.0367001, 0.0407034, 0.0442281, 0.0503073, 0.0578203, 0.0641988, 0.0749076, 0.103764, 0.13247, 0.217532, 0.302489, 0.554751, 0.806859", \
+                            "0.0344891, 0.0425365, 0.0474115, 0.051697, 0.0590876, 0.068211, 0.0759445, 0.0889131, 0.11898, 0.147672, 0.232743, 0.317708, 0.570031, 0.822219", \
+                            "0.0416114, 0.0525965, 0.0592137, 0.0650117, 0.0749795, 0.0872507, 0.0976262, 0.114964, 0.153305, 0.182909, 0.267885, 0.352839, 0.605193, 0.857463", \
+                            "0.0462629, 0.0598353, 0.0679841, 0.0751101, 0.0873262, 0.102314, 0.114957, 0.136039, 0.182416, 0.217412, 0.30315, 0.38804, 0.64036, 0.892648", \
+                            "0.0518288, 0.0706007, 0.0818344, 0.0916273, 0.108363, 0.128792, 0.145938, 0.174401, 0.236545, 0.283071, 0.384825, 0.469485, 0.721533, 0.973766", \
+                            "0.0532671, 0.0765155, 0.0904267, 0.102556, 0.123242, 0.148432, 0.169529, 0.204394, 0.280162, 0.336539, 0.459179, 0.551317, 0.802907, 1.05498", \
+                            "0.0519448, 0.0797368, 0.0963945, 0.110919, 0.1357, 0.165848, 0.191041, 0.232624, 0.322471, 0.389046, 0.533084, 0.640702, 0.896935, 1.14877", \
+                            "0.0485538, 0.0803806, 0.0995091, 0.1162, 0.144697, 0.179394, 0.20837, 0.256107, 0.358916, 0.43481, 0.598368, 0.720085, 0.991219, 1.24269", \
+                            "0.037872, 0.076662, 0.100103, 0.120626, 0.155747, 0.19858, 0.234383, 0.29329, 0.419738, 0.512584, 0.711369, 0.858465, 1.17783, 1.43111");
                 }
                 fall_transition ("del_1_12_14") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00148578, 0.0022181, 0.00295043, 0.00441507, 0.0065912, 0.00876734, 0.0131196, 0.0260526, 0.0389856, 0.0774168, 0.115848, 0.230048, 0.344248");
-                    values ("0.0048065, 0.0076978, 0.0098585, 0.0120171, 0.01634, 0.0227593, 0.0291812, 0.0420195, 0.080178, 0.118331, 0.231727, 0.345114, 0.682056, 1.01897", \
-                            "0.0062882, 0.0084194, 0.0102519, 0.012201, 0.0163465, 0.0227617, 0.029184, 0.0420256, 0.0801737, 0.118335, 0.231711, 0.34511, 0.682058, 1.01898", \
-                            "0.010842, 0.013855, 0.0157292, 0.0174286, 0.0203715, 0.0252816, 0.0307189, 0.042452, 0.080183, 0.118349, 0.231722, 0.345117, 0.68206, 1.01895", \
-                            "0.015418, 0.019286, 0.021653, 0.02378, 0.027523, 0.03234, 0.036645, 0.04651, 0.080758, 0.118362, 0.231732, 0.345108, 0.682049, 1.01898", \
-                            "0.019614, 0.024245, 0.027048, 0.02953, 0.03389, 0.039464, 0.044323, 0.053026, 0.083852, 0.119081, 0.231742, 0.34514, 0.682016, 1.019", \
-                            "0.028515, 0.034656, 0.038303, 0.041515, 0.047094, 0.054091, 0.060189, 0.070707, 0.096983, 0.127362, 0.232099, 0.345169, 0.682032, 1.01899", \
-                            "0.036699, 0.044177, 0.048573, 0.052413, 0.059015, 0.067252, 0.07437, 0.086587, 0.114899, 0.141182, 0.23697, 0.345407, 0.682087, 1.01902", \
-                            "0.053949, 0.064174, 0.070091, 0.075191, 0.083861, 0.094512, 0.103597, 0.119088, 0.154561, 0.182675, 0.26246, 0.358248, 0.682092, 1.0191", \
-                            "0.069708, 0.082399, 0.089679, 0.095922, 0.106447, 0.119212, 0.129997, 0.14825, 0.189687, 0.222424, 0.299527, 0.38435, 0.68594, 1.01912", \
-                            "0.086665, 0.101932, 0.110671, 0.11814, 0.130612, 0.145674, 0.158276, 0.179343, 0.226884, 0.263964, 0.34934, 0.42449, 0.70269, 1.02061", \
-                            "0.102658, 0.120292, 0.130405, 0.139012, 0.153397, 0.170593, 0.1849, 0.20867, 0.26165, 0.30283, 0.39712, 0.47233, 0.72885, 1.03177", \
-                            "0.13259, 0.15446, 0.16706, 0.17785, 0.19575, 0.217, 0.23455, 0.2633, 0.32628, 0.37467, 0.48459, 0.57145, 0.80044, 1.07562");
+                    values ("0.00479331, 0.00769701, 0.00985678, 0.0120164, 0.0163371, 0.0227581, 0.0291786, 0.0420202, 0.0801779, 0.118331, 0.231727, 0.345114, 0.682056, 1.01896", \
+                            "0.00628409, 0.00841166, 0.0102447, 0.0121951, 0.016337, 0.0227589, 0.0291773, 0.0420199, 0.0801757, 0.118335, 0.231711, 0.345111, 0.682058, 1.01897", \
+                            "0.010837, 0.0138426, 0.0157186, 0.0174121, 0.0203515, 0.0252714, 0.0307046, 0.0424393, 0.0801803, 0.118337, 0.231721, 0.345117, 0.68206, 1.01895", \
+                            "0.0154044, 0.0192704, 0.0216417, 0.0237595, 0.0275118, 0.0323168, 0.0366232, 0.0464782, 0.0807376, 0.11834, 0.231721, 0.3451, 0.682047, 1.01898", \
+                            "0.0196082, 0.0242309, 0.0270336, 0.0295206, 0.0338876, 0.0394386, 0.0443032, 0.0529984, 0.083799, 0.119051, 0.231728, 0.345115, 0.682011, 1.019", \
+                            "0.0285124, 0.0346438, 0.038291, 0.0415029, 0.0470765, 0.054069, 0.0601466, 0.0706468, 0.0969377, 0.12727, 0.232036, 0.345118, 0.682039, 1.01901", \
+                            "0.0366904, 0.0441722, 0.0485629, 0.0523973, 0.0590037, 0.0672279, 0.0743344, 0.08652, 0.114836, 0.141051, 0.23689, 0.345308, 0.682064, 1.019", \
+                            "0.0539345, 0.0641719, 0.070082, 0.0751804, 0.0838496, 0.0944961, 0.10358, 0.119025, 0.154489, 0.182588, 0.262325, 0.358106, 0.682075, 1.01902", \
+                            "0.0696966, 0.0823915, 0.0896746, 0.0959088, 0.10642, 0.119196, 0.130001, 0.14823, 0.189646, 0.222238, 0.299483, 0.384245, 0.68588, 1.01903", \
+                            "0.0866483, 0.10192, 0.110667, 0.118123, 0.130622, 0.145662, 0.158257, 0.179334, 0.226804, 0.263863, 0.3493, 0.424377, 0.702581, 1.0206", \
+                            "0.102643, 0.120274, 0.130388, 0.138997, 0.153402, 0.170572, 0.184895, 0.20867, 0.261605, 0.302796, 0.396978, 0.472072, 0.728581, 1.03138", \
+                            "0.132566, 0.154439, 0.167055, 0.177822, 0.195774, 0.217019, 0.234549, 0.263273, 0.32629, 0.374673, 0.484368, 0.570993, 0.800225, 1.07512");
                 }
             }
         }
