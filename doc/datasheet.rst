@@ -98,8 +98,11 @@ larger and runs the job again from its first point. After two such reductions a 
 disagreement fails the job, and its cell is left out and listed with the point and both values.
 
 Pin capacitance is taken by the charge method at the first grid slew and load. The input's ideal
-source current is integrated from the ramp start to the stop time and divided by the swing, for a
-rising and a falling edge, with the other inputs in a state that lets the pin switch the output.
+source current is integrated from the ramp start to 1 ns after the ramp ends and divided by the
+swing, for a rising and a falling edge, with the other inputs in a state that lets the pin switch
+the output. The window is fixed so that the stop time, which follows learned values and reruns,
+cannot move the result. The stop time is at least the window's end, the ``to=`` that ngspice
+reports for the integral must equal it, and the output must cross both slew thresholds within it.
 capacitance is the mean of rise_capacitance and fall_capacitance. These points run under the same
 step rules as a job of their own.
 
@@ -151,42 +154,57 @@ The Liberty files of inv_2 and buf_8 at both corners are committed under samples
 6. Measured results
 ===================
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone of commit c99b3b7, on two
-cores (``taskset -c 2,3``) with an empty cache and an empty HOME. A separate fresh run of
-``bay-miller char`` at commit 4c76f93 on two other cores gave byte-identical Liberty files and
-the same ``signoff`` figures.
+The figures below come from the CI run of ``.ci/run`` on a clean clone of commit efba78f, on two
+cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its four Liberty files are
+byte-identical to those of a separate fresh run of ``make lib`` on the same sources and other
+cores, which are the committed samples.
 
-Points run and table sizes per arc edge are listed below. An unseen point is a simulated
-midpoint that the final tables do not hold, and the worst one is the one that uses the largest
-share of its bound (5% or 2 ps, whichever is larger).
+Points and table sizes per arc edge are listed below. Points are the grid points that the
+refinement asked for. Edge reruns and step checks are the extra ngspice runs of section 3, and no
+job needed a finer step. An unseen point is a simulated midpoint that the final tables do not
+hold, and the worst one uses the largest share of its bound (5% or 2 ps, whichever is larger).
 
-=============  =========  =======  ======  =============  ======  =========================================
-corner         cell       edge     points  slews x loads  unseen  worst unseen point (slew, load)
-=============  =========  =======  ======  =============  ======  =========================================
-tt_1v50_085C   inv_2      Y rise   455     11 x 12        323     slew 2.30% (10.6 ps), 0.863 ns, 58.2 fF
-tt_1v50_085C   inv_2      Y fall   455     12 x 14        287     delay 2.26% (1.33 ps), 1.5 ns, 0.99 fF
-tt_1v50_085C   buf_8      X rise   363     15 x 13        168     slew 2.49% (1.41 ps), 1.202 ns, 8.66 fF
-tt_1v50_085C   buf_8      X fall   363     16 x 18        75      slew 2.01% (0.50 ps), 0.427 ns, 1.41 fF
-tt_100C_1v80   inv_2      Y rise   401     10 x 12        281     slew 6.52% (0.92 ps), 0.038 ns, 0.5 fF
-tt_100C_1v80   inv_2      Y fall   501     14 x 18        249     slew 2.02% (0.70 ps), 0.038 ns, 13.1 fF
-tt_100C_1v80   buf_8      X rise   317     14 x 11        163     delay 1.60% (0.80 ps), 5 ns, 6.55 fF
-tt_100C_1v80   buf_8      X fall   363     17 x 15        108     slew 2.48% (1.22 ps), 0.325 ns, 50 fF
-=============  =========  =======  ======  =============  ======  =========================================
+=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
+corner         cell   edge    points  edge reruns  checks  slews x loads  unseen  worst unseen point (slew, load)
+=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
+tt_1v50_085C   inv_2  Y rise  455     1            15      11 x 12        323     slew 2.28% (10.5 ps), 0.863 ns, 58.2 fF
+tt_1v50_085C   inv_2  Y fall  455     1            15      12 x 14        287     delay 2.27% (1.33 ps), 1.5 ns, 0.99 fF
+tt_1v50_085C   buf_8  X rise  363     13           12      12 x 12        219     delay 1.77% (4.85 ps), 0.916 ns, 4.43 fF
+tt_1v50_085C   buf_8  X fall  287     40           9       10 x 9         197     slew 2.18% (8.32 ps), 5 ns, 443 fF
+tt_100C_1v80   inv_2  Y rise  401     1            13      10 x 12        281     slew 6.51% (0.92 ps), 0.038 ns, 0.5 fF
+tt_100C_1v80   inv_2  Y fall  501     1            16      14 x 18        249     slew 2.02% (0.69 ps), 0.038 ns, 13.1 fF
+tt_100C_1v80   buf_8  X rise  317     20           10      14 x 11        163     delay 1.65% (0.82 ps), 5 ns, 6.55 fF
+tt_100C_1v80   buf_8  X fall  287     32           9       9 x 10         197     slew 3.06% (0.99 ps), 0.151 ns, 30.4 fF
+=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
 
-The figures of ``signoff`` from the same run are listed below. Its arcs check simulates every
-table again at a grid point, a point between grid points and at the table's bends.
+The step rules of section 3 moved buf_8's transition tables and left its delays and inv_2 within
+0.5%. Against the samples of the earlier point runner (commit 760fe98), at grid points that both
+hold, the largest changes are listed below. The earlier fall tables followed step noise, which is
+why they had grown to 17 x 15 and 16 x 18.
 
-=============  =========  ==========================================  ====================================
-corner         cell       worst arc item                               pin capacitance (ours, signoff's run)
-=============  =========  ==========================================  ====================================
-tt_1v50_085C   inv_2      delay A-Y rise between: 0.45% (5.45 ps)      4.042 fF, 4.036 to 4.040 fF
-tt_1v50_085C   buf_8      slew A-X fall: 1.64% (0.42 ps)               6.062 fF, 6.056 to 6.063 fF
-tt_100C_1v80   inv_2      slew A-Y rise between: 2.02% (3.96 ps)       4.246 fF, 4.240 to 4.243 fF
-tt_100C_1v80   buf_8      slew A-X rise between: 0.58% (21.8 ps)       6.367 fF, 6.360 to 6.364 fF
-=============  =========  ==========================================  ====================================
+=============  =====  ===============  =========================  ==================  ========
+corner         cell   table            point (slew, load)         earlier, now (ps)   change
+=============  =====  ===============  =========================  ==================  ========
+tt_100C_1v80   buf_8  fall_transition  5 ns, 50 fF                141.2, 124.5        -11.8%
+tt_100C_1v80   buf_8  rise_transition  0.630 ns, 10.8 fF          39.88, 38.94        -2.4%
+tt_1v50_085C   buf_8  fall_transition  3.387 ns, 50 fF            153.1, 131.9        -13.9%
+tt_1v50_085C   buf_8  rise_transition  1.775 ns, 10.8 fF          75.18, 71.78        -4.5%
+=============  =====  ===============  =========================  ==================  ========
+
+The figures of ``signoff`` from the CI run are listed below. Its arcs check simulates every table
+again at a grid point, a point between grid points and at the table's bends.
+
+=============  =====  ============================================  ====================================
+corner         cell   worst arc item                                pin capacitance (ours, signoff's run)
+=============  =====  ============================================  ====================================
+tt_1v50_085C   inv_2  slew A-Y fall: 0.47% (0.61 ps)                4.041 fF, 4.036 to 4.040 fF
+tt_1v50_085C   buf_8  slew A-X fall between: 1.67% (1.21 ps)        6.062 fF, 6.056 to 6.063 fF
+tt_100C_1v80   inv_2  slew A-Y rise between: 2.07% (4.04 ps)        4.244 fF, 4.240 to 4.243 fF
+tt_100C_1v80   buf_8  slew A-X fall between: 1.94% (0.59 ps)        6.366 fF, 6.360 to 6.364 fF
+=============  =====  ============================================  ====================================
 
 The median error of inv_2 and buf_8 against the kit's own tables at tt_100C_1v80
-(kit_median_error_tt_100C_1v80_plain_pct) is 11.6%, against the 25% limit for plain netlists.
+(kit_median_error_tt_100C_1v80_plain_pct) is 11.65%, against the 25% limit for plain netlists.
 The kit's tables come from extracted netlists, so a plain netlist is expected to run faster than
 them.
 
@@ -201,21 +219,26 @@ whose input holds only a linear 5 fF capacitor returns 5 fF within 1% on both ed
 test``, characterises both corners, runs ``signoff run`` on both configurations, prints
 signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR.
 
-The stage times of the same CI run (clean clone of commit c99b3b7) are listed below.
+The stage times of the CI run of section 6 are listed below.
 
-=====================  ==========  =============================================
+=====================  ==========  ==================================================
 stage                  seconds     contents
-=====================  ==========  =============================================
-tests                  28          build and 82 unit tests
-char-tt_1v50_085C      76          2 cells, 4 arc jobs, 1636 points, 4 model loads
-char-tt_100C_1v80      76          2 cells, 4 arc jobs, 1582 points, 4 model loads
-signoff-reference      2           lock, rebuilt, liberty, logic, arcs, reference
-signoff-drivers        2           the same but reference (no shipped table)
-=====================  ==========  =============================================
+=====================  ==========  ==================================================
+tests                  90          build and 90 unit tests
+char-tt_1v50_085C      154         2 cells, 6 jobs, 1673 ngspice runs, 4 model loads
+char-tt_100C_1v80      175         2 cells, 6 jobs, 1616 ngspice runs, 4 model loads
+signoff-reference      5           rebuilt, liberty, logic, arcs, reference
+signoff-drivers        4           the same but reference (no shipped table)
+=====================  ==========  ==================================================
 
-A point costs about 0.04 s on inv_2 and 0.13 s on buf_8, and a model load 4 to 5 s. The whole
-run took 184 s, against the 60-minute limit. In a clone with no shared lock folder beside it the
-lock check of ``signoff`` has nothing to compare and reports N/A.
+The whole run took 428 s against the 60-minute limit. A point costs about 0.07 to 0.08 s on
+inv_2 and 0.33 to 0.39 s on buf_8, against 0.04 and 0.13 s with the earlier point runner,
+because a slow input ramp is now crossed in steps of at most the output edge / 40 (the review
+of section 4 in the design review counted 7107 steps for one buf_8 point at 5 ns and 0.5 fF). Applying a point with ``alter`` instead of
+``alterparam`` and ``reset`` saved about 20% of a point's CPU time on 20 buf_8 points run both
+ways in one session (0.16 to 0.19 s against 0.20 to 0.23 s, three runs on a shared machine).
+In a clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to
+compare and reports N/A.
 
 8. Not built
 ============

@@ -54,7 +54,20 @@ The packages that the requirements name are all served by Debian, under the name
 | GoogleTest   | libgtest-dev        |
 | CMake, g++   | cmake, g++          |
 
-## 4. Documents
+## 4. CI
+
+The stage times below come from `.ci/run` on a clean clone of commit efba78f, on two cores
+(`taskset -c 2,3`) with an empty cache and an empty HOME. The run passed in 428 s.
+
+| stage             | seconds | contents                                  |
+|-------------------|---------|-------------------------------------------|
+| tests             | 90      | package check, build, 90 unit tests       |
+| char-tt_1v50_085C | 154     | inv_2 and buf_8, 1673 ngspice runs        |
+| char-tt_100C_1v80 | 175     | inv_2 and buf_8, 1616 ngspice runs        |
+| signoff-reference | 5       | SIGNOFF PASS                              |
+| signoff-drivers   | 4       | SIGNOFF OPEN, four drivers not yet built  |
+
+## 5. Documents
 
 The datasheet is doc/datasheet.rst, and doc/design_review.rst holds the design review table.
 Everything not yet built or not yet met stands in signoff/pending.
