@@ -303,17 +303,16 @@ PointRunner::PointRunner(const CharContext& context, const CellPlan& plan, spice
 // One point with the reruns allowed: an output that has not settled doubles
 // the stop time, any other failure takes a 4x smaller step and then Gear
 // integration
-PointOutcome PointRunner::attempt(const Stimulus& stimulus, PointTiming timing, const std::string& label)
+PointOutcome PointRunner::attempt(const Stimulus& stimulus, PointTiming timing, bool gear, const std::string& label)
 {
     std::string history;
-    bool gear = false;
     bool small_step = false;
     for (int attempt = 0; attempt <= max_reruns; ++attempt) {
         Prepared prepared = prepare(context_, plan_, stimulus, timing, gear);
         bool unsettled = false;
         try {
             Measures measures = job_.measure(prepared.request);
-            return {evaluate_point(measures, prepared.check), measures};
+            return {evaluate_point(measures, prepared.check), measures, timing, gear};
         } catch (const PointFailure& failure) {
             unsettled = failure.unsettled;
             history += fmt::format(" [{}: {}]", attempt + 1, failure.what());
@@ -348,23 +347,23 @@ PointOutcome PointRunner::run(const Stimulus& stimulus, const std::string& label
     double ramp = context_.header.ramp_time(stimulus.slew, stimulus.input_edge == Edge::rise) * units.time;
 
     PointTiming timing = estimator_.timing(slew, ramp, load, limits_);
-    PointOutcome outcome = attempt(stimulus, timing, label);
+    PointOutcome outcome = attempt(stimulus, timing, false, label);
     estimator_.learn(slew, load, outcome.value);
 
     // Step set for an edge more than twice as slow as the one that came out
     if (outcome.value.slew < timing.edge / 2) {
         ++edge_reruns_;
         timing = estimator_.timing(slew, ramp, load, limits_);
-        outcome = attempt(stimulus, timing, label);
+        outcome = attempt(stimulus, timing, false, label);
         estimator_.learn(slew, load, outcome.value);
     }
 
-    // Step check by count
+    // Step check by count, against the stop, step and method of the kept run
     if (asked_++ % step_check_every == 0) {
         ++step_checks_;
-        PointTiming fine = timing;
+        PointTiming fine = outcome.timing;
         fine.tmax /= 4;
-        PointOutcome check = attempt(stimulus, fine, label + " step check");
+        PointOutcome check = attempt(stimulus, fine, outcome.gear, label + " step check");
         std::string disagreement = step_disagreement(outcome.value, check.value);
         if (!disagreement.empty())
             throw StepDisagreement(fmt::format("point {}: {}", label, disagreement));

@@ -150,6 +150,8 @@ struct StepDisagreement : std::runtime_error {
 struct PointOutcome {
     PointValue       value;
     spice::Measures  measures;
+    PointTiming      timing;         // that the kept run used, after any rerun
+    bool             gear = false;
 };
 
 // Runs a job's points by the step rules. A point whose edge came out under
@@ -168,7 +170,7 @@ public:
     int step_checks() const { return step_checks_; }
 
 private:
-    PointOutcome attempt(const Stimulus& stimulus, PointTiming timing, const std::string& label);
+    PointOutcome attempt(const Stimulus& stimulus, PointTiming timing, bool gear, const std::string& label);
 
     const CharContext& context_;
     const CellPlan&    plan_;
