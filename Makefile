@@ -6,6 +6,7 @@ BUILD    := build/cmake
 TOOL     := $(BUILD)/bay-miller
 WORKERS  ?= 2
 CELLS    := tests/cases/drivers.txt
+REFERENCE_CELLS := tests/cases/reference.txt
 
 .PHONY: all deps build test lib lib-drivers lib-reference signoff
 
@@ -22,7 +23,7 @@ build: deps
 
 # Unit tests
 test: build
-	ctest --test-dir $(BUILD) --output-on-failure
+	ctest --test-dir $(BUILD) --output-on-failure --parallel 2
 
 # Characterisation
 lib: lib-drivers lib-reference
@@ -31,7 +32,7 @@ lib-drivers: build
 	$(TOOL) char --cells $(CELLS) --corner tt_1v50_085C --out build/lib --jobs $(WORKERS)
 
 lib-reference: build
-	$(TOOL) char --cells $(CELLS) --corner tt_100C_1v80 --out build/lib --jobs $(WORKERS)
+	$(TOOL) char --cells $(REFERENCE_CELLS) --corner tt_100C_1v80 --out build/lib --jobs $(WORKERS)
 
 # Sign-off; SIGNOFF OPEN exits 0 and leaves its rows in signoff/pending
 signoff: lib

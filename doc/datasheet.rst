@@ -17,10 +17,13 @@ The commands and their state in this release are listed below.
 =========  ==========================================================  ================================
 command    product                                                      state
 =========  ==========================================================  ================================
-char       build/lib/CORNER/CELL.lib and CELL.report                     built for inv_2 and buf_8
+char       build/lib/CORNER/CELL.lib and CELL.report                     built for five drivers
 bus        decoupled fast and slow SPEF per victim and edge              not built
 check      OpenSTA min and max delay against coupled ngspice runs        not built
 =========  ==========================================================  ================================
+
+``char`` builds inv_2, buf_8, nand3_1, a21oi_2 and mux2i_1 at tt_1v50_085C, and inv_2 and buf_8
+at the reference corner tt_100C_1v80. ebufn_2 waits for its three-state benches.
 
 The stages run in one direction. The kit is read, decks are rendered from templates/cell_arc.sp,
 a pool of ngspice sessions runs the points, the measure parser reads each point's log, and the
@@ -91,22 +94,60 @@ A slow input no longer stretches the stop time. At tt_100C_1v80, 1.775 ns and 10
 crosses 418 ps after its input but within the ramp, with a 55 ps edge, so its stop lies 1.1 ns
 after the ramp instead of 8.4 ns, and its step is 1.4 ps instead of about 20 ps.
 
-The step is checked by count. In every job the first point and every 32nd point after it run
-again with a 4x smaller step, and delay and slew must agree within 0.5% of the finer run or
+The step is checked by count, kept separately for each switching pin, input edge and side state.
+The first point and every 32nd point after it run again with a 4x smaller step, and delay and slew must agree within 0.5% of the finer run or
 0.2 ps, whichever is larger. A disagreement makes both step counts (1000 and 40) four times
 larger and runs the job again from its first point. After two such reductions a further
 disagreement fails the job, and its cell is left out and listed with the point and both values.
 
 Pin capacitance is taken by the charge method at the first grid slew and load. The input's ideal
 source current is integrated from the ramp start to 1 ns after the ramp ends and divided by the
-swing, for a rising and a falling edge, with the other inputs in a state that lets the pin switch
-the output. The window is fixed so that the stop time, which follows learned values and reruns,
+swing, for a rising and a falling edge, with the other inputs in each state that lets the pin
+switch the output (section 4). The window is fixed so that the stop time, which follows learned values and reruns,
 cannot move the result. The stop time is at least the window's end, the ``to=`` that ngspice
 reports for the integral must equal it, and the output must cross both slew thresholds within it.
 capacitance is the mean of rise_capacitance and fall_capacitance. These points run under the same
 step rules as a job of their own.
 
-4. Grid refinement
+4. Arcs and side states
+=======================
+
+The arcs of a cell are the kit cell's timing groups, each with its related_pin, timing_sense and
+timing_type, and each is timed on both output edges. Side states are enumerated from the output's
+function string. A state of the other inputs sensitises an arc when toggling the related pin
+toggles the output, and it is classed by the sense it gives (positive_unate when the output
+follows the pin). A kit group is filled only from states of its own sense, and a non_unate group
+from every state. The states of the three multi-input drivers are listed below.
+
+==========  =======  ===============  ================================  ===================
+cell        pin      group            states                            input edge for Y
+                                                                        falling
+==========  =======  ===============  ================================  ===================
+nand3_1     A, B, C  negative_unate   the other two high                rise
+a21oi_2     A1       negative_unate   A2 = 1, B1 = 0                    rise
+a21oi_2     A2       negative_unate   A1 = 1, B1 = 0                    rise
+a21oi_2     B1       negative_unate   A1 A2 = 00, 10, 01                rise
+mux2i_1     A0       negative_unate   S = 0, A1 = 0 or 1                rise
+mux2i_1     A1       negative_unate   S = 1, A0 = 0 or 1                rise
+mux2i_1     S        negative_unate   A0 = 0, A1 = 1                    rise
+mux2i_1     S        positive_unate   A0 = 1, A1 = 0                    fall
+==========  =======  ===============  ================================  ===================
+
+Every state of a group runs at every table point, on the cell's one loaded deck, with the side
+pins' sources set by ``alter``. The written point holds the slowest state's delay and that same
+state's slew, so a table can mix states point by point, and refinement (section 5) judges the
+values so written. Where two neighbouring points of the final tables were set by different
+states, the slew table can step between them, so the midpoint of every such interval is run after
+the last level and judged as an unseen point. The stop time, step and step checks of section 3
+are kept separately for each pin, input edge and state. A cell whose function lets an input never
+reach the output is refused with the pin's name, and so is a group with no state of its own sense
+or one with a ``when`` condition.
+
+Each input's pin capacitance is run in every sensitising state of the pin, and each edge keeps its
+largest value. mux2i_1 S shows why: its two states give 3.76 fF and 3.98 fF on the rising edge
+(``ChargeMethod.LargestStateOfAMultiStatePin``). The report names the state that gave each value.
+
+5. Grid refinement
 ==================
 
 Each arc and output edge starts from the kit's 7 x 7 grid. The first level simulates the
@@ -126,7 +167,7 @@ points an axis                25
 reruns a point                2
 step check                    one point in 32
 step reductions a job         2
-points an ngspice session     1000
+points an ngspice session     5000
 ============================  ======
 
 Every simulated point that the final tables do not hold is an unseen point. Each is compared with
@@ -134,7 +175,7 @@ the tables' interpolation, and an arc whose worst unseen point misses by more th
 whichever is larger, leaves its cell out of the library with that point named. The report of
 each cell gives the table sizes, the points run and its worst unseen point.
 
-5. Liberty output
+6. Liberty output
 =================
 
 One file is written per cell and corner, build/lib/CORNER/CELL.lib, with the library name
@@ -151,7 +192,7 @@ Numbers are written with 6 significant digits, and header values copied from the
 The Liberty files of inv_2 and buf_8 at both corners are committed under samples/lib, and the
 ``rebuilt`` check of ``signoff`` holds them to each fresh build.
 
-6. Measured results
+7. Measured results
 ===================
 
 The figures below come from the CI run of ``.ci/run`` on a clean clone of commit efba78f, on two
@@ -212,7 +253,7 @@ The charge method is compared once with a second simulation: the same capacitanc
 whose input holds only a linear 5 fF capacitor returns 5 fF within 1% on both edges
 (``ChargeMethod.KnownCapacitorThroughTheTestbench``).
 
-7. CI
+8. CI
 =====
 
 ``.ci/run`` installs the missing Debian packages, checks the tools of the image, runs ``make
@@ -240,7 +281,7 @@ ways in one session (0.16 to 0.19 s against 0.20 to 0.23 s, three runs on a shar
 In a clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to
 compare and reports N/A.
 
-8. Not built
+9. Not built
 ============
 
 The multi-input drivers (nand3_1, a21oi_2, mux2i_1), ebufn_2 with its three-state arcs, the Yosys

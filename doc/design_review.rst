@@ -72,7 +72,7 @@ its test; that part stands in signoff/pending.
      - high
      - Persistent ``ngspice -p`` sessions that run many points on one loaded circuit.
      - ``Session.RunsPointsOnOneLoadedCircuit``, ``Pool.*``; CI prints each stage's time
-       (datasheet section 7).
+       (datasheet section 8).
    * - R9
      - Refinement in log axes at geometric midpoints misses OpenSTA's linear interpolation by 30%
        on buf_8, so every table filled its load axis.
@@ -87,8 +87,11 @@ its test; that part stands in signoff/pending.
      - medium
      - States are classed by the sense they give, and each kit group is filled only from states
        of its own sense.
-     - ``SideStates.MuxSelectHasOneStateOfEachSense``, ``ArcPlan.InverterEdges``; mux2i_1 itself
-       comes with the multi-input drivers.
+     - ``SideStates.MuxSelectHasOneStateOfEachSense``,
+       ``ArcPlan.EachMuxSelectGroupTakesItsOwnStateAndEdge`` (each S group's falling Y comes
+       from its own S edge and state), ``ArcPlan.NonUnateGroupTakesStatesOfBothSenses``,
+       ``SlowestState.*`` (the slowest state's delay with that state's slew, states that swap
+       across the grid); mux2i_1 at tt_1v50_085C in ``signoff run signoff/drivers.toml``.
    * - R11
      - The disable arc at 0.01 ns and 0.1346 pF stops at 2.8 ns, before Z settles (6.2 ns).
      - medium
@@ -172,14 +175,14 @@ test of this project.
      - The cap is 25 points an axis, the most that two levels can insert from the kit's 7, so the
        two levels bound refinement and the full-bound judgement of S5 stays.
      - ``Refine.CapKeepsTheLargerMissInBothOrders``; ``char`` run at tt_100C_1v80 (datasheet
-       section 6).
+       section 7).
    * - B2
      - The plan's 64 points a session cost 8 to 9 model loads of 4 to 5 s in a 500-point job,
        about 60% of inv_2's time.
      - medium
      - 1000 points a session. One session kept a resident size of 81,288 kB from 4 s to 28 s
        while it ran 1200 points, so nothing grows that the limit would bound.
-     - CI stage times (datasheet section 7).
+     - CI stage times (datasheet section 8).
    * - B3
      - ngspice with OMP_NUM_THREADS=1 still ran a second busy thread (170% CPU), so two workers
        took more than the two cores of a CI machine.
@@ -269,4 +272,88 @@ change, found by runs of this project.
        26.2 s against 15.6 s, and one point at 5 ns and 0.5 fF needs 7107 steps.
      - medium
      - The char stages are measured in CI and the budget is restated from them.
-     - CI stage times (README section 5, datasheet section 7).
+     - CI stage times (README section 4, datasheet section 8).
+
+5. Review of the multi-input drivers
+====================================
+
+The multi-input drivers brought side states into the jobs (datasheet section 4). The change was
+given, with the requirements and the plan, to one reviewer who had no part in it. The reviewer
+read the change, built it and ran its unit tests, and ran one hand-built ngspice deck of
+mux2i_1 S in both of its states; ``char`` and ``signoff`` were not run for the review. The first
+row is a change made while building, found by a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B7
+     - With 1000 points a session, a21oi_2 and mux2i_1 paid 5 model loads each on two workers,
+       and the B1 to Y fall job alone 2, so a cell did not run on one load a worker.
+     - low
+     - 5000 points a session. One session of a21oi_2 ran all 3801 of its runs on one load, with a
+       resident size of 81,412 kB after 30 s and 85,216 kB from 390 s to the end at 574 s
+       (two steps of 2.0 and 1.6 MB), and wrote a Liberty file byte-identical to the run with
+       1000 points a session on two workers.
+     - CI stage times and model loads (datasheet section 8).
+   * - M1
+     - The step check counted every run of a job, and the states of a group run in turn, so with
+       two states every check fell on the first state. mux2i_1 A0 to Y rise took its 21 checks
+       on A1 = 0, while A1 = 1 set every written point.
+     - medium
+     - Checks are counted separately for each pin, input edge and side state, so every state is
+       checked at its own first point and every 32nd after it.
+     - ``StepCheck.EachStateIsCheckedOnItsOwnCount``.
+   * - M2
+     - The new cells' Liberty files were not committed, so the ``rebuilt`` check of the drivers
+       configuration failed.
+     - high
+     - The samples are regenerated with the final build and committed.
+     - ``signoff run signoff/drivers.toml`` in CI.
+   * - M3
+     - Pin capacitance was taken in the first sensitising state only. mux2i_1 S gave 3.76 fF in
+       A0 = 1, A1 = 0 and 3.98 fF in A0 = 0, A1 = 1, so the written value was 5.7% low.
+     - medium
+     - Every sensitising state is run, and each edge keeps its largest value; the report names
+       the state that gave it.
+     - ``ChargeMethod.LargestStateOfAMultiStatePin`` (hand-built deck in both states),
+       ``LargestIndex.UnequalValuesInBothOrders``.
+   * - M4
+     - The three cells took 13.0 min on two cores, more than the plan's 12 min for four drivers.
+     - medium
+     - None in the method: every state runs at every point, as the plan requires. The measured
+       times are entered in the README and the datasheet, and the budget is restated with
+       ebufn_2.
+     - CI stage times (README section 4, datasheet section 8).
+   * - M5
+     - The evidence for 5000 points a session came from a run made before the limit was set,
+       and resident size did grow a little.
+     - low
+     - B7 states the growth as measured, and the samples and figures come from the final build.
+     - B7; CI model loads.
+   * - M6
+     - A kit group with a ``when`` condition would be filled from every state of its sense,
+       while the writer copies the kit's ``when``.
+     - low
+     - A cell with such a group is refused with the reason, until states are filtered by
+       ``when``. None of the six drivers has one.
+     - ``ArcPlan.GroupWithAWhenConditionIsRefused``.
+   * - M7
+     - Where the slowest state changes between grid points the slew table steps, and the step
+       can end inside an interval that no refinement level looks at, so a miss there went
+       unseen.
+     - low
+     - After the last level the midpoint of every interval whose ends were set by different
+       states is run and judged as an unseen point against the full arc bound. No table of the
+       five drivers mixes states, so no such point was run in the samples.
+     - ``SlowestState.SlewStepAtACrossingIsJudgedByTheArcBound`` (slews 20% apart fail, 1%
+       apart pass).
+
+The reviewer found the other changes sound: one job an arc edge with every state of the group's
+own sense at each point, set by ``alter`` on one loaded deck; the stop-time estimator kept per
+pin, edge and state; and the reference corner's own cell list (inv_2 and buf_8).

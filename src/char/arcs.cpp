@@ -231,6 +231,23 @@ std::vector<SideState> sensitising_states(const LogicFunction& function,
 // Arc plan
 // ----------------------------------------------------------------------------
 
+Edge input_edge_for(const std::string& sense, Edge output_edge)
+{
+    if (sense == "positive_unate")
+        return output_edge;
+    if (sense == "negative_unate")
+        return output_edge == Edge::rise ? Edge::fall : Edge::rise;
+    throw std::runtime_error(fmt::format("a side state cannot have sense {}", sense));
+}
+
+std::string state_text(const std::map<std::string, bool>& levels)
+{
+    std::string text;
+    for (const auto& [pin, level] : levels)
+        text += fmt::format("{}{}={}", text.empty() ? "" : " ", pin, level ? 1 : 0);
+    return text.empty() ? "-" : text;
+}
+
 std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
 {
     std::vector<std::string> inputs;
@@ -246,35 +263,38 @@ std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
             if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
                 throw std::runtime_error(fmt::format("{} function of {} names {}, which is not an input",
                                                      cell.name, output->name, name));
+        for (const auto& pin : inputs)
+            if (sensitising_states(function, pin, inputs).empty())
+                throw std::runtime_error(fmt::format("{} input {} never reaches {} (function \"{}\")", cell.name,
+                                                     pin, output->name, output->function));
 
         for (const auto& timing : output->timings) {
             if (timing.timing_type != "combinational")
                 throw std::runtime_error(fmt::format("{} {} to {}: timing_type {} is not built in this release",
                                                      cell.name, timing.related_pin, output->name,
                                                      timing.timing_type));
+            const std::string& sense = timing.timing_sense;
+            if (sense != "positive_unate" && sense != "negative_unate" && sense != "non_unate")
+                throw std::runtime_error(fmt::format("{} {} to {}: unknown timing_sense {}", cell.name,
+                                                     timing.related_pin, output->name, sense));
             auto states = sensitising_states(function, timing.related_pin, inputs);
 
             for (Edge output_edge : {Edge::rise, Edge::fall}) {
                 ArcEdge arc;
                 arc.output_pin   = output->name;
                 arc.related_pin  = timing.related_pin;
-                arc.timing_sense = timing.timing_sense;
+                arc.timing_sense = sense;
                 arc.timing_type  = timing.timing_type;
                 arc.output_edge  = output_edge;
                 arc.timing       = &timing;
 
                 // Each kit group is filled only from states of its own sense
                 for (const auto& state : states)
-                    if (timing.timing_sense == "non_unate" || state.sense == timing.timing_sense)
-                        arc.side_states.push_back(state.levels);
-                if (arc.side_states.empty())
+                    if (sense == "non_unate" || state.sense == sense)
+                        arc.states.push_back({state, input_edge_for(state.sense, output_edge)});
+                if (arc.states.empty())
                     throw std::runtime_error(fmt::format("{} {} to {}: no side state gives {}", cell.name,
-                                                         timing.related_pin, output->name, timing.timing_sense));
-                if (timing.timing_sense == "non_unate")
-                    throw std::runtime_error(fmt::format("{} {} to {}: non_unate arcs are not built in this release",
-                                                         cell.name, timing.related_pin, output->name));
-                bool positive = timing.timing_sense == "positive_unate";
-                arc.input_edge = positive ? output_edge : (output_edge == Edge::rise ? Edge::fall : Edge::rise);
+                                                         timing.related_pin, output->name, sense));
                 arcs.push_back(arc);
             }
         }
@@ -287,12 +307,15 @@ std::string unsupported_reason(const kit::KitCell& cell)
     for (const auto* output : cell.outputs()) {
         if (!output->three_state.empty())
             return "three-state outputs (enable and disable arcs) are not built in this release";
-        for (const auto& timing : output->timings)
+        for (const auto& timing : output->timings) {
             if (timing.timing_type != "combinational")
                 return fmt::format("timing_type {} is not built in this release", timing.timing_type);
+            // States are not filtered by a when condition, so such a group would be filled wrongly
+            if (!timing.when.empty())
+                return fmt::format("the {} group with when \"{}\" is not built in this release",
+                                   timing.related_pin, timing.when);
+        }
     }
-    if (cell.inputs().size() > 1)
-        return "side states of multi-input cells are not built in this release";
     if (cell.outputs().size() != 1)
         return "cells with other than one output are not built in this release";
     return "";

@@ -15,6 +15,7 @@
 #include <fmt/format.h>
 
 #include "char/liberty_writer.h"
+#include "char/slowest.h"
 
 namespace fs = std::filesystem;
 
@@ -34,19 +35,22 @@ spice::Job arc_job(const CharContext& context, const CellPlan& plan, const ArcEd
     job.deck_text = plan.deck;
     job.body = [&context, &plan, &arc, &result](spice::JobContext& job_context) {
         result.arc = arc;
-        if (arc.side_states.size() != 1)
-            throw std::runtime_error("more than one side state is not built in this release");
-
         RefineLimits limits;
         limits.insert_abs = 1e-12 / context.units.time;
         limits.bound_abs = 2e-12 / context.units.time;
+
         result.steps = run_with_step_control(context, plan, job_context, [&](PointRunner& runner) {
-            GridSimulator simulate = [&](double slew, double load) {
-                Stimulus stimulus{arc.related_pin, arc.input_edge, arc.output_edge, arc.side_states.front(),
-                                  slew, load};
-                PointOutcome outcome = runner.run(stimulus, fmt::format("slew {} load {}", slew, load));
-                return GridValue{outcome.value.delay / context.units.time, outcome.value.slew / context.units.time};
-            };
+            std::vector<GridSimulator> states;
+            for (const auto& state : arc.states)
+                states.push_back([&](double slew, double load) {
+                    Stimulus stimulus{arc.related_pin, state.input_edge, arc.output_edge, state.state.levels,
+                                      slew, load};
+                    std::string label = fmt::format("{} slew {} load {}", state_text(state.state.levels), slew, load);
+                    PointOutcome outcome = runner.run(stimulus, label);
+                    return GridValue{outcome.value.delay / context.units.time,
+                                     outcome.value.slew / context.units.time};
+                });
+            GridSimulator simulate = slowest_of(std::move(states));
             result.refinement = refine_grid(arc.timing->slew_index, arc.timing->load_index, simulate, limits);
         });
         result.delay = result.refinement.delay;
@@ -56,8 +60,9 @@ spice::Job arc_job(const CharContext& context, const CellPlan& plan, const ArcEd
     return job;
 }
 
-// Pin capacitance at the first grid slew and load, with the other inputs in
-// a state that lets the pin switch the output, so the Miller charge is taken
+// Pin capacitance at the first grid slew and load, in every state of the
+// other inputs that lets the pin switch the output, so the Miller charge is
+// taken; each edge keeps its largest
 spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
                            std::vector<PinCapacitance>& slot, StepSummary& steps)
 {
@@ -76,17 +81,24 @@ spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
                 auto states = sensitising_states(function, pin, plan.inputs);
                 if (states.empty())
                     throw std::runtime_error(fmt::format("input {} never switches the output", pin));
-                PinCapacitance capacitance{pin, 0, 0};
+                PinCapacitance capacitance{pin, 0, 0, "", "", static_cast<int>(states.size())};
 
                 for (Edge edge : {Edge::rise, Edge::fall}) {
-                    bool positive = states.front().sense == "positive_unate";
-                    Edge output_edge = positive ? edge : (edge == Edge::rise ? Edge::fall : Edge::rise);
-                    Stimulus stimulus{pin, edge, output_edge, states.front().levels, slew, load, true};
-                    std::string label = fmt::format("capacitance {} {}", pin, edge_name(edge));
-                    PointOutcome outcome = runner.run(stimulus, label);
-
-                    double farads = charge_capacitance(outcome.value.charge, context.corner.vdd, edge);
-                    (edge == Edge::rise ? capacitance.rise : capacitance.fall) = farads / context.units.capacitance;
+                    std::vector<double> values;
+                    for (const auto& state : states) {
+                        Edge output_edge = state.sense == "positive_unate" ? edge
+                                         : (edge == Edge::rise ? Edge::fall : Edge::rise);
+                        Stimulus stimulus{pin, edge, output_edge, state.levels, slew, load, true};
+                        std::string label = fmt::format("capacitance {} {} {}", pin, edge_name(edge),
+                                                        state_text(state.levels));
+                        PointOutcome outcome = runner.run(stimulus, label);
+                        double farads = charge_capacitance(outcome.value.charge, context.corner.vdd, edge);
+                        values.push_back(farads / context.units.capacitance);
+                    }
+                    int largest = largest_index(values);
+                    bool rise = edge == Edge::rise;
+                    (rise ? capacitance.rise : capacitance.fall) = values[largest];
+                    (rise ? capacitance.rise_state : capacitance.fall_state) = state_text(states[largest].levels);
                 }
                 slot.push_back(capacitance);
             }
@@ -95,40 +107,98 @@ spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
     return job;
 }
 
+// Largest value of a table and the state that set it
+std::pair<double, int> largest(const Table& table, const std::vector<std::vector<int>>& states)
+{
+    std::pair<double, int> best{-INFINITY, -1};
+    for (size_t i = 0; i < table.values.size(); ++i)
+        for (size_t j = 0; j < table.values[i].size(); ++j)
+            if (table.values[i][j] > best.first)
+                best = {table.values[i][j], states.at(i).at(j)};
+    return best;
+}
+
 void write_report(const std::string& path, const CellResult& result, const CharContext& context)
 {
-    const std::string& corner = context.corner_name;
     const Units& units = context.units;
+    auto ps = [&](double value) { return value * units.time / 1e-12; };
+    auto arc_name = [](const ArcResult& arc) {
+        return fmt::format("{}->{} {}", arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge));
+    };
+
     std::ofstream out(path);
-    out << fmt::format("{} at {}\n", result.cell, corner);
+    out << fmt::format("{} at {}\n", result.cell, context.corner_name);
     out << fmt::format("status           {}\n", result.ok ? "written" : "left out");
     if (!result.ok)
         out << fmt::format("reason           {}\n", result.error);
-    out << fmt::format("points simulated {}\n", result.points_simulated);
-    out << fmt::format("points cached    {}\n", result.points_cached);
+    out << fmt::format("ngspice runs     {}\n", result.points_simulated);
+    out << fmt::format("runs cached      {}\n", result.points_cached);
     out << fmt::format("model loads      {}\n", result.model_loads);
-    out << fmt::format("job seconds      {:.1f}\n\n", result.seconds);
-    out << "arc      edge  states  points  reruns  edge reruns  checks  finer  slews  loads  unseen  "
-           "worst unseen point (error, at slew, load)\n";
+    out << fmt::format("job seconds      {:.1f}\n", result.seconds);
+
+    out << "\nArcs. Points are grid points of the arc's tables, each run in every state; runs count every\n"
+           "ngspice run of the job, reruns and step checks included. Inserted counts the slews and loads\n"
+           "that refinement added, and crossing the midpoints run where neighbouring points came from\n"
+           "different states.\n";
+    out << "arc            sense           states  points  runs  inserted  crossing  size   reruns  "
+           "edge reruns  failed  checks  finer\n";
+    for (const auto& arc : result.arcs) {
+        const auto& refinement = arc.refinement;
+        out << fmt::format("{:<14} {:<15} {:>6}  {:>6}  {:>4}  {:>8}  {:>8}  {:>5}  {:>6}  {:>11}  {:>6}  {:>6}  "
+                           "{:>5}\n",
+                           arc_name(arc), arc.arc.timing_sense, arc.arc.states.size(), arc.points, arc.runs,
+                           refinement.inserted_slews + refinement.inserted_loads, refinement.crossing_points,
+                           fmt::format("{}x{}", arc.delay.index_1.size(), arc.delay.index_2.size()),
+                           arc.steps.reruns, arc.steps.edge_reruns, arc.error.empty() ? 0 : 1,
+                           arc.steps.step_checks, arc.steps.reductions);
+        if (!arc.error.empty())
+            out << fmt::format("  failed: {}\n", arc.error);
+    }
+
+    out << "\nStates. Table points counts the written points that each state set; the largest delay and\n"
+           "slew of each table name the state that set them.\n";
+    out << "arc            state             input  table points  largest delay        largest slew\n";
+    for (const auto& arc : result.arcs) {
+        auto delay = largest(arc.delay, arc.refinement.states);
+        auto slew = largest(arc.slew, arc.refinement.states);
+        for (size_t index = 0; index < arc.arc.states.size(); ++index) {
+            int count = 0;
+            for (const auto& row : arc.refinement.states)
+                count += static_cast<int>(std::count(row.begin(), row.end(), static_cast<int>(index)));
+            auto mark = [&](const std::pair<double, int>& best) {
+                return best.second == static_cast<int>(index) ? fmt::format("{:.2f} ps", ps(best.first))
+                                                                : std::string("-");
+            };
+            const auto& state = arc.arc.states[index];
+            out << fmt::format("{:<14} {:<17} {:<5}  {:>12}  {:<19}  {}\n", arc_name(arc),
+                               state_text(state.state.levels), edge_name(state.input_edge), count, mark(delay),
+                               mark(slew));
+        }
+    }
+
+    out << "\nRefinement. The worst miss left is the unseen point with the largest share of the arc\n"
+           "bound (5% or 2 ps, whichever is larger), and the state that set its simulated value.\n";
+    out << "arc            unseen  worst miss left (table, error, at slew, load, state)\n";
     for (const auto& arc : result.arcs) {
         const auto& refinement = arc.refinement;
         const auto& worst = refinement.worst;
-        out << fmt::format("{:<8} {:<5} {:>6}  {:>6}  {:>6}  {:>11}  {:>6}  {:>5}  {:>5}  {:>5}  {:>6}  "
-                           "{} {:.2f}% ({:.3f} ps), {:.6g} ns, {:.6g} pF{}\n",
-                           arc.arc.related_pin + "->" + arc.arc.output_pin, edge_name(arc.arc.output_edge),
-                           arc.arc.side_states.size(), arc.points, arc.steps.reruns, arc.steps.edge_reruns,
-                           arc.steps.step_checks, arc.steps.reductions, arc.delay.index_1.size(),
-                           arc.delay.index_2.size(), refinement.unseen_points, worst.table, worst.error_pct(),
-                           worst.error_abs() * units.time / 1e-12, worst.slew * units.time / 1e-9,
-                           worst.load * units.capacitance / 1e-12,
+        std::string state = worst.state < static_cast<int>(arc.arc.states.size())
+                              ? state_text(arc.arc.states[worst.state].state.levels)
+                              : std::string("?");
+        out << fmt::format("{:<14} {:>6}  {} {:.2f}% ({:.3f} ps), {:.6g} ns, {:.6g} pF, {}{}\n", arc_name(arc),
+                           refinement.unseen_points, worst.table, worst.error_pct(), ps(worst.error_abs()),
+                           worst.slew * units.time / 1e-9, worst.load * units.capacitance / 1e-12, state,
                            refinement.within_bound ? "" : "  OUTSIDE THE ARC BOUND");
     }
+
     const auto& steps = result.capacitance_steps;
-    out << fmt::format("\npin capacitance: {} reruns, {} edge reruns, {} step checks, {} step reductions\n",
+    out << fmt::format("\nPin capacitance: {} reruns, {} edge reruns, {} step checks, {} step reductions\n",
                        steps.reruns, steps.edge_reruns, steps.step_checks, steps.reductions);
-    out << "pin   rise_capacitance  fall_capacitance\n";
+    out << "Each value is the largest over the pin's sensitising states, and the state that gave it is named.\n";
+    out << "pin   states  rise_capacitance  state              fall_capacitance  state\n";
     for (const auto& pin : result.capacitances)
-        out << fmt::format("{:<5} {:>16.6g}  {:>16.6g}\n", pin.pin, pin.rise, pin.fall);
+        out << fmt::format("{:<5} {:>6}  {:>16.6g}  {:<17}  {:>16.6g}  {}\n", pin.pin, pin.states, pin.rise,
+                           pin.rise_state, pin.fall, pin.fall_state);
 }
 
 }  // namespace
@@ -260,15 +330,18 @@ int run_char(const CharSettings& settings)
     std::vector<StepSummary> capacitance_steps(plans.size());
     std::vector<spice::Job> jobs;
     std::vector<size_t> job_cell;
+    std::vector<ArcResult*> job_arc;
     for (size_t index = 0; index < plans.size(); ++index) {
         arc_results[index].resize(plans[index].arcs.size());
         for (size_t arc = 0; arc < plans[index].arcs.size(); ++arc) {
             jobs.push_back(arc_job(context, plans[index], plans[index].arcs[arc], arc_results[index][arc]));
             job_cell.push_back(index);
+            job_arc.push_back(&arc_results[index][arc]);
         }
         jobs.push_back(capacitance_job(context, plans[index], capacitance_slots[index],
                                        capacitance_steps[index]));
         job_cell.push_back(index);
+        job_arc.push_back(nullptr);
     }
 
     spice::PoolSettings pool = settings.pool;
@@ -288,6 +361,11 @@ int run_char(const CharSettings& settings)
         result.points_cached += outcome.points_cached;
         result.model_loads += outcome.model_loads;
         result.seconds += outcome.seconds;
+        if (job_arc[job]) {
+            job_arc[job]->arc = plans[job_cell[job]].arcs.at(job_arc[job] - arc_results[job_cell[job]].data());
+            job_arc[job]->runs = outcome.points_simulated;
+            job_arc[job]->error = outcome.error;
+        }
         if (!outcome.ok) {
             result.ok = false;
             result.error += (result.error.empty() ? "" : "; ") + jobs[job].name + ": " + outcome.error;
@@ -301,8 +379,9 @@ int run_char(const CharSettings& settings)
             if (results[index].ok && !refinement.within_bound) {
                 results[index].ok = false;
                 results[index].error += fmt::format(
-                    "{}->{} {}: unseen point at slew {:.6g} ns, load {:.6g} pF misses by {:.2f}% ({:.3f} ps) on {}",
-                    arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge),
+                    "{}->{} {} ({}): unseen point at slew {:.6g} ns, load {:.6g} pF misses by {:.2f}% ({:.3f} ps) "
+                    "on {}",
+                    arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge), arc.arc.timing_sense,
                     refinement.worst.slew * context.units.time / 1e-9,
                     refinement.worst.load * context.units.capacitance / 1e-12, refinement.worst.error_pct(),
                     refinement.worst.error_abs() * context.units.time / 1e-12, refinement.worst.table);

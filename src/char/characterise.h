@@ -19,18 +19,24 @@
 namespace bm::characterise {
 
 struct ArcResult {
-    ArcEdge     arc;
-    Table       delay;   // library units
-    Table       slew;
-    int         points = 0;
+    ArcEdge      arc;
+    Table        delay;        // library units
+    Table        slew;
+    int          points = 0;   // grid points, each run in every state
+    int          runs   = 0;   // ngspice runs, reruns and step checks included
     RefineResult refinement;
-    StepSummary steps;
+    StepSummary  steps;
+    std::string  error;        // the failed point, where the job failed
 };
 
+// The largest over the pin's sensitising states, each edge on its own
 struct PinCapacitance {
     std::string pin;
     double      rise = 0;   // library units
     double      fall = 0;
+    std::string rise_state;   // side levels that gave each value
+    std::string fall_state;
+    int         states = 0;
 };
 
 struct CellResult {
@@ -53,7 +59,8 @@ double charge_capacitance(double charge, double swing, Edge input_edge);
 // The kit's own ngspice init, with one thread a session
 std::string kit_spiceinit(const kit::Kit& kit);
 
-// Charge method on every input of a cell, as `char` runs it
+// Charge method on every input of a cell in every sensitising state, as
+// `char` runs it
 std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
                                                  const spice::PoolSettings& settings);
 

@@ -75,7 +75,8 @@ double ratio(const Miss& miss, double pct, double abs)
 
 std::vector<Miss> misses_at(const Table& delay, const Table& slew, double x, double y, const GridValue& value)
 {
-    return {Miss{x, y, "delay", value.delay, delay.at(x, y)}, Miss{x, y, "slew", value.slew, slew.at(x, y)}};
+    return {Miss{x, y, "delay", value.delay, delay.at(x, y), value.state},
+            Miss{x, y, "slew", value.slew, slew.at(x, y), value.state}};
 }
 
 std::vector<double> midpoints(const std::vector<double>& axis, const std::set<size_t>& intervals)
@@ -205,6 +206,23 @@ RefineResult refine_grid(const std::vector<double>& base_slews, const std::vecto
         active_loads = beside(loads, new_loads);
     }
 
+    // Where neighbouring table points were set by different side states the
+    // tables may step between them, and no later level looks there, so the
+    // midpoint of each such interval is simulated as an unseen point
+    auto probe = [&](double x, double y) {
+        if (!grid.values().count({x, y}))
+            ++result.crossing_points;
+        grid.at(x, y);
+    };
+    for (size_t i = 0; i < slews.size(); ++i)
+        for (size_t j = 0; j < loads.size(); ++j) {
+            int state = grid.at(slews[i], loads[j]).state;
+            if (i + 1 < slews.size() && grid.at(slews[i + 1], loads[j]).state != state)
+                probe((slews[i] + slews[i + 1]) / 2, loads[j]);
+            if (j + 1 < loads.size() && grid.at(slews[i], loads[j + 1]).state != state)
+                probe(slews[i], (loads[j] + loads[j + 1]) / 2);
+        }
+
     // Every simulated point the tables do not hold is an unseen point
     std::set<double> slew_set(slews.begin(), slews.end());
     std::set<double> load_set(loads.begin(), loads.end());
@@ -223,6 +241,12 @@ RefineResult refine_grid(const std::vector<double>& base_slews, const std::vecto
     result.within_bound = result.worst_ratio <= 1;
     result.delay = delay;
     result.slew = slew;
+    for (double x : slews) {
+        std::vector<int> row;
+        for (double y : loads)
+            row.push_back(grid.at(x, y).state);
+        result.states.push_back(row);
+    }
     result.points_simulated = grid.simulated();
     return result;
 }

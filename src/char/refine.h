@@ -14,6 +14,7 @@ namespace bm::characterise {
 struct GridValue {
     double delay = 0;   // library time units
     double slew  = 0;
+    int    state = 0;   // side state that set the point
 };
 
 // Simulates one point (slew, load) in library units
@@ -35,6 +36,7 @@ struct Miss {
     std::string table;            // delay or slew
     double      simulated = 0;
     double      interpolated = 0;
+    int         state = 0;        // that set the simulated value
     double      error_pct() const;
     double      error_abs() const;
 };
@@ -42,8 +44,10 @@ struct Miss {
 struct RefineResult {
     Table delay;
     Table slew;
+    std::vector<std::vector<int>> states;   // that set each table point, [index_1][index_2]
     int   points_simulated = 0;
     int   inserted_slews   = 0;
+    int   crossing_points  = 0;   // midpoints run where neighbouring points came from different states
     int   inserted_loads   = 0;
     // Worst unseen point by its share of the bound (error / allowed)
     Miss  worst;
@@ -53,7 +57,9 @@ struct RefineResult {
 };
 
 // Base grid first, then per level the midpoints of the active intervals in
-// each axis and their cell centres. Points are asked for in a fixed order.
+// each axis and their cell centres, and last the midpoints between
+// neighbouring table points set by different states. Points are asked for in
+// a fixed order.
 RefineResult refine_grid(const std::vector<double>& slews, const std::vector<double>& loads,
                          const GridSimulator& simulate, const RefineLimits& limits);
 

@@ -294,6 +294,11 @@ std::string step_disagreement(const PointValue& coarse, const PointValue& fine)
 // Runner
 // ----------------------------------------------------------------------------
 
+bool StepCheckSchedule::due(const std::string& key)
+{
+    return asked_[key]++ % step_check_every == 0;
+}
+
 PointRunner::PointRunner(const CharContext& context, const CellPlan& plan, spice::JobContext& job,
                          const StepLimits& limits)
     : context_(context), plan_(plan), job_(job), limits_(limits)
@@ -346,20 +351,23 @@ PointOutcome PointRunner::run(const Stimulus& stimulus, const std::string& label
     double load = stimulus.load * units.capacitance;
     double ramp = context_.header.ramp_time(stimulus.slew, stimulus.input_edge == Edge::rise) * units.time;
 
-    PointTiming timing = estimator_.timing(slew, ramp, load, limits_);
+    std::string key = fmt::format("{} {} {}", stimulus.pin, edge_name(stimulus.input_edge),
+                                  state_text(stimulus.sides));
+    EdgeEstimator& estimator = estimators_[key];
+    PointTiming timing = estimator.timing(slew, ramp, load, limits_);
     PointOutcome outcome = attempt(stimulus, timing, false, label);
-    estimator_.learn(slew, load, outcome.value);
+    estimator.learn(slew, load, outcome.value);
 
     // Step set for an edge more than twice as slow as the one that came out
     if (outcome.value.slew < timing.edge / 2) {
         ++edge_reruns_;
-        timing = estimator_.timing(slew, ramp, load, limits_);
+        timing = estimator.timing(slew, ramp, load, limits_);
         outcome = attempt(stimulus, timing, false, label);
-        estimator_.learn(slew, load, outcome.value);
+        estimator.learn(slew, load, outcome.value);
     }
 
     // Step check by count, against the stop, step and method of the kept run
-    if (asked_++ % step_check_every == 0) {
+    if (schedule_.due(key)) {
         ++step_checks_;
         PointTiming fine = outcome.timing;
         fine.tmax /= 4;

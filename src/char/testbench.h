@@ -154,9 +154,21 @@ struct PointOutcome {
     bool             gear = false;
 };
 
-// Runs a job's points by the step rules. A point whose edge came out under
+// Step checks by count: the first point and every step_check_every-th after
+// it, counted separately for each switching pin, input edge and side state,
+// so that each state of a group is checked on its own step
+class StepCheckSchedule {
+public:
+    bool due(const std::string& key);
+
+private:
+    std::map<std::string, int> asked_;
+};
+
+// Runs a job's points by the step rules. Stop time and step are learned
+// separately for each switching pin, input edge and side state. A point whose edge came out under
 // half the expected one runs again with the step set from its own edge. The
-// first point and every 32nd after it run again with a 4x smaller step, and
+// points that StepCheckSchedule names run again with a 4x smaller step, and
 // a disagreement throws StepDisagreement.
 class PointRunner {
 public:
@@ -176,8 +188,8 @@ private:
     const CellPlan&    plan_;
     spice::JobContext& job_;
     StepLimits         limits_;
-    EdgeEstimator      estimator_;
-    int                asked_       = 0;
+    std::map<std::string, EdgeEstimator> estimators_;   // one per pin, edge and side state
+    StepCheckSchedule  schedule_;
     int                reruns_      = 0;
     int                edge_reruns_ = 0;
     int                step_checks_ = 0;

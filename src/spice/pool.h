@@ -18,7 +18,7 @@ struct PoolSettings {
     int         workers            = 2;
     std::string run_root           = "build/run";
     std::string cache_folder       = "build/cache";
-    int         points_per_session = 1000;
+    int         points_per_session = 5000;
     std::string spiceinit;                  // written as .spiceinit beside every deck
     bool        quiet              = false;
 };

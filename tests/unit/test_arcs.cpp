@@ -5,6 +5,8 @@
 
 #include "char/arcs.h"
 #include "inverter_cell.h"
+#include "logic_cell.h"
+#include "thrown.h"
 
 using namespace bm::characterise;
 
@@ -61,9 +63,9 @@ TEST(ArcPlan, InverterEdges)
     auto arcs = plan_arcs(cell);
     ASSERT_EQ(arcs.size(), 2u);
     EXPECT_EQ(arcs[0].output_edge, Edge::rise);
-    EXPECT_EQ(arcs[0].input_edge, Edge::fall);
+    EXPECT_EQ(arcs[0].states.at(0).input_edge, Edge::fall);
     EXPECT_EQ(arcs[1].output_edge, Edge::fall);
-    EXPECT_EQ(arcs[1].input_edge, Edge::rise);
+    EXPECT_EQ(arcs[1].states.at(0).input_edge, Edge::rise);
     EXPECT_EQ(unsupported_reason(cell), "");
 
     // A sense the function cannot give fails
@@ -74,4 +76,113 @@ TEST(ArcPlan, InverterEdges)
     cell.pins[1].timings[0].timing_sense = "negative_unate";
     cell.pins[1].function = "(!B)";
     EXPECT_THROW(plan_arcs(cell), std::runtime_error);
+}
+
+TEST(SideStates, AndOrInvertB1HasThreeNegativeStates)
+{
+    auto cell = a21oi_cell();
+    auto states = sensitising_states(LogicFunction(cell.pin("Y")->function), "B1", {"A1", "A2", "B1"});
+    ASSERT_EQ(states.size(), 3u);
+    for (const auto& state : states) {
+        EXPECT_EQ(state.sense, "negative_unate");
+        EXPECT_FALSE(state.levels.at("A1") && state.levels.at("A2"));
+    }
+
+    // A1 and A2 each have the one state A other = 1, B1 = 0
+    for (const auto& [pin, other] : {std::pair<std::string, std::string>{"A1", "A2"}, {"A2", "A1"}}) {
+        auto single = sensitising_states(LogicFunction(cell.pin("Y")->function), pin, {"A1", "A2", "B1"});
+        ASSERT_EQ(single.size(), 1u) << pin;
+        EXPECT_TRUE(single[0].levels.at(other));
+        EXPECT_FALSE(single[0].levels.at("B1"));
+    }
+}
+
+TEST(ArcPlan, EachMuxSelectGroupTakesItsOwnStateAndEdge)
+{
+    auto arcs = plan_arcs(mux2i_cell());
+    ASSERT_EQ(arcs.size(), 8u);
+    int select_falls = 0;
+    for (const auto& arc : arcs) {
+        if (arc.related_pin != "S")
+            continue;
+        ASSERT_EQ(arc.states.size(), 1u);
+        const auto& levels = arc.states[0].state.levels;
+        EXPECT_EQ(arc.states[0].state.sense, arc.timing_sense);
+        if (arc.output_edge != Edge::fall)
+            continue;
+        ++select_falls;
+
+        // Y falls on S rising with A0 = 0, A1 = 1, and on S falling with A0 = 1, A1 = 0
+        if (arc.timing_sense == "negative_unate") {
+            EXPECT_EQ(arc.states[0].input_edge, Edge::rise);
+            EXPECT_FALSE(levels.at("A0"));
+            EXPECT_TRUE(levels.at("A1"));
+        } else {
+            EXPECT_EQ(arc.states[0].input_edge, Edge::fall);
+            EXPECT_TRUE(levels.at("A0"));
+            EXPECT_FALSE(levels.at("A1"));
+        }
+    }
+    EXPECT_EQ(select_falls, 2);
+
+    // A0 is sensitised by S = 0 whatever A1 holds
+    ASSERT_EQ(arcs[0].related_pin, "A0");
+    EXPECT_EQ(arcs[0].states.size(), 2u);
+    for (const auto& state : arcs[0].states)
+        EXPECT_FALSE(state.state.levels.at("S"));
+}
+
+TEST(ArcPlan, AndOrInvertEdgesAndStateCounts)
+{
+    auto cell = a21oi_cell();
+    auto arcs = plan_arcs(cell);
+    ASSERT_EQ(arcs.size(), 6u);
+    for (const auto& arc : arcs) {
+        EXPECT_EQ(arc.states.size(), arc.related_pin == "B1" ? 3u : 1u) << arc.related_pin;
+        for (const auto& state : arc.states)
+            EXPECT_EQ(state.input_edge, arc.output_edge == Edge::rise ? Edge::fall : Edge::rise);
+    }
+    EXPECT_EQ(unsupported_reason(cell), "");
+}
+
+TEST(ArcPlan, NonUnateGroupTakesStatesOfBothSenses)
+{
+    auto arcs = plan_arcs(logic_cell("xor", {"A", "B"}, "A^B", {{"A", "non_unate"}, {"B", "non_unate"}}));
+    ASSERT_EQ(arcs.size(), 4u);
+    for (const auto& arc : arcs) {
+        ASSERT_EQ(arc.states.size(), 2u);
+        EXPECT_NE(arc.states[0].state.sense, arc.states[1].state.sense);
+        EXPECT_NE(arc.states[0].input_edge, arc.states[1].input_edge);
+    }
+}
+
+TEST(ArcPlan, MissingGarbledAndUnreachingFunctionsFail)
+{
+    auto missing = a21oi_cell();
+    missing.pins.back().function = "";
+    EXPECT_TRUE(mentions(thrown_message([&] { plan_arcs(missing); }), "no function"));
+
+    auto garbled = a21oi_cell();
+    garbled.pins.back().function = "(!A1&!B1) | (!A2&";
+    EXPECT_TRUE(mentions(thrown_message([&] { plan_arcs(garbled); }), "function"));
+
+    // B1 is an input that the function never lets through
+    auto blind = logic_cell("blind", {"A1", "B1"}, "(!A1) | (A1 & B1 & !B1)", {{"A1", "negative_unate"}});
+    std::string message = thrown_message([&] { plan_arcs(blind); });
+    EXPECT_TRUE(mentions(message, "input B1 never reaches Y")) << message;
+    auto absent = logic_cell("absent", {"A1", "B1"}, "(!A1)", {{"A1", "negative_unate"}});
+    message = thrown_message([&] { plan_arcs(absent); });
+    EXPECT_TRUE(mentions(message, "input B1 never reaches Y")) << message;
+
+    auto unknown = logic_cell("unknown", {"A"}, "(!A)", {{"A", "negative_unate"}});
+    unknown.pins.back().timings[0].timing_sense = "rising_edge";
+    EXPECT_TRUE(mentions(thrown_message([&] { plan_arcs(unknown); }), "rising_edge"));
+}
+
+TEST(ArcPlan, GroupWithAWhenConditionIsRefused)
+{
+    auto cell = mux2i_cell();
+    EXPECT_EQ(unsupported_reason(cell), "");
+    cell.pins.back().timings[2].when = "!A0&A1";
+    EXPECT_TRUE(mentions(unsupported_reason(cell), "when"));
 }

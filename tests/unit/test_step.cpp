@@ -5,6 +5,7 @@
 
 #include <cstdlib>
 #include <memory>
+#include <vector>
 
 #include "char/characterise.h"
 #include "scratch.h"
@@ -104,7 +105,8 @@ TEST(StepControl, CoarseStepFailsTheCheckOnAKitCell)
     pool.spiceinit = kit_spiceinit(inverter.context.kit);
 
     const ArcEdge& arc = inverter.plan.arcs.front();
-    Stimulus stimulus{arc.related_pin, arc.input_edge, arc.output_edge, arc.side_states.front(), 0.01, 0.02};
+    Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,
+                      arc.states.front().state.levels, 0.01, 0.02};
     std::string coarse_error, base_error;
     int base_checks = 0;
     bm::spice::Job coarse{"coarse", inverter.plan.deck, [&](bm::spice::JobContext& job) {
@@ -122,4 +124,20 @@ TEST(StepControl, CoarseStepFailsTheCheckOnAKitCell)
     EXPECT_TRUE(mentions(coarse_error, "4x smaller step")) << coarse_error;
     EXPECT_EQ(base_error, "");
     EXPECT_EQ(base_checks, 1);
+}
+
+TEST(StepCheck, EachStateIsCheckedOnItsOwnCount)
+{
+    // Two states run in turn at every point: each is checked at its own
+    // first point and at its own 33rd
+    StepCheckSchedule schedule;
+    std::vector<int> first, second;
+    for (int point = 0; point < 40; ++point) {
+        if (schedule.due("A rise A1=0"))
+            first.push_back(point);
+        if (schedule.due("A rise A1=1"))
+            second.push_back(point);
+    }
+    EXPECT_EQ(first, (std::vector<int>{0, step_check_every}));
+    EXPECT_EQ(second, (std::vector<int>{0, step_check_every}));
 }

@@ -95,9 +95,9 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00636608;
+            capacitance : 0.00636617;
             rise_capacitance : 0.00636689;
-            fall_capacitance : 0.00636528;
+            fall_capacitance : 0.00636544;
             max_transition : 5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

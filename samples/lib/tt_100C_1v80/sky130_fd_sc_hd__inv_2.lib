@@ -95,9 +95,9 @@ library ("sky130_fd_sc_hd__inv_2__tt_100C_1v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00424374;
+            capacitance : 0.00424369;
             rise_capacitance : 0.00424374;
-            fall_capacitance : 0.00424373;
+            fall_capacitance : 0.00424364;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

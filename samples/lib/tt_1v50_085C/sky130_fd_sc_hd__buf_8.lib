@@ -95,9 +95,9 @@ library ("sky130_fd_sc_hd__buf_8__tt_1v50_085C") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00606154;
+            capacitance : 0.00606195;
             rise_capacitance : 0.00606211;
-            fall_capacitance : 0.00606098;
+            fall_capacitance : 0.0060618;
             max_transition : 5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -95,9 +95,9 @@ library ("sky130_fd_sc_hd__inv_2__tt_1v50_085C") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00404068;
+            capacitance : 0.00404064;
             rise_capacitance : 0.00404069;
-            fall_capacitance : 0.00404067;
+            fall_capacitance : 0.0040406;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -13,7 +13,7 @@ that are missing, checks the tools of the image and builds the tool.
 
 | command     | what it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
-| `make`      | main job: characterises the drivers at both corners and runs `signoff`         |
+| `make`      | main job: characterises the drivers and the reference cells, runs `signoff`    |
 | `make test` | builds and passes the unit tests (GoogleTest through ctest)                    |
 
 CI runs `.ci/run`, which calls `make test`, characterises, runs `signoff run` on every
@@ -26,7 +26,7 @@ print that they are not built and exit with status 3.
 
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
-| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for inv_2 and buf_8 |
+| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for inv_2, nand3_1, a21oi_2, mux2i_1 and buf_8 |
 | `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | not built |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
 
