@@ -173,7 +173,10 @@ points an ngspice session     5000
 Every simulated point that the final tables do not hold is an unseen point. Each is compared with
 the tables' interpolation, and an arc whose worst unseen point misses by more than 5% or 2 ps,
 whichever is larger, leaves its cell out of the library with that point named. The report of
-each cell gives the table sizes, the points run and its worst unseen point.
+each cell (build/lib/CORNER/CELL.report) gives per arc edge the states, the points and runs,
+the points inserted, reruns and failed points, the table sizes and the worst unseen point with the
+state that set it, and per state the table points it set and whether it set each table's largest
+value.
 
 6. Liberty output
 =================
@@ -195,63 +198,69 @@ The Liberty files of inv_2 and buf_8 at both corners are committed under samples
 7. Measured results
 ===================
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone of commit efba78f, on two
-cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its four Liberty files are
-byte-identical to those of a separate fresh run of ``make lib`` on the same sources and other
-cores, which are the committed samples.
+The figures below come from the CI run of ``.ci/run`` on a clean clone of commit 660524d, on two
+cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its seven Liberty files are
+byte-identical to those of a separate fresh run of ``make lib`` with four workers on other cores,
+which are the committed samples.
 
-Points and table sizes per arc edge are listed below. Points are the grid points that the
-refinement asked for. Edge reruns and step checks are the extra ngspice runs of section 3, and no
-job needed a finer step. An unseen point is a simulated midpoint that the final tables do not
-hold, and the worst one uses the largest share of its bound (5% or 2 ps, whichever is larger).
+The work per cell is listed below. Points are the grid points that refinement asked for, over
+every arc edge of the cell; each is run in every state of its group, so runs count every ngspice
+run of the cell's jobs, with edge reruns, step checks and the pin-capacitance points. Inserted
+counts the slews and loads that refinement added. No point failed, no job needed a finer step,
+and no table mixed states, so no crossing midpoint was run.
 
-=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
-corner         cell   edge    points  edge reruns  checks  slews x loads  unseen  worst unseen point (slew, load)
-=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
-tt_1v50_085C   inv_2  Y rise  455     1            15      11 x 12        323     slew 2.28% (10.5 ps), 0.863 ns, 58.2 fF
-tt_1v50_085C   inv_2  Y fall  455     1            15      12 x 14        287     delay 2.27% (1.33 ps), 1.5 ns, 0.99 fF
-tt_1v50_085C   buf_8  X rise  363     13           12      12 x 12        219     delay 1.77% (4.85 ps), 0.916 ns, 4.43 fF
-tt_1v50_085C   buf_8  X fall  287     40           9       10 x 9         197     slew 2.18% (8.32 ps), 5 ns, 443 fF
-tt_100C_1v80   inv_2  Y rise  401     1            13      10 x 12        281     slew 6.51% (0.92 ps), 0.038 ns, 0.5 fF
-tt_100C_1v80   inv_2  Y fall  501     1            16      14 x 18        249     slew 2.02% (0.69 ps), 0.038 ns, 13.1 fF
-tt_100C_1v80   buf_8  X rise  317     20           10      14 x 11        163     delay 1.65% (0.82 ps), 5 ns, 6.55 fF
-tt_100C_1v80   buf_8  X fall  287     32           9       9 x 10         197     slew 3.06% (0.99 ps), 0.151 ns, 30.4 fF
-=============  =====  ======  ======  ===========  ======  =============  ======  =========================================
+=============  ========  ======  ========  =====  ===========  ========================================
+corner         cell      points  inserted  runs   model loads  worst unseen point (share of the bound)
+=============  ========  ======  ========  =====  ===========  ========================================
+tt_1v50_085C   inv_2     910     21        948    2            A to Y rise slew 2.28% (10.5 ps), 0.46
+tt_1v50_085C   nand3_1   2212    41        2297   2            A to Y rise slew 3.79% (0.84 ps), 0.42
+tt_1v50_085C   a21oi_2   2036    37        3819   2            A1 to Y rise slew 2.35% (1.64 ps), 0.47
+tt_1v50_085C   mux2i_1   2384    36        4100   2            S to Y rise delay 2.33% (12.9 ps), 0.47
+tt_1v50_085C   buf_8     650     15        728    2            A to X fall slew 2.18% (8.32 ps), 0.44
+tt_100C_1v80   inv_2     902     26        939    2            A to Y rise slew 6.51% (0.92 ps), 0.46
+tt_100C_1v80   buf_8     604     16        681    2            A to X fall slew 3.06% (0.99 ps), 0.50
+=============  ========  ======  ========  =====  ===========  ========================================
 
-The step rules of section 3 moved buf_8's transition tables and left its delays and inv_2 within
-0.5%. Against the samples of the earlier point runner (commit 760fe98), at grid points that both
-hold, the largest changes are listed below. The earlier fall tables followed step noise, which is
-why they had grown to 17 x 15 and 16 x 18.
+The group of each arc of the new cells filled its table from one state at every point. a21oi_2 B1
+has three states and mux2i_1 A0 and A1 two each; the slowest differs from the fastest by up to 47%
+in delay (a21oi_2 B1 to Y rise, 194 ps against 286 ps in ``signoff``'s own runs at 23 ps and
+20.9 fF), which is why every state is run.
 
-=============  =====  ===============  =========================  ==================  ========
-corner         cell   table            point (slew, load)         earlier, now (ps)   change
-=============  =====  ===============  =========================  ==================  ========
-tt_100C_1v80   buf_8  fall_transition  5 ns, 50 fF                141.2, 124.5        -11.8%
-tt_100C_1v80   buf_8  rise_transition  0.630 ns, 10.8 fF          39.88, 38.94        -2.4%
-tt_1v50_085C   buf_8  fall_transition  3.387 ns, 50 fF            153.1, 131.9        -13.9%
-tt_1v50_085C   buf_8  rise_transition  1.775 ns, 10.8 fF          75.18, 71.78        -4.5%
-=============  =====  ===============  =========================  ==================  ========
+The figures of ``signoff`` from the same run are listed below. Its arcs check simulates every
+table again at a grid point, a point between grid points and at the table's bends, in every side
+state of the group, and passes when the table lies within the bound of the range of those states.
+The error below is the distance from that range.
 
-The figures of ``signoff`` from the CI run are listed below. Its arcs check simulates every table
-again at a grid point, a point between grid points and at the table's bends.
-
-=============  =====  ============================================  ====================================
-corner         cell   worst arc item                                pin capacitance (ours, signoff's run)
-=============  =====  ============================================  ====================================
-tt_1v50_085C   inv_2  slew A-Y fall: 0.47% (0.61 ps)                4.041 fF, 4.036 to 4.040 fF
-tt_1v50_085C   buf_8  slew A-X fall between: 1.67% (1.21 ps)        6.062 fF, 6.056 to 6.063 fF
-tt_100C_1v80   inv_2  slew A-Y rise between: 2.07% (4.04 ps)        4.244 fF, 4.240 to 4.243 fF
-tt_100C_1v80   buf_8  slew A-X fall between: 1.94% (0.59 ps)        6.366 fF, 6.360 to 6.364 fF
-=============  =====  ============================================  ====================================
+=============  ========  ==================================================  ======================
+corner         cell      worst arc item                                      share of the bound
+=============  ========  ==================================================  ======================
+tt_1v50_085C   inv_2     slew A-Y fall: 0.47% (0.61 ps)                      0.09
+tt_1v50_085C   nand3_1   slew B-Y rise between: 1.33% (3.41 ps)              0.27
+tt_1v50_085C   a21oi_2   slew A1-Y rise between: 1.65% (0.71 ps)             0.33
+tt_1v50_085C   mux2i_1   delay S-Y negative_unate rise between: 2.21%        0.44
+                         (15.7 ps)
+tt_1v50_085C   buf_8     slew A-X fall between: 1.67% (1.21 ps)              0.33
+tt_100C_1v80   inv_2     slew A-Y rise between: 2.07% (4.04 ps)              0.41
+tt_100C_1v80   buf_8     slew A-X fall between: 1.94% (0.59 ps)              0.29
+=============  ========  ==================================================  ======================
 
 The median error of inv_2 and buf_8 against the kit's own tables at tt_100C_1v80
 (kit_median_error_tt_100C_1v80_plain_pct) is 11.65%, against the 25% limit for plain netlists.
 The kit's tables come from extracted netlists, so a plain netlist is expected to run faster than
 them.
 
-The charge method is compared once with a second simulation: the same capacitance job on a cell
-whose input holds only a linear 5 fF capacitor returns 5 fF within 1% on both edges
-(``ChargeMethod.KnownCapacitorThroughTheTestbench``).
+The charge method is compared with second simulations. The capacitance job on a cell whose input
+holds only a linear 5 fF capacitor returns 5 fF within 1% on both edges
+(``ChargeMethod.KnownCapacitorThroughTheTestbench``). nand3_1 B at the first grid point gives
+1.9899 fF rising and 1.9582 fF falling, against 1.9896 fF and 1.9575 fF from a hand-built deck
+(``ChargeMethod.MultiInputPinAgainstAHandBuiltDeck``). mux2i_1 S gives 3.9789 fF rising and
+3.9634 fF falling, against 3.9781 fF and 3.9476 fF from a hand-built deck in the larger of its two
+states, whose other state gives 3.7624 fF and 3.7252 fF (``ChargeMethod.LargestStateOfAMultiStatePin``).
+
+The step rules of section 3 were introduced in commit efba78f. Against the samples of the point
+runner before them (commit 760fe98), at grid points that both hold, they moved buf_8's transition
+tables by up to 13.9% (tt_1v50_085C fall_transition at 3.387 ns and 50 fF, 153.1 ps before and
+131.9 ps after) and left its delays and inv_2 within 0.5%.
 
 8. CI
 =====
@@ -260,31 +269,29 @@ whose input holds only a linear 5 fF capacitor returns 5 fF within 1% on both ed
 test``, characterises both corners, runs ``signoff run`` on both configurations, prints
 signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR.
 
-The stage times of the CI run of section 6 are listed below.
+The stage times of the CI run of section 7 are listed below.
 
 =====================  ==========  ==================================================
 stage                  seconds     contents
 =====================  ==========  ==================================================
-tests                  90          build and 90 unit tests
-char-tt_1v50_085C      154         2 cells, 6 jobs, 1673 ngspice runs, 4 model loads
-char-tt_100C_1v80      175         2 cells, 6 jobs, 1616 ngspice runs, 4 model loads
-signoff-reference      5           rebuilt, liberty, logic, arcs, reference
-signoff-drivers        4           the same but reference (no shipped table)
+tests                  151         build and 104 unit tests, two at a time
+char-tt_1v50_085C      805         5 cells, 29 jobs, 13620 ngspice runs, 10 model loads
+char-tt_100C_1v80      170         2 cells, 6 jobs, 1620 ngspice runs, 4 model loads
+signoff-reference      6           rebuilt, liberty, logic, arcs, reference
+signoff-drivers        6           the same but reference (no shipped table)
 =====================  ==========  ==================================================
 
-The whole run took 428 s against the 60-minute limit. A point costs about 0.07 to 0.08 s on
-inv_2 and 0.33 to 0.39 s on buf_8, against 0.04 and 0.13 s with the earlier point runner,
-because a slow input ramp is now crossed in steps of at most the output edge / 40 (the review
-of section 4 in the design review counted 7107 steps for one buf_8 point at 5 ns and 0.5 fF). Applying a point with ``alter`` instead of
-``alterparam`` and ``reset`` saved about 20% of a point's CPU time on 20 buf_8 points run both
-ways in one session (0.16 to 0.19 s against 0.20 to 0.23 s, three runs on a shared machine).
-In a clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to
-compare and reports N/A.
+The whole run took 1138 s against the 60-minute limit. The three multi-input cells took about
+650 s of the drivers stage, more than the plan's estimate of 12 minutes for all four remaining
+drivers, because every state runs at every point. A point costs about 0.07 to 0.08 s on inv_2,
+0.09 to 0.13 s on the three multi-input cells and 0.33 to 0.39 s on buf_8, on two workers. In a
+clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to compare
+and reports N/A.
 
 9. Not built
 ============
 
-The multi-input drivers (nand3_1, a21oi_2, mux2i_1), ebufn_2 with its three-state arcs, the Yosys
+ebufn_2 with its three-state arcs, the Yosys
 mapping, the ``bus`` and ``check`` commands with their planted faults, and the next release stand
 in signoff/pending, each with its reason. ``signoff run signoff/drivers.toml`` ends SIGNOFF OPEN
 until they are built.

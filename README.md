@@ -56,16 +56,16 @@ The packages that the requirements name are all served by Debian, under the name
 
 ## 4. CI
 
-The stage times below come from `.ci/run` on a clean clone of commit efba78f, on two cores
-(`taskset -c 2,3`) with an empty cache and an empty HOME. The run passed in 428 s.
+The stage times below come from `.ci/run` on a clean clone of commit 660524d, on two cores
+(`taskset -c 2,3`) with an empty cache and an empty HOME. The run passed in 1138 s.
 
-| stage             | seconds | contents                                  |
-|-------------------|---------|-------------------------------------------|
-| tests             | 90      | package check, build, 90 unit tests       |
-| char-tt_1v50_085C | 154     | inv_2 and buf_8, 1673 ngspice runs        |
-| char-tt_100C_1v80 | 175     | inv_2 and buf_8, 1616 ngspice runs        |
-| signoff-reference | 5       | SIGNOFF PASS                              |
-| signoff-drivers   | 4       | SIGNOFF OPEN, four drivers not yet built  |
+| stage             | seconds | contents                                                    |
+|-------------------|---------|-------------------------------------------------------------|
+| tests             | 151     | package check, build, 104 unit tests                        |
+| char-tt_1v50_085C | 805     | inv_2, nand3_1, a21oi_2, mux2i_1, buf_8, 13620 ngspice runs |
+| char-tt_100C_1v80 | 170     | inv_2 and buf_8, 1620 ngspice runs                          |
+| signoff-reference | 6       | SIGNOFF PASS                                                |
+| signoff-drivers   | 6       | SIGNOFF OPEN, ebufn_2 not yet built                         |
 
 ## 5. Documents
 
