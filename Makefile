@@ -7,8 +7,10 @@ TOOL     := $(BUILD)/bay-miller
 WORKERS  ?= 2
 CELLS    := tests/cases/drivers.txt
 REFERENCE_CELLS := tests/cases/reference.txt
+SHAPE_CELLS := tests/cases/three_state.txt
+KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 
-.PHONY: all deps build test lib lib-drivers lib-reference signoff
+.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape
 
 # Main job
 all: signoff
@@ -40,3 +42,16 @@ signoff: lib
 	signoff run signoff/drivers.toml
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+
+# Yosys mapping of the bus driver onto the written cells
+map: MAP_LIB ?= build/lib/tt_1v50_085C
+map:
+	scripts/map-design --design tests/cases/mapping/bus_driver.v --top bus_driver \
+		--lib $(MAP_LIB) --cells $(CELLS) --out build/map
+
+# ebufn_2 at the reference corner, outside the reference configuration's
+# lib folder, with its disable tables beside the kit's
+shape: build
+	$(TOOL) char --cells $(SHAPE_CELLS) --corner tt_100C_1v80 --out build/shape --jobs $(WORKERS)
+	scripts/disable-shape build/shape/tt_100C_1v80/sky130_fd_sc_hd__ebufn_2.report $(KIT_REFERENCE) \
+		sky130_fd_sc_hd__ebufn_2

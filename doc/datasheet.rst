@@ -135,7 +135,7 @@ mux2i_1     S        positive_unate   A0 = 1, A1 = 0                    fall
 
 Every state of a group runs at every table point, on the cell's one loaded deck, with the side
 pins' sources set by ``alter``. The written point holds the slowest state's delay and that same
-state's slew, so a table can mix states point by point, and refinement (section 5) judges the
+state's slew, so a table can mix states point by point, and refinement (section 6) judges the
 values so written. Where two neighbouring points of the final tables were set by different
 states, the slew table can step between them, so the midpoint of every such interval is run after
 the last level and judged as an unseen point. The stop time, step and step checks of section 3
@@ -147,7 +147,50 @@ Each input's pin capacitance is run in every sensitising state of the pin, and e
 largest value. mux2i_1 S shows why: its two states give 3.76 fF and 3.98 fF on the rising edge
 (``ChargeMethod.LargestStateOfAMultiStatePin``). The report names the state that gave each value.
 
-5. Grid refinement
+5. Three-state benches
+======================
+
+ebufn_2 drives Z from A while TE_B is low and releases it while TE_B is high. Its A to Z arc
+runs on the combinational testbench with TE_B held low. The TE_B arcs run on two testbenches of
+their own, templates/three_state_enable.sp and templates/three_state_disable.sp, each loaded
+once per worker. Their rules are listed below.
+
+==================  ===================================  =======================================
+bench               fixture on Z                         measured
+==================  ===================================  =======================================
+three_state_enable  ideal switch (10 ohm) to the rail     delay and slew on Z as for any arc; Z
+                    opposite the enabled level, opening   must lie within 1% of the swing from
+                    at 20 ps; TE_B ramps at 1.02 ns       that rail when TE_B starts to move
+three_state_disable ideal source at half the supply       time from the TE_B threshold to the
+                                                          last fall of the driver's current into
+                                                          the source through 10% of its steady
+                                                          value; may be negative
+==================  ===================================  =======================================
+
+The steady current is taken first, in a short run with TE_B held enabling, for each state of A.
+It must be non-zero and flow out of the driver when Z is driven high and into it when Z is driven
+low, and every disable point checks that its own current before the edge is the same within 1%.
+A point whose current still lies above 10% at the stop time is unsettled and runs again with the
+stop time doubled, so a driver that never turns off fails after two reruns. The current can touch
+10% and recover before it falls for good: at tt_1v50_085C, 53 ps and 3.23 fF the 1 to Z current
+crosses 10% at 107.8 ps and again at 117.6 ps, and the point is timed at the last crossing. The
+stop time of an enable point is at least the ramp end plus 7 times the switch resistance times
+the load; the holding source of the disable bench adds no RC. cell_rise of a disable arc is 0 to Z
+(A low) and cell_fall is 1 to Z (A high).
+
+The disable arcs are characterised and reported but not written to the Liberty file. Their
+definition fails its second simulation: the current into the holding source times the drain of
+the node between the enable and data devices, and it orders the two edges unlike Z released
+through one pull (doc/method.rst section 2). They stand in signoff/pending with the measured
+error until a definition passes. ``signoff`` notes the arc as left out.
+
+Z's capacitance with the driver off is taken on the disable bench: TE_B is held high, the load
+is removed, and the holding source ramps Z over the first grid slew, its charge integrated as for
+an input. TE_B's capacitance is taken on the enable bench for both edges, Z switching on the
+enabling (falling) edge and holding its driven level on the load on the rising edge. Each value is
+the largest over the states of A.
+
+6. Grid refinement
 ==================
 
 Each arc and output edge starts from the kit's 7 x 7 grid. The first level simulates the
@@ -178,7 +221,7 @@ the points inserted, reruns and failed points, the table sizes and the worst uns
 state that set it, and per state the table points it set and whether it set each table's largest
 value.
 
-6. Liberty output
+7. Liberty output
 =================
 
 One file is written per cell and corner, build/lib/CORNER/CELL.lib, with the library name
@@ -195,7 +238,7 @@ Numbers are written with 6 significant digits, and header values copied from the
 The Liberty files of inv_2 and buf_8 at both corners are committed under samples/lib, and the
 ``rebuilt`` check of ``signoff`` holds them to each fresh build.
 
-7. Measured results
+8. Measured results
 ===================
 
 The figures below come from the CI run of ``.ci/run`` on a clean clone of commit 660524d, on two
@@ -262,14 +305,14 @@ runner before them (commit 760fe98), at grid points that both hold, they moved b
 tables by up to 13.9% (tt_1v50_085C fall_transition at 3.387 ns and 50 fF, 153.1 ps before and
 131.9 ps after) and left its delays and inv_2 within 0.5%.
 
-8. CI
+9. CI
 =====
 
 ``.ci/run`` installs the missing Debian packages, checks the tools of the image, runs ``make
 test``, characterises both corners, runs ``signoff run`` on both configurations, prints
 signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR.
 
-The stage times of the CI run of section 7 are listed below.
+The stage times of the CI run of section 8 are listed below.
 
 =====================  ==========  ==================================================
 stage                  seconds     contents
@@ -288,8 +331,8 @@ drivers, because every state runs at every point. A point costs about 0.07 to 0.
 clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to compare
 and reports N/A.
 
-9. Not built
-============
+10. Not built
+=============
 
 ebufn_2 with its three-state arcs, the Yosys
 mapping, the ``bus`` and ``check`` commands with their planted faults, and the next release stand

@@ -35,14 +35,16 @@ its test; that part stands in signoff/pending.
        115.4 ps with the index load itself.
      - high
      - The deck load at index value C is C itself (built for every cell in ``cell_arc.sp``).
-     - The ebufn_2 one-point second simulation comes with ebufn_2
-       (``project:char:load_rule_check``).
+     - ``ThreeStateBench.LoadRuleAgainstAHandBuiltDeck`` (ebufn_2 A to Z at 53.1 ps and
+       10.85 fF against a hand-built deck with 10.8496 fF on Z, within 1%).
    * - R3
      - The ebufn_2 enable arc with a 10 kohm keeper settles Z at 44.5% or 20.4% of the swing, so
        its measures never fire.
      - high
      - Z is set to the opposite rail by a switch that opens 1 ns before TE_B moves.
-     - Enable deck test with ebufn_2 (``project:char:three_state_arcs``).
+     - ``ThreeStateBench.EnableStartsFromTheOppositeRail`` (Z within 1% of the opposite rail
+       when TE_B moves, then both slew thresholds crossed); ebufn_2 in ``signoff run
+       signoff/drivers.toml``.
    * - R4
      - A damped switch-factor update diverges where c_c is large against the net's own
        capacitance (step gain about -6 at 7 fF to ground).
@@ -72,7 +74,7 @@ its test; that part stands in signoff/pending.
      - high
      - Persistent ``ngspice -p`` sessions that run many points on one loaded circuit.
      - ``Session.RunsPointsOnOneLoadedCircuit``, ``Pool.*``; CI prints each stage's time
-       (datasheet section 8).
+       (datasheet section 9).
    * - R9
      - Refinement in log axes at geometric midpoints misses OpenSTA's linear interpolation by 30%
        on buf_8, so every table filled its load axis.
@@ -95,8 +97,12 @@ its test; that part stands in signoff/pending.
    * - R11
      - The disable arc at 0.01 ns and 0.1346 pF stops at 2.8 ns, before Z settles (6.2 ns).
      - medium
-     - Stop time at least the ramp plus 7 times the fixture's RC for three-state arcs.
-     - With ebufn_2 (``project:char:three_state_arcs``).
+     - Stop time at least the ramp plus 7 times the fixture's RC for three-state arcs. The enable
+       fixture's RC is the preset switch (10 ohm) with the load; the disable fixture holds Z with
+       an ideal source, so its RC is nil and a point is run until the driver current has fallen
+       below 10%, the stop time doubling on each rerun.
+     - ``DisableMeasure.FractionJustInsideAndJustPast`` (a current ending at 10.1% is unsettled
+       and reruns with a longer stop); the ebufn_2 disable jobs of ``char``.
 
 2. Second review of the plan
 ============================
@@ -135,7 +141,9 @@ for them. Each is entered as the plan stood.
      - high
      - Z held by an ideal source away from the driven rail, timed to the driver current falling
        to a stated fraction; a driver kept enabled must fail the bench.
-     - Not built; the rule stands in ``project:char:three_state_arcs``.
+     - ``ThreeStateBench.DisableAgainstReleaseAndKeptEnabledFails`` (TE_B held low fails the
+       measure; one point against Z released through a pull), ``DisableMeasure.*`` (steady
+       current of the driven sense, 10% fraction just inside and just past).
    * - S4
      - Separate brackets per switch factor can exclude the joint solution and still stop, and a
        per-segment 0.2% limit allows 6.4% over 32 segments.
@@ -175,14 +183,14 @@ test of this project.
      - The cap is 25 points an axis, the most that two levels can insert from the kit's 7, so the
        two levels bound refinement and the full-bound judgement of S5 stays.
      - ``Refine.CapKeepsTheLargerMissInBothOrders``; ``char`` run at tt_100C_1v80 (datasheet
-       section 7).
+       section 8).
    * - B2
      - The plan's 64 points a session cost 8 to 9 model loads of 4 to 5 s in a 500-point job,
        about 60% of inv_2's time.
      - medium
      - 1000 points a session. One session kept a resident size of 81,288 kB from 4 s to 28 s
        while it ran 1200 points, so nothing grows that the limit would bound.
-     - CI stage times (datasheet section 8).
+     - CI stage times (datasheet section 9).
    * - B3
      - ngspice with OMP_NUM_THREADS=1 still ran a second busy thread (170% CPU), so two workers
        took more than the two cores of a CI machine.
@@ -272,7 +280,7 @@ change, found by runs of this project.
        26.2 s against 15.6 s, and one point at 5 ns and 0.5 fF needs 7107 steps.
      - medium
      - The char stages are measured in CI and the budget is restated from them.
-     - CI stage times (README section 4, datasheet section 8).
+     - CI stage times (README section 4, datasheet section 9).
 
 5. Review of the multi-input drivers
 ====================================
@@ -300,7 +308,7 @@ row is a change made while building, found by a run of this project.
        resident size of 81,412 kB after 30 s and 85,216 kB from 390 s to the end at 574 s
        (two steps of 2.0 and 1.6 MB), and wrote a Liberty file byte-identical to the run with
        1000 points a session on two workers.
-     - CI stage times and model loads (datasheet section 8).
+     - CI stage times and model loads (datasheet section 9).
    * - M1
      - The step check counted every run of a job, and the states of a group run in turn, so with
        two states every check fell on the first state. mux2i_1 A0 to Y rise took its 21 checks
@@ -329,7 +337,7 @@ row is a change made while building, found by a run of this project.
      - None in the method: every state runs at every point, as the plan requires. The measured
        times are entered in the README and the datasheet, and the budget is restated with
        ebufn_2.
-     - CI stage times (README section 4, datasheet section 8).
+     - CI stage times (README section 4, datasheet section 9).
    * - M5
      - The evidence for 5000 points a session came from a run made before the limit was set,
        and resident size did grow a little.
@@ -357,3 +365,116 @@ row is a change made while building, found by a run of this project.
 The reviewer found the other changes sound: one job an arc edge with every state of the group's
 own sense at each point, set by ``alter`` on one loaded deck; the stop-time estimator kept per
 pin, edge and state; and the reference corner's own cell list (inv_2 and buf_8).
+
+6. Review of the three-state driver
+===================================
+
+ebufn_2 brought the three-state benches, a testbench interface that the point runner shares
+between them, a marker before each ``meas`` command, and the Yosys mapping flow (datasheet
+section 5, doc/method.rst section 2). The change was given, with the requirements and the plan,
+to one reviewer who had no part in it. The reviewer read it, ran its unit tests, ran small
+ngspice decks of ebufn_2 at 1.5 V and 85 C (one with a probe copy of the subcircuit that puts
+0 V sources in the rail legs of the enable devices), and ran the mapping flow with a planted
+uninverted enable; ``char`` and ``signoff`` were not run for the review. The first two rows are
+changes made while building, found by runs of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B8
+     - ngspice's line editor redraws a command longer than its line: an 83-character ``integ``
+       echoed as the command, a carriage return, cursor moves and its last character, or under
+       TERM=dumb as ``<output integ ...``, so the parser found no ``meas`` command for the Z
+       capacitance and the point failed three times.
+     - high
+     - Each ``meas`` command is preceded by ``echo @@meas NAME``, whose output line is not edited,
+       and results are keyed on it; escape sequences are removed and text after a carriage return
+       dropped; ngspice runs with TERM=dumb so its logs do not follow the caller's terminal; a
+       result line with unparsed trailing text fails.
+     - ``Measure.RedrawnLongCommandIsStillItsMeasure`` (both redraws), ``Measure.*``,
+       ``Session.RunsPointsOnOneLoadedCircuit``.
+   * - B9
+     - The 1 to Z current at tt_1v50_085C, 53 ps and 3.23 fF hovers at 10% of its steady value
+       between 107.8 ps and 117.6 ps, crossing it twice, and a single-crossing rule failed the
+       point.
+     - medium
+     - The disable delay is timed at the last crossing, and the current must end below 10%.
+     - ``DisableMeasure.FractionJustInsideAndJustPast``.
+   * - T1
+     - The disable delay times the drain of the node between the enable and data devices into the
+       holding source, not the driver's turn-off. With Z held at 0.75 V that node sits at 1.28 V
+       (1 to Z); the VPWR leg carries 65 uA before TE_B moves and under 5 nA from 37.4 ps, but the
+       current into the source stays above 10% until 76.1 ps. The two edges come out in the other
+       order from the rail-leg currents and the kit.
+     - high
+     - The disable arcs are characterised and reported but left out of the written Liberty, and
+       stand in signoff/pending with the measured error. A new definition is for the plan
+       (architecture section 3.2) and its review; the reviewer proposes a release through one
+       pull on both edges.
+     - ``ListedMiss.DisableAgainstReleaseThroughOnePull`` (ctest expects it to fail until the
+       definition passes), ``ThreeStateWriter.OutputCapacitanceAndLeftOutGroup``.
+   * - T2
+     - The release reference used 10 kohm against the pull-down and 30 kohm against the pull-up,
+       and the RC of the 10% move (about 7 ps against 20 ps) made up the whole difference
+       between its edges, so the comparison passed and hid T1.
+     - high
+     - One pull of 30 kohm on both edges (2.6 and 7 times the on-resistances at Z = 0.75 V). The
+       comparison then fails: 0 to Z 40.48 ps against 57.85 ps (ratio 0.70), and the edges are
+       ordered the other way.
+     - ``ListedMiss.DisableAgainstReleaseThroughOnePull``.
+   * - T3
+     - TE_B's rising-edge capacitance was taken with Z held at 0.75 V, 1.9% below the value with
+       Z free on the load at its driven level.
+     - low
+     - Both edges of TE_B are taken on the enable bench; on the rising edge Z is preset to its
+       driven level and left on the load. It must start within 1% of that level and end short of
+       the slew threshold on its side: the disabling edge kicks the floating Z by 71 mV (4.7% of
+       the swing) with A low, which a 1% rule at the end failed.
+     - The TE_B capacitance job of ``char``; no hand-built deck of this edge was run.
+   * - T4
+     - The stop-time estimator scales a learned resistance by the load, but the disable delay does
+       not change with load, so the first run of a disable point at a larger load expects an edge
+       over twice the measured one and reruns (26 to 35 edge reruns a disable job).
+     - low
+     - None in this change: it costs time and not values, and the disable arcs are not written.
+     - Edge reruns in the ebufn_2 report.
+   * - T5
+     - Steady currents were kept per driven level, so a cell with two states of one level would
+       check both against one current.
+     - low
+     - Steady currents are kept per side state.
+     - ``ThreeStateBench.DriverKeptEnabledFailsTheDisableMeasure`` (keyed by state).
+   * - T6
+     - The writer's Z capacitance, its error for a missing one and the left-out disable group had
+       no test.
+     - low
+     - Writer test on a made-up result.
+     - ``ThreeStateWriter.OutputCapacitanceAndLeftOutGroup``.
+   * - T7
+     - The mapping test ran the whole flow on five samples only, so the three-state path and its
+       TE_B polarity were not tested.
+     - low
+     - The bus driver is mapped on all six samples, and a copy with the planted fault
+       tests/faults/map_uninverted_enable.patch must fail the proof.
+     - ``map_check`` (flow_bus_driver, flow_planted_enable).
+   * - T8
+     - The 1% enable preset limit had no case just past it, and the kept-enabled test accepted
+       any failure after two reruns.
+     - low
+     - A 0.9% preset passes and 1.1% fails; the kept-enabled failure must be the 10% crossing
+       that is never found.
+     - ``ThreeStateBench.EnablePresetJustInsideAndJustPast``,
+       ``ThreeStateBench.DriverKeptEnabledFailsTheDisableMeasure``.
+
+The reviewer found these parts sound: the arc plan (states, input edges and senses match the kit's
+groups, cell_rise of the disable arc is 0 to Z), the enable bench (Z at 0.0000 V and 1.5000 V
+when TE_B moves), the Z capacitance (within 0.01% of the hand-built deck in both states of A), the
+load rule (within 0.01% at 10.85 fF), the marker parser, and the mapping flow (17 cells of four
+written kinds, proof passed, no OpenSTA warning, worst path 0.5126 ns; the nand3_1_as_nand2 view
+never reaches the netlist, and TE_B comes from nand3_1 with B and C tied).

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <memory>
 #include <set>
 #include <stdexcept>
 
@@ -197,9 +198,10 @@ const char* edge_name(Edge edge)
 // Side states
 // ----------------------------------------------------------------------------
 
-std::vector<SideState> sensitising_states(const LogicFunction& function,
-                                          const std::string& related_pin,
-                                          const std::vector<std::string>& inputs)
+namespace {
+
+std::vector<std::map<std::string, bool>> side_levels(const std::string& related_pin,
+                                                     const std::vector<std::string>& inputs)
 {
     std::vector<std::string> sides;
     for (const auto& pin : inputs)
@@ -208,21 +210,58 @@ std::vector<SideState> sensitising_states(const LogicFunction& function,
     if (std::find(inputs.begin(), inputs.end(), related_pin) == inputs.end())
         throw std::runtime_error(fmt::format("related pin {} is not an input", related_pin));
 
-    std::vector<SideState> states;
+    std::vector<std::map<std::string, bool>> all;
     for (unsigned code = 0; code < (1u << sides.size()); ++code) {
         std::map<std::string, bool> levels;
         for (size_t bit = 0; bit < sides.size(); ++bit)
             levels[sides[bit]] = (code >> bit) & 1u;
+        all.push_back(levels);
+    }
+    return all;
+}
 
-        auto low = levels;
-        low[related_pin] = false;
-        auto high = levels;
-        high[related_pin] = true;
-        bool out_low = function.eval(low);
-        bool out_high = function.eval(high);
+// Values of a function with the related pin low and high
+std::pair<bool, bool> both_levels(const LogicFunction& function, const std::map<std::string, bool>& levels,
+                                  const std::string& related_pin)
+{
+    auto low = levels;
+    low[related_pin] = false;
+    auto high = levels;
+    high[related_pin] = true;
+    return {function.eval(low), function.eval(high)};
+}
+
+}  // namespace
+
+std::vector<SideState> sensitising_states(const LogicFunction& function,
+                                          const std::string& related_pin,
+                                          const std::vector<std::string>& inputs,
+                                          const LogicFunction* three_state)
+{
+    std::vector<SideState> states;
+    for (const auto& levels : side_levels(related_pin, inputs)) {
+        if (three_state) {
+            auto [disabled_low, disabled_high] = both_levels(*three_state, levels, related_pin);
+            if (disabled_low || disabled_high)
+                continue;
+        }
+        auto [out_low, out_high] = both_levels(function, levels, related_pin);
         if (out_low == out_high)
             continue;
         states.push_back({levels, out_high ? "positive_unate" : "negative_unate"});
+    }
+    return states;
+}
+
+std::vector<SideState> enabling_states(const LogicFunction& three_state, const std::string& related_pin,
+                                       const std::vector<std::string>& inputs)
+{
+    std::vector<SideState> states;
+    for (const auto& levels : side_levels(related_pin, inputs)) {
+        auto [disabled_low, disabled_high] = both_levels(three_state, levels, related_pin);
+        if (disabled_low == disabled_high)
+            continue;
+        states.push_back({levels, disabled_high ? "positive_unate" : "negative_unate"});
     }
     return states;
 }
@@ -253,48 +292,85 @@ std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
     std::vector<std::string> inputs;
     for (const auto* pin : cell.inputs())
         inputs.push_back(pin->name);
+    auto check_names = [&](const LogicFunction& function, const std::string& what, const std::string& output) {
+        for (const auto& name : function.variables())
+            if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+                throw std::runtime_error(fmt::format("{} {} of {} names {}, which is not an input", cell.name, what,
+                                                     output, name));
+    };
 
     std::vector<ArcEdge> arcs;
     for (const auto* output : cell.outputs()) {
         if (output->function.empty())
             throw std::runtime_error(fmt::format("{} pin {} has no function", cell.name, output->name));
         LogicFunction function(output->function);
-        for (const auto& name : function.variables())
-            if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
-                throw std::runtime_error(fmt::format("{} function of {} names {}, which is not an input",
-                                                     cell.name, output->name, name));
-        for (const auto& pin : inputs)
-            if (sensitising_states(function, pin, inputs).empty())
+        check_names(function, "function", output->name);
+        std::unique_ptr<LogicFunction> three_state;
+        if (!output->three_state.empty()) {
+            three_state = std::make_unique<LogicFunction>(output->three_state);
+            check_names(*three_state, "three_state", output->name);
+        }
+
+        // An input reaches the output through the function or the enable
+        for (const auto& pin : inputs) {
+            bool reaches = !sensitising_states(function, pin, inputs, three_state.get()).empty()
+                        || (three_state && !enabling_states(*three_state, pin, inputs).empty());
+            if (!reaches)
                 throw std::runtime_error(fmt::format("{} input {} never reaches {} (function \"{}\")", cell.name,
                                                      pin, output->name, output->function));
+        }
 
         for (const auto& timing : output->timings) {
-            if (timing.timing_type != "combinational")
-                throw std::runtime_error(fmt::format("{} {} to {}: timing_type {} is not built in this release",
-                                                     cell.name, timing.related_pin, output->name,
-                                                     timing.timing_type));
+            const std::string& type = timing.timing_type;
             const std::string& sense = timing.timing_sense;
+            auto where = [&] { return fmt::format("{} {} to {}", cell.name, timing.related_pin, output->name); };
+            bool enable = type == "three_state_enable";
+            bool disable = type == "three_state_disable";
+            if (type != "combinational" && !enable && !disable)
+                throw std::runtime_error(fmt::format("{}: timing_type {} is not built in this release", where(), type));
+            if ((enable || disable) && !three_state)
+                throw std::runtime_error(fmt::format("{}: {} on an output with no three_state", where(), type));
             if (sense != "positive_unate" && sense != "negative_unate" && sense != "non_unate")
-                throw std::runtime_error(fmt::format("{} {} to {}: unknown timing_sense {}", cell.name,
-                                                     timing.related_pin, output->name, sense));
-            auto states = sensitising_states(function, timing.related_pin, inputs);
+                throw std::runtime_error(fmt::format("{}: unknown timing_sense {}", where(), sense));
+
+            auto states = (enable || disable) ? enabling_states(*three_state, timing.related_pin, inputs)
+                                              : sensitising_states(function, timing.related_pin, inputs,
+                                                                   three_state.get());
 
             for (Edge output_edge : {Edge::rise, Edge::fall}) {
                 ArcEdge arc;
                 arc.output_pin   = output->name;
                 arc.related_pin  = timing.related_pin;
                 arc.timing_sense = sense;
-                arc.timing_type  = timing.timing_type;
+                arc.timing_type  = type;
                 arc.output_edge  = output_edge;
                 arc.timing       = &timing;
 
-                // Each kit group is filled only from states of its own sense
-                for (const auto& state : states)
-                    if (sense == "non_unate" || state.sense == sense)
+                for (const auto& state : states) {
+                    if (enable || disable) {
+                        // The pin edge that enables, or disables, in this state
+                        bool disables_high = state.sense == "positive_unate";
+                        Edge enabling = disables_high ? Edge::fall : Edge::rise;
+                        Edge input_edge = enable ? enabling : (enabling == Edge::rise ? Edge::fall : Edge::rise);
+                        auto levels = state.levels;
+                        levels[timing.related_pin] = !disables_high;
+                        bool driven_high = function.eval(levels);
+                        bool wanted = enable ? output_edge == Edge::rise : output_edge == Edge::fall;
+                        if (driven_high != wanted)
+                            continue;
+                        // positive_unate: the pin's rising edge enables, or disables
+                        if (sense != "non_unate" && (sense == "positive_unate") != (input_edge == Edge::rise))
+                            continue;
+                        arc.driven_high = driven_high;
+                        arc.states.push_back({state, input_edge});
+                    } else if (sense == "non_unate" || state.sense == sense) {
+                        // Each kit group is filled only from states of its own sense
                         arc.states.push_back({state, input_edge_for(state.sense, output_edge)});
+                    }
+                }
                 if (arc.states.empty())
-                    throw std::runtime_error(fmt::format("{} {} to {}: no side state gives {}", cell.name,
-                                                         timing.related_pin, output->name, sense));
+                    throw std::runtime_error(fmt::format("{}: no side state gives {} {}", where(), sense,
+                                                         edge_name(output_edge)));
                 arcs.push_back(arc);
             }
         }
@@ -305,11 +381,10 @@ std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
 std::string unsupported_reason(const kit::KitCell& cell)
 {
     for (const auto* output : cell.outputs()) {
-        if (!output->three_state.empty())
-            return "three-state outputs (enable and disable arcs) are not built in this release";
         for (const auto& timing : output->timings) {
-            if (timing.timing_type != "combinational")
-                return fmt::format("timing_type {} is not built in this release", timing.timing_type);
+            const std::string& type = timing.timing_type;
+            if (type != "combinational" && type != "three_state_enable" && type != "three_state_disable")
+                return fmt::format("timing_type {} is not built in this release", type);
             // States are not filtered by a when condition, so such a group would be filled wrongly
             if (!timing.when.empty())
                 return fmt::format("the {} group with when \"{}\" is not built in this release",

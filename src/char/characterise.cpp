@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 
@@ -16,6 +17,7 @@
 
 #include "char/liberty_writer.h"
 #include "char/slowest.h"
+#include "char/three_state.h"
 
 namespace fs = std::filesystem;
 
@@ -39,7 +41,8 @@ spice::Job arc_job(const CharContext& context, const CellPlan& plan, const ArcEd
         limits.insert_abs = 1e-12 / context.units.time;
         limits.bound_abs = 2e-12 / context.units.time;
 
-        result.steps = run_with_step_control(context, plan, job_context, [&](PointRunner& runner) {
+        Bench bench = combinational_bench(context, plan);
+        result.steps = run_with_step_control(context, bench, job_context, [&](PointRunner& runner) {
             std::vector<GridSimulator> states;
             for (const auto& state : arc.states)
                 states.push_back([&](double slew, double load) {
@@ -70,15 +73,25 @@ spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
     job.name = fmt::format("{} pin capacitance", plan.cell->name);
     job.deck_text = plan.deck;
     job.body = [&context, &plan, &slot, &steps](spice::JobContext& job_context) {
-        LogicFunction function(plan.cell->pin(plan.output)->function);
+        const kit::KitPin* output = plan.cell->pin(plan.output);
+        LogicFunction function(output->function);
+        std::unique_ptr<LogicFunction> three_state;
+        if (!output->three_state.empty())
+            three_state = std::make_unique<LogicFunction>(output->three_state);
         const ArcEdge& reference = plan.arcs.front();
         double slew = reference.timing->slew_index.front();
         double load = reference.timing->load_index.front();
 
-        steps = run_with_step_control(context, plan, job_context, [&](PointRunner& runner) {
+        Bench bench = combinational_bench(context, plan);
+        steps = run_with_step_control(context, bench, job_context, [&](PointRunner& runner) {
             slot.clear();
             for (const auto& pin : plan.inputs) {
-                auto states = sensitising_states(function, pin, plan.inputs);
+                auto states = sensitising_states(function, pin, plan.inputs, three_state.get());
+
+                // The enable pin of a three-state output has its own jobs
+                if (states.empty() && three_state
+                    && !enabling_states(*three_state, pin, plan.inputs).empty())
+                    continue;
                 if (states.empty())
                     throw std::runtime_error(fmt::format("input {} never switches the output", pin));
                 PinCapacitance capacitance{pin, 0, 0, "", "", static_cast<int>(states.size())};
@@ -123,7 +136,9 @@ void write_report(const std::string& path, const CellResult& result, const CharC
     const Units& units = context.units;
     auto ps = [&](double value) { return value * units.time / 1e-12; };
     auto arc_name = [](const ArcResult& arc) {
-        return fmt::format("{}->{} {}", arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge));
+        std::string type = arc.arc.timing_type == "combinational" ? "" : " " + arc.arc.timing_type.substr(12);
+        return fmt::format("{}->{} {}{}", arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge),
+                           type);
     };
 
     std::ofstream out(path);
@@ -140,11 +155,11 @@ void write_report(const std::string& path, const CellResult& result, const CharC
            "ngspice run of the job, reruns and step checks included. Inserted counts the slews and loads\n"
            "that refinement added, and crossing the midpoints run where neighbouring points came from\n"
            "different states.\n";
-    out << "arc            sense           states  points  runs  inserted  crossing  size   reruns  "
+    out << "arc                    sense           states  points  runs  inserted  crossing  size   reruns  "
            "edge reruns  failed  checks  finer\n";
     for (const auto& arc : result.arcs) {
         const auto& refinement = arc.refinement;
-        out << fmt::format("{:<14} {:<15} {:>6}  {:>6}  {:>4}  {:>8}  {:>8}  {:>5}  {:>6}  {:>11}  {:>6}  {:>6}  "
+        out << fmt::format("{:<22} {:<15} {:>6}  {:>6}  {:>4}  {:>8}  {:>8}  {:>5}  {:>6}  {:>11}  {:>6}  {:>6}  "
                            "{:>5}\n",
                            arc_name(arc), arc.arc.timing_sense, arc.arc.states.size(), arc.points, arc.runs,
                            refinement.inserted_slews + refinement.inserted_loads, refinement.crossing_points,
@@ -153,11 +168,13 @@ void write_report(const std::string& path, const CellResult& result, const CharC
                            arc.steps.step_checks, arc.steps.reductions);
         if (!arc.error.empty())
             out << fmt::format("  failed: {}\n", arc.error);
+        if (!arc.left_out.empty())
+            out << fmt::format("  not written: {}\n", arc.left_out);
     }
 
     out << "\nStates. Table points counts the written points that each state set; the largest delay and\n"
            "slew of each table name the state that set them.\n";
-    out << "arc            state             input  table points  largest delay        largest slew\n";
+    out << "arc                    state             input  table points  largest delay        largest slew\n";
     for (const auto& arc : result.arcs) {
         auto delay = largest(arc.delay, arc.refinement.states);
         auto slew = largest(arc.slew, arc.refinement.states);
@@ -170,7 +187,7 @@ void write_report(const std::string& path, const CellResult& result, const CharC
                                                                 : std::string("-");
             };
             const auto& state = arc.arc.states[index];
-            out << fmt::format("{:<14} {:<17} {:<5}  {:>12}  {:<19}  {}\n", arc_name(arc),
+            out << fmt::format("{:<22} {:<17} {:<5}  {:>12}  {:<19}  {}\n", arc_name(arc),
                                state_text(state.state.levels), edge_name(state.input_edge), count, mark(delay),
                                mark(slew));
         }
@@ -178,27 +195,34 @@ void write_report(const std::string& path, const CellResult& result, const CharC
 
     out << "\nRefinement. The worst miss left is the unseen point with the largest share of the arc\n"
            "bound (5% or 2 ps, whichever is larger), and the state that set its simulated value.\n";
-    out << "arc            unseen  worst miss left (table, error, at slew, load, state)\n";
+    out << "arc                    unseen  worst miss left (table, error, at slew, load, state)\n";
     for (const auto& arc : result.arcs) {
         const auto& refinement = arc.refinement;
         const auto& worst = refinement.worst;
         std::string state = worst.state < static_cast<int>(arc.arc.states.size())
                               ? state_text(arc.arc.states[worst.state].state.levels)
                               : std::string("?");
-        out << fmt::format("{:<14} {:>6}  {} {:.2f}% ({:.3f} ps), {:.6g} ns, {:.6g} pF, {}{}\n", arc_name(arc),
+        out << fmt::format("{:<22} {:>6}  {} {:.2f}% ({:.3f} ps), {:.6g} ns, {:.6g} pF, {}{}\n", arc_name(arc),
                            refinement.unseen_points, worst.table, worst.error_pct(), ps(worst.error_abs()),
                            worst.slew * units.time / 1e-9, worst.load * units.capacitance / 1e-12, state,
                            refinement.within_bound ? "" : "  OUTSIDE THE ARC BOUND");
     }
+
+    std::string left_out = left_out_groups(result);
+    if (!left_out.empty())
+        out << "\nArcs left out of the Liberty file (reason under Arcs), delay tables in library units:\n"
+            << left_out;
 
     const auto& steps = result.capacitance_steps;
     out << fmt::format("\nPin capacitance: {} reruns, {} edge reruns, {} step checks, {} step reductions\n",
                        steps.reruns, steps.edge_reruns, steps.step_checks, steps.reductions);
     out << "Each value is the largest over the pin's sensitising states, and the state that gave it is named.\n";
     out << "pin   states  rise_capacitance  state              fall_capacitance  state\n";
-    for (const auto& pin : result.capacitances)
-        out << fmt::format("{:<5} {:>6}  {:>16.6g}  {:<17}  {:>16.6g}  {}\n", pin.pin, pin.states, pin.rise,
-                           pin.rise_state, pin.fall, pin.fall_state);
+    for (const auto* list : {&result.capacitances, &result.output_capacitances})
+        for (const auto& pin : *list)
+            out << fmt::format("{:<5} {:>6}  {:>16.6g}  {:<17}  {:>16.6g}  {}{}\n", pin.pin, pin.states, pin.rise,
+                               pin.rise_state, pin.fall, pin.fall_state,
+                               list == &result.output_capacitances ? "  (output, driver off)" : "");
 }
 
 }  // namespace
@@ -218,6 +242,16 @@ double charge_capacitance(double charge, double swing, Edge input_edge)
         throw std::runtime_error(fmt::format("pin charge {} C has the wrong sign for a {} edge", charge,
                                              edge_name(input_edge)));
     return std::fabs(charge) / swing;
+}
+
+std::string left_out_reason(const ArcEdge& arc)
+{
+    // The holding-source delay times the drain of the node between the
+    // enable and data devices and orders the two edges unlike a release of
+    // Z through one pull, so it fails its second simulation
+    if (arc.timing_type == "three_state_disable")
+        return "the holding-source disable delay fails its second simulation (signoff/pending)";
+    return "";
 }
 
 std::vector<std::string> read_cell_list(const std::string& path)
@@ -328,20 +362,44 @@ int run_char(const CharSettings& settings)
     std::vector<std::vector<ArcResult>> arc_results(plans.size());
     std::vector<std::vector<PinCapacitance>> capacitance_slots(plans.size());
     std::vector<StepSummary> capacitance_steps(plans.size());
+    std::vector<std::unique_ptr<ThreeStatePlan>> three_state_plans(plans.size());
+    std::vector<PinCapacitance> enable_pin_slots(plans.size()), output_slots(plans.size());
+    std::vector<StepSummary> enable_steps(plans.size()), disable_steps(plans.size());
     std::vector<spice::Job> jobs;
     std::vector<size_t> job_cell;
     std::vector<ArcResult*> job_arc;
+    auto add = [&](spice::Job job, size_t cell, ArcResult* arc) {
+        jobs.push_back(std::move(job));
+        job_cell.push_back(cell);
+        job_arc.push_back(arc);
+    };
+
+    // Jobs grouped by deck, so a worker loads each deck of a cell at most once
     for (size_t index = 0; index < plans.size(); ++index) {
-        arc_results[index].resize(plans[index].arcs.size());
-        for (size_t arc = 0; arc < plans[index].arcs.size(); ++arc) {
-            jobs.push_back(arc_job(context, plans[index], plans[index].arcs[arc], arc_results[index][arc]));
-            job_cell.push_back(index);
-            job_arc.push_back(&arc_results[index][arc]);
+        const CellPlan& plan = plans[index];
+        arc_results[index].resize(plan.arcs.size());
+        for (size_t arc = 0; arc < plan.arcs.size(); ++arc)
+            if (plan.arcs[arc].timing_type == "combinational")
+                add(arc_job(context, plan, plan.arcs[arc], arc_results[index][arc]), index, &arc_results[index][arc]);
+        add(capacitance_job(context, plan, capacitance_slots[index], capacitance_steps[index]), index, nullptr);
+
+        if (plan.cell->pin(plan.output)->three_state.empty())
+            continue;
+        three_state_plans[index] = std::make_unique<ThreeStatePlan>(plan_three_state(context, plan));
+        const ThreeStatePlan& three_state = *three_state_plans[index];
+        for (const char* type : {"three_state_enable", "three_state_disable"}) {
+            for (size_t arc = 0; arc < plan.arcs.size(); ++arc)
+                if (plan.arcs[arc].timing_type == type)
+                    add(three_state_arc_job(context, plan, three_state, plan.arcs[arc], arc_results[index][arc]),
+                        index, &arc_results[index][arc]);
+            if (std::string(type) == "three_state_enable")
+                add(enable_pin_capacitance_job(context, plan, three_state, enable_pin_slots[index],
+                                               enable_steps[index]),
+                    index, nullptr);
+            else
+                add(output_capacitance_job(context, plan, three_state, output_slots[index], disable_steps[index]),
+                    index, nullptr);
         }
-        jobs.push_back(capacitance_job(context, plans[index], capacitance_slots[index],
-                                       capacitance_steps[index]));
-        job_cell.push_back(index);
-        job_arc.push_back(nullptr);
     }
 
     spice::PoolSettings pool = settings.pool;
@@ -363,6 +421,7 @@ int run_char(const CharSettings& settings)
         result.seconds += outcome.seconds;
         if (job_arc[job]) {
             job_arc[job]->arc = plans[job_cell[job]].arcs.at(job_arc[job] - arc_results[job_cell[job]].data());
+            job_arc[job]->left_out = left_out_reason(job_arc[job]->arc);
             job_arc[job]->runs = outcome.points_simulated;
             job_arc[job]->error = outcome.error;
         }
@@ -396,6 +455,16 @@ int run_char(const CharSettings& settings)
         result.arcs = arc_results[index];
         result.capacitances = capacitance_slots[index];
         result.capacitance_steps = capacitance_steps[index];
+        if (three_state_plans[index]) {
+            result.capacitances.push_back(enable_pin_slots[index]);
+            result.output_capacitances.push_back(output_slots[index]);
+            for (const auto* steps : {&enable_steps[index], &disable_steps[index]}) {
+                result.capacitance_steps.reruns += steps->reruns;
+                result.capacitance_steps.edge_reruns += steps->edge_reruns;
+                result.capacitance_steps.step_checks += steps->step_checks;
+                result.capacitance_steps.reductions += steps->reductions;
+            }
+        }
 
         fs::path liberty = folder / (result.cell + ".lib");
         fs::remove(liberty);

@@ -27,7 +27,11 @@ struct ArcResult {
     RefineResult refinement;
     StepSummary  steps;
     std::string  error;        // the failed point, where the job failed
+    std::string  left_out;     // why the arc is not written, where it is not
 };
+
+// Arcs characterised and reported but not written, with the reason
+std::string left_out_reason(const ArcEdge& arc);
 
 // The largest over the pin's sensitising states, each edge on its own
 struct PinCapacitance {
@@ -44,7 +48,8 @@ struct CellResult {
     bool                        ok = false;
     std::string                 error;
     std::vector<ArcResult>      arcs;
-    std::vector<PinCapacitance> capacitances;
+    std::vector<PinCapacitance> capacitances;          // inputs
+    std::vector<PinCapacitance> output_capacitances;   // three-state outputs with the driver off
     StepSummary                 capacitance_steps;
     int                         points_simulated = 0;
     int                         points_cached = 0;

@@ -121,7 +121,8 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
     // Templates
     std::map<std::string, const Table*> templates;
     for (const auto& arc : result.arcs)
-        templates.emplace(template_name(arc.delay), &arc.delay);
+        if (arc.left_out.empty())
+            templates.emplace(template_name(arc.delay), &arc.delay);
     for (const auto& [name, table] : templates) {
         writer.line(1, fmt::format("lu_table_template (\"{}\") {{", name));
         writer.line(2, "variable_1 : \"input_net_transition\";");
@@ -202,6 +203,16 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
         writer.line(3, fmt::format("related_power_pin : \"{}\";", pin.related_power_pin));
 
         if (pin.direction != "input") {
+            auto found = std::find_if(result.output_capacitances.begin(), result.output_capacitances.end(),
+                                      [&](const PinCapacitance& entry) { return entry.pin == pin.name; });
+            if (!pin.three_state.empty() && found == result.output_capacitances.end())
+                throw std::runtime_error(fmt::format("{} three-state output {} has no measured capacitance",
+                                                     cell.name, pin.name));
+            if (found != result.output_capacitances.end()) {
+                writer.line(3, fmt::format("capacitance : {};", number((found->rise + found->fall) / 2)));
+                writer.line(3, fmt::format("rise_capacitance : {};", number(found->rise)));
+                writer.line(3, fmt::format("fall_capacitance : {};", number(found->fall)));
+            }
             const ArcResult* first = nullptr;
             for (const auto& arc : result.arcs)
                 if (arc.arc.output_pin == pin.name && !first)
@@ -215,11 +226,15 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
             for (const auto& timing : pin.timings) {
                 const ArcResult* rise = nullptr;
                 const ArcResult* fall = nullptr;
+                bool left_out = false;
                 for (const auto& arc : result.arcs) {
                     if (arc.arc.output_pin != pin.name || arc.arc.timing != &timing)
                         continue;
                     (arc.arc.output_edge == Edge::rise ? rise : fall) = &arc;
+                    left_out = left_out || !arc.left_out.empty();
                 }
+                if (left_out)
+                    continue;
                 if (!rise || !fall)
                     throw std::runtime_error(fmt::format("{} {} to {}: an output edge was not characterised",
                                                          cell.name, timing.related_pin, pin.name));
@@ -240,6 +255,32 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
     }
     writer.line(1, "}");
     writer.line(0, "}");
+    return writer.text();
+}
+
+std::string left_out_groups(const CellResult& result)
+{
+    Writer writer;
+    std::vector<const kit::KitTiming*> done;
+    for (const auto& arc : result.arcs) {
+        if (arc.left_out.empty() || std::find(done.begin(), done.end(), arc.arc.timing) != done.end())
+            continue;
+        done.push_back(arc.arc.timing);
+        const ArcResult* rise = nullptr;
+        const ArcResult* fall = nullptr;
+        for (const auto& other : result.arcs)
+            if (other.arc.timing == arc.arc.timing)
+                (other.arc.output_edge == Edge::rise ? rise : fall) = &other;
+        writer.line(0, "timing () {");
+        writer.line(1, fmt::format("related_pin : \"{}\";", arc.arc.related_pin));
+        writer.line(1, fmt::format("timing_sense : \"{}\";", arc.arc.timing_sense));
+        writer.line(1, fmt::format("timing_type : \"{}\";", arc.arc.timing_type));
+        if (rise)
+            table_group(writer, 1, "cell_rise", rise->delay);
+        if (fall)
+            table_group(writer, 1, "cell_fall", fall->delay);
+        writer.line(0, "}");
+    }
     return writer.text();
 }
 

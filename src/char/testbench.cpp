@@ -54,8 +54,25 @@ double unit_scale(const std::string& text, const std::map<std::string, double>& 
     return number * found->second;
 }
 
-std::string render_deck(const CharContext& context, const kit::KitCell& cell, const std::string& output,
-                        const std::vector<std::string>& inputs)
+double threshold(double rise_pct, double fall_pct, Edge edge)
+{
+    return (edge == Edge::rise ? rise_pct : fall_pct) / 100;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Units and plan
+// ----------------------------------------------------------------------------
+
+std::string source_name(const std::string& pin)
+{
+    return "vin_" + lower(pin);
+}
+
+std::string render_cell_deck(const CharContext& context, const kit::KitCell& cell, const std::string& output,
+                             const std::vector<std::string>& inputs, const std::string& template_name,
+                             std::map<std::string, std::string> values)
 {
     std::vector<std::string> ports = kit::subckt_ports(context.kit.spice_netlist, cell.name);
     for (const auto& port : ports) {
@@ -67,33 +84,22 @@ std::string render_deck(const CharContext& context, const kit::KitCell& cell, co
 
     std::string sources, port_list;
     for (const auto& pin : inputs)
-        sources += fmt::format("vin_{} {} 0 pwl(0 0 1n 0)\n", lower(pin), pin);
+        sources += fmt::format("{} {} 0 pwl(0 0 1n 0)\n", source_name(pin), pin);
     for (const auto& port : ports)
         port_list += (port_list.empty() ? "" : " ") + port;
 
-    return spice::render(spice::load_template("cell_arc.sp"),
-                         {{"cell", cell.name},
-                          {"output", output},
-                          {"corner", context.corner_name},
-                          {"model_library", context.kit.model_library},
-                          {"process", context.corner.process},
-                          {"cell_netlist", context.kit.spice_netlist},
-                          {"temp", spice::spice_number(context.corner.temp)},
-                          {"vdd", spice::spice_number(context.corner.vdd)},
-                          {"input_sources", sources},
-                          {"ports", port_list}});
+    values.insert({{"cell", cell.name},
+                   {"output", output},
+                   {"corner", context.corner_name},
+                   {"model_library", context.kit.model_library},
+                   {"process", context.corner.process},
+                   {"cell_netlist", context.kit.spice_netlist},
+                   {"temp", spice::spice_number(context.corner.temp)},
+                   {"vdd", spice::spice_number(context.corner.vdd)},
+                   {"input_sources", sources},
+                   {"ports", port_list}});
+    return spice::render(spice::load_template(template_name), values);
 }
-
-double threshold(double rise_pct, double fall_pct, Edge edge)
-{
-    return (edge == Edge::rise ? rise_pct : fall_pct) / 100;
-}
-
-}  // namespace
-
-// ----------------------------------------------------------------------------
-// Units and plan
-// ----------------------------------------------------------------------------
 
 Units library_units(const kit::KitHeader& header)
 {
@@ -113,7 +119,7 @@ CellPlan plan_cell(const CharContext& context, const kit::KitCell& cell)
         plan.inputs.push_back(pin->name);
     plan.output = cell.outputs().at(0)->name;
     plan.arcs = plan_arcs(cell);
-    plan.deck = render_deck(context, cell, plan.output, plan.inputs);
+    plan.deck = render_cell_deck(context, cell, plan.output, plan.inputs, "cell_arc.sp", {});
     return plan;
 }
 
@@ -121,8 +127,40 @@ CellPlan plan_cell(const CharContext& context, const kit::KitCell& cell)
 // Point
 // ----------------------------------------------------------------------------
 
+std::vector<spice::Alter> input_alters(const CharContext& context, const std::vector<std::string>& inputs,
+                                       const Stimulus& stimulus, double start)
+{
+    double vdd = context.corner.vdd;
+    bool rise_in = stimulus.input_edge == Edge::rise;
+    std::vector<spice::Alter> alters;
+
+    // A point where every pin is held has no slew; its vectors still need rising times
+    double ramp = stimulus.slew > 0 ? ramp_seconds(context, stimulus) : 1e-9;
+    for (const auto& pin : inputs) {
+        double v0, v1;
+        if (pin == stimulus.pin) {
+            v0 = rise_in ? 0 : vdd;
+            v1 = rise_in ? vdd : 0;
+        } else {
+            auto level = stimulus.sides.find(pin);
+            if (level == stimulus.sides.end())
+                throw std::runtime_error(fmt::format("no side level for {}", pin));
+            v0 = v1 = level->second ? vdd : 0;
+        }
+        alters.push_back({fmt::format("@{}[pwl]", source_name(pin)),
+                          spice::pwl_vector({{0, v0}, {start, v0}, {start + ramp, v1}})});
+    }
+    return alters;
+}
+
 Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulus& stimulus,
                  const PointTiming& timing, bool gear)
+{
+    return prepare_at(context, plan, stimulus, timing, gear, ramp_start);
+}
+
+Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stimulus& stimulus,
+                    const PointTiming& timing, bool gear, double start)
 {
     const auto& header = context.header;
     double vdd = context.corner.vdd;
@@ -139,7 +177,7 @@ Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulu
                               stimulus.output_edge);
 
     Prepared prepared;
-    double charge_end = ramp_start + ramp + charge_settle;
+    double charge_end = start + ramp + charge_settle;
     auto& request = prepared.request;
     request.tstop = stimulus.charge ? std::max(timing.tstop, charge_end) : timing.tstop;
     request.tmax = timing.tmax;
@@ -147,20 +185,8 @@ Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulu
 
     // Load and inputs
     request.alters.push_back({"cload", spice::spice_number(stimulus.load * context.units.capacitance)});
-    for (const auto& pin : plan.inputs) {
-        double v0, v1;
-        if (pin == stimulus.pin) {
-            v0 = rise_in ? 0 : vdd;
-            v1 = rise_in ? vdd : 0;
-        } else {
-            auto level = stimulus.sides.find(pin);
-            if (level == stimulus.sides.end())
-                throw std::runtime_error(fmt::format("no side level for {}", pin));
-            v0 = v1 = level->second ? vdd : 0;
-        }
-        request.alters.push_back({fmt::format("@vin_{}[pwl]", lower(pin)),
-                                  spice::pwl_vector({{0, v0}, {ramp_start, v0}, {ramp_start + ramp, v1}})});
-    }
+    for (auto& alter : input_alters(context, plan.inputs, stimulus, start))
+        request.alters.push_back(alter);
 
     // Measures
     std::string output = fmt::format("v({})", plan.output);
@@ -174,21 +200,44 @@ Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulu
                         {"v_end", fmt::format("find {} at={}", output, spice::spice_number(0.999 * request.tstop))}};
     if (stimulus.charge)
         request.measures.push_back({"q_" + lower(stimulus.pin),
-                                    fmt::format("integ i(vin_{}) from={} to={}", lower(stimulus.pin),
-                                                spice::spice_number(ramp_start), spice::spice_number(charge_end))});
+                                    fmt::format("integ i({}) from={} to={}", source_name(stimulus.pin),
+                                                spice::spice_number(start), spice::spice_number(charge_end))});
 
     auto& check = prepared.check;
     check.vdd = vdd;
     check.output_edge = stimulus.output_edge;
-    check.input_cross = ramp_start + ramp * (rise_in ? in_pct : 1 - in_pct);
+    check.input_cross = start + ramp * (rise_in ? in_pct : 1 - in_pct);
     check.input_slew = stimulus.slew * context.units.time;
-    check.ramp_end = ramp_start + ramp;
+    check.ramp_end = start + ramp;
     check.derate = header.slew_derate_from_library;
     if (stimulus.charge) {
         check.charge_measure = "q_" + lower(stimulus.pin);
         check.charge_end = charge_end;
     }
+    prepared.evaluate = [check](const Measures& measures) { return evaluate_point(measures, check); };
+    prepared.unsettled = [check](const Measures& partial) {
+        auto end = partial.find("v_end");
+        double rail = check.output_edge == Edge::rise ? check.vdd : 0;
+        return end != partial.end() && std::fabs(end->second - rail) > settle_limit * check.vdd;
+    };
     return prepared;
+}
+
+double ramp_seconds(const CharContext& context, const Stimulus& stimulus)
+{
+    return context.header.ramp_time(stimulus.slew, stimulus.input_edge == Edge::rise) * context.units.time;
+}
+
+Bench combinational_bench(const CharContext& context, const CellPlan& plan)
+{
+    Bench bench;
+    bench.deck = plan.deck;
+    bench.prepare = [&context, &plan](const Stimulus& stimulus, const PointTiming& timing, bool gear) {
+        return prepare(context, plan, stimulus, timing, gear);
+    };
+    bench.ramp_end = [&context](const Stimulus& stimulus) { return ramp_start + ramp_seconds(context, stimulus); };
+    bench.stop_floor = [](const Stimulus&) { return 0.0; };
+    return bench;
 }
 
 PointValue evaluate_point(const Measures& measures, const PointCheck& check)
@@ -242,12 +291,12 @@ PointValue evaluate_point(const Measures& measures, const PointCheck& check)
 // Stop time and step
 // ----------------------------------------------------------------------------
 
-PointTiming EdgeEstimator::timing(double slew, double ramp, double load, const StepLimits& limits) const
+PointTiming EdgeEstimator::timing(double slew, double ramp_end, double load, const StepLimits& limits) const
 {
     Learned learned = nearest(slew, load);
     double node = load + parasitic_guess;
     PointTiming timing;
-    timing.tstop = ramp_start + ramp + stop_factor * learned.output * node;
+    timing.tstop = ramp_end + stop_factor * learned.output * node;
     timing.edge = learned.edge * node;
     timing.tmax = std::min(timing.tstop / limits.steps_per_stop, timing.edge / limits.steps_per_edge);
     return timing;
@@ -299,9 +348,9 @@ bool StepCheckSchedule::due(const std::string& key)
     return asked_[key]++ % step_check_every == 0;
 }
 
-PointRunner::PointRunner(const CharContext& context, const CellPlan& plan, spice::JobContext& job,
+PointRunner::PointRunner(const CharContext& context, const Bench& bench, spice::JobContext& job,
                          const StepLimits& limits)
-    : context_(context), plan_(plan), job_(job), limits_(limits)
+    : context_(context), bench_(bench), job_(job), limits_(limits)
 {
 }
 
@@ -313,19 +362,16 @@ PointOutcome PointRunner::attempt(const Stimulus& stimulus, PointTiming timing, 
     std::string history;
     bool small_step = false;
     for (int attempt = 0; attempt <= max_reruns; ++attempt) {
-        Prepared prepared = prepare(context_, plan_, stimulus, timing, gear);
+        Prepared prepared = bench_.prepare(stimulus, timing, gear);
         bool unsettled = false;
         try {
             Measures measures = job_.measure(prepared.request);
-            return {evaluate_point(measures, prepared.check), measures, timing, gear};
+            return {prepared.evaluate(measures), measures, timing, gear};
         } catch (const PointFailure& failure) {
             unsettled = failure.unsettled;
             history += fmt::format(" [{}: {}]", attempt + 1, failure.what());
         } catch (const MeasureError& failure) {
-            auto end = failure.partial.find("v_end");
-            double rail = prepared.check.output_edge == Edge::rise ? prepared.check.vdd : 0;
-            unsettled = end != failure.partial.end()
-                     && std::fabs(end->second - rail) > settle_limit * prepared.check.vdd;
+            unsettled = prepared.unsettled(failure.partial);
             history += fmt::format(" [{}: {}]", attempt + 1, failure.what());
         }
         if (attempt == max_reruns)
@@ -349,19 +395,25 @@ PointOutcome PointRunner::run(const Stimulus& stimulus, const std::string& label
     const auto& units = context_.units;
     double slew = stimulus.slew * units.time;
     double load = stimulus.load * units.capacitance;
-    double ramp = context_.header.ramp_time(stimulus.slew, stimulus.input_edge == Edge::rise) * units.time;
+    double ramp_end = bench_.ramp_end(stimulus);
+    double floor = bench_.stop_floor(stimulus);
+    auto timing_for = [&](const EdgeEstimator& estimator) {
+        PointTiming timing = estimator.timing(slew, ramp_end, load, limits_);
+        timing.tstop = std::max(timing.tstop, floor);
+        return timing;
+    };
 
     std::string key = fmt::format("{} {} {}", stimulus.pin, edge_name(stimulus.input_edge),
                                   state_text(stimulus.sides));
     EdgeEstimator& estimator = estimators_[key];
-    PointTiming timing = estimator.timing(slew, ramp, load, limits_);
+    PointTiming timing = timing_for(estimator);
     PointOutcome outcome = attempt(stimulus, timing, false, label);
     estimator.learn(slew, load, outcome.value);
 
     // Step set for an edge more than twice as slow as the one that came out
     if (outcome.value.slew < timing.edge / 2) {
         ++edge_reruns_;
-        timing = estimator.timing(slew, ramp, load, limits_);
+        timing = timing_for(estimator);
         outcome = attempt(stimulus, timing, false, label);
         estimator.learn(slew, load, outcome.value);
     }
@@ -379,13 +431,13 @@ PointOutcome PointRunner::run(const Stimulus& stimulus, const std::string& label
     return outcome;
 }
 
-StepSummary run_with_step_control(const CharContext& context, const CellPlan& plan, spice::JobContext& job,
+StepSummary run_with_step_control(const CharContext& context, const Bench& bench, spice::JobContext& job,
                                   const std::function<void(PointRunner&)>& body)
 {
     StepSummary summary;
     std::string history;
     while (true) {
-        PointRunner runner(context, plan, job, summary.limits);
+        PointRunner runner(context, bench, job, summary.limits);
         auto count = [&] {
             summary.step_checks += runner.step_checks();
             summary.reruns += runner.reruns();

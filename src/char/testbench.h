@@ -45,6 +45,15 @@ struct CellPlan {
 };
 CellPlan plan_cell(const CharContext& context, const kit::KitCell& cell);
 
+// A cell testbench from a template: every input an ideal PWL source vin_PIN,
+// the rails, models and cell filled in, and the extra values given
+std::string render_cell_deck(const CharContext& context, const kit::KitCell& cell, const std::string& output,
+                             const std::vector<std::string>& inputs, const std::string& template_name,
+                             std::map<std::string, std::string> values);
+
+// Input pin's source name as the testbenches spell it (vin_te_b)
+std::string source_name(const std::string& pin);
+
 // One point: the switching pin, the side levels and the table indices
 struct Stimulus {
     std::string                 pin;
@@ -101,13 +110,41 @@ constexpr double settle_limit = 0.01;
 // the window it was integrated over; throws PointFailure
 PointValue evaluate_point(const spice::Measures& measures, const PointCheck& check);
 
-// Alters, transient and measures of one point, with its check
+// Alters, transient and measures of one point, with its check. evaluate
+// throws PointFailure; unsettled tells, from the measures of a failed run,
+// whether a longer stop time may help.
 struct Prepared {
-    spice::PointRequest request;
-    PointCheck          check;
+    spice::PointRequest                                request;
+    PointCheck                                         check;
+    std::function<PointValue(const spice::Measures&)>  evaluate;
+    std::function<bool(const spice::Measures&)>        unsettled;
 };
 Prepared prepare(const CharContext& context, const CellPlan& plan, const Stimulus& stimulus,
                  const PointTiming& timing, bool gear);
+
+// The same with the input ramp starting at `start` seconds
+Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stimulus& stimulus,
+                    const PointTiming& timing, bool gear, double start);
+
+// PWL alters of every input: the stimulus pin ramps from `start`, the others
+// hold their side levels
+std::vector<spice::Alter> input_alters(const CharContext& context, const std::vector<std::string>& inputs,
+                                       const Stimulus& stimulus, double start);
+
+// A testbench as the point runner sees it: how a point is prepared, when its
+// input ramp ends, and the least stop time its fixture needs (seconds)
+struct Bench {
+    std::string                                                          deck;
+    std::function<Prepared(const Stimulus&, const PointTiming&, bool)> prepare;
+    std::function<double(const Stimulus&)>                               ramp_end;
+    std::function<double(const Stimulus&)>                               stop_floor;
+};
+
+// The combinational testbench of templates/cell_arc.sp
+Bench combinational_bench(const CharContext& context, const CellPlan& plan);
+
+// Input ramp of a point in seconds, 0 to 100%
+double ramp_seconds(const CharContext& context, const Stimulus& stimulus);
 
 // Stop time and step from the output's own time, learned per point as an
 // effective resistance: the output part (its slew, or its crossing after the
@@ -124,7 +161,7 @@ struct StepLimits {
 
 class EdgeEstimator {
 public:
-    PointTiming timing(double slew, double ramp, double load, const StepLimits& limits) const;
+    PointTiming timing(double slew, double ramp_end, double load, const StepLimits& limits) const;
     void        learn(double slew, double load, const PointValue& value);
 
     struct Learned {
@@ -172,8 +209,7 @@ private:
 // a disagreement throws StepDisagreement.
 class PointRunner {
 public:
-    PointRunner(const CharContext& context, const CellPlan& plan, spice::JobContext& job,
-                const StepLimits& limits);
+    PointRunner(const CharContext& context, const Bench& bench, spice::JobContext& job, const StepLimits& limits);
 
     PointOutcome run(const Stimulus& stimulus, const std::string& label);
 
@@ -185,7 +221,7 @@ private:
     PointOutcome attempt(const Stimulus& stimulus, PointTiming timing, bool gear, const std::string& label);
 
     const CharContext& context_;
-    const CellPlan&    plan_;
+    const Bench&       bench_;
     spice::JobContext& job_;
     StepLimits         limits_;
     std::map<std::string, EdgeEstimator> estimators_;   // one per pin, edge and side state
@@ -209,7 +245,7 @@ struct StepSummary {
 // Runs a job body with a fresh PointRunner, and again with both step counts
 // 4x larger after each StepDisagreement, at most max_step_reductions times.
 // A job that still disagrees throws with the point and both values.
-StepSummary run_with_step_control(const CharContext& context, const CellPlan& plan, spice::JobContext& job,
+StepSummary run_with_step_control(const CharContext& context, const Bench& bench, spice::JobContext& job,
                                   const std::function<void(PointRunner&)>& body);
 
 }  // namespace bm::characterise

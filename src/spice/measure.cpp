@@ -27,18 +27,37 @@ bool starts_with(const std::string& text, const std::string& head)
     return text.compare(0, head.size(), head) == 0;
 }
 
+// The prompt's line editor redraws an echoed command longer than its line
+// width: a carriage return, cursor moves and the command's last character
+// again. The text before the return is the command as sent.
+std::string plain_line(const std::string& line)
+{
+    std::string text;
+    for (size_t at = 0; at < line.size(); ++at) {
+        if (line[at] == '\x1b' && at + 1 < line.size() && line[at + 1] == '[') {
+            at += 2;
+            while (at < line.size() && !std::isalpha(static_cast<unsigned char>(line[at])))
+                ++at;
+            continue;
+        }
+        text += line[at];
+    }
+    return text.substr(0, text.find('\r'));
+}
+
 }  // namespace
 
 Measures parse_measures(const std::string& log, const std::vector<std::string>& expected)
 {
     static const std::regex result_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$)");
     static const std::regex command_line(R"(^ngspice \d+ -> (.*)$)");
-    static const std::regex measure_command(R"(^meas(ure)?\s+\S+\s+([A-Za-z_][A-Za-z0-9_]*)(\s.*)?$)");
+    static const std::regex marker_line(R"(^@@meas ([A-Za-z_][A-Za-z0-9_]*)$)");
 
     std::map<std::string, std::vector<double>> seen;
     std::map<std::string, double> fields;
     std::vector<std::string> problems;
     std::string current;   // measure whose output the lines belong to
+    bool awaiting_command = false;
     int commands = 0;
 
     std::istringstream in(log);
@@ -46,8 +65,7 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
+        line = plain_line(line);
         std::string trimmed = line.substr(std::min(line.find_first_not_of(" \t"), line.size()));
 
         // Run failures anywhere in the log
@@ -57,16 +75,22 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
                  || trimmed.find("simulation(s) aborted") != std::string::npos)
             problems.push_back(fmt::format("line {}: {}", number, trimmed));
 
-        // Each command echoed at the prompt opens the output of that command
+        // The marker echoed before each meas command opens its output, and
+        // the next command echoed at the prompt, other than that meas command
+        // itself, closes it. The echoed text is not read, because the line
+        // editor redraws a long command.
         std::smatch match;
+        if (std::regex_match(trimmed, match, marker_line)) {
+            current = lower(match[1].str());
+            awaiting_command = true;
+            ++commands;
+            continue;
+        }
         if (std::regex_match(trimmed, match, command_line)) {
-            std::string command = match[1].str();
-            std::smatch measure;
-            current.clear();
-            if (std::regex_match(command, measure, measure_command)) {
-                current = lower(measure[2].str());
-                ++commands;
-            }
+            if (awaiting_command)
+                awaiting_command = false;
+            else
+                current.clear();
             continue;
         }
         if (current.empty() || trimmed.empty() || starts_with(trimmed, "Error"))
@@ -94,6 +118,10 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
         // Trailing fields such as from= and to= of an integral, kept as NAME.FIELD
         static const std::regex field(R"(([A-Za-z_]+)=\s*(\S+))");
         std::string rest = match[3].str();
+        if (std::regex_replace(rest, field, "").find_first_not_of(" \t") != std::string::npos) {
+            problems.push_back(fmt::format("line {}: unparsed text after measure {} ('{}')", number, current, rest));
+            continue;
+        }
         for (std::sregex_iterator it(rest.begin(), rest.end(), field), last; it != last; ++it) {
             std::string text = (*it)[2].str();
             double field_value = std::strtod(text.c_str(), &end);

@@ -35,7 +35,7 @@ std::string point_text(const PointRequest& point)
     text += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax), spice_number(point.tstop),
                         spice_number(point.tmax));
     for (const auto& measure : point.measures)
-        text += fmt::format("meas tran {} {}\n", measure.name, measure.spec);
+        text += fmt::format("echo @@meas {}\nmeas tran {} {}\n", measure.name, measure.name, measure.spec);
     return text;
 }
 
@@ -89,6 +89,9 @@ Session::Session(const std::string& run_dir, const std::string& deck_text,
         if (chdir(run_dir.c_str()) != 0)
             _exit(126);
         setenv("OMP_NUM_THREADS", "1", 1);
+        // The prompt's line editor redraws long commands by the terminal
+        // type, so a fixed type keeps the logs alike on every machine
+        setenv("TERM", "dumb", 1);
         execlp("ngspice", "ngspice", "-p", "deck.sp", static_cast<char*>(nullptr));
         _exit(127);
     }

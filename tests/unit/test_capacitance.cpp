@@ -13,6 +13,7 @@
 #include <utility>
 
 #include "char/characterise.h"
+#include "hand_deck.h"
 #include "inverter_cell.h"
 #include "scratch.h"
 
@@ -52,21 +53,6 @@ TEST(ChargeMethod, KnownCapacitorThroughTheTestbench)
 }
 
 namespace {
-
-// Value of `name = number` in an ngspice batch log
-double log_value(const std::string& log, const std::string& name)
-{
-    std::istringstream lines(log);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string first, equals;
-        double value;
-        if (words >> first >> equals >> value && first == name && equals == "=")
-            return value;
-    }
-    throw std::runtime_error("no " + name + " in the log");
-}
 
 // A kit cell at tt_1v50_085C, its capacitances as `char` takes them, and
 // hand-built decks run in batch beside them
@@ -110,31 +96,10 @@ struct KitCellCapacitance {
     // Rise and fall capacitance of a hand-built deck whose @TOKENS@ are replaced
     std::pair<double, double> hand_deck(const std::string& path, std::map<std::string, std::string> tokens) const
     {
-        tokens["@MODELS@"] = context.kit.model_library;
-        tokens["@CELLS@"] = context.kit.spice_netlist;
-        std::ifstream in(path);
-        if (!in)
-            throw std::runtime_error("cannot read " + path);
-        std::stringstream text;
-        text << in.rdbuf();
-        std::string deck = text.str();
-        for (const auto& [token, value] : tokens)
-            for (size_t at = deck.find(token); at != std::string::npos; at = deck.find(token, at + value.size()))
-                deck.replace(at, token.size(), value);
-
-        fs::path folder = fresh_folder("hand_deck");
-        std::ofstream(folder / "deck.sp") << deck;
-        std::ofstream(folder / ".spiceinit") << kit_spiceinit(context.kit);
-        std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-        if (std::system(command.c_str()) != 0)
-            throw std::runtime_error("failed: " + command);
-        std::ifstream log_file(folder / "deck.log");
-        std::stringstream log;
-        log << log_file.rdbuf();
-
+        std::string log = run_hand_deck(context.kit, path, tokens);
         double swing = context.corner.vdd;
-        return {-log_value(log.str(), "q_rise") / swing / context.units.capacitance,
-                log_value(log.str(), "q_fall") / swing / context.units.capacitance};
+        return {-log_value(log, "q_rise") / swing / context.units.capacitance,
+                log_value(log, "q_fall") / swing / context.units.capacitance};
     }
 
     const bm::kit::KitCell* cell = nullptr;

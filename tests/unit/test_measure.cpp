@@ -10,23 +10,31 @@ using bm::spice::parse_measures;
 
 namespace {
 
-// As ngspice 45 prints a point in `ngspice -p`, each command echoed at its prompt
+// As ngspice 45 prints a point in `ngspice -p`: each command echoed at its
+// prompt, and a marker echoed before each meas command
 const char* good_log =
     "ngspice 84 -> alter cload=1.07722e-14\n"
     "ngspice 85 -> tran 1p 3n 0 3p\n"
     "No. of Data Rows : 1016\n"
-    "ngspice 86 -> meas tran t_out when v(X)=0.9 cross=1\n"
+    "ngspice 86 -> echo @@meas t_out\n"
+    "@@meas t_out\n"
+    "ngspice 87 -> meas tran t_out when v(X)=0.9 cross=1\n"
     "t_out               =  1.069262e-10\n"
-    "ngspice 87 -> meas tran v_end find v(X) at=2.997e-09\n"
+    "ngspice 88 -> echo @@meas v_end\n"
+    "@@meas v_end\n"
+    "ngspice 89 -> meas tran v_end find v(X) at=2.997e-09\n"
     "v_end               =  6.622893e-09\n"
-    "ngspice 88 -> meas tran q_a integ i(vin_a) from=2e-11 to=3e-09\n"
+    "ngspice 90 -> echo @@meas q_a\n"
+    "@@meas q_a\n"
+    "ngspice 91 -> meas tran q_a integ i(vin_a) from=2e-11 to=3e-09\n"
     "q_a                 =   -6.07741e-15 from=  2.00000e-11 to=  3.00000e-09\n"
-    "ngspice 89 -> destroy all\n";
+    "ngspice 92 -> destroy all\n";
 
-// One measure command with the lines it printed
+// One measure command with its marker and the lines it printed
 std::string measure(const std::string& name, const std::string& lines)
 {
-    return "ngspice 90 -> meas tran " + name + " when v(X)=0.9 cross=1\n" + lines;
+    return "ngspice 93 -> echo @@meas " + name + "\n@@meas " + name + "\nngspice 94 -> meas tran " + name
+         + " when v(X)=0.9 cross=1\n" + lines;
 }
 
 }  // namespace
@@ -115,4 +123,32 @@ TEST(Measure, LogWithoutMeasureCommandFails)
 {
     EXPECT_THROW(parse_measures("ngspice 1 -> tran 1p 1n\nt_out = 1e-10\n", {"t_out"}), MeasureError);
     EXPECT_THROW(parse_measures("", {"t_out"}), MeasureError);
+}
+
+// A command longer than the prompt's line is redrawn after a carriage return
+// with cursor moves and its last character, as ngspice 45 printed it for
+// q_output under TERM=xterm; the value still belongs to its marker
+TEST(Measure, RedrawnLongCommandIsStillItsMeasure)
+{
+    std::string redraw = "\r\x1b[A";
+    for (int column = 0; column < 80; ++column)
+        redraw += "\x1b[C";
+    redraw += "\x1b[K9";
+    std::string log = "ngspice 10103 -> echo @@meas q_output\n@@meas q_output\n"
+                      "ngspice 10104 -> meas tran q_output integ i(vhold) from=2e-11 to=1.036666667e-09 "
+                    + redraw + "\n"
+                      "q_output            =  -4.70588e-15 from=  2.00000e-11 to=  1.03667e-09\n";
+    auto measures = parse_measures(log, {"q_output"});
+    EXPECT_DOUBLE_EQ(measures.at("q_output"), -4.70588e-15);
+    EXPECT_DOUBLE_EQ(measures.at("q_output.to"), 1.03667e-09);
+
+    // A value line itself garbled by escapes still fails
+    EXPECT_THROW(parse_measures(measure("t_out", "t_out \x1b[C= 1.0e-10 junk\n"), {"t_out"}), MeasureError);
+
+    // With the line editor scrolling instead, the echoed command loses its
+    // head after the return; the marker still names the measure
+    std::string scrolled = "ngspice 10024 -> echo @@meas q_output\n@@meas q_output\n"
+                           "ngspice 10025 -> \r<output integ i(vhold) from=2e-11 to=1.036666667e-09\n"
+                           "q_output            =  -4.70588e-15 from=  2.00000e-11 to=  1.03667e-09\n";
+    EXPECT_DOUBLE_EQ(parse_measures(scrolled, {"q_output"}).at("q_output"), -4.70588e-15);
 }

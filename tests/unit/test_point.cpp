@@ -165,14 +165,14 @@ TEST(EdgeEstimator, SlowInputStopFollowsTheOutputNotTheRamp)
     double slew = 1.77477e-9, load = 10.7722e-15, ramp = slew / 0.6;
     EdgeEstimator estimator;
     estimator.learn(slew, load, {418e-12, 54.9e-12, -1.06e-9});
-    PointTiming timing = estimator.timing(slew, ramp, load, StepLimits{});
+    PointTiming timing = estimator.timing(slew, 20e-12 + ramp, load, StepLimits{});
     EXPECT_NEAR(timing.tstop, 20e-12 + ramp + 20 * 54.9e-12, 1e-15);
     EXPECT_NEAR(timing.edge, 54.9e-12, 1e-16);
 
     // The step follows the edge (54.9 ps / 40) where the stop is long, and
     // the stop (stop / 1000) where the edge is long beside it
     EXPECT_NEAR(timing.tmax, 54.9e-12 / 40, 1e-17);
-    PointTiming coarse = estimator.timing(slew, ramp, load, StepLimits{1000, 0.1});
+    PointTiming coarse = estimator.timing(slew, 20e-12 + ramp, load, StepLimits{1000, 0.1});
     EXPECT_NEAR(coarse.tmax, coarse.tstop / 1000, 1e-18);
 }
 

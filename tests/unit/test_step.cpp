@@ -56,21 +56,21 @@ TEST(StepControl, EachDisagreementRefinesTheStepUpToTheLimit)
     for (int failures = 0; failures <= max_step_reductions + 1; ++failures) {
         IdleJob job;
         CharContext context;
-        CellPlan plan;
+        Bench bench;
         int runs = 0;
         auto body = [&](PointRunner&) {
             if (runs++ < failures)
                 throw StepDisagreement("delay 100.6 ps against 100 ps with a 4x smaller step");
         };
         if (failures <= max_step_reductions) {
-            StepSummary summary = run_with_step_control(context, plan, job.context, body);
+            StepSummary summary = run_with_step_control(context, bench, job.context, body);
             EXPECT_EQ(summary.reductions, failures);
             double finer = failures == 0 ? 1 : failures == 1 ? 4 : 16;
             EXPECT_DOUBLE_EQ(summary.limits.steps_per_edge, StepLimits{}.steps_per_edge * finer);
             EXPECT_DOUBLE_EQ(summary.limits.steps_per_stop, StepLimits{}.steps_per_stop * finer);
             EXPECT_EQ(runs, failures + 1);
         } else {
-            std::string message = thrown_message([&] { run_with_step_control(context, plan, job.context, body); });
+            std::string message = thrown_message([&] { run_with_step_control(context, bench, job.context, body); });
             EXPECT_TRUE(mentions(message, "did not converge")) << message;
             EXPECT_TRUE(mentions(message, "100.6 ps")) << message;
             EXPECT_EQ(runs, max_step_reductions + 1);
@@ -82,13 +82,13 @@ TEST(StepControl, OtherFailuresAreNotRetried)
 {
     IdleJob job;
     CharContext context;
-    CellPlan plan;
+    Bench bench;
     int runs = 0;
     auto body = [&](PointRunner&) {
         ++runs;
         throw std::runtime_error("point slew 0.01 load 0.0005 failed after 2 reruns");
     };
-    EXPECT_THROW(run_with_step_control(context, plan, job.context, body), std::runtime_error);
+    EXPECT_THROW(run_with_step_control(context, bench, job.context, body), std::runtime_error);
     EXPECT_EQ(runs, 1);
 }
 
@@ -110,11 +110,13 @@ TEST(StepControl, CoarseStepFailsTheCheckOnAKitCell)
     std::string coarse_error, base_error;
     int base_checks = 0;
     bm::spice::Job coarse{"coarse", inverter.plan.deck, [&](bm::spice::JobContext& job) {
-                              PointRunner runner(inverter.context, inverter.plan, job, StepLimits{10, 1});
+                              Bench bench = combinational_bench(inverter.context, inverter.plan);
+                              PointRunner runner(inverter.context, bench, job, StepLimits{10, 1});
                               coarse_error = thrown_message([&] { runner.run(stimulus, "coarse"); });
                           }};
     bm::spice::Job base{"base", inverter.plan.deck, [&](bm::spice::JobContext& job) {
-                            PointRunner runner(inverter.context, inverter.plan, job, StepLimits{});
+                            Bench bench = combinational_bench(inverter.context, inverter.plan);
+                            PointRunner runner(inverter.context, bench, job, StepLimits{});
                             base_error = thrown_message([&] { runner.run(stimulus, "base"); });
                             base_checks = runner.step_checks();
                         }};

@@ -1,0 +1,24 @@
+/* ============================================================================
+   kit.lib   disable tables for the disable-shape test
+   ============================================================================ */
+library ("shape_kit") {
+    cell ("shape_cell") {
+        pin ("Z") {
+            direction : "output";
+            timing () {
+                related_pin : "TE_B";
+                timing_type : "three_state_disable";
+                cell_rise ("del_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.001, 0.1");
+                    values ("0.0500, 0.0520", "0.0800, 0.0900");
+                }
+                cell_fall ("del_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.001, 0.1");
+                    values ("0.0400, 0.0410", "0.0500, 0.0500");
+                }
+            }
+        }
+    }
+}

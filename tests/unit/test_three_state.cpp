@@ -1,0 +1,437 @@
+// ============================================================================
+// test_three_state.cpp   three-state arcs, disable measure and benches
+// ============================================================================
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
+#include <tuple>
+
+#include "char/liberty_writer.h"
+#include "char/three_state.h"
+#include "hand_deck.h"
+#include "thrown.h"
+
+using namespace bm::characterise;
+
+namespace {
+
+// ebufn_2 as the kit writes it: Z = A, released while TE_B is high
+bm::kit::KitCell ebufn_cell()
+{
+    bm::kit::KitCell cell;
+    cell.name = "ebufn";
+    for (const char* name : {"A", "TE_B"}) {
+        bm::kit::KitPin pin;
+        pin.name = name;
+        pin.direction = "input";
+        cell.pins.push_back(pin);
+    }
+    bm::kit::KitPin output;
+    output.name = "Z";
+    output.direction = "output";
+    output.function = "(A)";
+    output.three_state = "(TE_B)";
+    for (auto [related, sense, type] : {std::tuple<const char*, const char*, const char*>{"A", "positive_unate",
+                                                                                       "combinational"},
+                                        {"TE_B", "negative_unate", "three_state_enable"},
+                                        {"TE_B", "positive_unate", "three_state_disable"}}) {
+        bm::kit::KitTiming timing;
+        timing.related_pin = related;
+        timing.timing_sense = sense;
+        timing.timing_type = type;
+        output.timings.push_back(timing);
+    }
+    cell.pins.push_back(output);
+    return cell;
+}
+
+const ArcEdge& find_arc(const std::vector<ArcEdge>& arcs, const std::string& type, Edge edge)
+{
+    for (const auto& arc : arcs)
+        if (arc.timing_type == type && arc.output_edge == edge)
+            return arc;
+    throw std::runtime_error("no " + type + " arc");
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Arc plan
+// ----------------------------------------------------------------------------
+
+TEST(ThreeStatePlan, StatesAndEdgesOfEachArc)
+{
+    auto cell = ebufn_cell();
+    EXPECT_EQ(unsupported_reason(cell), "");
+    auto arcs = plan_arcs(cell);
+    ASSERT_EQ(arcs.size(), 6u);
+
+    // A to Z only with the driver enabled
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        const ArcEdge& arc = find_arc(arcs, "combinational", edge);
+        ASSERT_EQ(arc.states.size(), 1u);
+        EXPECT_EQ(state_text(arc.states[0].state.levels), "TE_B=0");
+        EXPECT_EQ(arc.states[0].input_edge, edge);
+    }
+
+    // Enable: TE_B falls; Z rises with A high and falls with A low
+    const ArcEdge& enable_rise = find_arc(arcs, "three_state_enable", Edge::rise);
+    const ArcEdge& enable_fall = find_arc(arcs, "three_state_enable", Edge::fall);
+    EXPECT_EQ(state_text(enable_rise.states.at(0).state.levels), "A=1");
+    EXPECT_EQ(state_text(enable_fall.states.at(0).state.levels), "A=0");
+    EXPECT_EQ(enable_rise.states[0].input_edge, Edge::fall);
+    EXPECT_EQ(enable_fall.states[0].input_edge, Edge::fall);
+    EXPECT_TRUE(enable_rise.driven_high);
+    EXPECT_FALSE(enable_fall.driven_high);
+
+    // Disable: TE_B rises; cell_rise is 0 to Z (A low), cell_fall 1 to Z (A high)
+    const ArcEdge& disable_rise = find_arc(arcs, "three_state_disable", Edge::rise);
+    const ArcEdge& disable_fall = find_arc(arcs, "three_state_disable", Edge::fall);
+    EXPECT_EQ(state_text(disable_rise.states.at(0).state.levels), "A=0");
+    EXPECT_EQ(state_text(disable_fall.states.at(0).state.levels), "A=1");
+    EXPECT_EQ(disable_rise.states[0].input_edge, Edge::rise);
+    EXPECT_EQ(disable_fall.states[0].input_edge, Edge::rise);
+    EXPECT_FALSE(disable_rise.driven_high);
+    EXPECT_TRUE(disable_fall.driven_high);
+}
+
+TEST(ThreeStatePlan, GarbledThreeStateAndMissingEnablePinFail)
+{
+    auto garbled = ebufn_cell();
+    garbled.pins.back().three_state = "(TE_B";
+    EXPECT_TRUE(mentions(thrown_message([&] { plan_arcs(garbled); }), "function \"(TE_B\""));
+
+    // TE_B is gone from the pins while the three_state still names it
+    auto missing = ebufn_cell();
+    missing.pins.erase(missing.pins.begin() + 1);
+    std::string message = thrown_message([&] { plan_arcs(missing); });
+    EXPECT_TRUE(mentions(message, "three_state of Z names TE_B")) << message;
+
+    // An enable group on an output that cannot be released
+    auto plain = ebufn_cell();
+    plain.pins.back().three_state = "";
+    plain.pins.back().function = "(A&!TE_B)";
+    plain.pins.back().timings.erase(plain.pins.back().timings.begin());
+    message = thrown_message([&] { plan_arcs(plain); });
+    EXPECT_TRUE(mentions(message, "no three_state")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Disable measure
+// ----------------------------------------------------------------------------
+
+TEST(DisableMeasure, SteadyCurrentIsNonZeroAndOfTheDrivenSense)
+{
+    EXPECT_NO_THROW(check_steady_current(1.2e-4, true));
+    EXPECT_NO_THROW(check_steady_current(-2.8e-4, false));
+    EXPECT_THROW(check_steady_current(1.2e-4, false), std::runtime_error);
+    EXPECT_THROW(check_steady_current(-2.8e-4, true), std::runtime_error);
+    EXPECT_THROW(check_steady_current(0, true), std::runtime_error);
+    EXPECT_THROW(check_steady_current(NAN, false), std::runtime_error);
+}
+
+TEST(DisableMeasure, FractionJustInsideAndJustPast)
+{
+    for (double steady : {-2.0e-4, 1.0e-4}) {
+        DisableCheck check;
+        check.steady = steady;
+        check.input_cross = 28e-12;
+        check.ramp_end = 36e-12;
+        bm::spice::Measures measures{{"i_start", steady}, {"i_end", 0.099 * steady}, {"t_start", 40e-12},
+                                     {"t_off", 60e-12}};
+        PointValue value = evaluate_disable(measures, check);
+        EXPECT_NEAR(value.delay, 32e-12, 1e-18);
+        EXPECT_NEAR(value.slew, 20e-12, 1e-18);
+        EXPECT_NEAR(value.tail, 24e-12, 1e-18);
+
+        // Still above the fraction at the stop: the driver is not off, and a
+        // longer stop may help
+        measures["i_end"] = 0.101 * steady;
+        try {
+            evaluate_disable(measures, check);
+            ADD_FAILURE() << "a current at 10.1% was taken as off";
+        } catch (const PointFailure& failure) {
+            EXPECT_TRUE(failure.unsettled);
+        }
+        measures["i_end"] = 0.099 * steady;
+
+        // The current before the edge must be the steady one, within 1%
+        measures["i_start"] = 1.02 * steady;
+        EXPECT_THROW(evaluate_disable(measures, check), PointFailure);
+        measures["i_start"] = 1.009 * steady;
+        EXPECT_NO_THROW(evaluate_disable(measures, check));
+
+        // A driver that turns off before the input threshold gives a negative delay
+        measures["t_start"] = 10e-12;
+        measures["t_off"] = 20e-12;
+        EXPECT_NEAR(evaluate_disable(measures, check).delay, -8e-12, 1e-18);
+
+        // The off level before the 90% level, and a missing measure, fail
+        measures["t_off"] = 5e-12;
+        EXPECT_THROW(evaluate_disable(measures, check), PointFailure);
+        measures.erase("t_off");
+        EXPECT_THROW(evaluate_disable(measures, check), PointFailure);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Kit cell
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The kit's ebufn_2 at tt_1v50_085C, its three decks and a pool
+struct KitEbufn {
+    CharContext             context;
+    bm::kit::KitLibrary     library;
+    CellPlan                plan;
+    ThreeStatePlan          three_state;
+    bm::spice::PoolSettings pool;
+
+    KitEbufn()
+    {
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        if (!pdk_root)
+            throw std::runtime_error("PDK_ROOT is not set");
+        context.kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
+        context.corner = bm::kit::parse_corner("tt_1v50_085C");
+        context.corner_name = "tt_1v50_085C";
+        library = bm::kit::read_kit_library(context.kit.lib_dir + "/sky130_fd_sc_hd__tt_100C_1v80.lib",
+                                            {"sky130_fd_sc_hd__ebufn_2"});
+        context.header = library.header;
+        context.units = library_units(context.header);
+        plan = plan_cell(context, library.cells.at("sky130_fd_sc_hd__ebufn_2"));
+        three_state = plan_three_state(context, plan);
+        pool.workers = 1;
+        pool.quiet = true;
+        pool.cache_folder = "";
+        pool.run_root = fresh_folder("ebufn").string();
+        pool.spiceinit = kit_spiceinit(context.kit);
+    }
+
+    void run(const std::string& deck, const std::function<void(bm::spice::JobContext&)>& body)
+    {
+        auto outcomes = bm::spice::run_jobs({{"test", deck, body}}, pool);
+        if (!outcomes.front().ok)
+            throw std::runtime_error(outcomes.front().error);
+    }
+};
+
+constexpr double first_slew = 0.01;        // ns
+constexpr double first_load = 0.0032303;   // pF
+
+}  // namespace
+
+// Z sits at the rail opposite its enabled level when TE_B starts to move, and
+// then crosses both slew thresholds
+TEST(ThreeStateBench, EnableStartsFromTheOppositeRail)
+{
+    KitEbufn kit;
+    kit.run(kit.three_state.enable_deck, [&](bm::spice::JobContext& job) {
+        Bench bench = enable_bench(kit.context, kit.plan, kit.three_state);
+        PointRunner runner(kit.context, bench, job, StepLimits{});
+        for (bool high : {true, false}) {
+            Edge edge = high ? Edge::rise : Edge::fall;
+            Stimulus stimulus{"TE_B", Edge::fall, edge, {{"A", high}}, first_slew, first_load};
+            PointOutcome outcome = runner.run(stimulus, "enable");
+            double preset = high ? 0 : 1.5;
+            EXPECT_NEAR(outcome.measures.at("v_preset"), preset, 0.01 * 1.5) << high;
+            double low = outcome.measures.at("t_lo"), upper = outcome.measures.at("t_hi");
+            EXPECT_GT(low, enable_ramp_start);
+            EXPECT_TRUE(high ? upper > low : low > upper) << high;
+            EXPECT_GT(outcome.value.delay, 0);
+            std::printf("enable %s: delay %.2f ps, slew %.2f ps, Z at %.4f V when TE_B moves\n", high ? "rise" : "fall",
+                        outcome.value.delay / 1e-12, outcome.value.slew / 1e-12, outcome.measures.at("v_preset"));
+        }
+    });
+}
+
+// A driver kept enabled (TE_B held low) fails the disable measure: its
+// current never falls through 10% of the steady value, so t_off is never
+// found, after the stop time has been doubled twice
+TEST(ThreeStateBench, DriverKeptEnabledFailsTheDisableMeasure)
+{
+    KitEbufn kit;
+    std::string kept_enabled;
+    kit.run(kit.three_state.disable_deck, [&](bm::spice::JobContext& job) {
+        SteadyCurrents steady;
+        steady["A=0 TE_B=0"] = measure_steady_current(kit.context, kit.plan, kit.three_state, {{"A", false}}, job);
+        Bench bench = disable_bench(kit.context, kit.plan, kit.three_state, steady);
+        PointRunner runner(kit.context, bench, job, StepLimits{});
+
+        // No pin ramps, so TE_B stays low and the driver stays on
+        Stimulus held{"none", Edge::rise, Edge::rise, {{"A", false}, {"TE_B", false}}, first_slew, first_load};
+        kept_enabled = thrown_message([&] { runner.run(held, "kept enabled"); });
+    });
+    EXPECT_TRUE(mentions(kept_enabled, "failed after 2 reruns")) << kept_enabled;
+    EXPECT_TRUE(mentions(kept_enabled, "measure t_off failed")) << kept_enabled;
+}
+
+// The disable delay at the first grid point against Z released into the same
+// load through one pull of 30 kohm to the other rail, 2.6 and 7 times the
+// driver's on-resistance at Z = 0.75 V, timed to a 10% move of Z
+// (tests/cases/spice/ebufn_2_release.sp). The ratio must lie in [0.8, 1.6]
+// on each edge, which a factor of 2 either way leaves, and both kinds must
+// order the two edges alike, which a swapped edge would not.
+//
+// Listed miss: the holding-source delay fails this comparison (signoff/pending,
+// project:char:three_state_disable), so ctest expects this test to fail.
+TEST(ListedMiss, DisableAgainstReleaseThroughOnePull)
+{
+    KitEbufn kit;
+    SteadyCurrents steady;
+    std::map<bool, double> delay;
+    kit.run(kit.three_state.disable_deck, [&](bm::spice::JobContext& job) {
+        for (bool high : {false, true})
+            steady[high ? "A=1" : "A=0"] =
+                measure_steady_current(kit.context, kit.plan, kit.three_state, {{"A", high}}, job);
+        Bench bench = disable_bench(kit.context, kit.plan, kit.three_state, steady);
+        PointRunner runner(kit.context, bench, job, StepLimits{});
+        for (bool high : {false, true}) {
+            Stimulus stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew,
+                              first_load};
+            delay[high] = runner.run(stimulus, "disable").value.delay;
+        }
+    });
+    for (bool high : {false, true})
+        std::printf("driven %s: steady %.4g A, on-resistance %.0f ohm\n", high ? "high" : "low",
+                    steady[high ? "A=1" : "A=0"], 0.75 / std::fabs(steady[high ? "A=1" : "A=0"]));
+
+    std::map<bool, double> release;
+    for (bool high : {false, true}) {
+        std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_release.sp",
+                                        {{"@A@", high ? "1.5" : "0"}, {"@TARGET@", high ? "0" : "1.5"},
+                                         {"@PULL@", "30k"}});
+        release[high] = log_value(log, "release");
+    }
+    for (bool high : {false, true}) {
+        double ratio = delay[high] / release[high];
+        std::printf("disable %s to Z: holding source %.2f ps, release %.2f ps, ratio %.3f\n", high ? "1" : "0",
+                    delay[high] / 1e-12, release[high] / 1e-12, ratio);
+        EXPECT_GT(ratio, 0.8) << high;
+        EXPECT_LT(ratio, 1.6) << high;
+        for (double factor : {2.0, 0.5})
+            EXPECT_FALSE(factor * ratio < 1.6 && factor * ratio > 0.8) << "a factor of " << factor << " would pass";
+    }
+    EXPECT_EQ(delay[true] > delay[false], release[true] > release[false]) << "the edges are ordered differently";
+}
+
+// The enable preset limit: Z 0.9% of the swing from its preset passes and
+// 1.1% fails, on the evaluation the enable bench prepares
+TEST(ThreeStateBench, EnablePresetJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    Bench bench = enable_bench(kit.context, kit.plan, kit.three_state);
+    Stimulus stimulus{"TE_B", Edge::fall, Edge::rise, {{"A", true}}, first_slew, first_load};
+    Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+    double input_cross = prepared.check.input_cross;
+    bm::spice::Measures measures{{"t_out", input_cross + 50e-12}, {"t_out_last", input_cross + 50e-12},
+                                 {"t_lo", input_cross + 30e-12},  {"t_hi", input_cross + 70e-12},
+                                 {"v_end", 1.5},                  {"v_preset", 0.009 * 1.5}};
+    EXPECT_NEAR(prepared.evaluate(measures).delay, 50e-12, 1e-18);
+    measures["v_preset"] = 0.011 * 1.5;
+    EXPECT_THROW(prepared.evaluate(measures), PointFailure);
+    measures.erase("v_preset");
+    EXPECT_THROW(prepared.evaluate(measures), PointFailure);
+}
+
+// The writer puts Z's capacitance on the three-state output, refuses an
+// output without one, and leaves out a group whose arcs are not written
+TEST(ThreeStateWriter, OutputCapacitanceAndLeftOutGroup)
+{
+    KitEbufn kit;
+    const auto& cell = kit.library.cells.at("sky130_fd_sc_hd__ebufn_2");
+    CellResult result;
+    result.cell = cell.name;
+    Table table;
+    table.index_1 = {0.01, 1.5};
+    table.index_2 = {0.0032303, 0.134576};
+    table.values = {{0.1, 0.2}, {0.3, 0.4}};
+    for (const auto& arc : kit.plan.arcs) {
+        ArcResult entry;
+        entry.arc = arc;
+        entry.delay = table;
+        entry.slew = table;
+        entry.left_out = left_out_reason(arc);
+        result.arcs.push_back(entry);
+    }
+    result.capacitances = {{"A", 0.0013, 0.0014, "", "", 1}, {"TE_B", 0.0031, 0.0033, "", "", 2}};
+    result.output_capacitances = {{"Z", 0.0032, 0.0030, "", "", 2}};
+
+    std::string text = liberty_text(result, cell, kit.context.header, kit.context.corner, "tt_1v50_085C");
+    size_t z = text.find("pin (\"Z\")");
+    ASSERT_NE(z, std::string::npos);
+    EXPECT_NE(text.find("capacitance : 0.0031;", z), std::string::npos);
+    EXPECT_NE(text.find("rise_capacitance : 0.0032;", z), std::string::npos);
+    EXPECT_NE(text.find("fall_capacitance : 0.003;", z), std::string::npos);
+    EXPECT_NE(text.find("three_state_enable"), std::string::npos);
+    EXPECT_EQ(text.find("three_state_disable"), std::string::npos);
+
+    result.output_capacitances.clear();
+    std::string message = thrown_message([&] {
+        liberty_text(result, cell, kit.context.header, kit.context.corner, "tt_1v50_085C");
+    });
+    EXPECT_TRUE(mentions(message, "three-state output Z has no measured capacitance")) << message;
+}
+
+// Z with the driver off, as `char` takes it, against a hand-built deck in
+// each state of A (tests/cases/spice/ebufn_2_z_cap.sp)
+TEST(ThreeStateBench, OutputCapacitanceAgainstAHandBuiltDeck)
+{
+    KitEbufn kit;
+    std::map<std::pair<bool, Edge>, double> ours;
+    kit.run(kit.three_state.disable_deck, [&](bm::spice::JobContext& job) {
+        Bench bench = output_charge_bench(kit.context, kit.plan, kit.three_state);
+        PointRunner runner(kit.context, bench, job, StepLimits{});
+        for (bool high : {false, true})
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                Stimulus stimulus{"Z", edge, edge, {{"A", high}, {"TE_B", true}}, first_slew, first_load, true};
+                double charge = runner.run(stimulus, "Z capacitance").value.charge;
+                ours[{high, edge}] = charge_capacitance(charge, 1.5, edge) / 1e-15;
+            }
+    });
+    for (bool high : {false, true}) {
+        std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_z_cap.sp",
+                                        {{"@A@", high ? "1.5" : "0"}});
+        double rise = -log_value(log, "q_rise") / 1.5 / 1e-15;
+        double fall = log_value(log, "q_fall") / 1.5 / 1e-15;
+        double our_rise = ours[{high, Edge::rise}], our_fall = ours[{high, Edge::fall}];
+        std::printf("Z with A=%d: rise %.4f fF against %.4f fF, fall %.4f fF against %.4f fF\n", high ? 1 : 0,
+                    our_rise, rise, our_fall, fall);
+        EXPECT_NEAR(our_rise, rise, 0.01 * rise);
+        EXPECT_NEAR(our_fall, fall, 0.01 * fall);
+    }
+}
+
+// The deck load at index value C is C itself: A to Z at one grid point
+// against a hand-built deck with 10.8496 fF on Z (tests/cases/spice/ebufn_2_a_to_z.sp)
+TEST(ThreeStateBench, LoadRuleAgainstAHandBuiltDeck)
+{
+    KitEbufn kit;
+    double slew = 0.0531329, load = 0.0108496;
+    std::map<Edge, PointValue> ours;
+    kit.run(kit.plan.deck, [&](bm::spice::JobContext& job) {
+        Bench bench = combinational_bench(kit.context, kit.plan);
+        PointRunner runner(kit.context, bench, job, StepLimits{});
+        for (Edge edge : {Edge::rise, Edge::fall})
+            ours[edge] = runner.run({"A", edge, edge, {{"TE_B", false}}, slew, load}, "load rule").value;
+    });
+
+    std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_a_to_z.sp", {});
+    std::map<Edge, PointValue> hand;
+    hand[Edge::rise] = {log_value(log, "t_rise") - 64.2774e-12, log_value(log, "t_rise_hi") - log_value(log, "t_rise_lo"),
+                        0, 0};
+    hand[Edge::fall] = {log_value(log, "t_fall") - 3.0642774e-9, log_value(log, "t_fall_lo") - log_value(log, "t_fall_hi"),
+                        0, 0};
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        std::printf("A to Z %s: delay %.3f ps against %.3f ps, slew %.3f ps against %.3f ps\n", edge_name(edge),
+                    ours[edge].delay / 1e-12, hand[edge].delay / 1e-12, ours[edge].slew / 1e-12,
+                    hand[edge].slew / 1e-12);
+        EXPECT_NEAR(ours[edge].delay, hand[edge].delay, 0.01 * hand[edge].delay);
+        EXPECT_NEAR(ours[edge].slew, hand[edge].slew, 0.01 * hand[edge].slew);
+    }
+}

@@ -16,8 +16,10 @@ that are missing, checks the tools of the image and builds the tool.
 | `make`      | main job: characterises the drivers and the reference cells, runs `signoff`    |
 | `make test` | builds and passes the unit tests (GoogleTest through ctest)                    |
 
-CI runs `.ci/run`, which calls `make test`, characterises, runs `signoff run` on every
-configuration, prints `signoff/pending` and the time of each stage.
+CI runs `.ci/run`, which calls `make test`, characterises, maps a small three-state bus driver
+onto the written cells with Yosys (`make map`), characterises ebufn_2 at the reference corner
+beside the kit's disable tables (`make shape`), runs `signoff run` on every configuration, prints
+`signoff/pending` and the time of each stage.
 
 ## 2. Commands
 
@@ -26,9 +28,15 @@ print that they are not built and exit with status 3.
 
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
-| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for inv_2, nand3_1, a21oi_2, mux2i_1 and buf_8 |
+| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
 | `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | not built |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
+
+`make map` maps tests/cases/mapping/bus_driver.v with Yosys `abc -liberty` onto the written
+Liberty files of tt_1v50_085C, checks that the netlist holds only their cells, proves it equal to
+the source with `sat`, and times it with OpenSTA, failing on any Yosys error or OpenSTA warning.
+ABC cannot map onto these six cells alone, which hold no two-input gate, so it is given a merged
+copy of them with a two-input view of nand3_1 that is mapped back to nand3_1 with B and C tied.
 
 `char` prints the kit's shipped corners, says whether the requested corner is among them, and names
 the nearest shipped corner, whose Liberty header supplies units, thresholds, derate, driver
