@@ -241,16 +241,18 @@ The Liberty files of inv_2 and buf_8 at both corners are committed under samples
 8. Measured results
 ===================
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone of commit 660524d, on two
-cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its seven Liberty files are
+The figures below come from the CI run of ``.ci/run`` on a clean clone of commit 10dcf13, on two
+cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its eight Liberty files are
 byte-identical to those of a separate fresh run of ``make lib`` with four workers on other cores,
-which are the committed samples.
+which are the committed samples. The five cells other than ebufn_2 gave the same points and files
+as the CI run of commit 660524d.
 
 The work per cell is listed below. Points are the grid points that refinement asked for, over
 every arc edge of the cell; each is run in every state of its group, so runs count every ngspice
 run of the cell's jobs, with edge reruns, step checks and the pin-capacitance points. Inserted
 counts the slews and loads that refinement added. No point failed, no job needed a finer step,
-and no table mixed states, so no crossing midpoint was run.
+and no table mixed states, so no crossing midpoint was run. ebufn_2 loads each of its three decks
+once a worker. Its disable arcs are run and refined like the others but not written (section 5).
 
 =============  ========  ======  ========  =====  ===========  ========================================
 corner         cell      points  inserted  runs   model loads  worst unseen point (share of the bound)
@@ -260,6 +262,7 @@ tt_1v50_085C   nand3_1   2212    41        2297   2            A to Y rise slew 
 tt_1v50_085C   a21oi_2   2036    37        3819   2            A1 to Y rise slew 2.35% (1.64 ps), 0.47
 tt_1v50_085C   mux2i_1   2384    36        4100   2            S to Y rise delay 2.33% (12.9 ps), 0.47
 tt_1v50_085C   buf_8     650     15        728    2            A to X fall slew 2.18% (8.32 ps), 0.44
+tt_1v50_085C   ebufn_2   1136    8         1268   6            A to Z rise delay 2.14% (7.59 ps), 0.43
 tt_100C_1v80   inv_2     902     26        939    2            A to Y rise slew 6.51% (0.92 ps), 0.46
 tt_100C_1v80   buf_8     604     16        681    2            A to X fall slew 3.06% (0.99 ps), 0.50
 =============  ========  ======  ========  =====  ===========  ========================================
@@ -283,6 +286,7 @@ tt_1v50_085C   a21oi_2   slew A1-Y rise between: 1.65% (0.71 ps)             0.3
 tt_1v50_085C   mux2i_1   delay S-Y negative_unate rise between: 2.21%        0.44
                          (15.7 ps)
 tt_1v50_085C   buf_8     slew A-X fall between: 1.67% (1.21 ps)              0.33
+tt_1v50_085C   ebufn_2   delay TE_B-Z enable fall: 2.89% (3.22 ps)           0.58
 tt_100C_1v80   inv_2     slew A-Y rise between: 2.07% (4.04 ps)              0.41
 tt_100C_1v80   buf_8     slew A-X fall between: 1.94% (0.59 ps)              0.29
 =============  ========  ==================================================  ======================
@@ -299,6 +303,13 @@ holds only a linear 5 fF capacitor returns 5 fF within 1% on both edges
 (``ChargeMethod.MultiInputPinAgainstAHandBuiltDeck``). mux2i_1 S gives 3.9789 fF rising and
 3.9634 fF falling, against 3.9781 fF and 3.9476 fF from a hand-built deck in the larger of its two
 states, whose other state gives 3.7624 fF and 3.7252 fF (``ChargeMethod.LargestStateOfAMultiStatePin``).
+ebufn_2 Z with the driver off gives 3.2642 fF rising and 3.0012 fF falling with A high, and
+2.4951 fF and 2.7059 fF with A low, each within 0.01% of a hand-built deck that ramps Z from its
+own operating point (``ThreeStateBench.OutputCapacitanceAgainstAHandBuiltDeck``). The load rule is
+checked on ebufn_2 A to Z at 53.1 ps and 10.85 fF: 220.35 ps and 193.25 ps against 220.36 ps and
+193.26 ps from a hand-built deck with 10.8496 fF on Z (``ThreeStateBench.LoadRuleAgainstAHandBuiltDeck``).
+``signoff`` simulates the enable arcs and passes them; it does not simulate three_state_disable,
+and notes the disable arcs as left out of the library.
 
 The step rules of section 3 were introduced in commit efba78f. Against the samples of the point
 runner before them (commit 760fe98), at grid points that both hold, they moved buf_8's transition
@@ -317,24 +328,24 @@ The stage times of the CI run of section 8 are listed below.
 =====================  ==========  ==================================================
 stage                  seconds     contents
 =====================  ==========  ==================================================
-tests                  151         build and 104 unit tests, two at a time
-char-tt_1v50_085C      805         5 cells, 29 jobs, 13620 ngspice runs, 10 model loads
-char-tt_100C_1v80      170         2 cells, 6 jobs, 1620 ngspice runs, 4 model loads
+tests                  230         build and 118 ctest entries, two at a time
+char-tt_1v50_085C      1104        6 cells, 38 jobs, 13160 ngspice runs, 16 model loads
+map                    1           Yosys mapping, proof and OpenSTA of the bus driver
+char-tt_100C_1v80      196         2 cells, 6 jobs, 1620 ngspice runs, 4 model loads
+shape                  232         ebufn_2 at tt_100C_1v80, 1434 ngspice runs
 signoff-reference      6           rebuilt, liberty, logic, arcs, reference
-signoff-drivers        6           the same but reference (no shipped table)
+signoff-drivers        17          the same but reference, and the mapping fault
 =====================  ==========  ==================================================
 
-The whole run took 1138 s against the 60-minute limit. The three multi-input cells took about
-650 s of the drivers stage, more than the plan's estimate of 12 minutes for all four remaining
-drivers, because every state runs at every point. A point costs about 0.07 to 0.08 s on inv_2,
-0.09 to 0.13 s on the three multi-input cells and 0.33 to 0.39 s on buf_8, on two workers. In a
-clone with no shared lock folder beside it the lock check of ``signoff`` has nothing to compare
-and reports N/A.
+The whole run took 1786 s against the 60-minute limit. The multi-input cells and ebufn_2 take
+most of the drivers stage, because every state runs at every point and ebufn_2 runs three decks.
+A point costs about 0.07 to 0.08 s on inv_2, 0.09 to 0.13 s on the multi-input cells and 0.33 to
+0.39 s on buf_8, on two workers. In a clone with no shared lock folder beside it the lock check
+of ``signoff`` has nothing to compare and reports N/A. The CI run of commit 660524d gave
+11892 runs for the five cells then built; its table read 13620 in error.
 
 10. Not built
 =============
 
-ebufn_2 with its three-state arcs, the Yosys
-mapping, the ``bus`` and ``check`` commands with their planted faults, and the next release stand
-in signoff/pending, each with its reason. ``signoff run signoff/drivers.toml`` ends SIGNOFF OPEN
-until they are built.
+The disable arcs of ebufn_2, power groups, the ``bus`` and ``check`` commands with their planted
+faults, and the next release stand in signoff/pending, each with its reason.

@@ -64,16 +64,24 @@ The packages that the requirements name are all served by Debian, under the name
 
 ## 4. CI
 
-The stage times below come from `.ci/run` on a clean clone of commit 660524d, on two cores
-(`taskset -c 2,3`) with an empty cache and an empty HOME. The run passed in 1138 s.
+`.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
+`.ci/run` on a clean clone of commit 10dcf13, on two cores (`taskset -c 2,3`) with an empty cache
+and an empty HOME; they replace the estimates of the plan's CI budget for every stage built so far.
+The run passed in 1786 s.
 
-| stage             | seconds | contents                                                    |
-|-------------------|---------|-------------------------------------------------------------|
-| tests             | 151     | package check, build, 104 unit tests                        |
-| char-tt_1v50_085C | 805     | inv_2, nand3_1, a21oi_2, mux2i_1, buf_8, 13620 ngspice runs |
-| char-tt_100C_1v80 | 170     | inv_2 and buf_8, 1620 ngspice runs                          |
-| signoff-reference | 6       | SIGNOFF PASS                                                |
-| signoff-drivers   | 6       | SIGNOFF OPEN, ebufn_2 not yet built                         |
+| stage             | seconds | contents                                                        |
+|-------------------|---------|-----------------------------------------------------------------|
+| tests             | 230     | package check, build, 118 ctest entries two at a time           |
+| char-tt_1v50_085C | 1104    | the six drivers, 13160 ngspice runs                             |
+| map               | 1       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
+| char-tt_100C_1v80 | 196     | inv_2 and buf_8, 1620 ngspice runs                              |
+| shape             | 232     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
+| signoff-reference | 6       | SIGNOFF PASS                                                    |
+| signoff-drivers   | 17      | SIGNOFF PASS, with the planted mapping fault caught             |
+
+The bus stages (`bus`, `check` and their faults at three lengths) are not built; the plan
+estimated them at 20 to 48 minutes, which with the 30 minutes above is over the 55-minute target.
+Their cost is measured by the first bus issue.
 
 ## 5. Documents
 
