@@ -8,9 +8,10 @@ WORKERS  ?= 2
 CELLS    := tests/cases/drivers.txt
 REFERENCE_CELLS := tests/cases/reference.txt
 SHAPE_CELLS := tests/cases/three_state.txt
+BUS_LENGTHS := 1000um 1500um
 KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 
-.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape
+.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape bus
 
 # Main job
 all: signoff
@@ -55,3 +56,10 @@ shape: build
 	$(TOOL) char --cells $(SHAPE_CELLS) --corner tt_100C_1v80 --out build/shape --jobs $(WORKERS)
 	scripts/disable-shape build/shape/tt_100C_1v80/sky130_fd_sc_hd__ebufn_2.report $(KIT_REFERENCE) \
 		sky130_fd_sc_hd__ebufn_2
+
+# Coupled met2 bus at the development lengths, from layout to coupled runs
+bus: build
+	for length in $(BUS_LENGTHS); do \
+		$(TOOL) bus --layer met2 --bits 5 --length $$length --pitch min --driver sky130_fd_sc_hd__buf_8 \
+			--load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C --jobs $(WORKERS) || exit 1; \
+	done

@@ -17,8 +17,8 @@ The commands and their state in this release are listed below.
 =========  ==========================================================  ================================
 command    product                                                      state
 =========  ==========================================================  ================================
-char       build/lib/CORNER/CELL.lib and CELL.report                     built for five drivers
-bus        decoupled fast and slow SPEF per victim and edge              not built
+char       build/lib/CORNER/CELL.lib and CELL.report                     built for six drivers
+bus        layout, extraction, chains, coupled runs and coupled SPEF     first patterns built
 check      OpenSTA min and max delay against coupled ngspice runs        not built
 =========  ==========================================================  ================================
 
@@ -344,8 +344,72 @@ A point costs about 0.07 to 0.08 s on inv_2, 0.09 to 0.13 s on the multi-input c
 of ``signoff`` has nothing to compare and reports N/A. The CI run of commit 660524d gave
 11892 runs for the five cells then built; its table read 13620 in error.
 
-10. Not built
+10. Bus
+=======
+
+``bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8
+--load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C`` builds the coupled bus from layout to
+coupled runs in build/bus/NAME. The rules come from the kit's nominal technology LEF: met2 is
+0.14 um wide at 0.14 um spacing with 0.125 ohm/sq, so ``--pitch min`` is 0.28 um, and a pitch
+below it is refused with the rule; met1 below (0.34 um pitch, 0.14 um wide) and met3 above
+(0.68 um pitch, 0.3 um wide) cross the bus as grounded lines tied to VGND.
+
+Each net is a Magic cell of its own (bN.mag, one met2 rectangle with a label at each end) placed
+at the pitch in top.mag. Magic extracts the flattened top cell with coupling kept (threshold 0)
+and lumped resistance; hierarchical extraction undercounted the coupling and counted the ground
+capacitance twice. The .ext reader converts by the file's own scale line and takes each net's
+end-to-end resistance from its node record, its capacitance to ground and substrate, and every
+coupling between nets. Each net then becomes a uniform chain of N pi segments with its
+resistance, ground capacitance and couplings divided equally, coupling between same-index nodes.
+N starts at 8 and doubles until the far-end delay of the middle bit rising out of phase moves by
+less than 0.2%. The same chains are written as a coupled SPICE netlist and as one SPEF file a
+net, whose couplings name the neighbour's node; OpenSTA reads every SPEF file with the written
+Liberty of the driver and load cells, with no warning and every bus net annotated.
+
+One circuit a length serves every run. Every bit runs from its buf_8 through a join resistance,
+which a run may change with ``alter``, into its wire, and from the far end into a nand3_1 whose
+other inputs are tied high, with 2 fF on its output. Driver inputs are ideal ramps of 100 ps at
+20% to 80%, applied with ``alter``; the SDC's transitions replace them with the ``check``
+command. The stop time of each run is 20 times an Elmore estimate of its own network (a 1 kohm
+driver and the wire's resistance into its ground capacitance, each coupling counted twice, and a
+2 fF load) after the ramp, so a network with every capacitance 1000 times larger still gives a
+delay (``BusStop.ThousandTimesTheCapacitanceStillGivesADelay``: 859 ps, and 713 ns). The
+patterns built are quiet, in_phase and out_of_phase with every neighbour on its driver cell, for
+every inner victim and both edges, dealt to both workers, each loading the circuit once.
+
+The extracted values of an inner net are listed below beside the hand sums, from ``make bus``
+on the sources of this release. The coupling hand sum is Magic's met2 sidewall line of the
+extraction style used (50 aF/um over 0.14 um spacing plus 0.3 um offset); the ground capacitance
+has no hand sum, being mostly fringe to the grounded lines.
+
+=======  =========  ==========  =========  ==========  ========  ==
+length   R ohm      hand R ohm  c_c fF     hand c_c    c_g fF    N
+=======  =========  ==========  =========  ==========  ========  ==
+1000 um  892.86     892.86      113.636    113.636     58.27     8
+1500 um  1339.29    1339.29     170.455    170.455     87.41     8
+=======  =========  ==========  =========  ==========  ========  ==
+
+N = 16 moved the far-end delay by 0.021% (1000 um) and 0.031% (1500 um). The delays of the
+middle victim b2 are listed below, from the driver input at 50% to the load output and to the
+load input.
+
+=======  ====  ============  ============  ==============  ====================
+length   edge  quiet         in_phase      out_of_phase    far-end slew, quiet
+=======  ====  ============  ============  ==============  ====================
+1000 um  rise  650.2 ps      362.4 ps      1167.1 ps       591.5 ps
+1000 um  fall  494.1 ps      325.9 ps      675.2 ps        293.4 ps
+1500 um  rise  899.9 ps      468.0 ps      1686.8 ps       957.5 ps
+1500 um  fall  678.5 ps      406.5 ps      1020.5 ps       548.2 ps
+=======  ====  ============  ============  ==============  ====================
+
+A length takes 18 case runs and two convergence runs: 71 s at 1000 um and 79 s at 1500 um on two
+workers, about 4.8 s a run with its share of the two model loads. Magic takes about 4 s and 7 s,
+of which extresist, whose output is not read, is about 4.5 s at 1500 um.
+
+11. Not built
 =============
 
-The disable arcs of ebufn_2, power groups, the ``bus`` and ``check`` commands with their planted
-faults, and the next release stand in signoff/pending, each with its reason.
+The disable arcs of ebufn_2, power groups, the skewed and glitch patterns of the bus, the
+switch-factor solver and the decoupled SPEF, the ``check`` command, the planted faults of the bus,
+the bus's spec rows, and the next release stand in signoff/pending, each with its reason.
+``signoff run signoff/bus.toml`` ends SIGNOFF OPEN with every locked row of the bus pending.

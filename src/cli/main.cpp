@@ -8,6 +8,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "bus/bus.h"
 #include "char/characterise.h"
 
 namespace {
@@ -35,8 +36,20 @@ int main(int argc, char** argv)
     char_command->add_option("--jobs", jobs, "ngspice workers")->check(CLI::PositiveNumber);
 
     // bus and check
-    auto* bus_command = app.add_subcommand("bus", "decoupled min and max SPEF of a coupled bus");
-    bus_command->allow_extras();
+    bm::bus::BusSettings bus_settings;
+    auto* bus_command = app.add_subcommand("bus", "coupled bus from layout to coupled runs and SPEF");
+    bus_command->add_option("--layer", bus_settings.layer, "routing layer (met2)");
+    bus_command->add_option("--bits", bus_settings.bits, "wires")->check(CLI::PositiveNumber);
+    bus_command->add_option("--length", bus_settings.length, "wire length, e.g. 1500um")->required();
+    bus_command->add_option("--pitch", bus_settings.pitch, "min, or a pitch in um");
+    bus_command->add_option("--driver", bus_settings.driver, "driver cell");
+    bus_command->add_option("--load", bus_settings.load, "load cell");
+    bus_command->add_option("--corner", bus_settings.corner, "corner, e.g. tt_1v50_085C");
+    bus_command->add_option("--out", bus_settings.out, "output folder (build/bus)");
+    bus_command->add_option("--lib", bus_settings.liberty, "written Liberty folder for the SPEF check (build/lib)");
+    bus_command->add_option("--models", bus_settings.models_header, "models header (the kit's tt section)");
+    bus_command->add_option("--netlist", bus_settings.cell_netlist, "cell netlist (the kit's SPICE)");
+    bus_command->add_option("--jobs", jobs, "ngspice workers")->check(CLI::PositiveNumber);
     auto* check_command = app.add_subcommand("check", "OpenSTA paths against coupled ngspice runs");
     check_command->allow_extras();
 
@@ -48,8 +61,12 @@ int main(int argc, char** argv)
             char_settings.pool.cache_folder = cache_folder();
             return bm::characterise::run_char(char_settings);
         }
-        std::fprintf(stderr, "bay-miller %s: not built in this release (see signoff/pending)\n",
-                     bus_command->parsed() ? "bus" : "check");
+        if (bus_command->parsed()) {
+            bus_settings.pool.workers = jobs;
+            bus_settings.pool.cache_folder = cache_folder();
+            return bm::bus::run_bus(bus_settings);
+        }
+        std::fprintf(stderr, "bay-miller check: not built in this release (see signoff/pending)\n");
         return 3;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "bay-miller: %s\n", error.what());

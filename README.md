@@ -18,18 +18,19 @@ that are missing, checks the tools of the image and builds the tool.
 
 CI runs `.ci/run`, which calls `make test`, characterises, maps a small three-state bus driver
 onto the written cells with Yosys (`make map`), characterises ebufn_2 at the reference corner
-beside the kit's disable tables (`make shape`), runs `signoff run` on every configuration, prints
+beside the kit's disable tables (`make shape`), builds the coupled bus at 1000 and 1500 um
+(`make bus`), runs `signoff run` on every configuration, prints
 `signoff/pending` and the time of each stage.
 
 ## 2. Commands
 
-The three commands of the tool are listed below. Only `char` is built in this release; the others
-print that they are not built and exit with status 3.
+The three commands of the tool are listed below. `check` is not built in this release; it prints
+so and exits with status 3.
 
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
 | `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
-| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | not built |
+| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs and coupled SPEF; skewed patterns, switch factor and decoupled SPEF not built |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
 
 `make map` maps tests/cases/mapping/bus_driver.v with Yosys `abc -liberty` onto the written
