@@ -478,3 +478,43 @@ when TE_B moves), the Z capacitance (within 0.01% of the hand-built deck in both
 load rule (within 0.01% at 10.85 fF), the marker parser, and the mapping flow (17 cells of four
 written kinds, proof passed, no OpenSTA warning, worst path 0.5126 ns; the nand3_1_as_nand2 view
 never reaches the netlist, and TE_B comes from nand3_1 with B and C tied).
+
+7. Changes made while building the bus
+======================================
+
+The cases below changed the plan's bus sections while the first coupled runs were built. Each
+was found by a run of this project; the bus change was not given to a separate reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B10
+     - Extracting the hierarchical top cell, Magic counted part of the coupling between
+       neighbouring wires (1.8 fF instead of 11.36 fF at 100 um) and kept each wire's full
+       capacitance to substrate from its own cell, so ground was counted twice.
+     - high
+     - The top cell is flattened before extraction, keeping the top cell's labels, so every
+       value of the nets is in top.ext; the reader refuses an unflattened .ext.
+     - ``BusLayout.ExtractsThreeWiresWithMagic`` (middle net with two equal couplings, R within
+       5% of the hand sum); ``make bus`` (c_c equal to the sidewall hand sum).
+   * - B11
+     - ``extract do resistance`` with extresist measures between the two end labels, which carry
+       the same name, so its resistor cannot be followed as a path and is one wire width short;
+       ext2spice with it adds each net's substrate capacitance a second time.
+     - medium
+     - Each net's resistance is Magic's lumped node resistance, recomputed from the node record's
+       own area and perimeter and checked against its rounded R field; extresist still runs and
+       its output is not read (about 4.5 s at 1500 um).
+     - ``Ext*`` tests; ``make bus`` (R equal to sheet resistance x length / width).
+   * - B12
+     - No SDC is read before the ``check`` command, so the driver inputs have no transition of
+       their own.
+     - low
+     - A fixed 100 ps at 20% to 80% until ``check`` reads the SDC; it stands in signoff/pending.
+     - ``project:bus:sdc_transitions``.
