@@ -80,9 +80,15 @@ The run passed in 1786 s.
 | signoff-reference | 6       | SIGNOFF PASS                                                    |
 | signoff-drivers   | 17      | SIGNOFF PASS, with the planted mapping fault caught             |
 
-The bus stages (`bus`, `check` and their faults at three lengths) are not built; the plan
-estimated them at 20 to 48 minutes, which with the 30 minutes above is over the 55-minute target.
-Their cost is measured by the first bus issue.
+Commit f0535f7 added two stages after that run: `bus` (`make bus`, the coupled bus at 1000 and
+1500 um) and `signoff-bus`. Run outside CI with `bay-miller bus` on the same sources and two
+workers, a length took 71 s (1000 um) and 79 s (1500 um), about 4.8 s a coupled run with its
+share of the model loads. The remaining bus stages (skewed and glitch patterns, the switch-factor
+solver, playback, `check` and the planted faults at three lengths) are not built. At 4.8 s a run,
+the plan's 474 runs a length come to about 19 minutes a length on two workers, so three lengths
+and the faults would take the whole run far past the 55-minute target; the run cost must come
+down (stop times from the measured driver instead of a 1 kohm guess, fewer steps a stop) before
+those stages are added.
 
 ## 5. Documents
 
