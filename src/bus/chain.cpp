@@ -298,7 +298,7 @@ void write_spef(const ChainNetwork& network, const std::string& net, const SpefN
         resistors += fmt::format("{} {} {} {}\n", k, own(k - 1), own(k),
                                  number(chain.resistance[k - 1], spef_resistance));
 
-    // No *DATE, so that the same network always gives the same file
+    // An empty *DATE, so that the same network always gives the same file
     std::string text;
     text += "*SPEF \"IEEE 1481-1998\"\n";
     text += fmt::format("*DESIGN \"{}\"\n", names.design);
