@@ -1,24 +1,31 @@
 // ============================================================================
-// bus.cpp   the bus command: layout to coupled runs
+// bus.cpp   the bus command: layout to coupled runs and study
 // ============================================================================
 #include "bus/bus.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <fmt/format.h>
 
+#include "bus/bench.h"
 #include "bus/chain.h"
 #include "bus/ext_parser.h"
 #include "bus/layout.h"
 #include "bus/network.h"
+#include "bus/patterns.h"
+#include "bus/study.h"
+#include "bus/switch_factor.h"
 #include "char/characterise.h"
 #include "kit/corner.h"
 #include "kit/kit_library.h"
@@ -33,205 +40,89 @@ namespace bm::bus {
 namespace {
 
 // ----------------------------------------------------------------------------
-// Bench constants
+// Method constants
 // ----------------------------------------------------------------------------
 
-constexpr double input_slew     = 100e-12;   // s, 20% to 80% at every driver input
-constexpr double ramp_start     = 20e-12;
-constexpr double driver_guess   = 1e3;       // ohm, Elmore estimate of the driver, on the long side
-constexpr double load_guess     = 2e-15;     // F, load cell input in the estimate
-constexpr double output_load    = 2e-15;     // F, on each load cell's output
-constexpr double stop_factor    = 20;
-constexpr double steps_per_stop = 2000;
-constexpr double converge_limit = 0.002;
-constexpr int    first_segments = 8;
-constexpr int    max_doublings  = 6;
-constexpr double settle_limit   = 0.01;
+constexpr double driver_guess     = 1e3;   // ohm, Elmore estimate of the driver cell
+constexpr double converge_limit   = 0.002;
+constexpr int    first_segments   = 8;
+constexpr int    max_doublings    = 6;
+constexpr double slow_slew_factor = 3;     // slow source target, times the victim's quiet slew
 
-double ramp_time()
-{
-    return input_slew / 0.6;
-}
-
-std::string bit_net(int bit)
-{
-    return fmt::format("b{}", bit);
-}
+// Frozen definition of the measured switch factor. The study's rule picked
+// far_end at both 1000 and 1500 um; no held-out length had been run.
+constexpr Candidate frozen_definition = Candidate::far_end;
 
 // ----------------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------------
 
-enum class Pattern { quiet, in_phase, out_of_phase };
-
-const char* pattern_name(Pattern pattern)
-{
-    switch (pattern) {
-    case Pattern::quiet:
-        return "quiet";
-    case Pattern::in_phase:
-        return "in_phase";
-    case Pattern::out_of_phase:
-        return "out_of_phase";
-    }
-    return "?";
-}
-
-struct Case {
-    int     victim = 1;
-    bool    rise   = true;
+struct BusCase {
+    int     victim  = 1;
+    bool    rise    = true;   // victim edge; for a glitch, the neighbours' edge
     Pattern pattern = Pattern::quiet;
 };
 
-struct CaseResult {
-    Case        run;
-    bool        ok = false;
-    std::string error;
-    double      delay_out = 0;   // s, driver input to load output
-    double      delay_far = 0;   // s, driver input to load input
-    std::map<int, double> slews;   // s, far-end 20% to 80% of every switching net
+std::string edge_name(const BusCase& run)
+{
+    if (is_glitch(run.pattern))
+        return run.rise ? "low" : "high";
+    return run.rise ? "rise" : "fall";
+}
+
+// What each candidate made of a delay case
+struct CandidateResult {
+    std::vector<NeighbourFactors> factors;
+    LoopCapacitance               loop;
+    double                        playback_out = 0;
+    double                        playback_far = 0;
+    double                        ratio        = 0;   // larger of the two delays' error over the bound's scale
 };
 
-// Whether a bit switches in a case, and which way
-int direction(const Case& run, int bit)
-{
-    int victim = run.rise ? 1 : -1;
-    if (bit == run.victim)
-        return victim;
-    if (std::abs(bit - run.victim) != 1 || run.pattern == Pattern::quiet)
-        return 0;
-    return run.pattern == Pattern::in_phase ? victim : -victim;
-}
+struct CaseRecord {
+    explicit CaseRecord(const BusCase& of) : run(of) {}
+
+    BusCase     run;
+    bool        ok = false;
+    std::string error;
+    RunOutcome  outcome;
+    bool        played = false;
+    std::string playback_error;
+    std::vector<CandidateResult> candidates;   // in all_candidates() order
+};
+
+// Victim quiet figures of one victim and edge
+struct QuietFigures {
+    double t_x  = 0;
+    double slew = 0;
+};
+
+// One run of the skew check: a Thevenin source on its own net, every other
+// bit held at the source's starting rail
+struct SkewRun {
+    SkewRun(Source of, int on, bool source_edge, int for_victim, bool victim_edge, double resistance)
+        : kind(of), bit(on), source_rise(source_edge), victim(for_victim), victim_rise(victim_edge), ohm(resistance)
+    {
+    }
+
+    Source      kind        = Source::fast;
+    int         bit         = 0;
+    bool        source_rise = true;
+    int         victim      = -1;     // slow source: the victim whose slew sets it
+    bool        victim_rise = true;
+    double      ohm         = 0;
+    double      slew        = 0;
+    bool        ok          = false;
+    std::string error;
+};
 
 struct BusContext {
     characterise::CharContext char_context;
     BusGeometry               geometry;
     Extraction                extraction;
-    std::string               model_library;
-    std::string               cell_netlist;
+    BenchSetup                setup;
     BusSettings               settings;
 };
-
-std::string render_deck(const BusContext& context, const ChainNetwork& network)
-{
-    const auto& corner = context.char_context.corner;
-    auto driver_ports = kit::subckt_ports(context.cell_netlist, context.settings.driver);
-    auto load_ports = kit::subckt_ports(context.cell_netlist, context.settings.load);
-    int segments = network.segments;
-
-    std::string bits;
-    for (int bit = 0; bit < context.geometry.bits; ++bit) {
-        std::string net = bit_net(bit);
-        auto connect = [&](const std::vector<std::string>& ports, bool driver) {
-            std::string text;
-            for (const auto& port : ports) {
-                std::string node;
-                if (port == "VPWR" || port == "VPB")
-                    node = "VPWR";
-                else if (port == "VGND" || port == "VNB")
-                    node = "VGND";
-                else if (driver)
-                    node = port == "A" ? fmt::format("in{}", bit) : port == "X" ? fmt::format("x{}", bit) : "";
-                else
-                    node = port == "A" ? fmt::format("{}_{}", net, segments)
-                         : port == "Y" ? fmt::format("y{}", bit) : "VPWR";
-                if (node.empty())
-                    throw std::runtime_error(fmt::format("driver port {} has no place on the bus", port));
-                text += " " + node;
-            }
-            return text;
-        };
-        bits += fmt::format("vin{} in{} 0 pwl(0 0 1n 0)\n", bit, bit);
-        bits += fmt::format("xd{}{} {}\n", bit, connect(driver_ports, true), context.settings.driver);
-        bits += fmt::format("rjoin{} x{} {}_0 1m\n", bit, bit, net);
-        bits += fmt::format("xl{}{} {}\n", bit, connect(load_ports, false), context.settings.load);
-        bits += fmt::format("cout{} y{} 0 {}\n\n", bit, bit, spice::spice_number(output_load));
-    }
-
-    return spice::render(spice::load_template("bus_coupled.sp"),
-                         {{"name", context.geometry.name},
-                          {"bits", std::to_string(context.geometry.bits)},
-                          {"layer", context.geometry.rules.layer},
-                          {"length", spice::spice_number(context.geometry.length_um)},
-                          {"segments", std::to_string(segments)},
-                          {"model_library", context.model_library},
-                          {"process", corner.process},
-                          {"cell_netlist", context.cell_netlist},
-                          {"temp", spice::spice_number(corner.temp)},
-                          {"vdd", spice::spice_number(corner.vdd)},
-                          {"bits_text", bits},
-                          {"wires", coupled_spice(network)}});
-}
-
-double stop_time(const BusContext& context, int victim)
-{
-    const Extraction& values = context.extraction;
-    std::string net = bit_net(victim);
-    double resistance = 0, ground = 0, coupling = 0;
-    for (const auto& entry : values.nets)
-        if (entry.name == net) {
-            resistance = entry.resistance;
-            ground = entry.ground;
-        }
-    for (const auto& entry : values.couplings)
-        if (entry.first == net || entry.second == net)
-            coupling += entry.capacitance;
-    return elmore_stop(ramp_start + ramp_time(), driver_guess, resistance, ground, coupling, load_guess);
-}
-
-CaseResult run_case(const BusContext& context, const Case& run, int segments, spice::JobContext& job)
-{
-    double vdd = context.char_context.corner.vdd;
-    double ramp = ramp_time();
-    double tstop = stop_time(context, run.victim);
-    CaseResult result;
-    result.run = run;
-
-    spice::PointRequest request;
-    request.tstop = tstop;
-    request.tmax = tstop / steps_per_stop;
-    double start_level = run.rise ? 0 : vdd;
-    for (int bit = 0; bit < context.geometry.bits; ++bit) {
-        int way = direction(run, bit);
-        double v0 = way == 0 ? start_level : way > 0 ? 0 : vdd;
-        double v1 = way == 0 ? start_level : way > 0 ? vdd : 0;
-        request.alters.push_back({fmt::format("@vin{}[pwl]", bit),
-                                  spice::pwl_vector({{0, v0}, {ramp_start, v0}, {ramp_start + ramp, v1}})});
-    }
-
-    std::string victim = bit_net(run.victim);
-    auto when = [&](const std::string& node, double level) {
-        return fmt::format("when v({})={} cross=1", node, spice::spice_number(level));
-    };
-    std::string far = fmt::format("{}_{}", victim, segments);
-    request.measures = {{"t_far", when(far, vdd / 2)},
-                        {"t_out", when(fmt::format("y{}", run.victim), vdd / 2)},
-                        {"v_end", fmt::format("find v({}) at={}", far, spice::spice_number(0.999 * tstop))}};
-    for (int bit = 0; bit < context.geometry.bits; ++bit)
-        if (direction(run, bit) != 0) {
-            std::string node = fmt::format("{}_{}", bit_net(bit), segments);
-            request.measures.push_back({fmt::format("t_lo{}", bit), when(node, 0.2 * vdd)});
-            request.measures.push_back({fmt::format("t_hi{}", bit), when(node, 0.8 * vdd)});
-        }
-
-    try {
-        spice::Measures measures = job.measure(request);
-        double rail = run.rise ? vdd : 0;
-        if (std::fabs(measures.at("v_end") - rail) > settle_limit * vdd)
-            throw std::runtime_error(fmt::format("victim far end ends at {:.4f} V, not settled", measures.at("v_end")));
-        double input_cross = ramp_start + ramp / 2;
-        result.delay_far = measures.at("t_far") - input_cross;
-        result.delay_out = measures.at("t_out") - input_cross;
-        for (int bit = 0; bit < context.geometry.bits; ++bit)
-            if (direction(run, bit) != 0)
-                result.slews[bit] = std::fabs(measures.at(fmt::format("t_hi{}", bit))
-                                              - measures.at(fmt::format("t_lo{}", bit)));
-        result.ok = true;
-    } catch (const std::exception& error) {
-        result.error = error.what();
-    }
-    return result;
-}
 
 BusContext bus_context(const BusSettings& settings)
 {
@@ -242,23 +133,175 @@ BusContext bus_context(const BusSettings& settings)
     char_context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
     char_context.corner = kit::parse_corner(settings.corner);
     char_context.corner_name = settings.corner;
-    context.model_library = settings.models_header.empty() ? char_context.kit.model_library : settings.models_header;
-    context.cell_netlist = settings.cell_netlist.empty() ? char_context.kit.spice_netlist : settings.cell_netlist;
+
+    BenchSetup& setup = context.setup;
+    setup.model_library = settings.models_header.empty() ? char_context.kit.model_library : settings.models_header;
+    setup.cell_netlist = settings.cell_netlist.empty() ? char_context.kit.spice_netlist : settings.cell_netlist;
+    setup.process = char_context.corner.process;
+    setup.temp = char_context.corner.temp;
+    setup.vdd = char_context.corner.vdd;
+    setup.driver = settings.driver;
+    setup.load = settings.load;
+    setup.driver_ohm = driver_guess;
+    setup.bits = settings.bits;
+    setup.layer = settings.layer;
     return context;
 }
 
-// One run on its own circuit, as the segment count needs
-CaseResult run_alone(const BusContext& context, const Case& run, int segments, const spice::PoolSettings& pool)
+// Drives of a case, with held bits at the victim's starting rail
+std::vector<BitDrive> case_drives(const BenchSetup& setup, const BusCase& run, const QuietFigures* quiet,
+                                  const std::map<std::tuple<int, int, bool>, double>& slow_ohm)
 {
-    ChainNetwork network = build_chains(context.extraction, segments);
-    CaseResult result;
-    spice::Job job{fmt::format("{} N={}", context.geometry.name, segments), render_deck(context, network),
-                   [&](spice::JobContext& job_context) { result = run_case(context, run, segments, job_context); }};
-    auto outcome = spice::run_jobs({job}, pool);
-    if (!outcome.front().ok || !result.ok)
-        throw std::runtime_error(fmt::format("{} run at N = {} failed: {}{}", pattern_name(run.pattern), segments,
-                                             outcome.front().error, result.error));
-    return result;
+    double vdd = setup.vdd;
+    double rail = run.rise ? 0 : vdd;
+    int edge = run.rise ? 1 : -1;
+    std::vector<BitDrive> drives(setup.bits);
+    for (auto& drive : drives)
+        drive.start_level = rail;
+
+    BitDrive& victim = drives[run.victim];
+    if (!is_glitch(run.pattern)) {
+        victim.source = Source::driver;
+        victim.direction = edge;
+    }
+    for (int side : {-1, 1}) {
+        int bit = run.victim + side;
+        Source source = side < 0 ? left_source(run.pattern) : right_source(run.pattern);
+        if (source == Source::held)
+            continue;
+        BitDrive& drive = drives[bit];
+        drive.source = source;
+        drive.direction = neighbour_sense(run.pattern) * edge;
+        drive.start_level = drive.direction > 0 ? 0 : vdd;
+        if (source == Source::driver)
+            continue;
+        if (!quiet)
+            throw std::runtime_error("a Thevenin source needs the victim's quiet run for its timing");
+        drive.source_mid = quiet->t_x;
+        if (source == Source::fast) {
+            drive.source_ohm = fast_source_ohm;
+        } else {
+            auto found = slow_ohm.find({bit, run.victim, run.rise});
+            if (found == slow_ohm.end())
+                throw std::runtime_error(fmt::format("no slow source resistance for b{}", bit));
+            drive.source_ohm = found->second;
+        }
+    }
+    return drives;
+}
+
+// Ratio of a case's source against the victim's quiet slew, from the skew check
+double case_skew_ratio(const std::vector<SkewRun>& skew, Source kind, int bit, bool source_rise, int victim,
+                       bool victim_rise, double victim_slew)
+{
+    for (const auto& entry : skew) {
+        if (entry.kind != kind || entry.bit != bit || entry.source_rise != source_rise)
+            continue;
+        if (kind == Source::slow && (entry.victim != victim || entry.victim_rise != victim_rise))
+            continue;
+        if (!entry.ok)
+            throw std::runtime_error(fmt::format("the skew check of the {} source on b{} failed: {}",
+                                                 source_name(kind), bit, entry.error));
+        return entry.slew / victim_slew;
+    }
+    throw std::runtime_error(fmt::format("the {} source on b{} has no skew check", source_name(kind), bit));
+}
+
+// The skew rule on a case's sources: a miss fails the case
+void check_case_skew(const BusCase& run, const std::vector<BitDrive>& drives, const std::vector<SkewRun>& skew,
+                     const QuietFigures& quiet)
+{
+    for (int side : {-1, 1}) {
+        int bit = run.victim + side;
+        const BitDrive& drive = drives[bit];
+        if (drive.source != Source::fast && drive.source != Source::slow)
+            continue;
+        double ratio = case_skew_ratio(skew, drive.source, bit, drive.direction > 0, run.victim, run.rise,
+                                       quiet.slew);
+        if (!skew_met(drive.source, ratio))
+            throw std::runtime_error(fmt::format("the {} source on b{} reaches {:.3f} of the victim's quiet slew, "
+                                                 "outside its limit",
+                                                 source_name(drive.source), bit, ratio));
+    }
+}
+
+// Jobs that share a list of tasks, each worker holding its deck loaded once
+template <typename Task>
+std::vector<spice::JobOutcome> deal(const std::string& name, const std::string& deck, int workers,
+                                    std::vector<Task>& tasks, const spice::PoolSettings& pool,
+                                    const std::function<void(Task&, spice::JobContext&)>& body)
+{
+    std::vector<spice::Job> jobs;
+    for (int worker = 0; worker < workers; ++worker)
+        jobs.push_back({fmt::format("{} {}", name, worker), deck, [&, worker](spice::JobContext& job) {
+                            for (size_t index = worker; index < tasks.size(); index += workers)
+                                body(tasks[index], job);
+                        }});
+    auto outcomes = spice::run_jobs(jobs, pool);
+    for (const auto& outcome : outcomes)
+        if (!outcome.ok)
+            throw std::runtime_error(outcome.error);
+    return outcomes;
+}
+
+struct Cost {
+    int    runs    = 0;
+    int    loads   = 0;
+    double seconds = 0;
+
+    void add(const std::vector<spice::JobOutcome>& outcomes)
+    {
+        for (const auto& outcome : outcomes) {
+            runs += outcome.points_simulated;
+            loads += outcome.model_loads;
+            seconds += outcome.seconds;
+        }
+    }
+};
+
+// Far-end delays of the middle victim rising out of phase, one circuit a
+// segment count, the counts run side by side
+std::vector<double> convergence_delays(const BusContext& context, const std::vector<int>& counts,
+                                       const spice::PoolSettings& pool)
+{
+    const BenchSetup& setup = context.setup;
+    BusCase probe{setup.bits / 2, true, Pattern::out_of_phase};
+    std::vector<ChainNetwork> networks;
+    for (int count : counts)
+        networks.push_back(build_chains(context.extraction, count));
+    std::vector<double> delays(counts.size(), 0);
+    std::vector<spice::Job> jobs;
+    for (size_t index = 0; index < counts.size(); ++index)
+        jobs.push_back({fmt::format("{} N={}", setup.name, counts[index]), render_coupled_deck(setup, networks[index]),
+                        [&, index](spice::JobContext& job) {
+                            RunPlan plan{case_drives(setup, probe, nullptr, {}), probe.victim, {}};
+                            delays[index] = run_plan(setup, networks[index], plan, job).delay_far;
+                        }});
+    auto outcomes = spice::run_jobs(jobs, pool);
+    for (size_t index = 0; index < counts.size(); ++index)
+        if (!outcomes[index].ok)
+            throw std::runtime_error(fmt::format("out_of_phase run at N = {} failed: {}", counts[index],
+                                                 outcomes[index].error));
+    return delays;
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        return 0;
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+// Value of largest magnitude, its sign kept
+double worst_signed(const std::vector<double>& values)
+{
+    double worst = 0;
+    for (double value : values)
+        if (std::fabs(value) > std::fabs(worst))
+            worst = value;
+    return worst;
 }
 
 }  // namespace
@@ -339,14 +382,13 @@ double out_of_phase_far_delay(const Extraction& extraction, int bits, int segmen
 {
     BusSettings settings;
     settings.corner = corner;
+    settings.bits = bits;
     BusContext context = bus_context(settings);
     context.extraction = extraction;
-    context.geometry.bits = bits;
-    context.geometry.name = "probe";
-    context.geometry.rules.layer = "met2";
+    context.setup.name = "probe";
     spice::PoolSettings run_pool = pool;
     run_pool.spiceinit = characterise::kit_spiceinit(context.char_context.kit);
-    return run_alone(context, Case{bits / 2, true, Pattern::out_of_phase}, segments, run_pool).delay_far;
+    return convergence_delays(context, {segments}, run_pool).front();
 }
 
 // ----------------------------------------------------------------------------
@@ -358,6 +400,8 @@ int run_bus(const BusSettings& settings)
     auto started = std::chrono::steady_clock::now();
     BusContext context = bus_context(settings);
     auto& char_context = context.char_context;
+    BenchSetup& setup = context.setup;
+    double vdd = setup.vdd;
 
     // Rules and geometry
     double length = parse_length_um(settings.length);
@@ -373,6 +417,8 @@ int run_bus(const BusSettings& settings)
     geometry.rules = rules;
     geometry.name = fmt::format("{}_{}b_{}um_{}", settings.layer, settings.bits, spice::spice_number(length),
                                 settings.pitch);
+    setup.name = geometry.name;
+    setup.length_um = length;
     fs::path folder = fs::path(settings.out) / geometry.name;
     fs::create_directories(folder);
     std::printf("bus %s: %d wires of %s, %g um long, %g um wide at %g um pitch\n", geometry.name.c_str(),
@@ -389,48 +435,201 @@ int run_bus(const BusSettings& settings)
     spice::PoolSettings pool = settings.pool;
     pool.spiceinit = characterise::kit_spiceinit(char_context.kit);
     pool.run_root = (folder / "run").string();
+    int workers = std::max(1, pool.workers);
+    Cost cost;
 
     // Segments: the middle victim out of phase, rising, until its far-end
-    // delay moves by less than 0.2%
+    // delay moves by less than 0.2%; the first two counts run side by side
     int middle = geometry.bits / 2;
-    Case probe{middle, true, Pattern::out_of_phase};
     std::vector<std::pair<int, double>> convergence;
-    int segments = 0;
-    for (int step = 0, count = first_segments; step <= max_doublings; ++step, count *= 2) {
-        convergence.push_back({count, run_alone(context, probe, count, pool).delay_far});
+    std::vector<int> counts = {first_segments, 2 * first_segments};
+    std::vector<double> delays = convergence_delays(context, counts, pool);
+    for (size_t index = 0; index < counts.size(); ++index)
+        convergence.push_back({counts[index], delays[index]});
+    int segments = converged_segments(convergence, converge_limit);
+    for (int step = 2, count = 4 * first_segments; !segments && step <= max_doublings; ++step, count *= 2) {
+        convergence.push_back({count, convergence_delays(context, {count}, pool).front()});
         segments = converged_segments(convergence, converge_limit);
-        if (segments)
-            break;
     }
     if (!segments)
         throw std::runtime_error(fmt::format("the far-end delay did not converge within {} doublings", max_doublings));
     ChainNetwork network = build_chains(context.extraction, segments);
-    std::string deck = render_deck(context, network);
+    std::string deck = render_coupled_deck(setup, network);
 
-    // Cases: every inner victim, both edges, quiet first, dealt to two jobs
-    std::vector<Case> cases;
-    for (Pattern pattern : {Pattern::quiet, Pattern::in_phase, Pattern::out_of_phase})
-        for (int victim = 1; victim + 1 < geometry.bits; ++victim)
-            for (bool rise : {true, false})
-                cases.push_back({victim, rise, pattern});
-    std::vector<CaseResult> results(cases.size());
-    std::vector<spice::Job> jobs;
-    int workers = std::max(1, pool.workers);
-    for (int worker = 0; worker < workers; ++worker)
-        jobs.push_back({fmt::format("{} cases {}", geometry.name, worker), deck, [&, worker](spice::JobContext& job) {
-                            for (size_t index = worker; index < cases.size(); index += workers)
-                                results[index] = run_case(context, cases[index], segments, job);
-                        }});
-    auto outcomes = spice::run_jobs(jobs, pool);
-    int loads = 0, runs = 0;
-    double run_seconds = 0;
-    for (const auto& outcome : outcomes) {
-        if (!outcome.ok)
-            throw std::runtime_error(outcome.error);
-        loads += outcome.model_loads;
-        runs += outcome.points_simulated;
-        run_seconds += outcome.seconds;
+    // Cases: every inner victim, both edges, every pattern
+    std::vector<CaseRecord> quiet_cases, cases;
+    for (int victim = 1; victim + 1 < geometry.bits; ++victim)
+        for (bool rise : {true, false}) {
+            quiet_cases.emplace_back(BusCase{victim, rise, Pattern::quiet});
+            for (Pattern pattern : delay_patterns())
+                if (pattern != Pattern::quiet)
+                    cases.emplace_back(BusCase{victim, rise, pattern});
+            for (Pattern pattern : glitch_patterns())
+                cases.emplace_back(BusCase{victim, rise, pattern});
+        }
+    auto traced_run = [&](CaseRecord& record, const std::vector<BitDrive>& drives, spice::JobContext& job) {
+        RunPlan plan{drives, record.run.victim, {}};
+        if (!is_glitch(record.run.pattern))
+            plan.traced = victim_nodes(network, record.run.victim);
+        record.outcome = run_plan(setup, network, plan, job);
+        record.ok = true;
+    };
+
+    // Skew check runs: fast sources on every bit, both edges
+    std::vector<SkewRun> skew;
+    for (int bit = 0; bit < geometry.bits; ++bit)
+        for (bool source_rise : {true, false})
+            skew.emplace_back(Source::fast, bit, source_rise, -1, true, fast_source_ohm);
+    auto skew_run = [&](SkewRun& entry, spice::JobContext& job) {
+        try {
+            std::vector<BitDrive> drives(geometry.bits);
+            for (auto& drive : drives)
+                drive.start_level = entry.source_rise ? 0 : vdd;
+            BitDrive& source = drives[entry.bit];
+            source.source = entry.kind;
+            source.direction = entry.source_rise ? 1 : -1;
+            source.source_ohm = entry.ohm;
+            source.source_mid = input_mid();
+            entry.slew = run_plan(setup, network, RunPlan{drives, -1, {}}, job).slews.at(entry.bit);
+            entry.ok = true;
+        } catch (const std::exception& error) {
+            entry.error = error.what();
+        }
+    };
+
+    // Phase 1: quiet runs, which time every Thevenin source, and the fast skew runs
+    {
+        std::vector<std::function<void(spice::JobContext&)>> tasks;
+        for (auto& record : quiet_cases)
+            tasks.push_back([&](spice::JobContext& job) {
+                try {
+                    traced_run(record, case_drives(setup, record.run, nullptr, {}), job);
+                } catch (const std::exception& error) {
+                    record.error = error.what();
+                }
+            });
+        for (auto& entry : skew)
+            tasks.push_back([&](spice::JobContext& job) { skew_run(entry, job); });
+        cost.add(deal<std::function<void(spice::JobContext&)>>(
+            geometry.name + " quiet", deck, workers, tasks, pool,
+            [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
     }
+    std::map<std::pair<int, bool>, QuietFigures> quiet;
+    for (const auto& record : quiet_cases)
+        if (record.ok)
+            quiet[{record.run.victim, record.run.rise}] = {record.outcome.t_x,
+                                                           record.outcome.slews.at(record.run.victim)};
+
+    // Slow sources: an Elmore estimate of the source's own net for three
+    // times the victim's quiet slew
+    std::map<std::tuple<int, int, bool>, double> slow_ohm;
+    size_t fast_runs = skew.size();
+    for (const auto& [key, figures] : quiet) {
+        auto [victim, rise] = key;
+        for (int bit : {victim - 1, victim + 1}) {
+            std::string net = bit_net(bit);
+            double coupling = 0;
+            for (const auto& other : network.nets)
+                if (other.name != net)
+                    coupling += network.total_coupling(net, other.name);
+            double ohm = slow_source_resistance(slow_slew_factor * figures.slew, network.total_resistance(net),
+                                                network.total_ground(net) + coupling, load_guess);
+            slow_ohm[{bit, victim, rise}] = ohm;
+            for (bool source_rise : {true, false})
+                skew.emplace_back(Source::slow, bit, source_rise, victim, rise, ohm);
+        }
+    }
+
+    // Phase 2: slow skew runs and every other coupled case
+    {
+        std::vector<std::function<void(spice::JobContext&)>> tasks;
+        for (size_t index = fast_runs; index < skew.size(); ++index)
+            tasks.push_back([&, index](spice::JobContext& job) { skew_run(skew[index], job); });
+        for (auto& record : cases)
+            tasks.push_back([&](spice::JobContext& job) {
+                try {
+                    auto found = quiet.find({record.run.victim, record.run.rise});
+                    if (found == quiet.end())
+                        throw std::runtime_error("the victim's quiet run failed");
+                    traced_run(record, case_drives(setup, record.run, &found->second, slow_ohm), job);
+                } catch (const std::exception& error) {
+                    record.error = error.what();
+                }
+            });
+        cost.add(deal<std::function<void(spice::JobContext&)>>(
+            geometry.name + " cases", deck, workers, tasks, pool,
+            [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
+    }
+
+    // Every case that uses a source whose skew missed fails
+    for (auto& record : cases) {
+        if (!record.ok)
+            continue;
+        try {
+            const QuietFigures& figures = quiet.at({record.run.victim, record.run.rise});
+            check_case_skew(record.run, case_drives(setup, record.run, &figures, slow_ohm), skew, figures);
+        } catch (const std::exception& error) {
+            record.ok = false;
+            record.error = error.what();
+        }
+    }
+
+    // Switch factors of every candidate from the coupled waveforms
+    std::vector<CaseRecord*> delay_cases;
+    for (auto& record : quiet_cases)
+        delay_cases.push_back(&record);
+    for (auto& record : cases)
+        if (!is_glitch(record.run.pattern))
+            delay_cases.push_back(&record);
+    std::sort(delay_cases.begin(), delay_cases.end(), [](const CaseRecord* a, const CaseRecord* b) {
+        return std::make_tuple(a->run.victim, !a->run.rise, static_cast<int>(a->run.pattern))
+             < std::make_tuple(b->run.victim, !b->run.rise, static_cast<int>(b->run.pattern));
+    });
+    for (CaseRecord* record : delay_cases) {
+        if (!record->ok)
+            continue;
+        try {
+            for (Candidate candidate : all_candidates()) {
+                CandidateResult result;
+                result.factors = measured_factors(candidate, network, record->outcome.waves, record->run.victim,
+                                                  record->run.rise, vdd);
+                result.loop = victim_loop(network, record->run.victim, result.factors);
+                record->candidates.push_back(result);
+            }
+        } catch (const std::exception& error) {
+            record->ok = false;
+            record->error = std::string("switch factor: ") + error.what();
+            record->candidates.clear();
+        }
+        record->outcome.waves = {};
+    }
+
+    // Phase 3: every candidate's decoupled chain played back, one copy each
+    std::string playback_deck = render_playback_deck(setup, static_cast<int>(all_candidates().size()), segments);
+    cost.add(deal<CaseRecord*>(geometry.name + " playback", playback_deck, workers, delay_cases, pool,
+                               [&](CaseRecord*& record, spice::JobContext& job) {
+                                   if (!record->ok)
+                                       return;
+                                   try {
+                                       std::vector<std::vector<double>> loops;
+                                       for (const auto& result : record->candidates)
+                                           loops.push_back(result.loop.value);
+                                       PlaybackResult playback = run_playback(
+                                           setup, segments, network.net(bit_net(record->run.victim)).resistance,
+                                           loops, record->run.rise, job);
+                                       for (size_t c = 0; c < loops.size(); ++c) {
+                                           auto& result = record->candidates[c];
+                                           result.playback_out = playback.delay_out[c];
+                                           result.playback_far = playback.delay_far[c];
+                                           result.ratio = std::max(
+                                               error_ratio(result.playback_out, record->outcome.delay_out),
+                                               error_ratio(result.playback_far, record->outcome.delay_far));
+                                       }
+                                       record->played = true;
+                                   } catch (const std::exception& error) {
+                                       record->playback_error = error.what();
+                                   }
+                               }));
 
     // SPEF, one file a net, read back by OpenSTA with the written cells
     std::vector<std::string> spef_files;
@@ -448,6 +647,74 @@ int run_bus(const BusSettings& settings)
     }
     check_spef_with_opensta((folder / "sta").string(), liberty_files, spef_files, geometry.bits, settings.driver,
                             settings.load);
+
+    // Study: the patterns the SPEF files stand for, by coupled delay
+    const auto& candidates = all_candidates();
+    size_t candidate_count = candidates.size();
+    struct Pick {
+        int         victim = 0;
+        bool        rise   = true;
+        const CaseRecord* fastest = nullptr;
+        const CaseRecord* slowest = nullptr;
+        std::string note;
+    };
+    std::vector<Pick> picks;
+    for (int victim = 1; victim + 1 < geometry.bits; ++victim)
+        for (bool rise : {true, false}) {
+            Pick pick;
+            pick.victim = victim;
+            pick.rise = rise;
+            std::vector<PatternDelay> delays;
+            std::vector<const CaseRecord*> records;
+            for (const CaseRecord* record : delay_cases) {
+                if (record->run.victim != victim || record->run.rise != rise)
+                    continue;
+                if (!record->ok) {
+                    pick.note = fmt::format("{} failed, so no pattern is chosen", pattern_name(record->run.pattern));
+                    break;
+                }
+                delays.push_back({record->run.pattern, record->outcome.delay_out});
+                records.push_back(record);
+            }
+            if (pick.note.empty()) {
+                pick.fastest = records[fastest_pattern(delays)];
+                pick.slowest = records[slowest_pattern(delays)];
+            }
+            picks.push_back(pick);
+        }
+
+    // Worst error ratio of each candidate over the SPEF patterns and over all
+    std::vector<double> worst_spef(candidate_count, 0), worst_all(candidate_count, 0);
+    bool study_complete = true;
+    for (const auto& pick : picks) {
+        if (!pick.fastest) {
+            study_complete = false;
+            continue;
+        }
+        for (const CaseRecord* record : {pick.fastest, pick.slowest}) {
+            if (!record->played) {
+                study_complete = false;
+                continue;
+            }
+            for (size_t c = 0; c < candidate_count; ++c)
+                worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
+        }
+    }
+    for (const CaseRecord* record : delay_cases) {
+        if (!record->played) {
+            study_complete = false;
+            continue;
+        }
+        for (size_t c = 0; c < candidate_count; ++c)
+            worst_all[c] = std::max(worst_all[c], record->candidates[c].ratio);
+    }
+    size_t rule_pick = 0;
+    for (size_t c = 1; c < candidate_count; ++c)
+        if (worst_spef[c] < worst_spef[rule_pick]
+            || (worst_spef[c] == worst_spef[rule_pick] && worst_all[c] < worst_all[rule_pick]))
+            rule_pick = c;
+    size_t frozen = static_cast<size_t>(std::find(candidates.begin(), candidates.end(), frozen_definition)
+                                        - candidates.begin());
 
     // Report
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -488,34 +755,209 @@ int run_bus(const BusSettings& settings)
     }
     out << fmt::format("chosen N = {} (first N whose delay moves by less than 0.2% at the next doubling)\n\n",
                        segments);
-    out << fmt::format("4. Cases (driver inputs {} ps at 20% to 80%; delay to the load output and to the load input; "
-                       "far-end slew of each switching net)\n",
-                       input_slew / 1e-12);
-    out << "victim edge pattern        out ps     far ps     far-end slews ps\n";
+
+    // Sources and skew
+    out << fmt::format("4. Thevenin sources and skew check\n"
+                       "fast source {} ohm; slow source by an Elmore estimate of its own net (coupling once, {} fF "
+                       "load) for {} times the victim's quiet far-end slew; every ramp {} ps from 0% to 100%, its 50% "
+                       "point at the victim driver's output crossing in the quiet run. Each source drove its net with "
+                       "every other bit held at the source's starting rail; limits: fast at most {}, slow at least {} "
+                       "times the victim's quiet slew.\n",
+                       fast_source_ohm, load_guess / 1e-15, slow_slew_factor, source_ramp / 1e-12, fast_skew_limit,
+                       slow_skew_limit);
+    out << "victim quiet far-end slews ps:";
+    for (const auto& [key, figures] : quiet)
+        out << fmt::format(" b{} {}: {:.2f}", key.first, key.second ? "rise" : "fall", figures.slew / 1e-12);
+    out << "\nsource bit edge  ohm       slew ps   victim  ratio   limit   met\n";
+    int skew_misses = 0;
+    for (const auto& entry : skew) {
+        std::vector<std::pair<int, bool>> victims;
+        if (entry.kind == Source::slow)
+            victims.push_back({entry.victim, entry.victim_rise});
+        else
+            for (int victim : {entry.bit - 1, entry.bit + 1})
+                if (victim >= 1 && victim + 1 < geometry.bits)
+                    for (bool rise : {true, false})
+                        victims.push_back({victim, rise});
+        if (!entry.ok) {
+            ++skew_misses;
+            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} FAILED: {}\n", source_name(entry.kind), entry.bit,
+                               entry.source_rise ? "rise" : "fall", entry.ohm, entry.error);
+            continue;
+        }
+        for (const auto& [victim, rise] : victims) {
+            auto found = quiet.find({victim, rise});
+            if (found == quiet.end())
+                continue;
+            double ratio = entry.slew / found->second.slew;
+            bool met = skew_met(entry.kind, ratio);
+            skew_misses += met ? 0 : 1;
+            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} b{} {} {:<7.3f} {:<7} {}\n", source_name(entry.kind),
+                               entry.bit, entry.source_rise ? "rise" : "fall", entry.ohm, entry.slew / 1e-12, victim,
+                               rise ? "rise" : "fall", ratio,
+                               entry.kind == Source::fast ? fmt::format("<= {}", fast_skew_limit)
+                                                          : fmt::format(">= {}", slow_skew_limit),
+                               met ? "yes" : "NO");
+        }
+    }
+    out << "\n";
+
+    // Cases
+    auto frozen_summary = [&](const CaseRecord& record, const std::string& net) {
+        const auto& factors = record.candidates[frozen].factors;
+        for (const auto& entry : factors)
+            if (entry.net == net)
+                return summarise_switch(entry.s, elmore_weights(network.net(bit_net(record.run.victim)).resistance,
+                                                                entry.coupling));
+        throw std::runtime_error(fmt::format("no switch factor for {}", net));
+    };
+    out << fmt::format("5. Coupled cases (driver inputs {} ps at 20% to 80%; delays from the driver input's 50% point "
+                       "to the load output and to the load input; far-end 20% to 80% slews of every switching net; "
+                       "S of each neighbour by the frozen definition, {}, as its Elmore-weighted mean over the nodes "
+                       "and its range; glitch cases give the held victim's largest far-end excursion)\n",
+                       input_slew / 1e-12, candidate_name(frozen_definition));
+    out << "victim edge pattern                  bool S  left S mean [range]      right S mean [range]     "
+           "out ps    far ps    far-end slews ps\n";
     int failed = 0;
-    for (const auto& result : results) {
-        const Case& run = result.run;
-        if (!result.ok) {
+    double s_low = 1e9, s_high = -1e9, mean_low = 1e9, mean_high = -1e9;
+    std::vector<const CaseRecord*> listed;
+    for (const CaseRecord* record : delay_cases)
+        listed.push_back(record);
+    for (const auto& record : cases)
+        if (is_glitch(record.run.pattern))
+            listed.push_back(&record);
+    for (const CaseRecord* record : listed) {
+        const BusCase& run = record->run;
+        std::string head = fmt::format("b{}     {:<4} {:<24}", run.victim, edge_name(run), pattern_name(run.pattern));
+        if (!record->ok) {
             ++failed;
-            out << fmt::format("b{}     {:<4} {:<14} FAILED: {}\n", run.victim, run.rise ? "rise" : "fall",
-                               pattern_name(run.pattern), result.error);
+            out << head << " FAILED: " << record->error << "\n";
             continue;
         }
         std::string slews;
-        for (const auto& [bit, slew] : result.slews)
+        for (const auto& [bit, slew] : record->outcome.slews)
             slews += fmt::format(" b{}:{:.2f}", bit, slew / 1e-12);
-        out << fmt::format("b{}     {:<4} {:<14} {:<10.2f} {:<10.2f}{}\n", run.victim, run.rise ? "rise" : "fall",
-                           pattern_name(run.pattern), result.delay_out / 1e-12, result.delay_far / 1e-12, slews);
+        if (is_glitch(run.pattern)) {
+            out << head << fmt::format(" -       peak {:+.1f} mV at the load input, held {}{}\n",
+                                       record->outcome.peak / 1e-3, run.rise ? "low" : "high",
+                                       slews.empty() ? "" : "; neighbour slews ps" + slews);
+            continue;
+        }
+        std::string sides;
+        for (int bit : {run.victim - 1, run.victim + 1}) {
+            SwitchSummary summary = frozen_summary(*record, bit_net(bit));
+            sides += fmt::format(" {:+.3f} [{:+.3f}, {:+.3f}]  ", summary.mean, summary.low, summary.high);
+            s_low = std::min(s_low, summary.low);
+            s_high = std::max(s_high, summary.high);
+            mean_low = std::min(mean_low, summary.mean);
+            mean_high = std::max(mean_high, summary.mean);
+        }
+        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f}{}\n", boolean_switch_factor(run.pattern), sides,
+                                   record->outcome.delay_out / 1e-12, record->outcome.delay_far / 1e-12, slews);
     }
-    out << fmt::format("\n5. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
+    out << fmt::format("\n6. Measured switch factor range\nBy the frozen definition ({}), over every delay pattern, "
+                       "victim, edge and segment node: S from {:+.3f} to {:+.3f}, and its Elmore-weighted means from "
+                       "{:+.3f} to {:+.3f}. The factor 1 - S that multiplies c_c runs from {:+.3f} to {:+.3f}, "
+                       "beside the bound of -1 to 3 for that factor that the paper (Switch-Factor Based Loop RLC "
+                       "Modeling for Efficient Timing Analysis, Section 1) gives.\n\n",
+                       candidate_name(frozen_definition), s_low, s_high, mean_low, mean_high, 1 - s_high, 1 - s_low);
+
+    // Study tables
+    out << "7. Switch-factor study: decoupled playback against the coupled run\n"
+           "Each candidate's grounded chain (c_loop = c_g + sum of (1 - S) c_c at each node, from the coupled "
+           "run's waveforms) was played back in ngspice with the transistor driver and load. Error ratio: the larger "
+           "of the load-output and load-input delay errors, each over max(5% of the coupled delay, 2 ps).\n";
+    out << "patterns the SPEF files stand for (smallest and largest coupled delay to the load output):\n";
+    for (const auto& pick : picks) {
+        if (!pick.fastest) {
+            out << fmt::format("  b{} {}: {}\n", pick.victim, pick.rise ? "rise" : "fall", pick.note);
+            continue;
+        }
+        out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps)\n", pick.victim,
+                           pick.rise ? "rise" : "fall", pattern_name(pick.fastest->run.pattern),
+                           pick.fastest->outcome.delay_out / 1e-12, pattern_name(pick.slowest->run.pattern),
+                           pick.slowest->outcome.delay_out / 1e-12);
+    }
+    out << "candidate   worst ratio, SPEF patterns   worst ratio, all patterns\n";
+    for (size_t c = 0; c < candidate_count; ++c)
+        out << fmt::format("{:<11} {:<28.3f} {:.3f}\n", candidate_name(candidates[c]), worst_spef[c], worst_all[c]);
+    out << fmt::format("the rule (least worst ratio over the SPEF patterns, ties to the least over all) picks {} on "
+                       "this run; the frozen definition is {}{}\n",
+                       candidate_name(candidates[rule_pick]), candidate_name(frozen_definition),
+                       study_complete ? "" : "; the study is INCOMPLETE, a case failed or was not played back");
+
+    std::ofstream table(folder / "study.tsv");
+    table << "pattern\tcandidate\tcases\tworst_out_pct\tmedian_out_pct\tworst_far_pct\tmedian_far_pct\tworst_ratio\n";
+    out << "\nper pattern and candidate, errors in % of the coupled delay (worst keeps its sign), over victims and "
+           "edges:\npattern                  candidate   cases  worst out  median out  worst far  median far  worst "
+           "ratio\n";
+    for (Pattern pattern : delay_patterns())
+        for (size_t c = 0; c < candidate_count; ++c) {
+            std::vector<double> out_errors, far_errors;
+            double worst_ratio = 0;
+            for (const CaseRecord* record : delay_cases) {
+                if (record->run.pattern != pattern || !record->played)
+                    continue;
+                const auto& result = record->candidates[c];
+                out_errors.push_back(100 * (result.playback_out / record->outcome.delay_out - 1));
+                far_errors.push_back(100 * (result.playback_far / record->outcome.delay_far - 1));
+                worst_ratio = std::max(worst_ratio, result.ratio);
+            }
+            std::string row = fmt::format("{:<24} {:<11} {:<6} {:<+10.2f} {:<+11.2f} {:<+10.2f} {:<+11.2f} {:.3f}",
+                                          pattern_name(pattern), candidate_name(candidates[c]), out_errors.size(),
+                                          worst_signed(out_errors), median(out_errors), worst_signed(far_errors),
+                                          median(far_errors), worst_ratio);
+            out << row << "\n";
+            table << fmt::format("{}\t{}\t{}\t{:.3f}\t{:.3f}\t{:.3f}\t{:.3f}\t{:.4f}\n", pattern_name(pattern),
+                                 candidate_name(candidates[c]), out_errors.size(), worst_signed(out_errors),
+                                 median(out_errors), worst_signed(far_errors), median(far_errors), worst_ratio);
+        }
+
+    out << "\n8. Playback per case (coupled delays to the load output and input, ps, then each candidate's errors in % "
+           "at the output / input)\n";
+    out << "victim edge pattern                  out ps    far ps   ";
+    for (Candidate candidate : candidates)
+        out << fmt::format(" {:<15}", candidate_name(candidate));
+    out << " clamped\n";
+    for (const CaseRecord* record : delay_cases) {
+        std::string head = fmt::format("b{}     {:<4} {:<24}", record->run.victim, edge_name(record->run),
+                                       pattern_name(record->run.pattern));
+        if (!record->played) {
+            out << head << " not played: " << (record->ok ? record->playback_error : record->error) << "\n";
+            continue;
+        }
+        out << head << fmt::format(" {:<9.2f} {:<9.2f}", record->outcome.delay_out / 1e-12,
+                                   record->outcome.delay_far / 1e-12);
+        std::string clamped;
+        for (size_t c = 0; c < candidate_count; ++c) {
+            const auto& result = record->candidates[c];
+            out << fmt::format(" {:<15}", fmt::format("{:+.2f}/{:+.2f}",
+                                                      100 * (result.playback_out / record->outcome.delay_out - 1),
+                                                      100 * (result.playback_far / record->outcome.delay_far - 1)));
+            if (result.loop.clamped) {
+                double least = *std::min_element(result.loop.unclamped.begin(), result.loop.unclamped.end());
+                clamped += fmt::format(" {} (least {:.2f} fF)", candidate_name(candidates[c]), least / 1e-15);
+            }
+        }
+        out << (clamped.empty() ? " -" : clamped) << "\n";
+    }
+
+    out << fmt::format("\n9. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
                        "of {} and {} with no warning, every bus net annotated\n",
                        geometry.bits - 1, settings.driver, settings.load);
-    out << fmt::format("\n6. Cost\ncase runs {} on {} workers, {} model loads, {:.2f} s a run with its share of the "
-                       "loads; {} convergence runs; {:.1f} s for the whole command\n",
-                       runs, workers, loads, runs ? run_seconds / runs : 0.0, convergence.size(), seconds);
-    std::printf("wrote %s (%d cases, %d failed, N = %d)\n", (folder / "report.txt").c_str(),
-                static_cast<int>(results.size()), failed, segments);
-    return failed ? 2 : 0;
+    out << fmt::format("\n10. Cost\n{} runs on {} workers (coupled cases, skew check and playback, after {} "
+                       "segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; steps of "
+                       "at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
+                       cost.runs, workers, convergence.size(), cost.loads, cost.runs ? cost.seconds / cost.runs : 0.0,
+                       setup.steps_per_stop, seconds);
+    int played = 0;
+    for (const CaseRecord* record : delay_cases)
+        played += record->played ? 1 : 0;
+    std::printf("wrote %s (%d coupled cases, %d failed, %d played back, %d skew misses, N = %d; rule picks %s, "
+                "frozen %s)\n",
+                (folder / "report.txt").c_str(), static_cast<int>(quiet_cases.size() + cases.size()), failed, played,
+                skew_misses, segments, candidate_name(candidates[rule_pick]), candidate_name(frozen_definition));
+    return failed || !study_complete || skew_misses ? 2 : 0;
 }
 
 }  // namespace bm::bus

@@ -27,6 +27,17 @@ JobContext::JobContext(int worker, const std::string& run_dir, const std::string
     includes_hash_ = included_files_hash(deck_text, run_dir);
 }
 
+// A new circuit is loaded only when the netlist changes or the session is full
+void JobContext::open_session()
+{
+    if (!session_ || session_->deck_text() != deck_
+        || session_->points_run() >= settings_.points_per_session) {
+        session_.reset();
+        session_ = std::make_unique<Session>(run_dir_, deck_, settings_.spiceinit);
+        ++loads_;
+    }
+}
+
 Measures JobContext::measure(const PointRequest& point)
 {
     std::vector<std::string> expected = measure_names(point);
@@ -46,13 +57,7 @@ Measures JobContext::measure(const PointRequest& point)
         fs::remove(cache_.path(key), ignored);
     }
 
-    // A new circuit is loaded only when the netlist changes or the session is full
-    if (!session_ || session_->deck_text() != deck_
-        || session_->points_run() >= settings_.points_per_session) {
-        session_.reset();
-        session_ = std::make_unique<Session>(run_dir_, deck_, settings_.spiceinit);
-        ++loads_;
-    }
+    open_session();
 
     std::string log;
     try {
@@ -66,6 +71,36 @@ Measures JobContext::measure(const PointRequest& point)
     Measures measures = parse_measures(log, expected);
     cache_.store(key, measures);
     return measures;
+}
+
+JobContext::Traced JobContext::trace(const PointRequest& point)
+{
+    if (point.waveforms.empty())
+        throw MeasureError("a traced point names no waveform");
+    open_session();
+
+    // A file left by the previous point must not pass for this one's
+    fs::path file = fs::path(run_dir_) / point.waveform_file;
+    std::error_code ignored;
+    fs::remove(file, ignored);
+
+    std::string log;
+    try {
+        log = session_->run(point);
+    } catch (const std::exception& error) {
+        session_.reset();
+        throw MeasureError(error.what());
+    }
+    ++simulated_;
+
+    Traced traced;
+    traced.measures = parse_measures(log, measure_names(point));
+    try {
+        traced.waves = read_wrdata(file.string(), point.waveforms, point.tstop);
+    } catch (const std::exception& error) {
+        throw MeasureError(error.what(), traced.measures);
+    }
+    return traced;
 }
 
 std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolSettings& settings)

@@ -11,6 +11,7 @@
 #include "spice/cache.h"
 #include "spice/measure.h"
 #include "spice/session.h"
+#include "spice/waveform.h"
 
 namespace bm::spice {
 
@@ -34,12 +35,22 @@ public:
     // Every measure the point names, or MeasureError; the log is kept in the run folder
     Measures measure(const PointRequest& point);
 
+    // The measures and the named node waveforms of a point, always simulated
+    // because the cache holds no waveforms; a missing or garbled file throws
+    struct Traced {
+        Measures  measures;
+        Waveforms waves;
+    };
+    Traced trace(const PointRequest& point);
+
     int worker() const { return worker_; }
     int points_simulated() const { return simulated_; }
     int points_cached() const { return cached_; }
     int model_loads() const { return loads_; }
 
 private:
+    void open_session();
+
     int                       worker_;
     std::string               run_dir_;
     std::string               deck_;

@@ -36,6 +36,15 @@ std::string point_text(const PointRequest& point)
                         spice_number(point.tmax));
     for (const auto& measure : point.measures)
         text += fmt::format("echo @@meas {}\nmeas tran {} {}\n", measure.name, measure.name, measure.spec);
+
+    // One time column for every node, ten digits after the point
+    if (!point.waveforms.empty()) {
+        text += "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n";
+        text += "wrdata " + point.waveform_file;
+        for (const auto& node : point.waveforms)
+            text += fmt::format(" v({})", node);
+        text += "\n";
+    }
     return text;
 }
 

@@ -29,6 +29,11 @@ struct PointRequest {
     double tstop = 0;        // s
     double tmax  = 0;        // s, maximum step
     bool   gear  = false;    // Gear integration in place of trapezoidal
+
+    // Node voltages written after the measures to waveform_file in the run
+    // folder, when any are named
+    std::vector<std::string> waveforms;
+    std::string              waveform_file = "wave.txt";
 };
 
 // The commands that run a point on the loaded deck, also its cache key

@@ -1,0 +1,107 @@
+// ============================================================================
+// bench.h   coupled bus deck, bit drives and runs
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "bus/chain.h"
+#include "bus/patterns.h"
+#include "spice/pool.h"
+#include "spice/waveform.h"
+
+namespace bm::bus {
+
+// ----------------------------------------------------------------------------
+// Bench constants
+// ----------------------------------------------------------------------------
+
+constexpr double input_slew      = 100e-12;   // s, 20% to 80% at every driver input
+constexpr double ramp_start      = 20e-12;    // s
+constexpr double fast_source_ohm = 50;
+constexpr double source_ramp     = 10e-12;    // s, 0% to 100% of every Thevenin ramp
+constexpr double open_ohm        = 1e9;       // join or source resistance of a path that is off
+constexpr double output_load     = 2e-15;     // F, on each load cell's output
+constexpr double load_guess      = 2e-15;     // F, load cell input in Elmore estimates
+constexpr double stop_factor     = 20;
+constexpr double settle_limit    = 0.01;      // of VDD, far end against its rail at the stop
+
+// 0% to 100% time of a driver input ramp, and its 50% point
+double input_ramp();
+double input_mid();
+
+// What one length's circuit is built from
+struct BenchSetup {
+    std::string name;
+    std::string layer;
+    double      length_um = 0;
+    int         bits      = 5;
+    std::string driver;          // non-inverting cell, pins A and X
+    std::string load;            // cell whose pin A takes the far end, its output Y
+    std::string model_library;
+    std::string process;
+    std::string cell_netlist;
+    double      temp = 0;
+    double      vdd  = 0;
+    double      driver_ohm = 0;  // driver resistance for Elmore stop times
+    double      steps_per_stop = 1000;
+};
+
+std::string bit_net(int bit);
+std::string far_node(int bit, int segments);
+
+// One bit's drive in a run. A held or switching driver cell joins the wire
+// through 1 mohm with the source open; a Thevenin source joins through its
+// resistance with the cell open.
+struct BitDrive {
+    Source source     = Source::held;
+    int    direction  = 0;     // +1 rises, -1 falls, 0 held at start_level
+    double start_level = 0;    // V
+    double source_ohm = 0;     // Thevenin resistance
+    double source_mid = 0;     // s, 50% point of the Thevenin ramp
+};
+
+// Instance line of a driver (A to X) or load cell (A to Y, other inputs high)
+std::string cell_instance(const std::string& instance, const std::string& cell, const std::string& netlist,
+                          const std::string& input, const std::string& output, bool driver);
+
+// The coupled deck of a length: every bit with its driver cell, Thevenin
+// source, joins, wire and load cell
+std::string render_coupled_deck(const BenchSetup& setup, const ChainNetwork& network);
+
+// Alters that apply a set of drives; every bit is set on every run, so no
+// run inherits a value from the one before it
+std::vector<spice::Alter> drive_alters(const std::vector<BitDrive>& drives, double vdd);
+
+// Elmore stop time of a run: the slowest switching net, each with its own
+// drive resistance, coupling counted twice
+double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std::vector<BitDrive>& drives);
+
+// What a coupled run measures
+struct RunPlan {
+    std::vector<BitDrive>    drives;
+    int                      victim = -1;   // bit whose delays or glitch are read, -1 none
+    std::vector<std::string> traced;        // nodes whose waveforms are kept
+};
+
+struct RunOutcome {
+    double t_x       = 0;   // s, victim driver output crossing VDD/2
+    double t_far     = 0;   // s, victim far end crossing VDD/2, last crossing
+    double t_out     = 0;   // s, victim load output crossing VDD/2, last crossing
+    double delay_far = 0;   // s, from the driver input's 50% point
+    double delay_out = 0;
+    double peak      = 0;   // V, held victim's largest far-end excursion from its rail, signed
+    double stop      = 0;   // s
+    std::map<int, double> slews;   // s, far-end 20% to 80% of every switching bit
+    spice::Waveforms      waves;
+};
+
+// Runs a plan on the worker's open session. Throws when a measure is
+// missing, a switching far end or a held victim does not settle at its rail,
+// or a traced waveform is garbled.
+RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const RunPlan& plan,
+                    spice::JobContext& job);
+
+}  // namespace bm::bus
