@@ -249,4 +249,43 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
     return outcome;
 }
 
+// ----------------------------------------------------------------------------
+// Skew rule
+// ----------------------------------------------------------------------------
+
+double case_skew_ratio(const std::vector<SkewRun>& skew, Source kind, int bit, bool source_rise, int victim,
+                       bool victim_rise, double victim_slew)
+{
+    for (const auto& entry : skew) {
+        if (entry.kind != kind || entry.bit != bit || entry.source_rise != source_rise)
+            continue;
+        if (kind == Source::slow && (entry.victim != victim || entry.victim_rise != victim_rise))
+            continue;
+        if (!entry.ok)
+            throw std::runtime_error(fmt::format("the skew check of the {} source on b{} failed: {}",
+                                                 source_name(kind), bit, entry.error));
+        return entry.slew / victim_slew;
+    }
+    throw std::runtime_error(fmt::format("the {} source on b{} has no skew check", source_name(kind), bit));
+}
+
+void check_case_skew(int victim, bool victim_rise, const std::vector<BitDrive>& drives,
+                     const std::vector<SkewRun>& skew, double victim_slew)
+{
+    for (int side : {-1, 1}) {
+        int bit = victim + side;
+        if (bit < 0 || bit >= static_cast<int>(drives.size()))
+            continue;
+        const BitDrive& drive = drives[bit];
+        if (drive.source != Source::fast && drive.source != Source::slow)
+            continue;
+        double ratio = case_skew_ratio(skew, drive.source, bit, drive.direction > 0, victim, victim_rise,
+                                       victim_slew);
+        if (!skew_met(drive.source, ratio))
+            throw std::runtime_error(fmt::format("the {} source on b{} reaches {:.3f} of the victim's quiet slew, "
+                                                 "outside its limit",
+                                                 source_name(drive.source), bit, ratio));
+    }
+}
+
 }  // namespace bm::bus

@@ -104,4 +104,33 @@ struct RunOutcome {
 RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const RunPlan& plan,
                     spice::JobContext& job);
 
+// One run of the skew check: a Thevenin source on its own net, every other
+// bit held at the source's starting rail
+struct SkewRun {
+    SkewRun(Source of, int on, bool source_edge, int for_victim, bool victim_edge, double resistance)
+        : kind(of), bit(on), source_rise(source_edge), victim(for_victim), victim_rise(victim_edge), ohm(resistance)
+    {
+    }
+
+    Source      kind        = Source::fast;
+    int         bit         = 0;
+    bool        source_rise = true;
+    int         victim      = -1;     // slow source: the victim whose slew sets it
+    bool        victim_rise = true;
+    double      ohm         = 0;
+    double      slew        = 0;
+    bool        ok          = false;
+    std::string error;
+};
+
+// Ratio of a source on bit, making the given edge, against the victim's quiet
+// slew, from the skew check runs; a missing or failed check throws
+double case_skew_ratio(const std::vector<SkewRun>& skew, Source kind, int bit, bool source_rise, int victim,
+                       bool victim_rise, double victim_slew);
+
+// The skew rule on a case's Thevenin neighbours: a source that misses its
+// limit throws, so the case fails
+void check_case_skew(int victim, bool victim_rise, const std::vector<BitDrive>& drives,
+                     const std::vector<SkewRun>& skew, double victim_slew);
+
 }  // namespace bm::bus

@@ -97,25 +97,6 @@ struct QuietFigures {
     double slew = 0;
 };
 
-// One run of the skew check: a Thevenin source on its own net, every other
-// bit held at the source's starting rail
-struct SkewRun {
-    SkewRun(Source of, int on, bool source_edge, int for_victim, bool victim_edge, double resistance)
-        : kind(of), bit(on), source_rise(source_edge), victim(for_victim), victim_rise(victim_edge), ohm(resistance)
-    {
-    }
-
-    Source      kind        = Source::fast;
-    int         bit         = 0;
-    bool        source_rise = true;
-    int         victim      = -1;     // slow source: the victim whose slew sets it
-    bool        victim_rise = true;
-    double      ohm         = 0;
-    double      slew        = 0;
-    bool        ok          = false;
-    std::string error;
-};
-
 struct BusContext {
     characterise::CharContext char_context;
     BusGeometry               geometry;
@@ -188,41 +169,6 @@ std::vector<BitDrive> case_drives(const BenchSetup& setup, const BusCase& run, c
         }
     }
     return drives;
-}
-
-// Ratio of a case's source against the victim's quiet slew, from the skew check
-double case_skew_ratio(const std::vector<SkewRun>& skew, Source kind, int bit, bool source_rise, int victim,
-                       bool victim_rise, double victim_slew)
-{
-    for (const auto& entry : skew) {
-        if (entry.kind != kind || entry.bit != bit || entry.source_rise != source_rise)
-            continue;
-        if (kind == Source::slow && (entry.victim != victim || entry.victim_rise != victim_rise))
-            continue;
-        if (!entry.ok)
-            throw std::runtime_error(fmt::format("the skew check of the {} source on b{} failed: {}",
-                                                 source_name(kind), bit, entry.error));
-        return entry.slew / victim_slew;
-    }
-    throw std::runtime_error(fmt::format("the {} source on b{} has no skew check", source_name(kind), bit));
-}
-
-// The skew rule on a case's sources: a miss fails the case
-void check_case_skew(const BusCase& run, const std::vector<BitDrive>& drives, const std::vector<SkewRun>& skew,
-                     const QuietFigures& quiet)
-{
-    for (int side : {-1, 1}) {
-        int bit = run.victim + side;
-        const BitDrive& drive = drives[bit];
-        if (drive.source != Source::fast && drive.source != Source::slow)
-            continue;
-        double ratio = case_skew_ratio(skew, drive.source, bit, drive.direction > 0, run.victim, run.rise,
-                                       quiet.slew);
-        if (!skew_met(drive.source, ratio))
-            throw std::runtime_error(fmt::format("the {} source on b{} reaches {:.3f} of the victim's quiet slew, "
-                                                 "outside its limit",
-                                                 source_name(drive.source), bit, ratio));
-    }
 }
 
 // Jobs that share a list of tasks, each worker holding its deck loaded once
@@ -567,7 +513,8 @@ int run_bus(const BusSettings& settings)
             continue;
         try {
             const QuietFigures& figures = quiet.at({record.run.victim, record.run.rise});
-            check_case_skew(record.run, case_drives(setup, record.run, &figures, slow_ohm), skew, figures);
+            check_case_skew(record.run.victim, record.run.rise, case_drives(setup, record.run, &figures, slow_ohm), skew,
+                            figures.slew);
         } catch (const std::exception& error) {
             record.ok = false;
             record.error = error.what();
