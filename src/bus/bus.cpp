@@ -715,7 +715,18 @@ int run_bus(const BusSettings& settings)
     out << "victim quiet far-end slews ps:";
     for (const auto& [key, figures] : quiet)
         out << fmt::format(" b{} {}: {:.2f}", key.first, key.second ? "rise" : "fall", figures.slew / 1e-12);
-    out << "\nsource bit edge  ohm       slew ps   victim  ratio   limit   met\n";
+    out << "\nElmore column: ln 4 x (R_source (c_wire + c_load) + R_wire (c_wire / 2 + c_load)), coupling counted once, "
+           "the hand estimate beside each source's measured slew\n";
+    out << "source bit edge  ohm       slew ps   Elmore ps victim  ratio   limit   met\n";
+    auto elmore_slew = [&](int bit, double ohm) {
+        std::string net = bit_net(bit);
+        double wire = network.total_ground(net);
+        for (const auto& other : network.nets)
+            if (other.name != net)
+                wire += network.total_coupling(net, other.name);
+        double wire_ohm = network.total_resistance(net);
+        return std::log(4.0) * (ohm * (wire + load_guess) + wire_ohm * (wire / 2 + load_guess));
+    };
     int skew_misses = 0;
     for (const auto& entry : skew) {
         std::vector<std::pair<int, bool>> victims;
@@ -739,8 +750,9 @@ int run_bus(const BusSettings& settings)
             double ratio = entry.slew / found->second.slew;
             bool met = skew_met(entry.kind, ratio);
             skew_misses += met ? 0 : 1;
-            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} b{} {} {:<7.3f} {:<7} {}\n", source_name(entry.kind),
-                               entry.bit, entry.source_rise ? "rise" : "fall", entry.ohm, entry.slew / 1e-12, victim,
+            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} {:<9.2f} b{} {} {:<7.3f} {:<7} {}\n",
+                               source_name(entry.kind), entry.bit, entry.source_rise ? "rise" : "fall", entry.ohm,
+                               entry.slew / 1e-12, elmore_slew(entry.bit, entry.ohm) / 1e-12, victim,
                                rise ? "rise" : "fall", ratio,
                                entry.kind == Source::fast ? fmt::format("<= {}", fast_skew_limit)
                                                           : fmt::format(">= {}", slow_skew_limit),

@@ -7,7 +7,13 @@
 #include <cstdlib>
 #include <string>
 
+#include "bus/bench.h"
 #include "bus/bus.h"
+#include "bus/chain.h"
+#include "bus/study.h"
+#include "char/characterise.h"
+#include "hand_deck.h"
+#include "kit/kit_library.h"
 #include "scratch.h"
 #include "thrown.h"
 
@@ -72,4 +78,130 @@ TEST(BusHandSum, SidewallCouplingFromTheTechFile)
     EXPECT_THROW(sidewall_coupling("tests/cases/absent.tech", "met2", 0.14, 1000), std::runtime_error);
     EXPECT_THROW(sidewall_coupling(tech, "li1", 0.17, 1000), std::runtime_error);
     EXPECT_THROW(sidewall_coupling(tech, "met9", 0.14, 1000), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Second simulation of the bench
+// ----------------------------------------------------------------------------
+
+// A skewed delay case (b0 a fast source against the victim, b2 a 3 kohm
+// source with it) and a glitch_fast case on three nets of two segments, run
+// by the bench and by tests/cases/spice/bus_skewed.sp; the bench also hangs
+// an open driver and source on every bit through 1 Gohm
+TEST(BusBench, SkewedAndGlitchCasesAgainstAHandBuiltDeck)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(pdk_root);
+    bm::kit::Kit kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
+    BenchSetup setup;
+    setup.name = "hand";
+    setup.layer = "met2";
+    setup.bits = 3;
+    setup.driver = "sky130_fd_sc_hd__buf_8";
+    setup.load = "sky130_fd_sc_hd__nand3_1";
+    setup.model_library = kit.model_library;
+    setup.cell_netlist = kit.spice_netlist;
+    setup.process = "tt";
+    setup.temp = 85;
+    setup.vdd = 1.5;
+    setup.driver_ohm = 1e3;
+    Extraction extraction;
+    for (const char* name : {"b0", "b1", "b2"})
+        extraction.nets.push_back({name, 800, 40e-15});
+    extraction.couplings = {{"b0", "b1", 120e-15}, {"b1", "b2", 120e-15}};
+    ChainNetwork network = build_chains(extraction, 2);
+
+    std::vector<BitDrive> skewed(3), glitch(3);
+    skewed[0] = {Source::fast, -1, 1.5, 50, 300e-12};
+    skewed[1] = {Source::driver, 1, 0.0, 0, 0};
+    skewed[2] = {Source::slow, 1, 0.0, 3000, 300e-12};
+    glitch[0] = {Source::fast, 1, 0.0, 50, 300e-12};
+    glitch[2] = {Source::fast, 1, 0.0, 50, 300e-12};
+    RunOutcome delay, peak;
+    bm::spice::PoolSettings pool;
+    pool.workers = 1;
+    pool.quiet = true;
+    pool.cache_folder = "";
+    pool.run_root = fresh_folder("bus_hand").string();
+    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    bm::spice::Job job{"hand", render_coupled_deck(setup, network), [&](bm::spice::JobContext& context) {
+                           delay = run_plan(setup, network, RunPlan{skewed, 1, {}}, context);
+                           peak = run_plan(setup, network, RunPlan{glitch, 1, {}}, context);
+                       }};
+    auto outcome = bm::spice::run_jobs({job}, pool);
+    ASSERT_TRUE(outcome.front().ok) << outcome.front().error;
+
+    std::string skewed_log = run_hand_deck(kit, "tests/cases/spice/bus_skewed.sp",
+                                           {{"@VIN1@", "0 0 20p 0 186.6667p 1.5"},
+                                            {"@V0@", "0 1.5 295p 1.5 305p 0"},
+                                            {"@R0@", "50"},
+                                            {"@V2@", "0 0 295p 0 305p 1.5"},
+                                            {"@R2@", "3000"}});
+    std::string glitch_log = run_hand_deck(kit, "tests/cases/spice/bus_skewed.sp",
+                                           {{"@VIN1@", "0 0 1n 0"},
+                                            {"@V0@", "0 0 295p 0 305p 1.5"},
+                                            {"@R0@", "50"},
+                                            {"@V2@", "0 0 295p 0 305p 1.5"},
+                                            {"@R2@", "50"}});
+    double hand_out = log_value(skewed_log, "t_out");
+    double hand_far = log_value(skewed_log, "t_far");
+    double hand_peak = log_value(glitch_log, "v_max");
+    std::printf("bench: out %.2f ps, far %.2f ps, peak %.1f mV; hand-built: %.2f ps, %.2f ps, %.1f mV\n",
+                delay.t_out / 1e-12, delay.t_far / 1e-12, peak.peak / 1e-3, hand_out / 1e-12, hand_far / 1e-12,
+                hand_peak / 1e-3);
+    EXPECT_NEAR(delay.t_out / hand_out, 1, 0.005);
+    EXPECT_NEAR(delay.t_far / hand_far, 1, 0.005);
+    EXPECT_NEAR(peak.peak, hand_peak, 0.005);
+    EXPECT_GT(peak.peak, 0.1);
+}
+
+// Three copies with unequal loop capacitance, falling; copy 1 against
+// tests/cases/spice/bus_playback.sp, so a copy that takes another's values
+// or edge shows
+TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(pdk_root);
+    bm::kit::Kit kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
+    BenchSetup setup;
+    setup.name = "hand";
+    setup.driver = "sky130_fd_sc_hd__buf_8";
+    setup.load = "sky130_fd_sc_hd__nand3_1";
+    setup.model_library = kit.model_library;
+    setup.cell_netlist = kit.spice_netlist;
+    setup.process = "tt";
+    setup.temp = 85;
+    setup.vdd = 1.5;
+    setup.driver_ohm = 1e3;
+    std::vector<std::vector<double>> loops = {
+        {20e-15, 40e-15, 20e-15}, {60e-15, 150e-15, 90e-15}, {0, 10e-15, 5e-15}};
+
+    PlaybackResult playback;
+    bm::spice::PoolSettings pool;
+    pool.workers = 1;
+    pool.quiet = true;
+    pool.cache_folder = "";
+    pool.run_root = fresh_folder("bus_playback").string();
+    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    bm::spice::Job job{"hand", render_playback_deck(setup, 3, 2), [&](bm::spice::JobContext& context) {
+                           playback = run_playback(setup, 2, {400, 400}, loops, false, context);
+                       }};
+    auto outcome = bm::spice::run_jobs({job}, pool);
+    ASSERT_TRUE(outcome.front().ok) << outcome.front().error;
+
+    std::string log = run_hand_deck(kit, "tests/cases/spice/bus_playback.sp",
+                                    {{"@VIN@", "0 1.5 20p 1.5 186.6667p 0"},
+                                     {"@C0@", "60f"},
+                                     {"@C1@", "150f"},
+                                     {"@C2@", "90f"}});
+    double mid = input_mid();
+    double hand_out = log_value(log, "t_out") - mid;
+    double hand_far = log_value(log, "t_far") - mid;
+    std::printf("copy 1: out %.2f ps, far %.2f ps; hand-built: %.2f ps, %.2f ps; copies 0 and 2 out %.2f, %.2f ps\n",
+                playback.delay_out[1] / 1e-12, playback.delay_far[1] / 1e-12, hand_out / 1e-12, hand_far / 1e-12,
+                playback.delay_out[0] / 1e-12, playback.delay_out[2] / 1e-12);
+    EXPECT_NEAR(playback.delay_out[1] / hand_out, 1, 0.005);
+    EXPECT_NEAR(playback.delay_far[1] / hand_far, 1, 0.005);
+    EXPECT_LT(playback.delay_out[0], 0.9 * playback.delay_out[1]);
+    EXPECT_LT(playback.delay_out[2], playback.delay_out[0]);
 }
