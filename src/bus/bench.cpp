@@ -146,10 +146,13 @@ std::vector<spice::Alter> drive_alters(const std::vector<BitDrive>& drives, doub
     return alters;
 }
 
-double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std::vector<BitDrive>& drives)
+double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std::vector<BitDrive>& drives,
+                int victim)
 {
     double stop = 0;
     for (size_t bit = 0; bit < drives.size(); ++bit) {
+        if (victim >= 0 ? static_cast<int>(bit) != victim : drives[bit].direction == 0)
+            continue;
         std::string net = bit_net(static_cast<int>(bit));
         double coupling = 0;
         for (const auto& other : network.nets)
@@ -176,11 +179,12 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
     double vdd = setup.vdd;
     int segments = network.segments;
     RunOutcome outcome;
-    outcome.stop = run_stop(setup, network, plan.drives);
+    outcome.stop = run_stop(setup, network, plan.drives, plan.victim);
+    outcome.tmax = outcome.stop / setup.steps_per_stop * plan.step_scale;
 
     spice::PointRequest request;
     request.tstop = outcome.stop;
-    request.tmax = outcome.stop / setup.steps_per_stop;
+    request.tmax = outcome.tmax;
     request.alters = drive_alters(plan.drives, vdd);
     request.waveforms = plan.traced;
 
@@ -196,6 +200,7 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
         std::string far = far_node(plan.victim, segments);
         request.measures.push_back({"t_x", when(fmt::format("x{}", plan.victim), vdd / 2, "1")});
         request.measures.push_back({"t_far", when(far, vdd / 2, "last")});
+        request.measures.push_back({"t_far_first", when(far, vdd / 2, "1")});
         request.measures.push_back({"t_out", when(fmt::format("y{}", plan.victim), vdd / 2, "last")});
     } else if (plan.victim >= 0) {
         std::string far = far_node(plan.victim, segments);
@@ -234,6 +239,7 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
     if (victim_moves) {
         outcome.t_x = measures.at("t_x");
         outcome.t_far = measures.at("t_far");
+        outcome.t_far_first = measures.at("t_far_first");
         outcome.t_out = measures.at("t_out");
         outcome.delay_far = outcome.t_far - input_mid();
         outcome.delay_out = outcome.t_out - input_mid();

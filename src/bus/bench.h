@@ -46,7 +46,7 @@ struct BenchSetup {
     double      temp = 0;
     double      vdd  = 0;
     double      driver_ohm = 0;  // driver resistance for Elmore stop times
-    double      steps_per_stop = 1000;
+    double      steps_per_stop = 2000;
 };
 
 std::string bit_net(int bit);
@@ -75,25 +75,30 @@ std::string render_coupled_deck(const BenchSetup& setup, const ChainNetwork& net
 // run inherits a value from the one before it
 std::vector<spice::Alter> drive_alters(const std::vector<BitDrive>& drives, double vdd);
 
-// Elmore stop time of a run: the slowest switching net, each with its own
-// drive resistance, coupling counted twice
-double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std::vector<BitDrive>& drives);
+// Elmore stop time of a run, coupling counted twice: the victim's net with
+// the driver cell's resistance when there is a victim, else the slowest
+// switching net with its own drive resistance
+double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std::vector<BitDrive>& drives,
+                int victim);
 
 // What a coupled run measures
 struct RunPlan {
     std::vector<BitDrive>    drives;
     int                      victim = -1;   // bit whose delays or glitch are read, -1 none
     std::vector<std::string> traced;        // nodes whose waveforms are kept
+    double                   step_scale = 1;   // maximum step, times stop / steps_per_stop
 };
 
 struct RunOutcome {
     double t_x       = 0;   // s, victim driver output crossing VDD/2
     double t_far     = 0;   // s, victim far end crossing VDD/2, last crossing
+    double t_far_first = 0; // s, its first crossing
     double t_out     = 0;   // s, victim load output crossing VDD/2, last crossing
     double delay_far = 0;   // s, from the driver input's 50% point
     double delay_out = 0;
     double peak      = 0;   // V, held victim's largest far-end excursion from its rail, signed
     double stop      = 0;   // s
+    double tmax      = 0;   // s, maximum step
     std::map<int, double> slews;   // s, far-end 20% to 80% of every switching bit
     spice::Waveforms      waves;
 };

@@ -72,6 +72,8 @@ std::string edge_name(const BusCase& run)
 
 // What each candidate made of a delay case
 struct CandidateResult {
+    bool                          ok = true;   // S found at every node and played back
+    std::string                   error;
     std::vector<NeighbourFactors> factors;
     LoopCapacitance               loop;
     double                        playback_out = 0;
@@ -413,6 +415,11 @@ int run_bus(const BusSettings& settings)
             for (Pattern pattern : glitch_patterns())
                 cases.emplace_back(BusCase{victim, rise, pattern});
         }
+    // Time-step check: the middle victim rising in every delay pattern again
+    // at half the maximum step
+    std::vector<CaseRecord> half_step;
+    for (Pattern pattern : delay_patterns())
+        half_step.emplace_back(BusCase{middle, true, pattern});
     auto traced_run = [&](CaseRecord& record, const std::vector<BitDrive>& drives, spice::JobContext& job) {
         RunPlan plan{drives, record.run.victim, {}};
         if (!is_glitch(record.run.pattern))
@@ -502,6 +509,20 @@ int run_bus(const BusSettings& settings)
                     record.error = error.what();
                 }
             });
+        for (auto& record : half_step)
+            tasks.push_back([&](spice::JobContext& job) {
+                try {
+                    auto found = quiet.find({record.run.victim, record.run.rise});
+                    if (found == quiet.end())
+                        throw std::runtime_error("the victim's quiet run failed");
+                    RunPlan plan{case_drives(setup, record.run, &found->second, slow_ohm), record.run.victim, {}};
+                    plan.step_scale = 0.5;
+                    record.outcome = run_plan(setup, network, plan, job);
+                    record.ok = true;
+                } catch (const std::exception& error) {
+                    record.error = error.what();
+                }
+            });
         cost.add(deal<std::function<void(spice::JobContext&)>>(
             geometry.name + " cases", deck, workers, tasks, pool,
             [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
@@ -532,21 +553,25 @@ int run_bus(const BusSettings& settings)
         return std::make_tuple(a->run.victim, !a->run.rise, static_cast<int>(a->run.pattern))
              < std::make_tuple(b->run.victim, !b->run.rise, static_cast<int>(b->run.pattern));
     });
+    // A candidate that fails on a case keeps a grounded chain of c_g alone in
+    // its playback copy, so the others still play back, and is marked failed
     for (CaseRecord* record : delay_cases) {
         if (!record->ok)
             continue;
-        try {
-            for (Candidate candidate : all_candidates()) {
-                CandidateResult result;
+        for (Candidate candidate : all_candidates()) {
+            CandidateResult result;
+            try {
                 result.factors = measured_factors(candidate, network, record->outcome.waves, record->run.victim,
                                                   record->run.rise, vdd);
                 result.loop = victim_loop(network, record->run.victim, result.factors);
-                record->candidates.push_back(result);
+            } catch (const std::exception& error) {
+                result.ok = false;
+                result.error = std::string("switch factor: ") + error.what();
+                result.factors.clear();
+                result.loop.value = network.net(bit_net(record->run.victim)).ground;
+                result.loop.unclamped = result.loop.value;
             }
-        } catch (const std::exception& error) {
-            record->ok = false;
-            record->error = std::string("switch factor: ") + error.what();
-            record->candidates.clear();
+            record->candidates.push_back(result);
         }
         record->outcome.waves = {};
     }
@@ -563,9 +588,11 @@ int run_bus(const BusSettings& settings)
                                            loops.push_back(result.loop.value);
                                        PlaybackResult playback = run_playback(
                                            setup, segments, network.net(bit_net(record->run.victim)).resistance,
-                                           loops, record->run.rise, job);
+                                           loops, record->run.rise, record->outcome.tmax, job);
                                        for (size_t c = 0; c < loops.size(); ++c) {
                                            auto& result = record->candidates[c];
+                                           if (!result.ok)
+                                               continue;
                                            result.playback_out = playback.delay_out[c];
                                            result.playback_far = playback.delay_far[c];
                                            result.ratio = std::max(
@@ -603,6 +630,7 @@ int run_bus(const BusSettings& settings)
         bool        rise   = true;
         const CaseRecord* fastest = nullptr;
         const CaseRecord* slowest = nullptr;
+        std::vector<const CaseRecord*> scored;   // both extremes and their near ties
         std::string note;
     };
     std::vector<Pick> picks;
@@ -624,42 +652,54 @@ int run_bus(const BusSettings& settings)
                 records.push_back(record);
             }
             if (pick.note.empty()) {
-                pick.fastest = records[fastest_pattern(delays)];
-                pick.slowest = records[slowest_pattern(delays)];
+                size_t fastest = fastest_pattern(delays);
+                size_t slowest = slowest_pattern(delays);
+                pick.fastest = records[fastest];
+                pick.slowest = records[slowest];
+                for (size_t extreme : {fastest, slowest})
+                    for (size_t index : near_extreme(delays, extreme))
+                        pick.scored.push_back(records[index]);
             }
             picks.push_back(pick);
         }
 
-    // Worst error ratio of each candidate over the SPEF patterns and over all
+    // Worst error ratio of each candidate over the scored patterns and over
+    // all; a candidate that failed on any case is not eligible
     std::vector<double> worst_spef(candidate_count, 0), worst_all(candidate_count, 0);
+    std::vector<int> candidate_failures(candidate_count, 0);
     bool study_complete = true;
     for (const auto& pick : picks) {
-        if (!pick.fastest) {
+        if (!pick.fastest)
             study_complete = false;
-            continue;
-        }
-        for (const CaseRecord* record : {pick.fastest, pick.slowest}) {
-            if (!record->played) {
-                study_complete = false;
-                continue;
-            }
-            for (size_t c = 0; c < candidate_count; ++c)
-                worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
-        }
+        for (const CaseRecord* record : pick.scored)
+            for (size_t c = 0; c < candidate_count && record->played; ++c)
+                if (record->candidates[c].ok)
+                    worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
     }
     for (const CaseRecord* record : delay_cases) {
         if (!record->played) {
             study_complete = false;
             continue;
         }
-        for (size_t c = 0; c < candidate_count; ++c)
+        for (size_t c = 0; c < candidate_count; ++c) {
+            if (!record->candidates[c].ok) {
+                ++candidate_failures[c];
+                continue;
+            }
             worst_all[c] = std::max(worst_all[c], record->candidates[c].ratio);
+        }
     }
-    size_t rule_pick = 0;
-    for (size_t c = 1; c < candidate_count; ++c)
-        if (worst_spef[c] < worst_spef[rule_pick]
+    int rule_pick = -1;
+    for (size_t c = 0; c < candidate_count; ++c) {
+        if (candidate_failures[c])
+            continue;
+        if (rule_pick < 0 || worst_spef[c] < worst_spef[rule_pick]
             || (worst_spef[c] == worst_spef[rule_pick] && worst_all[c] < worst_all[rule_pick]))
-            rule_pick = c;
+            rule_pick = static_cast<int>(c);
+    }
+    if (!study_complete)
+        rule_pick = -1;
+    std::string rule_name = rule_pick < 0 ? "none" : candidate_name(candidates[rule_pick]);
     size_t frozen = static_cast<size_t>(std::find(candidates.begin(), candidates.end(), frozen_definition)
                                         - candidates.begin());
 
@@ -802,6 +842,14 @@ int run_bus(const BusSettings& settings)
                                        slews.empty() ? "" : "; neighbour slews ps" + slews);
             continue;
         }
+        std::string recrossed;
+        if (record->outcome.t_far - record->outcome.t_far_first > record->outcome.tmax)
+            recrossed = fmt::format("; far end RECROSSED VDD/2, first crossing {:.2f} ps earlier",
+                                    (record->outcome.t_far - record->outcome.t_far_first) / 1e-12);
+        if (!record->candidates[frozen].ok) {
+            out << head << " S FAILED: " << record->candidates[frozen].error << recrossed << "\n";
+            continue;
+        }
         std::string sides;
         for (int bit : {run.victim - 1, run.victim + 1}) {
             SwitchSummary summary = frozen_summary(*record, bit_net(bit));
@@ -811,8 +859,9 @@ int run_bus(const BusSettings& settings)
             mean_low = std::min(mean_low, summary.mean);
             mean_high = std::max(mean_high, summary.mean);
         }
-        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f}{}\n", boolean_switch_factor(run.pattern), sides,
-                                   record->outcome.delay_out / 1e-12, record->outcome.delay_far / 1e-12, slews);
+        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f}{}{}\n", boolean_switch_factor(run.pattern), sides,
+                                   record->outcome.delay_out / 1e-12, record->outcome.delay_far / 1e-12, slews,
+                                   recrossed);
     }
     out << fmt::format("\n6. Measured switch factor range\nBy the frozen definition ({}), over every delay pattern, "
                        "victim, edge and segment node: S from {:+.3f} to {:+.3f}, and its Elmore-weighted means from "
@@ -826,24 +875,35 @@ int run_bus(const BusSettings& settings)
            "Each candidate's grounded chain (c_loop = c_g + sum of (1 - S) c_c at each node, from the coupled "
            "run's waveforms) was played back in ngspice with the transistor driver and load. Error ratio: the larger "
            "of the load-output and load-input delay errors, each over max(5% of the coupled delay, 2 ps).\n";
-    out << "patterns the SPEF files stand for (smallest and largest coupled delay to the load output):\n";
+    out << fmt::format("patterns the SPEF files stand for (smallest and largest coupled delay to the load output), "
+                       "and the near ties scored with them (within max({}%, {} ps) of either):\n",
+                       100 * near_fraction, near_floor / 1e-12);
     for (const auto& pick : picks) {
         if (!pick.fastest) {
             out << fmt::format("  b{} {}: {}\n", pick.victim, pick.rise ? "rise" : "fall", pick.note);
             continue;
         }
-        out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps)\n", pick.victim,
+        std::string ties;
+        for (const CaseRecord* record : pick.scored)
+            if (record != pick.fastest && record != pick.slowest)
+                ties += fmt::format(" {} ({:.2f} ps)", pattern_name(record->run.pattern),
+                                    record->outcome.delay_out / 1e-12);
+        out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps); near ties:{}\n", pick.victim,
                            pick.rise ? "rise" : "fall", pattern_name(pick.fastest->run.pattern),
                            pick.fastest->outcome.delay_out / 1e-12, pattern_name(pick.slowest->run.pattern),
-                           pick.slowest->outcome.delay_out / 1e-12);
+                           pick.slowest->outcome.delay_out / 1e-12, ties.empty() ? " none" : ties);
     }
     out << "candidate   worst ratio, SPEF patterns   worst ratio, all patterns\n";
     for (size_t c = 0; c < candidate_count; ++c)
-        out << fmt::format("{:<11} {:<28.3f} {:.3f}\n", candidate_name(candidates[c]), worst_spef[c], worst_all[c]);
+        out << fmt::format("{:<11} {:<28.3f} {:.3f}{}\n", candidate_name(candidates[c]), worst_spef[c], worst_all[c],
+                           candidate_failures[c] ? fmt::format(" (failed on {} cases, not eligible)",
+                                                               candidate_failures[c])
+                                                 : "");
     out << fmt::format("the rule (least worst ratio over the SPEF patterns, ties to the least over all) picks {} on "
                        "this run; the frozen definition is {}{}\n",
-                       candidate_name(candidates[rule_pick]), candidate_name(frozen_definition),
-                       study_complete ? "" : "; the study is INCOMPLETE, a case failed or was not played back");
+                       rule_name, candidate_name(frozen_definition),
+                       study_complete ? "" : "; the study is INCOMPLETE, a case failed or was not played back, so "
+                                             "the rule picks none");
 
     std::ofstream table(folder / "study.tsv");
     table << "pattern\tcandidate\tcases\tworst_out_pct\tmedian_out_pct\tworst_far_pct\tmedian_far_pct\tworst_ratio\n";
@@ -855,7 +915,7 @@ int run_bus(const BusSettings& settings)
             std::vector<double> out_errors, far_errors;
             double worst_ratio = 0;
             for (const CaseRecord* record : delay_cases) {
-                if (record->run.pattern != pattern || !record->played)
+                if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
                     continue;
                 const auto& result = record->candidates[c];
                 out_errors.push_back(100 * (result.playback_out / record->outcome.delay_out - 1));
@@ -890,6 +950,10 @@ int run_bus(const BusSettings& settings)
         std::string clamped;
         for (size_t c = 0; c < candidate_count; ++c) {
             const auto& result = record->candidates[c];
+            if (!result.ok) {
+                out << fmt::format(" {:<15}", "failed");
+                continue;
+            }
             out << fmt::format(" {:<15}", fmt::format("{:+.2f}/{:+.2f}",
                                                       100 * (result.playback_out / record->outcome.delay_out - 1),
                                                       100 * (result.playback_far / record->outcome.delay_far - 1)));
@@ -901,11 +965,34 @@ int run_bus(const BusSettings& settings)
         out << (clamped.empty() ? " -" : clamped) << "\n";
     }
 
-    out << fmt::format("\n9. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
+    out << fmt::format("\n9. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
+                       "change of the delays to the load output and input\n",
+                       middle);
+    double step_worst = 0;
+    for (const auto& check : half_step) {
+        const CaseRecord* full = nullptr;
+        for (const CaseRecord* record : delay_cases)
+            if (record->run.victim == check.run.victim && record->run.rise && record->run.pattern == check.run.pattern)
+                full = record;
+        std::string head = fmt::format("{:<24}", pattern_name(check.run.pattern));
+        if (!check.ok || !full || !full->ok) {
+            out << head << " FAILED: " << (check.ok ? "the full-step case failed" : check.error) << "\n";
+            ++failed;
+            continue;
+        }
+        double change_out = 100 * (check.outcome.delay_out / full->outcome.delay_out - 1);
+        double change_far = 100 * (check.outcome.delay_far / full->outcome.delay_far - 1);
+        step_worst = std::max({step_worst, std::fabs(change_out), std::fabs(change_far)});
+        out << head << fmt::format(" step {:.2f} ps against {:.2f} ps: {:+.3f}% / {:+.3f}%\n", check.outcome.tmax / 1e-12,
+                                   full->outcome.tmax / 1e-12, change_out, change_far);
+    }
+    out << fmt::format("largest change {:.3f}%\n", step_worst);
+
+    out << fmt::format("\n10. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
                        "of {} and {} with no warning, every bus net annotated\n",
                        geometry.bits - 1, settings.driver, settings.load);
-    out << fmt::format("\n10. Cost\n{} runs on {} workers (coupled cases, skew check and playback, after {} "
-                       "segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; steps of "
+    out << fmt::format("\n11. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check and "
+                       "playback, after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; steps of "
                        "at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
                        cost.runs, workers, convergence.size(), cost.loads, cost.runs ? cost.seconds / cost.runs : 0.0,
                        setup.steps_per_stop, seconds);
@@ -915,7 +1002,7 @@ int run_bus(const BusSettings& settings)
     std::printf("wrote %s (%d coupled cases, %d failed, %d played back, %d skew misses, N = %d; rule picks %s, "
                 "frozen %s)\n",
                 (folder / "report.txt").c_str(), static_cast<int>(quiet_cases.size() + cases.size()), failed, played,
-                skew_misses, segments, candidate_name(candidates[rule_pick]), candidate_name(frozen_definition));
+                skew_misses, segments, rule_name.c_str(), candidate_name(frozen_definition));
     return failed || !study_complete || skew_misses ? 2 : 0;
 }
 

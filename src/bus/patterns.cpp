@@ -3,6 +3,7 @@
 // ============================================================================
 #include "bus/patterns.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -203,6 +204,22 @@ double slow_source_resistance(double target_slew, double wire_ohm, double wire_f
         throw std::runtime_error(fmt::format("the wire alone gives {:.4g} s, so no source resistance reaches a {:.4g} s slew",
                                              wire_slew, target_slew));
     return resistance;
+}
+
+std::vector<size_t> near_extreme(const std::vector<PatternDelay>& delays, size_t extreme)
+{
+    if (extreme >= delays.size())
+        throw std::runtime_error("the extreme entry is not in the list");
+    for (const auto& entry : delays)
+        if (!std::isfinite(entry.delay))
+            throw std::runtime_error(fmt::format("{} has no finite delay", pattern_name(entry.pattern)));
+    double reference = delays[extreme].delay;
+    double band = std::max(near_fraction * std::fabs(reference), near_floor);
+    std::vector<size_t> near;
+    for (size_t index = 0; index < delays.size(); ++index)
+        if (std::fabs(delays[index].delay - reference) <= band)
+            near.push_back(index);
+    return near;
 }
 
 }  // namespace bm::bus

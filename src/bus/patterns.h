@@ -60,6 +60,14 @@ struct PatternDelay {
 size_t fastest_pattern(const std::vector<PatternDelay>& delays);
 size_t slowest_pattern(const std::vector<PatternDelay>& delays);
 
+// Entries whose delay lies within max(1% of the extreme's delay, 2 ps) of
+// the entry at index extreme, itself included, in list order. These near
+// ties all stand for the extreme when a model is scored, so that a pick
+// decided by a fraction of a picosecond does not decide a score.
+constexpr double near_fraction = 0.01;
+constexpr double near_floor    = 2e-12;   // s
+std::vector<size_t> near_extreme(const std::vector<PatternDelay>& delays, size_t extreme);
+
 // Skew rule on far-end slews: a fast source must reach at most 0.8 and a
 // slow one at least 1.5 times the victim's quiet slew
 constexpr double fast_skew_limit = 0.8;

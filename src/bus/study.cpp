@@ -119,7 +119,8 @@ std::string render_playback_deck(const BenchSetup& setup, int copies, int segmen
 }
 
 PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::vector<double>& resistance,
-                            const std::vector<std::vector<double>>& loops, bool rise, spice::JobContext& job)
+                            const std::vector<std::vector<double>>& loops, bool rise, double tmax,
+                            spice::JobContext& job)
 {
     if (static_cast<int>(resistance.size()) != segments)
         throw std::runtime_error("playback chain resistance does not match its segments");
@@ -152,7 +153,9 @@ PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::ve
             request.alters.push_back({fmt::format("cp{}_{}", c, k), spice::spice_number(loop[k])});
     }
     request.tstop = result.stop;
-    request.tmax = result.stop / setup.steps_per_stop;
+    if (!(tmax > 0))
+        throw std::runtime_error("playback needs a positive maximum step");
+    request.tmax = tmax;
     for (size_t c = 0; c < loops.size(); ++c) {
         auto when = [&](const std::string& node) {
             return fmt::format("when v({})={} cross=last", node, spice::spice_number(vdd / 2));

@@ -46,9 +46,11 @@ struct PlaybackResult {
 };
 
 // One run: copy c takes loops[c] on the chain of the given segment
-// resistances, its driver input ramping up or down
+// resistances, its driver input ramping up or down, at the maximum step of
+// the coupled run it is judged against
 PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::vector<double>& resistance,
-                            const std::vector<std::vector<double>>& loops, bool rise, spice::JobContext& job);
+                            const std::vector<std::vector<double>>& loops, bool rise, double tmax,
+                            spice::JobContext& job);
 
 // Delay error over the bound's scale, |model - coupled| / max(5% of coupled, 2 ps)
 double error_ratio(double model, double coupled);

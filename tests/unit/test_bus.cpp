@@ -184,7 +184,7 @@ TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
     pool.run_root = fresh_folder("bus_playback").string();
     pool.spiceinit = bm::characterise::kit_spiceinit(kit);
     bm::spice::Job job{"hand", render_playback_deck(setup, 3, 2), [&](bm::spice::JobContext& context) {
-                           playback = run_playback(setup, 2, {400, 400}, loops, false, context);
+                           playback = run_playback(setup, 2, {400, 400}, loops, false, 2e-12, context);
                        }};
     auto outcome = bm::spice::run_jobs({job}, pool);
     ASSERT_TRUE(outcome.front().ok) << outcome.front().error;

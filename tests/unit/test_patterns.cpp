@@ -241,3 +241,32 @@ TEST(SlowSource, BadInputsThrow)
         EXPECT_THROW(slow_source_resistance(600e-12, 1000, 300e-15, bad), std::runtime_error) << bad;
     }
 }
+
+// ----------------------------------------------------------------------------
+// Near ties of an extreme
+// ----------------------------------------------------------------------------
+
+// Band max(1% of 400 ps, 2 ps) = 4 ps about the fastest: 403.9 ps is in and
+// 404.1 ps out; about a 100 ps extreme the 2 ps floor holds, so 101.9 ps is
+// in and 102.1 ps out. The extreme is taken first and last.
+TEST(PatternNearTies, JustInsideAndJustPastTheBand)
+{
+    std::vector<PatternDelay> delays = {{Pattern::in_phase_fast, 400e-12},
+                                        {Pattern::in_phase, 403.9e-12},
+                                        {Pattern::in_phase_slow, 404.1e-12}};
+    EXPECT_EQ(near_extreme(delays, 0), (std::vector<size_t>{0, 1}));
+    std::vector<PatternDelay> reversed(delays.rbegin(), delays.rend());
+    EXPECT_EQ(near_extreme(reversed, 2), (std::vector<size_t>{1, 2}));
+
+    std::vector<PatternDelay> short_delays = {{Pattern::quiet, 102.1e-12},
+                                              {Pattern::in_phase, 101.9e-12},
+                                              {Pattern::in_phase_fast, 100e-12}};
+    EXPECT_EQ(near_extreme(short_delays, 2), (std::vector<size_t>{1, 2}));
+}
+
+TEST(PatternNearTies, BadInputsThrow)
+{
+    std::vector<PatternDelay> delays = {{Pattern::quiet, 400e-12}, {Pattern::in_phase, not_a_number}};
+    EXPECT_THROW(near_extreme(delays, 0), std::runtime_error);
+    EXPECT_THROW(near_extreme({{Pattern::quiet, 400e-12}}, 1), std::runtime_error);
+}
