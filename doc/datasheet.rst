@@ -366,16 +366,30 @@ less than 0.2%. The same chains are written as a coupled SPICE netlist and as on
 net, whose couplings name the neighbour's node; OpenSTA reads every SPEF file with the written
 Liberty of the driver and load cells, with no warning and every bus net annotated.
 
-One circuit a length serves every run. Every bit runs from its buf_8 through a join resistance,
-which a run may change with ``alter``, into its wire, and from the far end into a nand3_1 whose
-other inputs are tied high, with 2 fF on its output. Driver inputs are ideal ramps of 100 ps at
-20% to 80%, applied with ``alter``; the SDC's transitions replace them with the ``check``
-command. The stop time of each run is 20 times an Elmore estimate of its own network (a 1 kohm
-driver and the wire's resistance into its ground capacitance, each coupling counted twice, and a
-2 fF load) after the ramp, so a network with every capacitance 1000 times larger still gives a
-delay (``BusStop.ThousandTimesTheCapacitanceStillGivesADelay``: 859 ps, and 713 ns). The
-patterns built are quiet, in_phase and out_of_phase with every neighbour on its driver cell, for
-every inner victim and both edges, dealt to both workers, each loading the circuit once.
+One circuit a length serves every run. Every bit runs from its buf_8 and from a Thevenin source,
+each through a join resistance set by ``alter`` (1 mohm or the source's resistance for the path in
+use, 1 Gohm for the other), into its wire, and from the far end into a nand3_1 whose other inputs
+are tied high, with 2 fF on its output. Driver inputs are ideal ramps of 100 ps at 20% to 80%,
+applied with ``alter``; the SDC's transitions replace them with the ``check`` command. A fast
+source is 50 ohm with a 10 ps ramp; a slow source has the resistance whose Elmore estimate on its
+own net gives three times the victim's quiet far-end slew. A source's ramp is centred on the
+victim driver's output crossing in the quiet run. The stop time of a run is 20 times an Elmore
+estimate of the victim's network (a 1 kohm driver and the wire's resistance into its ground
+capacitance, each coupling counted twice, and a 2 fF load) after the ramp, and the maximum step is
+1/2000 of it; a network with every capacitance 1000 times larger still gives a delay
+(``BusStop.ThousandTimesTheCapacitanceStillGivesADelay``).
+
+Every inner victim runs both edges in the eleven delay patterns of the plan (quiet, in_phase and
+out_of_phase on driver cells, and the fast, slow and both mixed orders of Thevenin neighbours, in
+and out of phase) and in glitch and glitch_fast, held low and held high. The quiet runs and a skew
+check run first: each source drives its own net with every other bit held, and a case whose
+source misses 0.8 (fast) or 1.5 (slow) times the victim's quiet far-end slew fails. The delay
+runs keep the waveforms of the victim and its neighbours at every node; from them the switch
+factor is taken by five candidate definitions, and each candidate's decoupled chain is played back
+against the coupled run (method document, section 3). far_end is the frozen definition. Each
+report (build/bus/NAME/report.txt) lists, per victim, edge and pattern, the Boolean S beside the
+measured S of each neighbour (Elmore-weighted mean and range), the delays, the far-end slews and,
+for the glitch patterns, the peak at the load input.
 
 The extracted values of an inner net are listed below beside the hand sums, from ``make bus``
 on the sources of this release. The coupling hand sum is Magic's met2 sidewall line of the
@@ -390,26 +404,42 @@ length   R ohm      hand R ohm  c_c fF     hand c_c    c_g fF    N
 =======  =========  ==========  =========  ==========  ========  ==
 
 N = 16 moved the far-end delay by 0.021% (1000 um) and 0.031% (1500 um). The delays of the
-middle victim b2 are listed below, from the driver input at 50% to the load output and to the
-load input.
+middle victim b2 from the driver input at 50% to the load output are listed below, with its quiet
+far-end slew, from ``bay-miller bus`` on the sources of commit 8393ae1.
 
-=======  ====  ============  ============  ==============  ====================
-length   edge  quiet         in_phase      out_of_phase    far-end slew, quiet
-=======  ====  ============  ============  ==============  ====================
-1000 um  rise  650.2 ps      362.4 ps      1167.1 ps       591.5 ps
-1000 um  fall  494.1 ps      325.9 ps      675.2 ps        293.4 ps
-1500 um  rise  899.9 ps      468.0 ps      1686.8 ps       957.5 ps
-1500 um  fall  678.5 ps      406.5 ps      1020.5 ps       548.2 ps
-=======  ====  ============  ============  ==============  ====================
+=======  ====  ========  ========  ============  =============  =================  ==========
+length   edge  quiet     in_phase  out_of_phase  in_phase_fast  out_of_phase_fast  quiet slew
+=======  ====  ========  ========  ============  =============  =================  ==========
+1000 um  rise  650.18    362.37    1167.13       424.40         1199.80            591.46
+1000 um  fall  494.13    325.85    675.22        325.25         784.38             293.40
+1500 um  rise  899.93    468.00    1686.82       533.38         1734.47            957.47
+1500 um  fall  678.48    406.53    1020.47       401.73         1138.24            548.21
+=======  ====  ========  ========  ============  =============  =================  ==========
 
-A length takes 18 case runs and two convergence runs: 71 s at 1000 um and 79 s at 1500 um on two
-workers, about 4.8 s a run with its share of the two model loads. Magic takes about 4 s and 7 s,
-of which extresist, whose output is not read, is about 4.5 s at 1500 um.
+All figures are in ps. out_of_phase_fast is the slowest pattern of every victim and edge at both
+lengths. in_phase is the fastest of every rising victim; of the falling victims, in_phase_fast is
+the fastest at 1500 um (by 2.2 to 4.8 ps) and, at 1000 um, of b2 alone (by 0.6 ps).
+
+The glitch peaks at the load input of b2 are listed below (held low, then held high), from the
+same run.
+
+=======  ==================  ==================
+length   glitch              glitch_fast
+=======  ==================  ==================
+1000 um  +294.6 / -676.5 mV  +720.7 / -859.7 mV
+1500 um  +355.1 / -686.0 mV  +690.3 / -818.9 mV
+=======  ==================  ==================
+
+A length takes two segment-count runs and 175 (1000 um) or 179 (1500 um) runs on two workers:
+78 coupled cases, 34 skew-check runs (three of which repeat a cached point), 11 time-step runs and
+66 playbacks, in 359 s and 366 s of which about 3.7 s a run with its share of six model loads
+(``bay-miller bus`` on the sources of commit 8393ae1, outside CI, both lengths at once on four of
+eight cores).
 
 11. Not built
 =============
 
-The disable arcs of ebufn_2, power groups, the skewed and glitch patterns of the bus, the
-switch-factor solver and the decoupled SPEF, the ``check`` command, the planted faults of the bus,
-the bus's spec rows, and the next release stand in signoff/pending, each with its reason.
+The disable arcs of ebufn_2, power groups, the switch-factor solver and the decoupled SPEF, the
+decoupled glitch estimate, the ``check`` command, the planted faults of the bus, the bus's spec
+rows, and the next release stand in signoff/pending, each with its reason.
 ``signoff run signoff/bus.toml`` ends SIGNOFF OPEN with every locked row of the bus pending.

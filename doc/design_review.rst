@@ -518,3 +518,83 @@ was found by a run of this project; the bus change was not given to a separate r
      - low
      - A fixed 100 ps at 20% to 80% until ``check`` reads the SDC; it stands in signoff/pending.
      - ``project:bus:sdc_transitions``.
+
+8. Review of the coupled patterns and the switch-factor study
+=============================================================
+
+The Thevenin neighbours, the skew check, the thirteen patterns, the five switch-factor candidates
+and their playback were given, with the plan and the first run's reports (1000 and 1500 um, on
+the sources committed as 17b65bb), to one reviewer who had no part in them. The reviewer read the
+code and the reports and worked figures by hand; nothing was run for the review. B13 was found
+while the benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - U1
+     - The choice of far_end rested on a pick decided by 0.87 ps: at 1000 um b2 falling picked
+       in_phase_fast as its fast pattern (324.97 against 325.84 ps to the load output) and b1
+       and b3 picked in_phase, and that one pick set time_cost's worst score. Picked by the delay
+       to the load input, in_phase wins everywhere and the rule would pick time_cost.
+     - high
+     - Every pattern within max(1%, 2 ps) of the smallest or largest delay is scored with it.
+       The pick stays on the delay to the load output, because the timing paths that the SPEF
+       files serve end there; the score stays the larger of the output and input errors. With
+       the fix the rule still picks far_end at both lengths (2.42 and 2.48 against 4.27 and
+       4.08 for time_cost).
+     - ``PatternNearTies.*``; the bus report's section 7 on commit 8393ae1, method document
+       section 3.
+   * - U2
+     - The fast ratio of a falling victim is 0.645 at 1000 um and 0.755 at 1500 um, because a
+       falling victim's quiet slew is about 0.57 of a rising one's; extrapolated, it reaches 0.93
+       to 1.04 at 2600 um, past the limit of 0.8, and every falling case with a fast source there
+       would fail.
+     - high
+     - Not fixed. The limit is the plan's and is not eased, and the 50 ohm source's slew is set
+       by the wire. The held-out lengths are not run in this issue; the finding goes to the plan
+       before they are.
+     - Skew tables of the bus reports; method document section 3.5.
+   * - U3
+     - The coupled runs stepped at up to 22.9 ps (1000 um) and about 75 ps with a slow neighbour
+       at 1500 um, because the stop came from the slowest net, while their playbacks stepped at
+       about 5 ps; the integration error entered every score.
+     - medium
+     - The stop of a run with a victim comes from the victim's own network, its maximum step is
+       1/2000 of that stop (12.98 ps at 1500 um), and its playback runs at the same step. Each
+       bus run repeats b2 rising in every delay pattern at half the step and reports the change.
+     - Bus report section 9: at most 0.026% (1000 um) and 0.061% (1500 um).
+   * - U4
+     - Switch-factor windows end at the victim's first far-end crossing and delays at its last,
+       with no sign when a victim recrosses VDD/2.
+     - low
+     - Both crossings are measured; a case whose last crossing is more than one step after its
+       first is marked RECROSSED in the report. No case was marked at 1000 or 1500 um.
+     - Bus report section 5.
+   * - U5
+     - The slope candidate takes its slopes over 1% of (t_k - t_0), about 2.3 ps, which lies
+       inside one step, so it measures the chord of that step.
+     - low
+     - Not fixed: the candidate was scored, and a scored candidate is not changed. slope is not
+       the frozen definition and stays in the study as defined.
+     - Method document section 3.1.
+   * - U6
+     - A failure of one candidate on a case removed the case for all five, and the rule still
+       named a winner for an incomplete study.
+     - low
+     - A candidate that fails keeps a grounded copy of c_g alone in the playback, is marked
+       failed on that case and is not eligible; an incomplete study picks no candidate.
+     - Bus report section 7 (no candidate failed at 1000 or 1500 um).
+   * - B13
+     - A source on an outer bit sees one neighbour and runs faster than on an inner bit (308
+       against 413 ps for the fast source at 1500 um), so a skew check on the middle bit alone
+       would misstate the ratios of the sources beside b1 and b3.
+     - medium
+     - The skew check runs every fast source on every bit and edge, and every slow source for
+       each victim and edge that uses it, and a case looks up its own sources' runs.
+     - ``BenchSkew.*``; skew tables of the bus reports.

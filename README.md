@@ -30,7 +30,7 @@ so and exits with status 3.
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
 | `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
-| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs and coupled SPEF; skewed patterns, switch factor and decoupled SPEF not built |
+| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs in every pattern, coupled SPEF, switch-factor study; solver and decoupled SPEF not built |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
 
 `make map` maps tests/cases/mapping/bus_driver.v with Yosys `abc -liberty` onto the written
@@ -81,14 +81,13 @@ The run passed in 1786 s.
 | signoff-drivers   | 17      | SIGNOFF PASS, with the planted mapping fault caught             |
 
 Commit f0535f7 added two stages after that run: `bus` (`make bus`, the coupled bus at 1000 and
-1500 um) and `signoff-bus`. Run outside CI with `bay-miller bus` on the same sources and two
-workers, a length took 71 s (1000 um) and 79 s (1500 um), about 4.8 s a coupled run with its
-share of the model loads. The remaining bus stages (skewed and glitch patterns, the switch-factor
-solver, playback, `check` and the planted faults at three lengths) are not built. At 4.8 s a run,
-the plan's 474 runs a length come to about 19 minutes a length on two workers, so three lengths
-and the faults would take the whole run far past the 55-minute target; the run cost must come
-down (stop times from the measured driver instead of a 1 kohm guess, fewer steps a stop) before
-those stages are added.
+1500 um) and `signoff-bus`. Since commit 8393ae1 a bus length holds every pattern, the skew check,
+a time-step check and the switch-factor playback: 175 to 179 runs of about 3.7 s each with their
+share of six model loads, 359 s (1000 um) and 366 s (1500 um) on two workers, measured with
+`bay-miller bus` outside CI with both lengths at once on four of eight cores. The run cost fell
+from 4.8 s because each worker loads the models once a phase and a run takes at most 2000 steps.
+The switch-factor solver, the decoupled SPEF, `check`, the held-out lengths and the planted faults
+are not built; the closing note of each issue gives the CI stage times of its last run.
 
 ## 5. Documents
 
