@@ -84,6 +84,39 @@ TEST(BusHandSum, SidewallCouplingFromTheTechFile)
 // Second simulation of the bench
 // ----------------------------------------------------------------------------
 
+namespace {
+
+// The bench of the hand-built decks: buf_8 into nand3_1 at tt_1v50_085C
+BenchSetup hand_setup(const bm::kit::Kit& kit, int bits)
+{
+    BenchSetup setup;
+    setup.name = "hand";
+    setup.layer = "met2";
+    setup.bits = bits;
+    setup.driver = "sky130_fd_sc_hd__buf_8";
+    setup.load = "sky130_fd_sc_hd__nand3_1";
+    setup.model_library = kit.model_library;
+    setup.cell_netlist = kit.spice_netlist;
+    setup.process = "tt";
+    setup.temp = 85;
+    setup.vdd = 1.5;
+    setup.driver_ohm = 1e3;
+    return setup;
+}
+
+bm::spice::PoolSettings hand_pool(const bm::kit::Kit& kit, const std::string& name)
+{
+    bm::spice::PoolSettings pool;
+    pool.workers = 1;
+    pool.quiet = true;
+    pool.cache_folder = "";
+    pool.run_root = fresh_folder(name).string();
+    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    return pool;
+}
+
+}  // namespace
+
 // A skewed delay case (b0 a fast source against the victim, b2 a 3 kohm
 // source with it) and a glitch_fast case on three nets of two segments, run
 // by the bench and by tests/cases/spice/bus_skewed.sp; the bench also hangs
@@ -93,18 +126,7 @@ TEST(BusBench, SkewedAndGlitchCasesAgainstAHandBuiltDeck)
     const char* pdk_root = std::getenv("PDK_ROOT");
     ASSERT_TRUE(pdk_root);
     bm::kit::Kit kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
-    BenchSetup setup;
-    setup.name = "hand";
-    setup.layer = "met2";
-    setup.bits = 3;
-    setup.driver = "sky130_fd_sc_hd__buf_8";
-    setup.load = "sky130_fd_sc_hd__nand3_1";
-    setup.model_library = kit.model_library;
-    setup.cell_netlist = kit.spice_netlist;
-    setup.process = "tt";
-    setup.temp = 85;
-    setup.vdd = 1.5;
-    setup.driver_ohm = 1e3;
+    BenchSetup setup = hand_setup(kit, 3);
     Extraction extraction;
     for (const char* name : {"b0", "b1", "b2"})
         extraction.nets.push_back({name, 800, 40e-15});
@@ -118,12 +140,7 @@ TEST(BusBench, SkewedAndGlitchCasesAgainstAHandBuiltDeck)
     glitch[0] = {Source::fast, 1, 0.0, 50, 300e-12};
     glitch[2] = {Source::fast, 1, 0.0, 50, 300e-12};
     RunOutcome delay, peak;
-    bm::spice::PoolSettings pool;
-    pool.workers = 1;
-    pool.quiet = true;
-    pool.cache_folder = "";
-    pool.run_root = fresh_folder("bus_hand").string();
-    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    bm::spice::PoolSettings pool = hand_pool(kit, "bus_hand");
     bm::spice::Job job{"hand", render_coupled_deck(setup, network), [&](bm::spice::JobContext& context) {
                            delay = run_plan(setup, network, RunPlan{skewed, 1, {}}, context);
                            peak = run_plan(setup, network, RunPlan{glitch, 1, {}}, context);
@@ -163,26 +180,12 @@ TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
     const char* pdk_root = std::getenv("PDK_ROOT");
     ASSERT_TRUE(pdk_root);
     bm::kit::Kit kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
-    BenchSetup setup;
-    setup.name = "hand";
-    setup.driver = "sky130_fd_sc_hd__buf_8";
-    setup.load = "sky130_fd_sc_hd__nand3_1";
-    setup.model_library = kit.model_library;
-    setup.cell_netlist = kit.spice_netlist;
-    setup.process = "tt";
-    setup.temp = 85;
-    setup.vdd = 1.5;
-    setup.driver_ohm = 1e3;
+    BenchSetup setup = hand_setup(kit, 1);
     std::vector<std::vector<double>> loops = {
         {20e-15, 40e-15, 20e-15}, {60e-15, 150e-15, 90e-15}, {0, 10e-15, 5e-15}};
 
     PlaybackResult playback;
-    bm::spice::PoolSettings pool;
-    pool.workers = 1;
-    pool.quiet = true;
-    pool.cache_folder = "";
-    pool.run_root = fresh_folder("bus_playback").string();
-    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    bm::spice::PoolSettings pool = hand_pool(kit, "bus_playback");
     bm::spice::Job job{"hand", render_playback_deck(setup, 3, 2), [&](bm::spice::JobContext& context) {
                            playback = run_playback(setup, 2, {400, 400}, loops, false, 2e-12, context);
                        }};
