@@ -568,7 +568,7 @@ while the benches were built.
      - The stop of a run with a victim comes from the victim's own network, its maximum step is
        1/2000 of that stop (12.98 ps at 1500 um), and its playback runs at the same step. Each
        bus run repeats b2 rising in every delay pattern at half the step and reports the change.
-     - Bus report section 9: at most 0.026% (1000 um) and 0.061% (1500 um).
+     - Bus report section 10: at most 0.026% (1000 um) and 0.061% (1500 um).
    * - U4
      - Switch-factor windows end at the victim's first far-end crossing and delays at its last,
        with no sign when a victim recrosses VDD/2.

@@ -965,7 +965,30 @@ int run_bus(const BusSettings& settings)
         out << (clamped.empty() ? " -" : clamped) << "\n";
     }
 
-    out << fmt::format("\n9. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
+    out << "\n9. Switch factor of every candidate (each neighbour's Elmore-weighted mean over the nodes and its "
+           "range)\n";
+    for (const CaseRecord* record : delay_cases) {
+        if (!record->ok)
+            continue;
+        for (size_t c = 0; c < candidate_count; ++c) {
+            const auto& result = record->candidates[c];
+            std::string line = fmt::format("b{}     {:<4} {:<24} {:<10}", record->run.victim, edge_name(record->run),
+                                           pattern_name(record->run.pattern), candidate_name(candidates[c]));
+            if (!result.ok) {
+                out << line << " FAILED: " << result.error << "\n";
+                continue;
+            }
+            for (const auto& entry : result.factors) {
+                SwitchSummary summary = summarise_switch(
+                    entry.s, elmore_weights(network.net(bit_net(record->run.victim)).resistance, entry.coupling));
+                line += fmt::format(" {}: {:+.3f} [{:+.3f}, {:+.3f}]", entry.net, summary.mean, summary.low,
+                                    summary.high);
+            }
+            out << line << "\n";
+        }
+    }
+
+    out << fmt::format("\n10. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
                        "change of the delays to the load output and input\n",
                        middle);
     double step_worst = 0;
@@ -988,10 +1011,10 @@ int run_bus(const BusSettings& settings)
     }
     out << fmt::format("largest change {:.3f}%\n", step_worst);
 
-    out << fmt::format("\n10. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
+    out << fmt::format("\n11. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
                        "of {} and {} with no warning, every bus net annotated\n",
                        geometry.bits - 1, settings.driver, settings.load);
-    out << fmt::format("\n11. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check and "
+    out << fmt::format("\n12. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check and "
                        "playback, after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; steps of "
                        "at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
                        cost.runs, workers, convergence.size(), cost.loads, cost.runs ? cost.seconds / cost.runs : 0.0,

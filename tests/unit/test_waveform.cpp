@@ -103,6 +103,7 @@ TEST(Waveform, ValueAtInterpolatesInsideSpanOnly)
     std::vector<double> time = {0.0, 1.0, 2.0};
     std::vector<double> values = {0.0, 1.0, 3.0};
     EXPECT_DOUBLE_EQ(value_at(time, values, 1.25), 1.5);
+    EXPECT_DOUBLE_EQ(value_at(time, values, 0.5), 0.5);
     EXPECT_DOUBLE_EQ(value_at(time, values, 2.0), 3.0);
     EXPECT_FALSE(thrown_message([&] { value_at(time, values, -0.1); }).empty());
     EXPECT_FALSE(thrown_message([&] { value_at(time, values, 2.1); }).empty());
