@@ -493,6 +493,13 @@ int run_bus(const BusSettings& settings)
         }
     }
 
+    auto quiet_of = [&](const BusCase& run) -> const QuietFigures& {
+        auto found = quiet.find({run.victim, run.rise});
+        if (found == quiet.end())
+            throw std::runtime_error("the victim's quiet run failed");
+        return found->second;
+    };
+
     // Phase 2: slow skew runs and every other coupled case
     {
         std::vector<std::function<void(spice::JobContext&)>> tasks;
@@ -501,10 +508,7 @@ int run_bus(const BusSettings& settings)
         for (auto& record : cases)
             tasks.push_back([&](spice::JobContext& job) {
                 try {
-                    auto found = quiet.find({record.run.victim, record.run.rise});
-                    if (found == quiet.end())
-                        throw std::runtime_error("the victim's quiet run failed");
-                    traced_run(record, case_drives(setup, record.run, &found->second, slow_ohm), job);
+                    traced_run(record, case_drives(setup, record.run, &quiet_of(record.run), slow_ohm), job);
                 } catch (const std::exception& error) {
                     record.error = error.what();
                 }
@@ -512,10 +516,7 @@ int run_bus(const BusSettings& settings)
         for (auto& record : half_step)
             tasks.push_back([&](spice::JobContext& job) {
                 try {
-                    auto found = quiet.find({record.run.victim, record.run.rise});
-                    if (found == quiet.end())
-                        throw std::runtime_error("the victim's quiet run failed");
-                    RunPlan plan{case_drives(setup, record.run, &found->second, slow_ohm), record.run.victim, {}};
+                    RunPlan plan{case_drives(setup, record.run, &quiet_of(record.run), slow_ohm), record.run.victim, {}};
                     plan.step_scale = 0.5;
                     record.outcome = run_plan(setup, network, plan, job);
                     record.ok = true;
@@ -533,7 +534,7 @@ int run_bus(const BusSettings& settings)
         if (!record.ok)
             continue;
         try {
-            const QuietFigures& figures = quiet.at({record.run.victim, record.run.rise});
+            const QuietFigures& figures = quiet_of(record.run);
             check_case_skew(record.run.victim, record.run.rise, case_drives(setup, record.run, &figures, slow_ohm), skew,
                             figures.slew);
         } catch (const std::exception& error) {

@@ -31,19 +31,12 @@ constexpr double step_check_pct  = 0.5;
 constexpr double step_check_abs  = 0.2e-12;
 constexpr int    max_reruns      = 2;
 
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // Numeric prefix and unit of a Liberty unit string such as "1ns"
 double unit_scale(const std::string& text, const std::map<std::string, double>& units, const char* what)
 {
     size_t end = 0;
     double number = 1;
-    std::string unit = lower(text);
+    std::string unit = spice::lower_case(text);
     if (!unit.empty() && (std::isdigit(static_cast<unsigned char>(unit[0])) || unit[0] == '.')) {
         number = std::stod(unit, &end);
         unit = unit.substr(end);
@@ -67,7 +60,7 @@ double threshold(double rise_pct, double fall_pct, Edge edge)
 
 std::string source_name(const std::string& pin)
 {
-    return "vin_" + lower(pin);
+    return "vin_" + spice::lower_case(pin);
 }
 
 std::string render_cell_deck(const CharContext& context, const kit::KitCell& cell, const std::string& output,
@@ -199,7 +192,7 @@ Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stim
                         {"t_hi", when(hi_pct, "1")},
                         {"v_end", fmt::format("find {} at={}", output, spice::spice_number(0.999 * request.tstop))}};
     if (stimulus.charge)
-        request.measures.push_back({"q_" + lower(stimulus.pin),
+        request.measures.push_back({"q_" + spice::lower_case(stimulus.pin),
                                     fmt::format("integ i({}) from={} to={}", source_name(stimulus.pin),
                                                 spice::spice_number(start), spice::spice_number(charge_end))});
 
@@ -211,7 +204,7 @@ Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stim
     check.ramp_end = start + ramp;
     check.derate = header.slew_derate_from_library;
     if (stimulus.charge) {
-        check.charge_measure = "q_" + lower(stimulus.pin);
+        check.charge_measure = "q_" + spice::lower_case(stimulus.pin);
         check.charge_end = charge_end;
     }
     prepared.evaluate = [check](const Measures& measures) { return evaluate_point(measures, check); };

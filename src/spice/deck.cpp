@@ -32,13 +32,6 @@ std::string read_file(const std::string& path)
     return text.str();
 }
 
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::vector<std::string> split_words(const std::string& line)
 {
     std::vector<std::string> words;
@@ -90,11 +83,11 @@ void IncludeWalk::text(const std::string& body, const std::string& dir, const st
         auto words = split_words(line);
         if (words.empty())
             continue;
-        std::string keyword = lower(words[0]);
+        std::string keyword = lower_case(words[0]);
 
         // Section bounds of a .lib file
         if (!section.empty()) {
-            if (keyword == ".lib" && words.size() == 2 && lower(words[1]) == lower(section)) {
+            if (keyword == ".lib" && words.size() == 2 && lower_case(words[1]) == lower_case(section)) {
                 inside = true;
                 continue;
             }
@@ -148,6 +141,13 @@ std::string render(const std::string& text, const std::map<std::string, std::str
         if (!used.count(key))
             throw std::runtime_error(fmt::format("value {} is not used by the template", key));
     return out;
+}
+
+std::string lower_case(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 std::string spice_number(double value)

@@ -15,6 +15,9 @@ std::string load_template(const std::string& name);
 // typo in a template or a caller is caught before any run.
 std::string render(const std::string& text, const std::map<std::string, std::string>& values);
 
+// ASCII lower case, as ngspice compares names
+std::string lower_case(std::string text);
+
 // Number as written into a deck or a command: enough digits to round-trip
 std::string spice_number(double value);
 

@@ -11,16 +11,11 @@
 
 #include <fmt/format.h>
 
+#include "spice/deck.h"
+
 namespace bm::spice {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 bool starts_with(const std::string& text, const std::string& head)
 {
@@ -81,7 +76,7 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
         // editor redraws a long command.
         std::smatch match;
         if (std::regex_match(trimmed, match, marker_line)) {
-            current = lower(match[1].str());
+            current = lower_case(match[1].str());
             awaiting_command = true;
             ++commands;
             continue;
@@ -101,7 +96,7 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
         }
 
         // name = value [more fields], under the command that named it
-        if (!std::regex_match(trimmed, match, result_line) || lower(match[1].str()) != current) {
+        if (!std::regex_match(trimmed, match, result_line) || lower_case(match[1].str()) != current) {
             problems.push_back(fmt::format("line {}: unparsed measure line '{}'", number, trimmed));
             continue;
         }
@@ -130,7 +125,7 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
                                                (*it)[1].str(), current, text));
                 continue;
             }
-            fields[current + "." + lower((*it)[1].str())] = field_value;
+            fields[current + "." + lower_case((*it)[1].str())] = field_value;
         }
     }
 
@@ -139,7 +134,7 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
 
     Measures measures;
     for (const auto& name : expected) {
-        auto found = seen.find(lower(name));
+        auto found = seen.find(lower_case(name));
         if (found == seen.end()) {
             problems.push_back(fmt::format("measure {} is missing", name));
             continue;
@@ -153,8 +148,8 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
             problems.push_back(fmt::format("measure {} is not finite", name));
             continue;
         }
-        measures[lower(name)] = value;
-        std::string prefix = lower(name) + ".";
+        measures[lower_case(name)] = value;
+        std::string prefix = lower_case(name) + ".";
         for (auto it = fields.lower_bound(prefix); it != fields.end() && it->first.compare(0, prefix.size(), prefix) == 0;
              ++it)
             measures[it->first] = it->second;

@@ -38,6 +38,21 @@ void JobContext::open_session()
     }
 }
 
+// A session that fails is dropped, so the next point loads a fresh one
+std::string JobContext::run_point(const PointRequest& point)
+{
+    open_session();
+    std::string log;
+    try {
+        log = session_->run(point);
+    } catch (const std::exception& error) {
+        session_.reset();
+        throw MeasureError(error.what());
+    }
+    ++simulated_;
+    return log;
+}
+
 Measures JobContext::measure(const PointRequest& point)
 {
     std::vector<std::string> expected = measure_names(point);
@@ -57,17 +72,7 @@ Measures JobContext::measure(const PointRequest& point)
         fs::remove(cache_.path(key), ignored);
     }
 
-    open_session();
-
-    std::string log;
-    try {
-        log = session_->run(point);
-    } catch (const std::exception& error) {
-        session_.reset();
-        throw MeasureError(error.what());
-    }
-    ++simulated_;
-
+    std::string log = run_point(point);
     Measures measures = parse_measures(log, expected);
     cache_.store(key, measures);
     return measures;
@@ -77,21 +82,11 @@ JobContext::Traced JobContext::trace(const PointRequest& point)
 {
     if (point.waveforms.empty())
         throw MeasureError("a traced point names no waveform");
-    open_session();
-
     // A file left by the previous point must not pass for this one's
     fs::path file = fs::path(run_dir_) / point.waveform_file;
     std::error_code ignored;
     fs::remove(file, ignored);
-
-    std::string log;
-    try {
-        log = session_->run(point);
-    } catch (const std::exception& error) {
-        session_.reset();
-        throw MeasureError(error.what());
-    }
-    ++simulated_;
+    std::string log = run_point(point);
 
     Traced traced;
     traced.measures = parse_measures(log, measure_names(point));

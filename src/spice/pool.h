@@ -49,7 +49,8 @@ public:
     int model_loads() const { return loads_; }
 
 private:
-    void open_session();
+    void        open_session();
+    std::string run_point(const PointRequest& point);
 
     int                       worker_;
     std::string               run_dir_;

@@ -13,21 +13,16 @@
 
 #include <fmt/format.h>
 
+#include "spice/deck.h"
+
 namespace bm::spice {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // Lower case and without v( ), so a column title and a node name compare
 std::string bare_name(const std::string& name)
 {
-    std::string bare = lower(name);
+    std::string bare = lower_case(name);
     if (bare.size() > 3 && bare.compare(0, 2, "v(") == 0 && bare.back() == ')')
         bare = bare.substr(2, bare.size() - 3);
     return bare;
@@ -92,7 +87,7 @@ Waveforms read_wrdata(const std::string& path, const std::vector<std::string>& n
     }
     if (titles.empty())
         fail(path, std::max(line, 1), "the file has no header line");
-    if (lower(titles[0]) != "time")
+    if (lower_case(titles[0]) != "time")
         fail(path, line, fmt::format("the header starts with '{}', not time", titles[0]));
 
     // Requested columns
