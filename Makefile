@@ -8,10 +8,13 @@ WORKERS  ?= 2
 CELLS    := tests/cases/drivers.txt
 REFERENCE_CELLS := tests/cases/reference.txt
 SHAPE_CELLS := tests/cases/three_state.txt
-BUS_LENGTHS := 1000um 1500um
+BUS_LENGTHS := 1500um
+STUDY_LENGTHS := 500um 1000um 1500um 2200um 3000um
+STUDY_RUNS := $(STUDY_LENGTHS:%=study-%)
+STUDY_LIB ?= samples/lib
 KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 
-.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape bus
+.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape bus study $(STUDY_RUNS)
 
 # Main job
 all: signoff
@@ -57,9 +60,19 @@ shape: build
 	scripts/disable-shape build/shape/tt_100C_1v80/sky130_fd_sc_hd__ebufn_2.report $(KIT_REFERENCE) \
 		sky130_fd_sc_hd__ebufn_2
 
-# Coupled met2 bus at the development lengths, from layout to coupled runs
+# Coupled met2 bus with the frozen switch factor, from layout to playback
 bus: build
 	for length in $(BUS_LENGTHS); do \
 		$(TOOL) bus --layer met2 --bits 5 --length $$length --pitch min --driver sky130_fd_sc_hd__buf_8 \
 			--load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C --jobs $(WORKERS) || exit 1; \
 	done
+
+# Switch-factor study at the study lengths, outside CI; make -j5 study runs
+# the lengths side by side. The committed samples serve the SPEF check.
+study: $(STUDY_RUNS)
+	$(TOOL) study --runs $(STUDY_LENGTHS:%=build/study/met2_5b_%_min) --out build/study/study.txt
+
+$(STUDY_RUNS): study-%: build
+	$(TOOL) bus --layer met2 --bits 5 --length $* --pitch min --driver sky130_fd_sc_hd__buf_8 \
+		--load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C --jobs $(WORKERS) --out build/study \
+		--lib $(STUDY_LIB) --study

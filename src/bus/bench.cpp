@@ -211,8 +211,11 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
     for (size_t bit = 0; bit < plan.drives.size(); ++bit)
         if (plan.drives[bit].direction != 0) {
             std::string node = far_node(static_cast<int>(bit), segments);
+            std::string near = fmt::format("{}_0", bit_net(static_cast<int>(bit)));
             request.measures.push_back({fmt::format("t_lo{}", bit), when(node, 0.2 * vdd, "last")});
             request.measures.push_back({fmt::format("t_hi{}", bit), when(node, 0.8 * vdd, "last")});
+            request.measures.push_back({fmt::format("t_nlo{}", bit), when(near, 0.2 * vdd, "last")});
+            request.measures.push_back({fmt::format("t_nhi{}", bit), when(near, 0.8 * vdd, "last")});
             settle(fmt::format("v_end{}", bit), node);
         }
 
@@ -235,14 +238,16 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
             throw std::runtime_error(fmt::format("b{} far end ends at {:.4f} V, not settled", bit, level));
         outcome.slews[static_cast<int>(bit)] = std::fabs(measures.at(fmt::format("t_hi{}", bit))
                                                          - measures.at(fmt::format("t_lo{}", bit)));
+        outcome.near_slews[static_cast<int>(bit)] = std::fabs(measures.at(fmt::format("t_nhi{}", bit))
+                                                              - measures.at(fmt::format("t_nlo{}", bit)));
     }
     if (victim_moves) {
         outcome.t_x = measures.at("t_x");
         outcome.t_far = measures.at("t_far");
         outcome.t_far_first = measures.at("t_far_first");
         outcome.t_out = measures.at("t_out");
-        outcome.delay_far = outcome.t_far - input_mid();
-        outcome.delay_out = outcome.t_out - input_mid();
+        outcome.stage_delay = outcome.t_far - input_mid();
+        outcome.path_delay = outcome.t_out - input_mid();
     } else if (plan.victim >= 0) {
         double rail = plan.drives[plan.victim].start_level;
         if (std::fabs(measures.at("v_end") - rail) > settle_limit * vdd)
@@ -288,8 +293,8 @@ void check_case_skew(int victim, bool victim_rise, const std::vector<BitDrive>& 
         double ratio = case_skew_ratio(skew, drive.source, bit, drive.direction > 0, victim, victim_rise,
                                        victim_slew);
         if (!skew_met(drive.source, ratio))
-            throw std::runtime_error(fmt::format("the {} source on b{} reaches {:.3f} of the victim's quiet slew, "
-                                                 "outside its limit",
+            throw std::runtime_error(fmt::format("the {} source on b{} reaches {:.3f} of the victim's quiet "
+                                                 "near-end slew, outside its limit",
                                                  source_name(drive.source), bit, ratio));
     }
 }

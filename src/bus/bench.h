@@ -89,17 +89,21 @@ struct RunPlan {
     double                   step_scale = 1;   // maximum step, times stop / steps_per_stop
 };
 
+// The far end is the receiver pin, the load cell's input. The stage delay
+// ends there and the path delay at the load cell's output, both from the
+// driver input's 50% point.
 struct RunOutcome {
-    double t_x       = 0;   // s, victim driver output crossing VDD/2
-    double t_far     = 0;   // s, victim far end crossing VDD/2, last crossing
-    double t_far_first = 0; // s, its first crossing
-    double t_out     = 0;   // s, victim load output crossing VDD/2, last crossing
-    double delay_far = 0;   // s, from the driver input's 50% point
-    double delay_out = 0;
-    double peak      = 0;   // V, held victim's largest far-end excursion from its rail, signed
-    double stop      = 0;   // s
-    double tmax      = 0;   // s, maximum step
-    std::map<int, double> slews;   // s, far-end 20% to 80% of every switching bit
+    double t_x         = 0;   // s, victim driver output crossing VDD/2
+    double t_far       = 0;   // s, victim far end crossing VDD/2, last crossing
+    double t_far_first = 0;   // s, its first crossing
+    double t_out       = 0;   // s, victim load output crossing VDD/2, last crossing
+    double stage_delay = 0;   // s
+    double path_delay  = 0;   // s
+    double peak        = 0;   // V, held victim's largest far-end excursion from its rail, signed
+    double stop        = 0;   // s
+    double tmax        = 0;   // s, maximum step
+    std::map<int, double> slews;        // s, far-end 20% to 80% of every switching bit
+    std::map<int, double> near_slews;   // s, the same at the wire's near end, node 0
     spice::Waveforms      waves;
 };
 
@@ -123,13 +127,15 @@ struct SkewRun {
     int         victim      = -1;     // slow source: the victim whose slew sets it
     bool        victim_rise = true;
     double      ohm         = 0;
-    double      slew        = 0;
+    double      slew        = 0;      // s, near end, which the rule judges
+    double      far_slew    = 0;      // s, far end, printed only
     bool        ok          = false;
     std::string error;
 };
 
 // Ratio of a source on bit, making the given edge, against the victim's quiet
-// slew, from the skew check runs; a missing or failed check throws
+// slew, both at the wire's near end, from the skew check runs; a missing or
+// failed check throws
 double case_skew_ratio(const std::vector<SkewRun>& skew, Source kind, int bit, bool source_rise, int victim,
                        bool victim_rise, double victim_slew);
 

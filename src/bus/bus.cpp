@@ -25,6 +25,7 @@
 #include "bus/network.h"
 #include "bus/patterns.h"
 #include "bus/study.h"
+#include "bus/study_rule.h"
 #include "bus/switch_factor.h"
 #include "char/characterise.h"
 #include "kit/corner.h"
@@ -49,9 +50,19 @@ constexpr int    first_segments   = 8;
 constexpr int    max_doublings    = 6;
 constexpr double slow_slew_factor = 3;     // slow source target, times the victim's quiet slew
 
-// Frozen definition of the measured switch factor. The study's rule picked
-// far_end at both 1000 and 1500 um; no held-out length had been run.
-constexpr Candidate frozen_definition = Candidate::far_end;
+// Uniform S sweep of the study, lowest to highest
+constexpr double sweep_low  = -3;
+constexpr double sweep_high = 1.5;
+constexpr double sweep_step = 0.25;
+
+std::vector<double> sweep_values()
+{
+    std::vector<double> values;
+    int count = static_cast<int>(std::lround((sweep_high - sweep_low) / sweep_step));
+    for (int i = 0; i <= count; ++i)
+        values.push_back(sweep_low + i * sweep_step);
+    return values;
+}
 
 // ----------------------------------------------------------------------------
 // Cases
@@ -70,15 +81,22 @@ std::string edge_name(const BusCase& run)
     return run.rise ? "rise" : "fall";
 }
 
-// What each candidate made of a delay case
+// What one candidate made of a delay case
 struct CandidateResult {
     bool                          ok = true;   // S found at every node and played back
     std::string                   error;
     std::vector<NeighbourFactors> factors;
     LoopCapacitance               loop;
-    double                        playback_out = 0;
-    double                        playback_far = 0;
-    double                        ratio        = 0;   // larger of the two delays' error over the bound's scale
+    double                        playback_stage = 0;
+    double                        playback_path  = 0;
+    double                        ratio          = 0;   // stage-delay error over the bound's scale
+};
+
+// A switching neighbour's slew over the victim's along the wire
+struct NeighbourSkew {
+    int    bit    = 0;
+    Source source = Source::held;
+    double ratio  = 0;
 };
 
 struct CaseRecord {
@@ -90,13 +108,37 @@ struct CaseRecord {
     RunOutcome  outcome;
     bool        played = false;
     std::string playback_error;
-    std::vector<CandidateResult> candidates;   // in all_candidates() order
+    std::vector<CandidateResult> candidates;   // in the run's candidate order
+    std::vector<NeighbourSkew>   along;
+
+    // A Thevenin neighbour whose ratio along the wire lies inside the band
+    bool not_skewed_along_wire() const
+    {
+        for (const auto& entry : along)
+            if ((entry.source == Source::fast || entry.source == Source::slow) && !skewed_along_wire(entry.ratio))
+                return true;
+        return false;
+    }
+};
+
+// The uniform-S sweep of one delay case of the middle victim
+struct SweepRecord {
+    explicit SweepRecord(const CaseRecord* of) : record(of) {}
+
+    const CaseRecord*   record;
+    bool                ok = false;
+    std::string         error;
+    std::vector<double> stage;   // s, per sweep value
+    std::vector<double> path;
+    bool                clamped = false;
+    UniformMatch        match;
 };
 
 // Victim quiet figures of one victim and edge
 struct QuietFigures {
-    double t_x  = 0;
-    double slew = 0;
+    double t_x       = 0;
+    double slew      = 0;   // far end
+    double near_slew = 0;   // driver output, the skew rule's reference
 };
 
 struct BusContext {
@@ -223,7 +265,7 @@ std::vector<double> convergence_delays(const BusContext& context, const std::vec
         jobs.push_back({fmt::format("{} N={}", setup.name, counts[index]), render_coupled_deck(setup, networks[index]),
                         [&, index](spice::JobContext& job) {
                             RunPlan plan{case_drives(setup, probe, nullptr, {}), probe.victim, {}};
-                            delays[index] = run_plan(setup, networks[index], plan, job).delay_far;
+                            delays[index] = run_plan(setup, networks[index], plan, job).stage_delay;
                         }});
     auto outcomes = spice::run_jobs(jobs, pool);
     for (size_t index = 0; index < counts.size(); ++index)
@@ -351,6 +393,12 @@ int run_bus(const BusSettings& settings)
     BenchSetup& setup = context.setup;
     double vdd = setup.vdd;
 
+    // Candidates: all six in the study, else the frozen definition alone
+    std::vector<Candidate> candidates = settings.study ? all_candidates() : std::vector<Candidate>{frozen_definition};
+    size_t candidate_count = candidates.size();
+    size_t frozen = static_cast<size_t>(std::find(candidates.begin(), candidates.end(), frozen_definition)
+                                        - candidates.begin());
+
     // Rules and geometry
     double length = parse_length_um(settings.length);
     LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(char_context.kit.pdk_root, char_context.kit.name),
@@ -369,8 +417,9 @@ int run_bus(const BusSettings& settings)
     setup.length_um = length;
     fs::path folder = fs::path(settings.out) / geometry.name;
     fs::create_directories(folder);
-    std::printf("bus %s: %d wires of %s, %g um long, %g um wide at %g um pitch\n", geometry.name.c_str(),
-                geometry.bits, rules.layer.c_str(), length, geometry.width_um, geometry.pitch_um);
+    std::printf("bus %s: %d wires of %s, %g um long, %g um wide at %g um pitch%s\n", geometry.name.c_str(),
+                geometry.bits, rules.layer.c_str(), length, geometry.width_um, geometry.pitch_um,
+                settings.study ? ", with the switch-factor study" : "");
 
     // Layout and extraction
     write_layout(geometry, folder.string());
@@ -443,7 +492,9 @@ int run_bus(const BusSettings& settings)
             source.direction = entry.source_rise ? 1 : -1;
             source.source_ohm = entry.ohm;
             source.source_mid = input_mid();
-            entry.slew = run_plan(setup, network, RunPlan{drives, -1, {}}, job).slews.at(entry.bit);
+            RunOutcome outcome = run_plan(setup, network, RunPlan{drives, -1, {}}, job);
+            entry.slew = outcome.near_slews.at(entry.bit);
+            entry.far_slew = outcome.slews.at(entry.bit);
             entry.ok = true;
         } catch (const std::exception& error) {
             entry.error = error.what();
@@ -471,10 +522,11 @@ int run_bus(const BusSettings& settings)
     for (const auto& record : quiet_cases)
         if (record.ok)
             quiet[{record.run.victim, record.run.rise}] = {record.outcome.t_x,
-                                                           record.outcome.slews.at(record.run.victim)};
+                                                           record.outcome.slews.at(record.run.victim),
+                                                           record.outcome.near_slews.at(record.run.victim)};
 
     // Slow sources: an Elmore estimate of the source's own net for three
-    // times the victim's quiet slew
+    // times the victim's quiet far-end slew
     std::map<std::tuple<int, int, bool>, double> slow_ohm;
     size_t fast_runs = skew.size();
     for (const auto& [key, figures] : quiet) {
@@ -529,21 +581,21 @@ int run_bus(const BusSettings& settings)
             [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
     }
 
-    // Every case that uses a source whose skew missed fails
+    // Every case that uses a source whose skew at the driving point missed fails
     for (auto& record : cases) {
         if (!record.ok)
             continue;
         try {
             const QuietFigures& figures = quiet_of(record.run);
             check_case_skew(record.run.victim, record.run.rise, case_drives(setup, record.run, &figures, slow_ohm), skew,
-                            figures.slew);
+                            figures.near_slew);
         } catch (const std::exception& error) {
             record.ok = false;
             record.error = error.what();
         }
     }
 
-    // Switch factors of every candidate from the coupled waveforms
+    // Delay cases in report order
     std::vector<CaseRecord*> delay_cases;
     for (auto& record : quiet_cases)
         delay_cases.push_back(&record);
@@ -554,22 +606,39 @@ int run_bus(const BusSettings& settings)
         return std::make_tuple(a->run.victim, !a->run.rise, static_cast<int>(a->run.pattern))
              < std::make_tuple(b->run.victim, !b->run.rise, static_cast<int>(b->run.pattern));
     });
+
+    // Slew ratios along the wire and switch factors from the coupled waveforms.
     // A candidate that fails on a case keeps a grounded chain of c_g alone in
-    // its playback copy, so the others still play back, and is marked failed
+    // its playback copy, so the others still play back, and is marked failed.
     for (CaseRecord* record : delay_cases) {
         if (!record->ok)
             continue;
-        for (Candidate candidate : all_candidates()) {
+        const BusCase& run = record->run;
+        try {
+            for (int side : {-1, 1}) {
+                Source source = side < 0 ? left_source(run.pattern) : right_source(run.pattern);
+                if (source == Source::held)
+                    continue;
+                int bit = run.victim + side;
+                record->along.push_back({bit, source, along_wire_skew(network, record->outcome.waves, run.victim, bit,
+                                                                      vdd)});
+            }
+        } catch (const std::exception& error) {
+            record->ok = false;
+            record->error = std::string("slew along the wire: ") + error.what();
+            record->outcome.waves = {};
+            continue;
+        }
+        for (Candidate candidate : candidates) {
             CandidateResult result;
             try {
-                result.factors = measured_factors(candidate, network, record->outcome.waves, record->run.victim,
-                                                  record->run.rise, vdd);
-                result.loop = victim_loop(network, record->run.victim, result.factors);
+                result.factors = measured_factors(candidate, network, record->outcome.waves, run.victim, run.rise, vdd);
+                result.loop = victim_loop(network, run.victim, result.factors);
             } catch (const std::exception& error) {
                 result.ok = false;
                 result.error = std::string("switch factor: ") + error.what();
                 result.factors.clear();
-                result.loop.value = network.net(bit_net(record->run.victim)).ground;
+                result.loop.value = network.net(bit_net(run.victim)).ground;
                 result.loop.unclamped = result.loop.value;
             }
             record->candidates.push_back(result);
@@ -578,7 +647,7 @@ int run_bus(const BusSettings& settings)
     }
 
     // Phase 3: every candidate's decoupled chain played back, one copy each
-    std::string playback_deck = render_playback_deck(setup, static_cast<int>(all_candidates().size()), segments);
+    std::string playback_deck = render_playback_deck(setup, static_cast<int>(candidate_count), segments);
     cost.add(deal<CaseRecord*>(geometry.name + " playback", playback_deck, workers, delay_cases, pool,
                                [&](CaseRecord*& record, spice::JobContext& job) {
                                    if (!record->ok)
@@ -594,17 +663,55 @@ int run_bus(const BusSettings& settings)
                                            auto& result = record->candidates[c];
                                            if (!result.ok)
                                                continue;
-                                           result.playback_out = playback.delay_out[c];
-                                           result.playback_far = playback.delay_far[c];
-                                           result.ratio = std::max(
-                                               error_ratio(result.playback_out, record->outcome.delay_out),
-                                               error_ratio(result.playback_far, record->outcome.delay_far));
+                                           result.playback_stage = playback.stage_delay[c];
+                                           result.playback_path = playback.path_delay[c];
+                                           result.ratio = error_ratio(result.playback_stage,
+                                                                      record->outcome.stage_delay);
                                        }
                                        record->played = true;
                                    } catch (const std::exception& error) {
                                        record->playback_error = error.what();
                                    }
                                }));
+
+    // Phase 4, study only: a uniform S on every delay case of the middle
+    // victim, every sweep value a copy of one run
+    std::vector<double> sweep = sweep_values();
+    std::vector<SweepRecord> sweeps;
+    if (settings.study) {
+        for (const CaseRecord* record : delay_cases)
+            if (record->run.victim == middle)
+                sweeps.emplace_back(record);
+        std::vector<std::vector<double>> loops;
+        bool clamped = false;
+        for (double s : sweep) {
+            LoopCapacitance loop = uniform_loop(network, middle, s);
+            loops.push_back(loop.value);
+            clamped = clamped || loop.clamped;
+        }
+        std::string sweep_deck = render_playback_deck(setup, static_cast<int>(sweep.size()), segments);
+        cost.add(deal<SweepRecord>(geometry.name + " sweep", sweep_deck, workers, sweeps, pool,
+                                   [&](SweepRecord& entry, spice::JobContext& job) {
+                                       const CaseRecord& record = *entry.record;
+                                       if (!record.ok) {
+                                           entry.error = "the coupled case failed";
+                                           return;
+                                       }
+                                       try {
+                                           PlaybackResult playback = run_playback(
+                                               setup, segments, network.net(bit_net(middle)).resistance, loops,
+                                               record.run.rise, record.outcome.tmax, job);
+                                           entry.stage = playback.stage_delay;
+                                           entry.path = playback.path_delay;
+                                           entry.clamped = clamped;
+                                           entry.match = uniform_match(sweep, entry.stage, entry.path,
+                                                                       record.outcome.stage_delay);
+                                           entry.ok = true;
+                                       } catch (const std::exception& error) {
+                                           entry.error = error.what();
+                                       }
+                                   }));
+    }
 
     // SPEF, one file a net, read back by OpenSTA with the written cells
     std::vector<std::string> spef_files;
@@ -623,23 +730,51 @@ int run_bus(const BusSettings& settings)
     check_spef_with_opensta((folder / "sta").string(), liberty_files, spef_files, geometry.bits, settings.driver,
                             settings.load);
 
-    // Study: the patterns the SPEF files stand for, by coupled delay
-    const auto& candidates = all_candidates();
-    size_t candidate_count = candidates.size();
+    // Study table of this length, every delay case with every candidate
+    StudyTable table;
+    for (Candidate candidate : candidates)
+        table.candidates.push_back(candidate_name(candidate));
+    bool study_complete = true;
+    for (const CaseRecord* record : delay_cases) {
+        if (!record->played) {
+            study_complete = false;
+            continue;
+        }
+        StudyCase entry{length, record->run.victim, record->run.rise, record->run.pattern,
+                        record->outcome.stage_delay, record->outcome.path_delay, {}};
+        for (const auto& result : record->candidates)
+            entry.candidates.push_back({result.ok, result.playback_stage, result.playback_path, result.ratio});
+        table.cases.push_back(entry);
+    }
+    write_study_cases((folder / "cases.tsv").string(), table);
+    if (settings.study) {
+        std::vector<SweepCase> sweep_cases;
+        for (const auto& entry : sweeps) {
+            if (!entry.ok) {
+                study_complete = false;
+                continue;
+            }
+            const BusCase& run = entry.record->run;
+            sweep_cases.push_back({length, run.victim, run.rise, run.pattern, entry.record->outcome.stage_delay,
+                                   entry.record->outcome.path_delay, entry.match.found, entry.match.s,
+                                   entry.match.path});
+        }
+        write_sweep_cases((folder / "sweep.tsv").string(), sweep_cases);
+    }
+
+    // SPEF patterns of this length by coupled stage delay
     struct Pick {
-        int         victim = 0;
-        bool        rise   = true;
-        const CaseRecord* fastest = nullptr;
-        const CaseRecord* slowest = nullptr;
-        std::vector<const CaseRecord*> scored;   // both extremes and their near ties
-        std::string note;
+        int                  victim = 0;
+        bool                 rise   = true;
+        std::vector<Pattern> patterns;
+        const CaseRecord*    fastest = nullptr;
+        const CaseRecord*    slowest = nullptr;
+        std::string          note;
     };
     std::vector<Pick> picks;
     for (int victim = 1; victim + 1 < geometry.bits; ++victim)
         for (bool rise : {true, false}) {
-            Pick pick;
-            pick.victim = victim;
-            pick.rise = rise;
+            Pick pick{victim, rise, {}, nullptr, nullptr, ""};
             std::vector<PatternDelay> delays;
             std::vector<const CaseRecord*> records;
             for (const CaseRecord* record : delay_cases) {
@@ -649,62 +784,45 @@ int run_bus(const BusSettings& settings)
                     pick.note = fmt::format("{} failed, so no pattern is chosen", pattern_name(record->run.pattern));
                     break;
                 }
-                delays.push_back({record->run.pattern, record->outcome.delay_out});
+                delays.push_back({record->run.pattern, record->outcome.stage_delay});
                 records.push_back(record);
             }
             if (pick.note.empty()) {
-                size_t fastest = fastest_pattern(delays);
-                size_t slowest = slowest_pattern(delays);
-                pick.fastest = records[fastest];
-                pick.slowest = records[slowest];
-                for (size_t extreme : {fastest, slowest})
-                    for (size_t index : near_extreme(delays, extreme))
-                        pick.scored.push_back(records[index]);
+                pick.fastest = records[fastest_pattern(delays)];
+                pick.slowest = records[slowest_pattern(delays)];
+                pick.patterns = spef_patterns(delays);
             }
             picks.push_back(pick);
         }
 
-    // Worst error ratio of each candidate over the scored patterns and over
-    // all; a candidate that failed on any case is not eligible
+    // Worst ratio of each candidate over this length's SPEF patterns and over all
     std::vector<double> worst_spef(candidate_count, 0), worst_all(candidate_count, 0);
     std::vector<int> candidate_failures(candidate_count, 0);
-    bool study_complete = true;
-    for (const auto& pick : picks) {
-        if (!pick.fastest)
-            study_complete = false;
-        for (const CaseRecord* record : pick.scored)
-            for (size_t c = 0; c < candidate_count && record->played; ++c)
-                if (record->candidates[c].ok)
-                    worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
-    }
     for (const CaseRecord* record : delay_cases) {
-        if (!record->played) {
-            study_complete = false;
+        if (!record->played)
             continue;
-        }
+        bool spef = false;
+        for (const auto& pick : picks)
+            if (pick.victim == record->run.victim && pick.rise == record->run.rise)
+                spef = std::find(pick.patterns.begin(), pick.patterns.end(), record->run.pattern)
+                    != pick.patterns.end();
         for (size_t c = 0; c < candidate_count; ++c) {
             if (!record->candidates[c].ok) {
                 ++candidate_failures[c];
                 continue;
             }
             worst_all[c] = std::max(worst_all[c], record->candidates[c].ratio);
+            if (spef)
+                worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
         }
     }
-    int rule_pick = -1;
-    for (size_t c = 0; c < candidate_count; ++c) {
-        if (candidate_failures[c])
-            continue;
-        if (rule_pick < 0 || worst_spef[c] < worst_spef[rule_pick]
-            || (worst_spef[c] == worst_spef[rule_pick] && worst_all[c] < worst_all[rule_pick]))
-            rule_pick = static_cast<int>(c);
-    }
-    if (!study_complete)
-        rule_pick = -1;
-    std::string rule_name = rule_pick < 0 ? "none" : candidate_name(candidates[rule_pick]);
-    size_t frozen = static_cast<size_t>(std::find(candidates.begin(), candidates.end(), frozen_definition)
-                                        - candidates.begin());
+    for (const auto& pick : picks)
+        if (!pick.fastest)
+            study_complete = false;
 
+    // ------------------------------------------------------------------------
     // Report
+    // ------------------------------------------------------------------------
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::ofstream out(folder / "report.txt");
     out << fmt::format("bus {} at {}\n\n", geometry.name, settings.corner);
@@ -749,16 +867,19 @@ int run_bus(const BusSettings& settings)
                        "fast source {} ohm; slow source by an Elmore estimate of its own net (coupling once, {} fF "
                        "load) for {} times the victim's quiet far-end slew; every ramp {} ps from 0% to 100%, its 50% "
                        "point at the victim driver's output crossing in the quiet run. Each source drove its net with "
-                       "every other bit held at the source's starting rail; limits: fast at most {}, slow at least {} "
-                       "times the victim's quiet slew.\n",
+                       "every other bit held at the source's starting rail. The rule is judged at the driving point: "
+                       "the source's 20% to 80% slew at its wire's near end over the near-end slew of the victim "
+                       "driver's output in the quiet run, fast at most {}, slow at least {}. The far-end ratio, "
+                       "against the victim's quiet far-end slew, is printed and judges nothing.\n",
                        fast_source_ohm, load_guess / 1e-15, slow_slew_factor, source_ramp / 1e-12, fast_skew_limit,
                        slow_skew_limit);
-    out << "victim quiet far-end slews ps:";
+    out << "victim quiet slews ps, near end / far end:";
     for (const auto& [key, figures] : quiet)
-        out << fmt::format(" b{} {}: {:.2f}", key.first, key.second ? "rise" : "fall", figures.slew / 1e-12);
+        out << fmt::format(" b{} {}: {:.2f} / {:.2f}", key.first, key.second ? "rise" : "fall",
+                           figures.near_slew / 1e-12, figures.slew / 1e-12);
     out << "\nElmore column: ln 4 x (R_source (c_wire + c_load) + R_wire (c_wire / 2 + c_load)), coupling counted once, "
-           "the hand estimate beside each source's measured slew\n";
-    out << "source bit edge  ohm       slew ps   Elmore ps victim  ratio   limit   met\n";
+           "the hand estimate beside each source's measured far-end slew\n";
+    out << "source bit edge  ohm       near ps   far ps    Elmore ps victim  near ratio  limit   met  far ratio\n";
     auto elmore_slew = [&](int bit, double ohm) {
         std::string net = bit_net(bit);
         double wire = network.total_ground(net);
@@ -769,6 +890,7 @@ int run_bus(const BusSettings& settings)
         return std::log(4.0) * (ohm * (wire + load_guess) + wire_ohm * (wire / 2 + load_guess));
     };
     int skew_misses = 0;
+    std::map<Source, std::pair<double, double>> near_range, far_range;
     for (const auto& entry : skew) {
         std::vector<std::pair<int, bool>> victims;
         if (entry.kind == Source::slow)
@@ -788,18 +910,32 @@ int run_bus(const BusSettings& settings)
             auto found = quiet.find({victim, rise});
             if (found == quiet.end())
                 continue;
-            double ratio = entry.slew / found->second.slew;
+            double ratio = entry.slew / found->second.near_slew;
+            double far_ratio = entry.far_slew / found->second.slew;
             bool met = skew_met(entry.kind, ratio);
             skew_misses += met ? 0 : 1;
-            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} {:<9.2f} b{} {} {:<7.3f} {:<7} {}\n",
+            auto widen = [](std::map<Source, std::pair<double, double>>& range, Source kind, double value) {
+                auto [place, fresh] = range.try_emplace(kind, value, value);
+                if (!fresh)
+                    place->second = {std::min(place->second.first, value), std::max(place->second.second, value)};
+            };
+            widen(near_range, entry.kind, ratio);
+            widen(far_range, entry.kind, far_ratio);
+            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} {:<9.2f} {:<9.2f} b{} {} {:<11.3f} {:<7} {:<4} "
+                               "{:.3f}\n",
                                source_name(entry.kind), entry.bit, entry.source_rise ? "rise" : "fall", entry.ohm,
-                               entry.slew / 1e-12, elmore_slew(entry.bit, entry.ohm) / 1e-12, victim,
-                               rise ? "rise" : "fall", ratio,
+                               entry.slew / 1e-12, entry.far_slew / 1e-12, elmore_slew(entry.bit, entry.ohm) / 1e-12,
+                               victim, rise ? "rise" : "fall", ratio,
                                entry.kind == Source::fast ? fmt::format("<= {}", fast_skew_limit)
                                                           : fmt::format(">= {}", slow_skew_limit),
-                               met ? "yes" : "NO");
+                               met ? "yes" : "NO", far_ratio);
         }
     }
+    for (Source kind : {Source::fast, Source::slow})
+        if (near_range.count(kind))
+            out << fmt::format("{} sources: near-end ratio {:.3f} to {:.3f}, far-end ratio {:.3f} to {:.3f}\n",
+                               source_name(kind), near_range[kind].first, near_range[kind].second,
+                               far_range[kind].first, far_range[kind].second);
     out << "\n";
 
     // Cases
@@ -811,14 +947,18 @@ int run_bus(const BusSettings& settings)
                                                                 entry.coupling));
         throw std::runtime_error(fmt::format("no switch factor for {}", net));
     };
-    out << fmt::format("5. Coupled cases (driver inputs {} ps at 20% to 80%; delays from the driver input's 50% point "
-                       "to the load output and to the load input; far-end 20% to 80% slews of every switching net; "
-                       "S of each neighbour by the frozen definition, {}, as its Elmore-weighted mean over the nodes "
-                       "and its range; glitch cases give the held victim's largest far-end excursion)\n",
-                       input_slew / 1e-12, candidate_name(frozen_definition));
+    out << fmt::format("5. Coupled cases (driver inputs {} ps at 20% to 80%; stage delay from the driver input's 50% "
+                       "point to the receiver pin's, path delay to the load cell output's; S of each neighbour by the "
+                       "frozen definition, {}, as its Elmore-weighted mean over the nodes and its range; the slew "
+                       "ratio of each switching neighbour to the victim along the wire, weighted as S is, a skewed "
+                       "case with a Thevenin neighbour's ratio inside {} to {} marked \"not skewed along the wire\"; "
+                       "far-end 20% to 80% slews of every switching net; glitch cases give the held victim's largest "
+                       "excursion at the receiver pin)\n",
+                       input_slew / 1e-12, candidate_name(frozen_definition), fast_skew_limit, slow_skew_limit);
     out << "victim edge pattern                  bool S  left S mean [range]      right S mean [range]     "
-           "out ps    far ps    far-end slews ps\n";
+           "stage ps  path ps   along the wire            far-end slews ps\n";
     int failed = 0;
+    int not_skewed = 0;
     double s_low = 1e9, s_high = -1e9, mean_low = 1e9, mean_high = -1e9;
     std::vector<const CaseRecord*> listed;
     for (const CaseRecord* record : delay_cases)
@@ -838,7 +978,7 @@ int run_bus(const BusSettings& settings)
         for (const auto& [bit, slew] : record->outcome.slews)
             slews += fmt::format(" b{}:{:.2f}", bit, slew / 1e-12);
         if (is_glitch(run.pattern)) {
-            out << head << fmt::format(" -       peak {:+.1f} mV at the load input, held {}{}\n",
+            out << head << fmt::format(" -       peak {:+.1f} mV at the receiver pin, held {}{}\n",
                                        record->outcome.peak / 1e-3, run.rise ? "low" : "high",
                                        slews.empty() ? "" : "; neighbour slews ps" + slews);
             continue;
@@ -848,6 +988,7 @@ int run_bus(const BusSettings& settings)
             recrossed = fmt::format("; far end RECROSSED VDD/2, first crossing {:.2f} ps earlier",
                                     (record->outcome.t_far - record->outcome.t_far_first) / 1e-12);
         if (!record->candidates[frozen].ok) {
+            ++failed;
             out << head << " S FAILED: " << record->candidates[frozen].error << recrossed << "\n";
             continue;
         }
@@ -860,10 +1001,20 @@ int run_bus(const BusSettings& settings)
             mean_low = std::min(mean_low, summary.mean);
             mean_high = std::max(mean_high, summary.mean);
         }
-        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f}{}{}\n", boolean_switch_factor(run.pattern), sides,
-                                   record->outcome.delay_out / 1e-12, record->outcome.delay_far / 1e-12, slews,
-                                   recrossed);
+        std::string along;
+        for (const auto& entry : record->along)
+            along += fmt::format("b{} {:.3f} ", entry.bit, entry.ratio);
+        if (along.empty())
+            along = "-";
+        if (record->not_skewed_along_wire()) {
+            along += "not skewed along the wire";
+            ++not_skewed;
+        }
+        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f} {:<25}{}{}\n", boolean_switch_factor(run.pattern),
+                                   sides, record->outcome.stage_delay / 1e-12, record->outcome.path_delay / 1e-12,
+                                   along, slews, recrossed);
     }
+    out << fmt::format("{} skewed cases marked not skewed along the wire\n", not_skewed);
     out << fmt::format("\n6. Measured switch factor range\nBy the frozen definition ({}), over every delay pattern, "
                        "victim, edge and segment node: S from {:+.3f} to {:+.3f}, and its Elmore-weighted means from "
                        "{:+.3f} to {:+.3f}. The factor 1 - S that multiplies c_c runs from {:+.3f} to {:+.3f}, "
@@ -871,71 +1022,107 @@ int run_bus(const BusSettings& settings)
                        "Modeling for Efficient Timing Analysis, Section 1) gives.\n\n",
                        candidate_name(frozen_definition), s_low, s_high, mean_low, mean_high, 1 - s_high, 1 - s_low);
 
-    // Study tables
-    out << "7. Switch-factor study: decoupled playback against the coupled run\n"
-           "Each candidate's grounded chain (c_loop = c_g + sum of (1 - S) c_c at each node, from the coupled "
-           "run's waveforms) was played back in ngspice with the transistor driver and load. Error ratio: the larger "
-           "of the load-output and load-input delay errors, each over max(5% of the coupled delay, 2 ps).\n";
-    out << fmt::format("patterns the SPEF files stand for (smallest and largest coupled delay to the load output), "
-                       "and the near ties scored with them (within max({}%, {} ps) of either):\n",
-                       100 * near_fraction, near_floor / 1e-12);
-    for (const auto& pick : picks) {
-        if (!pick.fastest) {
-            out << fmt::format("  b{} {}: {}\n", pick.victim, pick.rise ? "rise" : "fall", pick.note);
+    // Frozen definition's own models
+    out << fmt::format("7. Decoupled playback of the frozen definition ({})\nEach delay case's grounded chain, c_loop = "
+                       "c_g + sum of (1 - S) c_c at each node from the coupled run's waveforms, played back in ngspice "
+                       "with the transistor driver and load at the coupled run's step. Error ratio: the stage-delay "
+                       "error over max(5% of the coupled stage delay, 2 ps). Errors in % of the coupled delay, the "
+                       "worst keeping its sign, over victims and edges.\n",
+                       candidate_name(frozen_definition));
+    out << "pattern                  cases  worst stage  median stage  worst path  median path  worst ratio\n";
+    double pattern_error = 0;
+    int unplayed = 0;
+    for (const CaseRecord* record : delay_cases)
+        if (!record->played || !record->candidates[frozen].ok)
+            ++unplayed;
+    for (Pattern pattern : delay_patterns()) {
+        std::vector<double> stage_errors, path_errors;
+        double worst_ratio = 0;
+        for (const CaseRecord* record : delay_cases) {
+            if (record->run.pattern != pattern || !record->played || !record->candidates[frozen].ok)
+                continue;
+            const auto& result = record->candidates[frozen];
+            stage_errors.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
+            path_errors.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
+            worst_ratio = std::max(worst_ratio, result.ratio);
+        }
+        pattern_error = std::max(pattern_error, worst_ratio);
+        if (stage_errors.empty()) {
+            out << fmt::format("{:<24} 0      no case played back\n", pattern_name(pattern));
             continue;
         }
-        std::string ties;
-        for (const CaseRecord* record : pick.scored)
-            if (record != pick.fastest && record != pick.slowest)
-                ties += fmt::format(" {} ({:.2f} ps)", pattern_name(record->run.pattern),
-                                    record->outcome.delay_out / 1e-12);
-        out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps); near ties:{}\n", pick.victim,
-                           pick.rise ? "rise" : "fall", pattern_name(pick.fastest->run.pattern),
-                           pick.fastest->outcome.delay_out / 1e-12, pattern_name(pick.slowest->run.pattern),
-                           pick.slowest->outcome.delay_out / 1e-12, ties.empty() ? " none" : ties);
+        out << fmt::format("{:<24} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n", pattern_name(pattern),
+                           stage_errors.size(), worst_signed(stage_errors), median(stage_errors),
+                           worst_signed(path_errors), median(path_errors), worst_ratio);
     }
-    out << "candidate   worst ratio, SPEF patterns   worst ratio, all patterns\n";
-    for (size_t c = 0; c < candidate_count; ++c)
-        out << fmt::format("{:<11} {:<28.3f} {:.3f}{}\n", candidate_name(candidates[c]), worst_spef[c], worst_all[c],
-                           candidate_failures[c] ? fmt::format(" (failed on {} cases, not eligible)",
-                                                               candidate_failures[c])
-                                                 : "");
-    out << fmt::format("the rule (least worst ratio over the SPEF patterns, ties to the least over all) picks {} on "
-                       "this run; the frozen definition is {}{}\n",
-                       rule_name, candidate_name(frozen_definition),
-                       study_complete ? "" : "; the study is INCOMPLETE, a case failed or was not played back, so "
-                                             "the rule picks none");
+    if (unplayed)
+        out << fmt::format("pattern_error_ratio: none, {} delay cases were not played back with the frozen "
+                           "definition\n\n",
+                           unplayed);
+    else
+        out << fmt::format("pattern_error_ratio = {:.4f}\n\n", pattern_error);
 
-    std::ofstream table(folder / "study.tsv");
-    table << "pattern\tcandidate\tcases\tworst_out_pct\tmedian_out_pct\tworst_far_pct\tmedian_far_pct\tworst_ratio\n";
-    out << "\nper pattern and candidate, errors in % of the coupled delay (worst keeps its sign), over victims and "
-           "edges:\npattern                  candidate   cases  worst out  median out  worst far  median far  worst "
-           "ratio\n";
-    for (Pattern pattern : delay_patterns())
-        for (size_t c = 0; c < candidate_count; ++c) {
-            std::vector<double> out_errors, far_errors;
-            double worst_ratio = 0;
-            for (const CaseRecord* record : delay_cases) {
-                if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
-                    continue;
-                const auto& result = record->candidates[c];
-                out_errors.push_back(100 * (result.playback_out / record->outcome.delay_out - 1));
-                far_errors.push_back(100 * (result.playback_far / record->outcome.delay_far - 1));
-                worst_ratio = std::max(worst_ratio, result.ratio);
+    // Study at this length
+    out << "8. Switch-factor study at this length\n";
+    if (!settings.study) {
+        out << "not run: bus --study scores the six candidates\n\n";
+    } else {
+        out << fmt::format("SPEF patterns by coupled stage delay (smallest and largest, with every pattern within "
+                           "max({}%, {} ps) of either):\n",
+                           100 * near_fraction, near_floor / 1e-12);
+        for (const auto& pick : picks) {
+            if (!pick.fastest) {
+                out << fmt::format("  b{} {}: {}\n", pick.victim, pick.rise ? "rise" : "fall", pick.note);
+                continue;
             }
-            std::string row = fmt::format("{:<24} {:<11} {:<6} {:<+10.2f} {:<+11.2f} {:<+10.2f} {:<+11.2f} {:.3f}",
-                                          pattern_name(pattern), candidate_name(candidates[c]), out_errors.size(),
-                                          worst_signed(out_errors), median(out_errors), worst_signed(far_errors),
-                                          median(far_errors), worst_ratio);
-            out << row << "\n";
-            table << fmt::format("{}\t{}\t{}\t{:.3f}\t{:.3f}\t{:.3f}\t{:.3f}\t{:.4f}\n", pattern_name(pattern),
-                                 candidate_name(candidates[c]), out_errors.size(), worst_signed(out_errors),
-                                 median(out_errors), worst_signed(far_errors), median(far_errors), worst_ratio);
+            std::string names;
+            for (Pattern pattern : pick.patterns)
+                names += std::string(" ") + pattern_name(pattern);
+            out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps); SPEF patterns:{}\n", pick.victim,
+                               pick.rise ? "rise" : "fall", pattern_name(pick.fastest->run.pattern),
+                               pick.fastest->outcome.stage_delay / 1e-12, pattern_name(pick.slowest->run.pattern),
+                               pick.slowest->outcome.stage_delay / 1e-12, names);
         }
+        out << "candidate   worst ratio, SPEF patterns of this length   worst ratio, all patterns\n";
+        for (size_t c = 0; c < candidate_count; ++c)
+            out << fmt::format("{:<11} {:<43.3f} {:.3f}{}\n", candidate_name(candidates[c]), worst_spef[c],
+                               worst_all[c],
+                               candidate_failures[c] ? fmt::format(" (failed on {} cases)", candidate_failures[c])
+                                                     : "");
+        out << fmt::format("the rule is applied over every study length by the study command; this length's "
+                           "figures are in cases.tsv{}\n",
+                           study_complete ? "" : "; the study is INCOMPLETE here, a case failed or was not played back");
+        out << "\nper pattern and candidate, errors in % of the coupled delay (worst keeps its sign), over victims and "
+               "edges:\npattern                  candidate   cases  worst stage  median stage  worst path  median "
+               "path  worst ratio\n";
+        for (Pattern pattern : delay_patterns())
+            for (size_t c = 0; c < candidate_count; ++c) {
+                std::vector<double> stage_errors, path_errors;
+                double worst_ratio = 0;
+                for (const CaseRecord* record : delay_cases) {
+                    if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
+                        continue;
+                    const auto& result = record->candidates[c];
+                    stage_errors.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
+                    path_errors.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
+                    worst_ratio = std::max(worst_ratio, result.ratio);
+                }
+                if (stage_errors.empty()) {
+                    out << fmt::format("{:<24} {:<11} 0      no case played back\n", pattern_name(pattern),
+                                       candidate_name(candidates[c]));
+                    continue;
+                }
+                out << fmt::format("{:<24} {:<11} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n",
+                                   pattern_name(pattern), candidate_name(candidates[c]), stage_errors.size(),
+                                   worst_signed(stage_errors), median(stage_errors), worst_signed(path_errors),
+                                   median(path_errors), worst_ratio);
+            }
+        out << "\n";
+    }
 
-    out << "\n8. Playback per case (coupled delays to the load output and input, ps, then each candidate's errors in % "
-           "at the output / input)\n";
-    out << "victim edge pattern                  out ps    far ps   ";
+    out << "9. Playback per case (coupled stage and path delays, ps, then each candidate's errors in % at the "
+           "receiver pin / load output)\n";
+    out << "victim edge pattern                  stage ps  path ps  ";
     for (Candidate candidate : candidates)
         out << fmt::format(" {:<15}", candidate_name(candidate));
     out << " clamped\n";
@@ -946,8 +1133,8 @@ int run_bus(const BusSettings& settings)
             out << head << " not played: " << (record->ok ? record->playback_error : record->error) << "\n";
             continue;
         }
-        out << head << fmt::format(" {:<9.2f} {:<9.2f}", record->outcome.delay_out / 1e-12,
-                                   record->outcome.delay_far / 1e-12);
+        out << head << fmt::format(" {:<9.2f} {:<9.2f}", record->outcome.stage_delay / 1e-12,
+                                   record->outcome.path_delay / 1e-12);
         std::string clamped;
         for (size_t c = 0; c < candidate_count; ++c) {
             const auto& result = record->candidates[c];
@@ -956,8 +1143,8 @@ int run_bus(const BusSettings& settings)
                 continue;
             }
             out << fmt::format(" {:<15}", fmt::format("{:+.2f}/{:+.2f}",
-                                                      100 * (result.playback_out / record->outcome.delay_out - 1),
-                                                      100 * (result.playback_far / record->outcome.delay_far - 1)));
+                                                      100 * (result.playback_stage / record->outcome.stage_delay - 1),
+                                                      100 * (result.playback_path / record->outcome.path_delay - 1)));
             if (result.loop.clamped) {
                 double least = *std::min_element(result.loop.unclamped.begin(), result.loop.unclamped.end());
                 clamped += fmt::format(" {} (least {:.2f} fF)", candidate_name(candidates[c]), least / 1e-15);
@@ -966,10 +1153,12 @@ int run_bus(const BusSettings& settings)
         out << (clamped.empty() ? " -" : clamped) << "\n";
     }
 
-    out << "\n9. Switch factor of every candidate (each neighbour's Elmore-weighted mean over the nodes and its "
+    out << "\n10. Switch factor of every candidate (each neighbour's Elmore-weighted mean over the nodes and its "
            "range)\n";
+    if (!settings.study)
+        out << "not run: bus --study computes the six candidates; section 5 gives the frozen definition's\n";
     for (const CaseRecord* record : delay_cases) {
-        if (!record->ok)
+        if (!record->ok || !settings.study)
             continue;
         for (size_t c = 0; c < candidate_count; ++c) {
             const auto& result = record->candidates[c];
@@ -989,8 +1178,41 @@ int run_bus(const BusSettings& settings)
         }
     }
 
-    out << fmt::format("\n10. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
-                       "change of the delays to the load output and input\n",
+    out << fmt::format("\n11. Uniform switch factor, b{}\n", middle);
+    if (!settings.study) {
+        out << "not run: bus --study plays the sweep back\n";
+    } else {
+        out << fmt::format("One S for every coupled net at every node, {} values from {:+.2f} to {:+.2f}, each a "
+                           "copy of one playback run per case; a loop capacitance below zero is written as 0. The "
+                           "uniform S whose stage delay matches the coupled one is interpolated between sweep "
+                           "points, and the path delay at that S is compared with the coupled path delay.\n",
+                           sweep.size(), sweep.front(), sweep.back());
+        out << "edge pattern                  stage ps  path ps   uniform S  path error  stage ps at each S\n";
+        for (const auto& entry : sweeps) {
+            const BusCase& run = entry.record->run;
+            std::string head = fmt::format("{:<4} {:<24}", edge_name(run), pattern_name(run.pattern));
+            if (!entry.ok) {
+                out << head << " FAILED: " << entry.error << "\n";
+                continue;
+            }
+            std::string points;
+            for (double value : entry.stage)
+                points += fmt::format(" {:.1f}", value / 1e-12);
+            out << head << fmt::format(" {:<9.2f} {:<9.2f} {:<10} {:<11}{}\n",
+                                       entry.record->outcome.stage_delay / 1e-12,
+                                       entry.record->outcome.path_delay / 1e-12,
+                                       entry.match.found ? fmt::format("{:+.3f}", entry.match.s) : "outside",
+                                       entry.match.found
+                                           ? fmt::format("{:+.2f}%", 100 * (entry.match.path
+                                                                                / entry.record->outcome.path_delay
+                                                                            - 1))
+                                           : "-",
+                                       points);
+        }
+    }
+
+    out << fmt::format("\n12. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
+                       "change of the stage and path delays\n",
                        middle);
     double step_worst = 0;
     for (const auto& check : half_step) {
@@ -1004,29 +1226,29 @@ int run_bus(const BusSettings& settings)
             ++failed;
             continue;
         }
-        double change_out = 100 * (check.outcome.delay_out / full->outcome.delay_out - 1);
-        double change_far = 100 * (check.outcome.delay_far / full->outcome.delay_far - 1);
-        step_worst = std::max({step_worst, std::fabs(change_out), std::fabs(change_far)});
-        out << head << fmt::format(" step {:.2f} ps against {:.2f} ps: {:+.3f}% / {:+.3f}%\n", check.outcome.tmax / 1e-12,
-                                   full->outcome.tmax / 1e-12, change_out, change_far);
+        double change_stage = 100 * (check.outcome.stage_delay / full->outcome.stage_delay - 1);
+        double change_path = 100 * (check.outcome.path_delay / full->outcome.path_delay - 1);
+        step_worst = std::max({step_worst, std::fabs(change_stage), std::fabs(change_path)});
+        out << head << fmt::format(" step {:.2f} ps against {:.2f} ps: {:+.3f}% / {:+.3f}%\n",
+                                   check.outcome.tmax / 1e-12, full->outcome.tmax / 1e-12, change_stage, change_path);
     }
     out << fmt::format("largest change {:.3f}%\n", step_worst);
 
-    out << fmt::format("\n11. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
+    out << fmt::format("\n13. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
                        "of {} and {} with no warning, every bus net annotated\n",
                        geometry.bits - 1, settings.driver, settings.load);
-    out << fmt::format("\n12. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check and "
-                       "playback, after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; steps of "
-                       "at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
-                       cost.runs, workers, convergence.size(), cost.loads, cost.runs ? cost.seconds / cost.runs : 0.0,
-                       setup.steps_per_stop, seconds);
+    out << fmt::format("\n14. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check, playback{}, "
+                       "after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; "
+                       "steps of at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
+                       cost.runs, workers, settings.study ? " and sweep" : "", convergence.size(), cost.loads,
+                       cost.runs ? cost.seconds / cost.runs : 0.0, setup.steps_per_stop, seconds);
     int played = 0;
     for (const CaseRecord* record : delay_cases)
         played += record->played ? 1 : 0;
-    std::printf("wrote %s (%d coupled cases, %d failed, %d played back, %d skew misses, N = %d; rule picks %s, "
-                "frozen %s)\n",
+    std::printf("wrote %s (%d coupled cases, %d failed, %d played back, %d skew misses, N = %d; frozen %s%s)\n",
                 (folder / "report.txt").c_str(), static_cast<int>(quiet_cases.size() + cases.size()), failed, played,
-                skew_misses, segments, rule_name.c_str(), candidate_name(frozen_definition));
+                skew_misses, segments, candidate_name(frozen_definition),
+                settings.study ? ", study written to cases.tsv and sweep.tsv" : "");
     return failed || !study_complete || skew_misses ? 2 : 0;
 }
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// bus.h   the bus command: layout to coupled runs
+// bus.h   the bus command: layout to coupled runs and study
 // ============================================================================
 #pragma once
 
@@ -23,6 +23,7 @@ struct BusSettings {
     std::string liberty = "build/lib";   // written Liberty, CORNER/CELL.lib, for the SPEF check
     std::string models_header;   // empty: the kit's tt section
     std::string cell_netlist;    // empty: the kit's SPICE
+    bool        study = false;   // every candidate and the uniform-S sweep, not the frozen definition alone
     spice::PoolSettings pool;
 };
 

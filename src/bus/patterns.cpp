@@ -117,6 +117,14 @@ const char* source_name(Source source)
     throw std::runtime_error(fmt::format("unknown neighbour source {}", static_cast<int>(source)));
 }
 
+Pattern pattern_from_name(const std::string& name)
+{
+    for (const PatternRow& entry : pattern_table)
+        if (name == entry.name)
+            return entry.pattern;
+    throw std::runtime_error(fmt::format("unknown bus pattern '{}'", name));
+}
+
 bool is_glitch(Pattern pattern)
 {
     return pattern == Pattern::glitch || pattern == Pattern::glitch_fast;
@@ -190,6 +198,13 @@ bool skew_met(Source source, double ratio)
         break;
     }
     throw std::runtime_error(fmt::format("no skew rule for a {} neighbour", source_name(source)));
+}
+
+bool skewed_along_wire(double ratio)
+{
+    if (!finite_positive(ratio))
+        throw std::runtime_error(fmt::format("slew ratio along the wire {} must be finite and positive", ratio));
+    return !(ratio > fast_skew_limit && ratio < slow_skew_limit);
 }
 
 double slow_source_resistance(double target_slew, double wire_ohm, double wire_f, double load_f)

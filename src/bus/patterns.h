@@ -68,14 +68,23 @@ constexpr double near_fraction = 0.01;
 constexpr double near_floor    = 2e-12;   // s
 std::vector<size_t> near_extreme(const std::vector<PatternDelay>& delays, size_t extreme);
 
-// Skew rule on far-end slews: a fast source must reach at most 0.8 and a
-// slow one at least 1.5 times the victim's quiet slew
+// Skew rule at the driving point: a fast source's near-end slew must reach
+// at most 0.8 and a slow one's at least 1.5 times the near-end slew of the
+// victim driver's output in the quiet pattern
 constexpr double fast_skew_limit = 0.8;
 constexpr double slow_skew_limit = 1.5;
 
 // Whether a source's ratio meets its limit; held, driver, a non-finite or
 // non-positive ratio throws
 bool skew_met(Source source, double ratio);
+
+// Whether a neighbour's slew ratio along the wire lies outside the band
+// between the two limits; a ratio strictly inside it marks a skewed case
+// "not skewed along the wire". A non-finite or non-positive ratio throws.
+bool skewed_along_wire(double ratio);
+
+// The pattern of a name, as pattern_name gives it; an unknown name throws
+Pattern pattern_from_name(const std::string& name);
 
 // Thevenin resistance whose Elmore estimate on the source's own net gives
 // target_slew from 20% to 80%: ln(4) x (R (c_wire + c_load) + R_wire

@@ -64,11 +64,13 @@ std::vector<NeighbourFactors> measured_factors(Candidate candidate, const ChainN
     for (const auto& other : coupled_nets(network, net)) {
         NeighbourFactors entry;
         entry.net = other;
+        std::vector<NodeWaves> nodes;
         for (int k = 0; k <= network.segments; ++k) {
-            NodeWaves node{waves.time, waves.at(node_name(net, k)), waves.at(node_name(other, k))};
+            nodes.push_back({waves.time, waves.at(node_name(net, k)), waves.at(node_name(other, k))});
             entry.coupling.push_back(network.coupling_at(net, other, k));
-            entry.s.push_back(switch_factor(candidate, node, edge));
         }
+        entry.s = net_switch_factors(candidate, nodes, edge,
+                                     elmore_weights(network.net(net).resistance, entry.coupling));
         factors.push_back(entry);
     }
     return factors;
@@ -172,8 +174,8 @@ PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::ve
         double level = measures.at(fmt::format("v_end{}", c));
         if (std::fabs(level - to) > settle_limit * vdd)
             throw std::runtime_error(fmt::format("playback copy {} ends at {:.4f} V, not settled", c, level));
-        result.delay_far.push_back(measures.at(fmt::format("t_far{}", c)) - input_mid());
-        result.delay_out.push_back(measures.at(fmt::format("t_out{}", c)) - input_mid());
+        result.stage_delay.push_back(measures.at(fmt::format("t_far{}", c)) - input_mid());
+        result.path_delay.push_back(measures.at(fmt::format("t_out{}", c)) - input_mid());
     }
     return result;
 }
@@ -183,6 +185,82 @@ double error_ratio(double model, double coupled)
     if (!std::isfinite(model) || !std::isfinite(coupled) || !(coupled > 0))
         throw std::runtime_error("a delay error needs a finite model delay and a positive coupled delay");
     return std::fabs(model - coupled) / std::max(0.05 * coupled, 2e-12);
+}
+
+// ----------------------------------------------------------------------------
+// Skew along the wire
+// ----------------------------------------------------------------------------
+
+double node_slew(const std::vector<double>& time, const std::vector<double>& values, double vdd)
+{
+    if (!(vdd > 0))
+        throw std::runtime_error("a node slew needs a positive supply");
+    return std::fabs(spice::last_crossing(time, values, 0.8 * vdd) - spice::last_crossing(time, values, 0.2 * vdd));
+}
+
+double along_wire_skew(const ChainNetwork& network, const spice::Waveforms& waves, int victim, int neighbour,
+                       double vdd)
+{
+    std::string net = bit_net(victim);
+    std::string other = bit_net(neighbour);
+    std::vector<double> coupling, ratios;
+    for (int k = 0; k <= network.segments; ++k) {
+        coupling.push_back(network.coupling_at(net, other, k));
+        double victim_slew = node_slew(waves.time, waves.at(node_name(net, k)), vdd);
+        if (!(victim_slew > 0))
+            throw std::runtime_error(fmt::format("{} at node {} has no slew", net, k));
+        ratios.push_back(node_slew(waves.time, waves.at(node_name(other, k)), vdd) / victim_slew);
+    }
+    return summarise_switch(ratios, elmore_weights(network.net(net).resistance, coupling)).mean;
+}
+
+// ----------------------------------------------------------------------------
+// Uniform switch factor
+// ----------------------------------------------------------------------------
+
+LoopCapacitance uniform_loop(const ChainNetwork& network, int victim, double s)
+{
+    std::string net = bit_net(victim);
+    std::vector<std::vector<double>> coupling, factors;
+    for (const auto& other : coupled_nets(network, net)) {
+        std::vector<double> values;
+        for (int k = 0; k <= network.segments; ++k)
+            values.push_back(network.coupling_at(net, other, k));
+        coupling.push_back(values);
+        factors.push_back(std::vector<double>(values.size(), s));
+    }
+    return loop_capacitance(network.net(net).ground, coupling, factors);
+}
+
+UniformMatch uniform_match(const std::vector<double>& s, const std::vector<double>& stage,
+                           const std::vector<double>& path, double target_stage)
+{
+    if (s.size() < 2 || stage.size() != s.size() || path.size() != s.size())
+        throw std::runtime_error(fmt::format("uniform match: {} switch factors against {} stage and {} path delays",
+                                             s.size(), stage.size(), path.size()));
+    if (!std::isfinite(target_stage))
+        throw std::runtime_error("uniform match: the coupled stage delay is not finite");
+    for (size_t i = 0; i < s.size(); ++i) {
+        if (!std::isfinite(s[i]) || !std::isfinite(stage[i]) || !std::isfinite(path[i]))
+            throw std::runtime_error(fmt::format("uniform match: sweep point {} is not finite", i));
+        if (i > 0 && !(s[i] > s[i - 1]))
+            throw std::runtime_error(fmt::format("uniform match: S does not rise at sweep point {}", i));
+    }
+
+    UniformMatch match;
+    for (size_t i = 1; i < s.size(); ++i) {
+        double low = std::min(stage[i - 1], stage[i]);
+        double high = std::max(stage[i - 1], stage[i]);
+        if (target_stage < low || target_stage > high)
+            continue;
+        double fraction = stage[i] == stage[i - 1] ? 0 : (target_stage - stage[i - 1]) / (stage[i] - stage[i - 1]);
+        match.found = true;
+        match.s = s[i - 1] + fraction * (s[i] - s[i - 1]);
+        match.stage = target_stage;
+        match.path = path[i - 1] + fraction * (path[i] - path[i - 1]);
+        return match;
+    }
+    return match;
 }
 
 }  // namespace bm::bus

@@ -40,8 +40,8 @@ LoopCapacitance victim_loop(const ChainNetwork& network, int victim, const std::
 std::string render_playback_deck(const BenchSetup& setup, int copies, int segments);
 
 struct PlaybackResult {
-    std::vector<double> delay_far;   // s, per copy
-    std::vector<double> delay_out;
+    std::vector<double> stage_delay;   // s, per copy, to the receiver pin
+    std::vector<double> path_delay;    // s, per copy, to the load cell's output
     double              stop = 0;
 };
 
@@ -54,5 +54,39 @@ PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::ve
 
 // Delay error over the bound's scale, |model - coupled| / max(5% of coupled, 2 ps)
 double error_ratio(double model, double coupled);
+
+// ----------------------------------------------------------------------------
+// Skew along the wire
+// ----------------------------------------------------------------------------
+
+// 20% to 80% time of one node's waveform, from the last crossings of both
+// levels; a node that never reaches either throws
+double node_slew(const std::vector<double>& time, const std::vector<double>& values, double vdd);
+
+// Slew of a neighbour over the victim's at every node of the victim's net,
+// both from the same run's waveforms, as a mean weighted by R_up(k) c_c(k)
+double along_wire_skew(const ChainNetwork& network, const spice::Waveforms& waves, int victim, int neighbour,
+                       double vdd);
+
+// ----------------------------------------------------------------------------
+// Uniform switch factor
+// ----------------------------------------------------------------------------
+
+// The victim's loop capacitance with one S for every coupled net at every node
+LoopCapacitance uniform_loop(const ChainNetwork& network, int victim, double s);
+
+// Uniform S at which the played-back stage delay equals the coupled one, by
+// linear interpolation between the first pair of neighbouring sweep points,
+// in S order, whose stage delays bracket it, with the path delay
+// interpolated at the same S. s must rise and the lists match in size; a
+// non-finite value throws. found is false when no pair brackets the target.
+struct UniformMatch {
+    bool   found = false;
+    double s     = 0;
+    double stage = 0;   // s
+    double path  = 0;   // s
+};
+UniformMatch uniform_match(const std::vector<double>& s, const std::vector<double>& stage,
+                           const std::vector<double>& path, double target_stage);
 
 }  // namespace bm::bus

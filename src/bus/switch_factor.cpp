@@ -123,8 +123,9 @@ double time_cost_ratio(const NodeWaves& waves, const VictimEdge& edge, double st
 
 const std::vector<Candidate>& all_candidates()
 {
-    static const std::vector<Candidate> candidates = {Candidate::plain, Candidate::far_end, Candidate::departure,
-                                                      Candidate::slope, Candidate::time_cost};
+    static const std::vector<Candidate> candidates = {Candidate::plain,     Candidate::far_end,
+                                                      Candidate::departure, Candidate::slope,
+                                                      Candidate::time_cost, Candidate::sign_split};
     return candidates;
 }
 
@@ -136,6 +137,7 @@ const char* candidate_name(Candidate candidate)
         case Candidate::departure: return "departure";
         case Candidate::slope:     return "slope";
         case Candidate::time_cost: return "time_cost";
+        case Candidate::sign_split: return "sign_split";
     }
     return "unknown";
 }
@@ -170,8 +172,33 @@ double switch_factor(Candidate candidate, const NodeWaves& waves, const VictimEd
 
         case Candidate::time_cost:
             return time_cost_ratio(waves, edge, edge.t0, t_k);
+
+        case Candidate::sign_split:
+            fail(candidate, "the sign split is decided over the whole net, not at one node");
     }
     fail(candidate, "unknown candidate");
+}
+
+std::vector<double> net_switch_factors(Candidate candidate, const std::vector<NodeWaves>& nodes,
+                                       const VictimEdge& edge, const std::vector<double>& weights)
+{
+    if (nodes.empty() || weights.size() != nodes.size())
+        fail(candidate, fmt::format("{} nodes against {} weights", nodes.size(), weights.size()));
+
+    auto every_node = [&](Candidate form) {
+        std::vector<double> s;
+        for (const NodeWaves& node : nodes)
+            s.push_back(switch_factor(form, node, edge));
+        return s;
+    };
+    if (candidate != Candidate::sign_split)
+        return every_node(candidate);
+
+    // Aiding neighbour: far-end window; opposing: time-cost weight
+    std::vector<double> far = every_node(Candidate::far_end);
+    if (summarise_switch(far, weights).mean >= 0)
+        return far;
+    return every_node(Candidate::time_cost);
 }
 
 // ============================================================================

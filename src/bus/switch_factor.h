@@ -8,11 +8,16 @@
 
 namespace bm::bus {
 
-// The fixed candidate definitions of S, in the method's table order
-enum class Candidate { plain, far_end, departure, slope, time_cost };
+// The fixed candidate definitions of S, in the method's table order.
+// sign_split was added after the first study's scores and before the second.
+enum class Candidate { plain, far_end, departure, slope, time_cost, sign_split };
 
 const std::vector<Candidate>& all_candidates();
-const char* candidate_name(Candidate candidate);   // plain, far_end, departure, slope, time_cost
+
+// Frozen definition of the measured switch factor, chosen by the study's
+// rule over the study lengths before any held-out length was run
+constexpr Candidate frozen_definition = Candidate::far_end;
+const char* candidate_name(Candidate candidate);   // as the enumerators
 
 // The victim's transition, shared by every node of its net
 struct VictimEdge {
@@ -34,8 +39,16 @@ struct NodeWaves {
 // over the candidate's window. The delay threshold is the midpoint of
 // v_start and v_final. Throws when the victim never crosses it after t0 at
 // the node, when a window is empty or holds no victim change, or on
-// mismatched or non-finite samples.
+// mismatched or non-finite samples. sign_split is decided over a whole net
+// and throws here.
 double switch_factor(Candidate candidate, const NodeWaves& waves, const VictimEdge& edge);
+
+// S of one neighbour at every node of the victim's net. sign_split takes
+// far_end's values where their mean weighted by weights (R_up x c_c) is
+// zero or positive, the neighbour moving with the victim, and time_cost's
+// where it is negative. weights must have one entry a node.
+std::vector<double> net_switch_factors(Candidate candidate, const std::vector<NodeWaves>& nodes,
+                                       const VictimEdge& edge, const std::vector<double>& weights);
 
 // Mean over the nodes weighted by w_k, and the range over every node
 struct SwitchSummary {

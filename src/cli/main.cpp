@@ -9,6 +9,8 @@
 #include <CLI/CLI.hpp>
 
 #include "bus/bus.h"
+#include "bus/study_rule.h"
+#include "bus/switch_factor.h"
 #include "char/characterise.h"
 
 namespace {
@@ -50,6 +52,14 @@ int main(int argc, char** argv)
     bus_command->add_option("--models", bus_settings.models_header, "models header (the kit's tt section)");
     bus_command->add_option("--netlist", bus_settings.cell_netlist, "cell netlist (the kit's SPICE)");
     bus_command->add_option("--jobs", jobs, "ngspice workers")->check(CLI::PositiveNumber);
+    bus_command->add_flag("--study", bus_settings.study, "score every switch-factor candidate and sweep a uniform S");
+
+    // study
+    std::vector<std::string> study_runs;
+    std::string study_report = "build/study/study.txt";
+    auto* study_command = app.add_subcommand("study", "the switch-factor study's rule over the bus runs of every length");
+    study_command->add_option("--runs", study_runs, "bus --study folders, one a length")->required();
+    study_command->add_option("--out", study_report, "report file (build/study/study.txt)");
     auto* check_command = app.add_subcommand("check", "OpenSTA paths against coupled ngspice runs");
     check_command->allow_extras();
 
@@ -65,6 +75,13 @@ int main(int argc, char** argv)
             bus_settings.pool.workers = jobs;
             bus_settings.pool.cache_folder = cache_folder();
             return bm::bus::run_bus(bus_settings);
+        }
+        if (study_command->parsed()) {
+            std::string pick = bm::bus::run_study(study_runs, study_report,
+                                                  bm::bus::candidate_name(bm::bus::frozen_definition));
+            std::printf("wrote %s; the rule picks %s, the frozen definition is %s\n", study_report.c_str(),
+                        pick.c_str(), bm::bus::candidate_name(bm::bus::frozen_definition));
+            return 0;
         }
         std::fprintf(stderr, "bay-miller check: not built in this release (see signoff/pending)\n");
         return 3;

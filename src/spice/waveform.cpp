@@ -187,4 +187,21 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
     throw never();
 }
 
+double last_crossing(const std::vector<double>& time, const std::vector<double>& values, double level)
+{
+    check_sizes(time, values, "last_crossing");
+    if (std::isfinite(level))
+        for (size_t i = time.size() - 1; i > 0; --i) {
+            double v_a = values[i - 1];
+            double v_b = values[i];
+            if (v_b == level)
+                return time[i];
+            if ((v_a < level) != (v_b < level))
+                return time[i - 1] + (level - v_a) / (v_b - v_a) * (time[i] - time[i - 1]);
+        }
+    if (!time.empty() && values.front() == level)
+        return time.front();
+    throw std::runtime_error(fmt::format("last_crossing: the samples never reach {:g} V", level));
+}
+
 }  // namespace bm::spice

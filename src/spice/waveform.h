@@ -34,4 +34,8 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 double first_crossing(const std::vector<double>& time, const std::vector<double>& values, double level,
                       double after);
 
+// Last time the samples reach `level`, from either side, by linear
+// interpolation, as ngspice's cross=last; throws when they never do
+double last_crossing(const std::vector<double>& time, const std::vector<double>& values, double level);
+
 }  // namespace bm::spice

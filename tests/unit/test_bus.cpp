@@ -201,10 +201,10 @@ TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
     double hand_out = log_value(log, "t_out") - mid;
     double hand_far = log_value(log, "t_far") - mid;
     std::printf("copy 1: out %.2f ps, far %.2f ps; hand-built: %.2f ps, %.2f ps; copies 0 and 2 out %.2f, %.2f ps\n",
-                playback.delay_out[1] / 1e-12, playback.delay_far[1] / 1e-12, hand_out / 1e-12, hand_far / 1e-12,
-                playback.delay_out[0] / 1e-12, playback.delay_out[2] / 1e-12);
-    EXPECT_NEAR(playback.delay_out[1] / hand_out, 1, 0.005);
-    EXPECT_NEAR(playback.delay_far[1] / hand_far, 1, 0.005);
-    EXPECT_LT(playback.delay_out[0], 0.9 * playback.delay_out[1]);
-    EXPECT_LT(playback.delay_out[2], playback.delay_out[0]);
+                playback.path_delay[1] / 1e-12, playback.stage_delay[1] / 1e-12, hand_out / 1e-12, hand_far / 1e-12,
+                playback.path_delay[0] / 1e-12, playback.path_delay[2] / 1e-12);
+    EXPECT_NEAR(playback.path_delay[1] / hand_out, 1, 0.005);
+    EXPECT_NEAR(playback.stage_delay[1] / hand_far, 1, 0.005);
+    EXPECT_LT(playback.path_delay[0], 0.9 * playback.path_delay[1]);
+    EXPECT_LT(playback.path_delay[2], playback.path_delay[0]);
 }

@@ -167,11 +167,16 @@ TEST(SwitchFactor, FallingVictimMirrorsRising)
     VictimEdge up = rising(0, 40 * pico);
     VictimEdge down{0, 40 * pico, vdd, 0.0, vdd};
 
+    // One node of weight 1, so sign_split runs with the others
+    auto one_node = [&](Candidate candidate, const std::vector<double>& victim_wave,
+                        const std::vector<double>& neighbour_wave, const VictimEdge& edge) {
+        return net_switch_factors(candidate, {NodeWaves{time, victim_wave, neighbour_wave}}, edge, {1.0}).front();
+    };
     for (Candidate candidate : all_candidates()) {
         SCOPED_TRACE(candidate_name(candidate));
-        double s_rising = factor(candidate, time, victim, neighbour, up);
+        double s_rising = one_node(candidate, victim, neighbour, up);
         EXPECT_LT(s_rising, -0.05);
-        EXPECT_NEAR(factor(candidate, time, victim_falling, neighbour_falling, down), s_rising, 1e-9);
+        EXPECT_NEAR(one_node(candidate, victim_falling, neighbour_falling, down), s_rising, 1e-9);
     }
 }
 
