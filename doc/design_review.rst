@@ -598,3 +598,70 @@ while the benches were built.
      - The skew check runs every fast source on every bit and edge, and every slow source for
        each victim and edge that uses it, and a case looks up its own sources' runs.
      - ``BenchSkew.*``; skew tables of the bus reports.
+
+9. Review after the study and the first bus stages
+==================================================
+
+The plan was checked against what the drivers, ebufn_2 and the coupled bus had measured, and
+revised. The rows below are the findings of that review that concern the switch-factor study and
+the skew rule; each was fixed in the plan before the study was scored again. The other findings
+of the same review (the disable definition, the output limits, the solver budget, the fault
+builds and the CI sample) are entered with the parts that they change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - W1
+     - A decoupled model judged at both the receiver pin and the load cell's output cannot pass:
+       the uniform S that reproduces the coupled stage delay exactly leaves the path delay 18.4%
+       off (1000 um, rising b2, in_phase_fast) and 5.6% off (1500 um, falling b2, quiet), and the
+       first study found no candidate within the bound (far_end 2.42 and 2.48 times it).
+     - high
+     - The decoupled model is judged on its stage delay at the receiver pin, and the SPEF patterns
+       are chosen by the coupled stage delay. The path through the load cell is judged by
+       sta_path_error_pct at 10% with ``check``. The study was scored again under this rule.
+     - ``StudyRuleSpef.*``, ``StudyRulePick.*``, ``UniformMatch.*``, ``UniformLoop.*``;
+       ``BusBench.SkewedAndGlitchCasesAgainstAHandBuiltDeck`` (stage and path delay against a
+       hand-built deck); the study run and its uniform-S table (method document, section 3).
+   * - W2
+     - The far-end skew rule fails at long lengths whatever the source: the fast source's far-end
+       ratio of falling victims reached 0.755 at 1500 um, because the wire's RC sets the far-end
+       slew of any strong source.
+     - high
+     - Skew is judged at the driving point: the source's near-end 20% to 80% slew against the
+       near-end slew of the victim driver's output in the quiet run, at most 0.8 (fast) and at
+       least 1.5 (slow). The far-end ratio is printed and judges nothing.
+     - ``BenchSkew.CaseFailsJustPastEachLimit``, ``SkewRule.FastAndSlowLimits``;
+       ``BusBench.SkewedAndGlitchCasesAgainstAHandBuiltDeck`` (both near-end slews against the
+       hand-built deck); the skew tables of the study run at five lengths.
+   * - X1
+     - A rule that scores only the patterns bounding the stage delay at 1000 and 1500 um would
+       freeze time_cost, but in_phase_fast, which time_cost misses by 9% to 17% in the planning
+       runs, becomes the smallest stage delay of the falling victims near 2200 to 3000 um, so
+       the fast bound of long buses would fail.
+     - high
+     - The study lengths are 500, 1000, 1500, 2200 and 3000 um. The scored patterns of a victim
+       and edge are its SPEF patterns at any study length, scored at every length. The
+       sign-split candidate was added after the first study's scores and before any score of
+       the second, and is recorded as such.
+     - ``StudyRuleScored.SpefPatternOfOneLengthScoredAtEvery``, ``StudyRuleScored.*``,
+       ``SignSplit.*``, ``SwitchFactorFalling.SignSplitByHand``; the study run over five lengths
+       (method document, section 3).
+   * - X4
+     - 700 and 2600 um had shaped the method in planning models, so they were not unseen, and a
+       skew check at the driving point passes by construction.
+     - medium
+     - The held-out lengths are 850 and 2350 um, run by no stage before the definition is
+       frozen and committed; ``make study`` runs only the study lengths and ``make bus`` only
+       1500 um. Every case reports each switching neighbour's slew ratio along the wire,
+       weighted by R_up(k) c_c(k) as S is, and a skewed case whose Thevenin neighbour lies
+       strictly between 0.8 and 1.5 is marked "not skewed along the wire".
+     - ``SkewAlongWire.*``, ``AlongWireSkew.WeightedMeanByHand``, ``NodeSlew.*``,
+       ``LastCrossing.*``; section 5 of every bus report. The held-out benches stand in
+       signoff/pending.

@@ -59,7 +59,8 @@ struct Row {
         } catch (const std::exception&) {
             used = 0;
         }
-        if (used == 0 || used != text.size() || !std::isfinite(value))
+        bool plain = !text.empty() && text.find_first_of(" \txXpP") == std::string::npos;
+        if (!plain || used == 0 || used != text.size() || !std::isfinite(value))
             fail(fmt::format("'{}' is not a number", text));
         return value;
     }
@@ -209,6 +210,8 @@ StudyTable read_study_cases(const std::string& path)
             || name.empty())
             throw std::runtime_error(fmt::format("{}:1: columns {} to {} do not name one candidate", path, c + 1,
                                                  c + 3));
+        if (std::find(table.candidates.begin(), table.candidates.end(), name) != table.candidates.end())
+            throw std::runtime_error(fmt::format("{}:1: candidate {} is named twice", path, name));
         table.candidates.push_back(name);
     }
 

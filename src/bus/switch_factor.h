@@ -14,9 +14,10 @@ enum class Candidate { plain, far_end, departure, slope, time_cost, sign_split }
 
 const std::vector<Candidate>& all_candidates();
 
-// Frozen definition of the measured switch factor, chosen by the study's
-// rule over the study lengths before any held-out length was run
-constexpr Candidate frozen_definition = Candidate::far_end;
+// Frozen definition of the measured switch factor. The study's rule picked
+// sign_split over 500 to 3000 um on the sources of commit 88dbdab; no
+// held-out length had been run.
+constexpr Candidate frozen_definition = Candidate::sign_split;
 const char* candidate_name(Candidate candidate);   // as the enumerators
 
 // The victim's transition, shared by every node of its net

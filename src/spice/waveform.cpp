@@ -190,6 +190,9 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
 double last_crossing(const std::vector<double>& time, const std::vector<double>& values, double level)
 {
     check_sizes(time, values, "last_crossing");
+    for (size_t i = 0; i < values.size(); ++i)
+        if (!std::isfinite(values[i]) || !std::isfinite(time[i]))
+            throw std::runtime_error(fmt::format("last_crossing: sample {} is not finite", i));
     if (std::isfinite(level))
         for (size_t i = time.size() - 1; i > 0; --i) {
             double v_a = values[i - 1];

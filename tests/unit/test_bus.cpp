@@ -3,6 +3,7 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <string>
@@ -160,14 +161,26 @@ TEST(BusBench, SkewedAndGlitchCasesAgainstAHandBuiltDeck)
                                             {"@R0@", "50"},
                                             {"@V2@", "0 0 295p 0 305p 1.5"},
                                             {"@R2@", "50"}});
-    double hand_out = log_value(skewed_log, "t_out");
-    double hand_far = log_value(skewed_log, "t_far");
+    double hand_path = log_value(skewed_log, "t_out") - input_mid();
+    double hand_stage = log_value(skewed_log, "t_far") - input_mid();
     double hand_peak = log_value(glitch_log, "v_max");
-    std::printf("bench: out %.2f ps, far %.2f ps, peak %.1f mV; hand-built: %.2f ps, %.2f ps, %.1f mV\n",
-                delay.t_out / 1e-12, delay.t_far / 1e-12, peak.peak / 1e-3, hand_out / 1e-12, hand_far / 1e-12,
-                hand_peak / 1e-3);
-    EXPECT_NEAR(delay.t_out / hand_out, 1, 0.005);
-    EXPECT_NEAR(delay.t_far / hand_far, 1, 0.005);
+    std::printf("bench: stage %.2f ps, path %.2f ps, peak %.1f mV; hand-built: %.2f ps, %.2f ps, %.1f mV\n",
+                delay.stage_delay / 1e-12, delay.path_delay / 1e-12, peak.peak / 1e-3, hand_stage / 1e-12,
+                hand_path / 1e-12, hand_peak / 1e-3);
+    EXPECT_NEAR(delay.stage_delay / hand_stage, 1, 0.005);
+    EXPECT_NEAR(delay.path_delay / hand_path, 1, 0.005);
+
+    // Near-end slews of the driver and of the fast source, which the skew rule judges
+    double hand_victim_near = std::fabs(log_value(skewed_log, "n1_hi") - log_value(skewed_log, "n1_lo"));
+    double hand_source_near = std::fabs(log_value(skewed_log, "n0_hi") - log_value(skewed_log, "n0_lo"));
+    std::printf("near-end slews: b1 %.2f ps, b0 %.2f ps; hand-built: %.2f ps, %.2f ps; far end b1 %.2f ps\n",
+                delay.near_slews.at(1) / 1e-12, delay.near_slews.at(0) / 1e-12, hand_victim_near / 1e-12,
+                hand_source_near / 1e-12, delay.slews.at(1) / 1e-12);
+    EXPECT_NEAR(delay.near_slews.at(1) / hand_victim_near, 1, 0.01);
+    // The source's 7 ps edge is shorter than the bench's 7.4 ps maximum step
+    // (a 14.8 ns Elmore stop over 2000), against the hand deck's 0.5 ps, so
+    // it is held to 0.5 ps
+    EXPECT_NEAR(delay.near_slews.at(0), hand_source_near, 0.5e-12);
     EXPECT_NEAR(peak.peak, hand_peak, 0.005);
     EXPECT_GT(peak.peak, 0.1);
 }
@@ -198,13 +211,14 @@ TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
                                      {"@C1@", "150f"},
                                      {"@C2@", "90f"}});
     double mid = input_mid();
-    double hand_out = log_value(log, "t_out") - mid;
-    double hand_far = log_value(log, "t_far") - mid;
-    std::printf("copy 1: out %.2f ps, far %.2f ps; hand-built: %.2f ps, %.2f ps; copies 0 and 2 out %.2f, %.2f ps\n",
-                playback.path_delay[1] / 1e-12, playback.stage_delay[1] / 1e-12, hand_out / 1e-12, hand_far / 1e-12,
-                playback.path_delay[0] / 1e-12, playback.path_delay[2] / 1e-12);
-    EXPECT_NEAR(playback.path_delay[1] / hand_out, 1, 0.005);
-    EXPECT_NEAR(playback.stage_delay[1] / hand_far, 1, 0.005);
+    double hand_path = log_value(log, "t_out") - mid;
+    double hand_stage = log_value(log, "t_far") - mid;
+    std::printf("copy 1: stage %.2f ps, path %.2f ps; hand-built: %.2f ps, %.2f ps; copies 0 and 2 path %.2f, "
+                "%.2f ps\n",
+                playback.stage_delay[1] / 1e-12, playback.path_delay[1] / 1e-12, hand_stage / 1e-12,
+                hand_path / 1e-12, playback.path_delay[0] / 1e-12, playback.path_delay[2] / 1e-12);
+    EXPECT_NEAR(playback.path_delay[1] / hand_path, 1, 0.005);
+    EXPECT_NEAR(playback.stage_delay[1] / hand_stage, 1, 0.005);
     EXPECT_LT(playback.path_delay[0], 0.9 * playback.path_delay[1]);
     EXPECT_LT(playback.path_delay[2], playback.path_delay[0]);
 }

@@ -270,3 +270,58 @@ TEST(PatternNearTies, BadInputsThrow)
     EXPECT_THROW(near_extreme(delays, 0), std::runtime_error);
     EXPECT_THROW(near_extreme({{Pattern::quiet, 400e-12}}, 1), std::runtime_error);
 }
+
+// ----------------------------------------------------------------------------
+// Skew along the wire
+// ----------------------------------------------------------------------------
+
+TEST(SkewAlongWire, JustInsideAndJustPastBothEdges)
+{
+    EXPECT_TRUE(skewed_along_wire(0.79));
+    EXPECT_FALSE(skewed_along_wire(0.81));
+    EXPECT_FALSE(skewed_along_wire(1.49));
+    EXPECT_TRUE(skewed_along_wire(1.51));
+    EXPECT_FALSE(skewed_along_wire(1.0));
+    EXPECT_TRUE(skewed_along_wire(0.05));
+    EXPECT_TRUE(skewed_along_wire(20.0));
+}
+
+// The band is open, so a ratio exactly at either limit is skewed
+TEST(SkewAlongWire, LimitsThemselvesAreSkewed)
+{
+    EXPECT_TRUE(skewed_along_wire(0.8));
+    EXPECT_TRUE(skewed_along_wire(1.5));
+    EXPECT_TRUE(skewed_along_wire(fast_skew_limit));
+    EXPECT_TRUE(skewed_along_wire(slow_skew_limit));
+    EXPECT_FALSE(skewed_along_wire(std::nextafter(fast_skew_limit, 1.0)));
+    EXPECT_FALSE(skewed_along_wire(std::nextafter(slow_skew_limit, 1.0)));
+}
+
+TEST(SkewAlongWire, BadRatiosThrow)
+{
+    for (double ratio : {0.0, -0.0, -0.5, -1.5, not_a_number, infinity, -infinity}) {
+        std::string message = thrown_message([&] { skewed_along_wire(ratio); });
+        EXPECT_TRUE(mentions(message, "finite and positive")) << ratio;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Names
+// ----------------------------------------------------------------------------
+
+TEST(PatternNames, EveryPatternRoundTrips)
+{
+    std::vector<Pattern> every = delay_patterns();
+    every.insert(every.end(), glitch_patterns().begin(), glitch_patterns().end());
+    ASSERT_EQ(every.size(), 13u);
+    for (Pattern pattern : every)
+        EXPECT_EQ(pattern_from_name(pattern_name(pattern)), pattern) << pattern_name(pattern);
+}
+
+TEST(PatternNames, UnknownNameThrows)
+{
+    for (const char* name : {"", "Quiet", "in_phase ", " in_phase", "in-phase", "glitch_slow", "in_phase_fast_fast"}) {
+        std::string message = thrown_message([&] { pattern_from_name(name); });
+        EXPECT_TRUE(mentions(message, std::string("'") + name + "'")) << name << ": " << message;
+    }
+}

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <limits>
+#include <vector>
 
 #include "bus/switch_factor.h"
 #include "thrown.h"
@@ -277,4 +278,215 @@ TEST(LoopCapacitance, MismatchedSizesThrow)
 {
     EXPECT_FALSE(thrown_message([] { loop_capacitance({1 * femto}, {{6 * femto}}, {}); }).empty());
     EXPECT_FALSE(thrown_message([] { loop_capacitance({1 * femto}, {{6 * femto, 1 * femto}}, {{0.5}}); }).empty());
+}
+
+// ============================================================================
+// Falling victim
+// ============================================================================
+
+namespace {
+
+VictimEdge falling(double t0, double t_far = 0)
+{
+    return {t0, t_far, vdd, 0.0, vdd};
+}
+
+// Piecewise-linear waves of vdd 1 on 0 to 4 ps. The victim falls through
+// 0.95 V at t0 = 0.5 ps and 0.5 V at t_k = 2.5 ps.
+const std::vector<double> coarse_time   = {0, 1 * pico, 2 * pico, 3 * pico, 4 * pico};
+const std::vector<double> coarse_victim = {1.0, 0.9, 0.7, 0.3, 0.0};
+const VictimEdge          coarse_edge{0.5 * pico, 3 * pico, 1.0, 0.0, 1.0};
+
+}  // namespace
+
+TEST(SwitchFactorFalling, FarEndByHand)
+{
+    // Victim V to 0 over 100 ps from t0 = 20 ps, down 0.8 V = 1.44 V at t_far = 100 ps.
+    // Neighbour up all of V in 25 ps: S = 1.8 / -1.44 = -1.25.
+    // Neighbour down V per 200 ps: -0.72 / -1.44 = +0.5.
+    std::vector<double> time = grid(400 * pico, 0.1 * pico);
+    std::vector<double> victim = ramp(time, 20 * pico, 100 * pico, vdd, 0);
+    std::vector<double> opposing = ramp(time, 20 * pico, 25 * pico, 0, vdd);
+    std::vector<double> aiding = ramp(time, 20 * pico, 200 * pico, vdd, 0);
+    VictimEdge edge = falling(20 * pico, 100 * pico);
+
+    EXPECT_NEAR(factor(Candidate::far_end, time, victim, opposing, edge), -1.25, 1e-9);
+    EXPECT_NEAR(factor(Candidate::far_end, time, victim, aiding, edge), 0.5, 1e-9);
+}
+
+TEST(SwitchFactorFalling, TimeCostHandSum)
+{
+    // V_final = 0, so w = 1 / V at each interval's midpoint
+    //   0.5 to 1 ps:   victim 0.95 to 0.9,  w = 1 / 0.925,  dVv -0.05,  dVj 0.1
+    //   1 to 2 ps:     victim 0.9 to 0.7,   w = 1 / 0.8,    dVv -0.2,   dVj 0
+    //   2 to 2.5 ps:   victim 0.7 to 0.5,   w = 1 / 0.6,    dVv -0.2,   dVj 0.2
+    // S = (4/37 + 1/3) / -(2/37 + 1/4 + 1/3) = (49/111) / (-283/444) = -196/283.
+    // Weighting from the wrong rail (1 - V) gives -11/13, and plain gives -2/3.
+    std::vector<double> neighbour = {0.0, 0.2, 0.2, 0.6, 1.0};
+    EXPECT_NEAR(factor(Candidate::time_cost, coarse_time, coarse_victim, neighbour, coarse_edge), -196.0 / 283,
+                1e-12);
+    EXPECT_NEAR(factor(Candidate::plain, coarse_time, coarse_victim, neighbour, coarse_edge), -2.0 / 3, 1e-12);
+}
+
+TEST(SwitchFactorFalling, TimeCostMatchesResistiveDriver)
+{
+    // Step to 0 through R into C_g, C_c to a neighbour of slope a. While it
+    // ramps, V = V_inf + (VDD - V_inf) exp(-t / tau) with V_inf = R C_c a, and
+    // the 50% time is R ln2 (C_g + (1 - S) C_c) with w = 1 / V.
+    const double resistance = 1e3;
+    const double ground = 5 * femto;
+    const double coupling = 15 * femto;
+    const double tau = resistance * (ground + coupling);
+    std::vector<double> time = grid(60 * pico, 0.01 * pico);
+
+    for (double a : {-vdd / (100 * pico), vdd / (100 * pico)}) {
+        SCOPED_TRACE(a);
+        double final_value = resistance * coupling * a;
+        std::vector<double> victim;
+        for (double t : time)
+            victim.push_back(final_value + (vdd - final_value) * std::exp(-t / tau));
+        std::vector<double> neighbour = a > 0 ? ramp(time, 0, 100 * pico, 0, vdd) : ramp(time, 0, 100 * pico, vdd, 0);
+
+        double s = factor(Candidate::time_cost, time, victim, neighbour, falling(0));
+        double t50 = -tau * std::log((0.5 * vdd - final_value) / (vdd - final_value));
+        double predicted = resistance * std::log(2.0) * (ground + (1 - s) * coupling);
+        EXPECT_NEAR(predicted, t50, 1e-3 * t50);
+    }
+}
+
+TEST(SwitchFactorFalling, SignSplitByHand)
+{
+    // Far-end window 0.5 to 3 ps: victim -0.65 V.
+    // Rising neighbour: +0.5 V, S = -10/13, against the victim, so time_cost's -196/283.
+    // Falling neighbour (1 - V): S = +10/13, with it, so far_end's, where time_cost gives +196/283.
+    std::vector<double> opposing = {0.0, 0.2, 0.2, 0.6, 1.0};
+    std::vector<double> aiding = {1.0, 0.8, 0.8, 0.4, 0.0};
+    auto one_node = [&](Candidate candidate, const std::vector<double>& neighbour) {
+        return net_switch_factors(candidate, {NodeWaves{coarse_time, coarse_victim, neighbour}}, coarse_edge, {1.0})
+            .front();
+    };
+
+    EXPECT_NEAR(one_node(Candidate::far_end, opposing), -10.0 / 13, 1e-12);
+    EXPECT_NEAR(one_node(Candidate::sign_split, opposing), -196.0 / 283, 1e-12);
+    EXPECT_NEAR(one_node(Candidate::time_cost, aiding), 196.0 / 283, 1e-12);
+    EXPECT_NEAR(one_node(Candidate::sign_split, aiding), 10.0 / 13, 1e-12);
+}
+
+// ============================================================================
+// Sign split over a net
+// ============================================================================
+
+namespace {
+
+// Victim 1 V to 0 on 0 to 4 ps at every node, through 0.5 V at t_k = t_far = 2 ps.
+// A neighbour that steps d1 over 0 to 1 ps and d2 over 1 to 2 ps has
+// far_end S = -2 (d1 + d2) and, with w = 8/7 then 8/5, time_cost S = -(5 d1 + 7 d2) / 3.
+const std::vector<double> net_time   = {0, 1 * pico, 2 * pico, 3 * pico, 4 * pico};
+const std::vector<double> net_victim = {1.0, 0.75, 0.5, 0.25, 0.0};
+const VictimEdge          net_edge{0, 2 * pico, 1.0, 0.0, 1.0};
+
+// Nodes 0 to 2 of one neighbour, its waves held after 2 ps
+std::vector<NodeWaves> net_nodes(const std::vector<std::vector<double>>& neighbour)
+{
+    std::vector<NodeWaves> nodes;
+    for (const auto& wave : neighbour)
+        nodes.push_back({net_time, net_victim, wave});
+    return nodes;
+}
+
+// R_up = 0, 100, 400 ohm against 3, 2, 1 fF: weights 0, 200, 400 fF ohm
+std::vector<double> net_weights()
+{
+    return elmore_weights({100, 300}, {3 * femto, 2 * femto, 1 * femto});
+}
+
+void expect_values(const std::vector<double>& actual, const std::vector<double>& expected)
+{
+    ASSERT_EQ(actual.size(), expected.size());
+    for (size_t k = 0; k < expected.size(); ++k)
+        EXPECT_NEAR(actual[k], expected[k], 1e-12) << "node " << k;
+}
+
+}  // namespace
+
+TEST(SignSplit, NeighbourWithVictimTakesFarEnd)
+{
+    // Node 0 rises (d 0.5, 0.25), nodes 1 and 2 fall (d -0.25, -0.125 and 0, -0.25).
+    // far_end gives -1.5, 0.75, 0.5 with the weighted mean (150 + 200) / 600 = 7/12,
+    // though the plain mean is -1/12. time_cost gives -17/12, 17/24, 7/12.
+    std::vector<std::vector<double>> neighbour = {
+        {0.0, 0.5, 0.75, 0.75, 0.75},
+        {1.0, 0.75, 0.625, 0.625, 0.625},
+        {1.0, 1.0, 0.75, 0.75, 0.75},
+    };
+    std::vector<NodeWaves> nodes = net_nodes(neighbour);
+    std::vector<double> weights = net_weights();
+
+    std::vector<double> far = net_switch_factors(Candidate::far_end, nodes, net_edge, weights);
+    expect_values(far, {-1.5, 0.75, 0.5});
+    expect_values(net_switch_factors(Candidate::time_cost, nodes, net_edge, weights),
+                  {-17.0 / 12, 17.0 / 24, 7.0 / 12});
+    EXPECT_NEAR(summarise_switch(far, weights).mean, 7.0 / 12, 1e-12);
+
+    EXPECT_EQ(net_switch_factors(Candidate::sign_split, nodes, net_edge, weights), far);
+}
+
+TEST(SignSplit, NeighbourAgainstVictimTakesTimeCost)
+{
+    // Node 0 falls (d -0.75, -0.25), nodes 1 and 2 rise (d 0.25, 0.5 and 0.125, 0).
+    // far_end gives 2, -1.5, -0.25 with the weighted mean (-300 - 100) / 600 = -2/3,
+    // though the plain mean is +1/12. time_cost gives 11/6, -19/12, -5/24.
+    std::vector<std::vector<double>> neighbour = {
+        {1.0, 0.25, 0.0, 0.0, 0.0},
+        {0.0, 0.25, 0.75, 0.75, 0.75},
+        {0.0, 0.125, 0.125, 0.125, 0.125},
+    };
+    std::vector<NodeWaves> nodes = net_nodes(neighbour);
+    std::vector<double> weights = net_weights();
+
+    std::vector<double> far = net_switch_factors(Candidate::far_end, nodes, net_edge, weights);
+    std::vector<double> cost = net_switch_factors(Candidate::time_cost, nodes, net_edge, weights);
+    expect_values(far, {2.0, -1.5, -0.25});
+    expect_values(cost, {11.0 / 6, -19.0 / 12, -5.0 / 24});
+    EXPECT_NEAR(summarise_switch(far, weights).mean, -2.0 / 3, 1e-12);
+
+    EXPECT_EQ(net_switch_factors(Candidate::sign_split, nodes, net_edge, weights), cost);
+}
+
+TEST(SignSplit, ZeroWeightedMeanTakesFarEnd)
+{
+    // far_end gives -1, 0.5, -0.25, and 200 x 0.5 - 400 x 0.25 = 0 exactly.
+    // time_cost gives -5/6, 5/12, -7/24.
+    std::vector<std::vector<double>> neighbour = {
+        {0.0, 0.5, 0.5, 0.5, 0.5},
+        {1.0, 0.75, 0.75, 0.75, 0.75},
+        {0.0, 0.0, 0.125, 0.125, 0.125},
+    };
+    std::vector<NodeWaves> nodes = net_nodes(neighbour);
+    std::vector<double> weights = net_weights();
+
+    std::vector<double> far = net_switch_factors(Candidate::far_end, nodes, net_edge, weights);
+    expect_values(far, {-1.0, 0.5, -0.25});
+    expect_values(net_switch_factors(Candidate::time_cost, nodes, net_edge, weights),
+                  {-5.0 / 6, 5.0 / 12, -7.0 / 24});
+    ASSERT_EQ(summarise_switch(far, weights).mean, 0.0);
+
+    EXPECT_EQ(net_switch_factors(Candidate::sign_split, nodes, net_edge, weights), far);
+}
+
+TEST(SignSplit, SingleNodeAndMismatchedWeightsThrow)
+{
+    std::vector<double> neighbour = {0.0, 0.5, 0.5, 0.5, 0.5};
+    NodeWaves node{net_time, net_victim, neighbour};
+    EXPECT_TRUE(mentions(thrown_message([&] { switch_factor(Candidate::sign_split, node, net_edge); }),
+                         "sign_split"));
+
+    std::vector<NodeWaves> nodes = {node, node, node};
+    for (Candidate candidate : {Candidate::sign_split, Candidate::far_end}) {
+        SCOPED_TRACE(candidate_name(candidate));
+        EXPECT_TRUE(mentions(thrown_message([&] { net_switch_factors(candidate, nodes, net_edge, {0, 1}); }),
+                             "3 nodes against 2 weights"));
+        EXPECT_FALSE(thrown_message([&] { net_switch_factors(candidate, nodes, net_edge, {0, 1, 2, 3}); }).empty());
+        EXPECT_FALSE(thrown_message([&] { net_switch_factors(candidate, {}, net_edge, {}); }).empty());
+    }
 }

@@ -5,8 +5,9 @@
 * ground, and 30, 60 and 30 fF to each neighbour at the same nodes. The
 * victim b1 is driven by buf_8, whose input is @VIN1@; b0 and b2 are ideal
 * ramps (@V0@, @V2@) behind @R0@ and @R2@ ohm. Every far end drives pin A of
-* a nand3_1 with B and C high, 2 fF on its output. The test replaces the
-* tokens, @MODELS@ and @CELLS@.
+* a nand3_1 with B and C high, 2 fF on its output. The near-end 20% to 80%
+* times of b1 and b0 are measured at node 0 for the skew rule. The test
+* replaces the tokens, @MODELS@ and @CELLS@.
 
 .lib "@MODELS@" tt
 .include "@CELLS@"
@@ -60,5 +61,9 @@ tran 0.5p 4n 0 0.5p
 meas tran t_far when v(b1_2)=0.75 cross=last
 meas tran t_out when v(y1)=0.75 cross=last
 meas tran v_max max v(b1_2)
+meas tran n1_lo when v(b1_0)=0.3 cross=last
+meas tran n1_hi when v(b1_0)=1.2 cross=last
+meas tran n0_lo when v(b0_0)=0.3 cross=last
+meas tran n0_hi when v(b0_0)=1.2 cross=last
 .endc
 .end

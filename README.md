@@ -18,9 +18,14 @@ that are missing, checks the tools of the image and builds the tool.
 
 CI runs `.ci/run`, which calls `make test`, characterises, maps a small three-state bus driver
 onto the written cells with Yosys (`make map`), characterises ebufn_2 at the reference corner
-beside the kit's disable tables (`make shape`), builds the coupled bus at 1000 and 1500 um
-(`make bus`), runs `signoff run` on every configuration, prints
+beside the kit's disable tables (`make shape`), builds the coupled bus at 1500 um with the frozen
+switch factor (`make bus`), runs `signoff run` on every configuration, prints
 `signoff/pending` and the time of each stage.
+
+`make -j5 study` runs the switch-factor study outside CI: `bus --study` at the five study lengths
+(500, 1000, 1500, 2200 and 3000 um) into build/study, and `bay-miller study`, which applies the
+study's rule over all of them and writes build/study/study.txt. It is run when the method changes,
+and the method document names the run behind its tables.
 
 ## 2. Commands
 
@@ -30,7 +35,8 @@ so and exits with status 3.
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
 | `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
-| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs in every pattern, coupled SPEF, switch-factor study; solver and decoupled SPEF not built |
+| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs in every pattern, coupled SPEF, playback of the frozen switch factor; `--study` adds every candidate and a uniform-S sweep; solver and decoupled SPEF not built |
+| `study` | `bay-miller study --runs build/study/met2_5b_500um_min ... --out build/study/study.txt` | the study's rule over the `bus --study` runs of every study length |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
 
 `make map` maps tests/cases/mapping/bus_driver.v with Yosys `abc -liberty` onto the written
