@@ -18,7 +18,7 @@ The commands and their state in this release are listed below.
 command    product                                                      state
 =========  ==========================================================  ================================
 char       build/lib/CORNER/CELL.lib and CELL.report                     built for six drivers
-bus        layout, extraction, chains, coupled runs and coupled SPEF     first patterns built
+bus        layout, extraction, chains, coupled runs and coupled SPEF     every pattern, frozen S played back
 check      OpenSTA min and max delay against coupled ngspice runs        not built
 =========  ==========================================================  ================================
 
@@ -63,15 +63,15 @@ and 80% crossings times the derate.
 
 A point is kept only when all of the rules below hold. A failed point is run again, at most twice.
 
-======================================================  ==========================================
-rule                                                    on failure
-======================================================  ==========================================
-every measure appears once, finite, with no error       4x smaller step, then Gear integration
-output ends within 1% of the swing from its rail        stop time doubled
-output crosses its delay threshold exactly once         4x smaller step, then Gear integration
-slew thresholds crossed in the order of the edge        4x smaller step, then Gear integration
-output crosses no earlier than half a slew before input 4x smaller step, then Gear integration
-======================================================  ==========================================
+=======================================================  ==========================================
+rule                                                     on failure
+=======================================================  ==========================================
+every measure appears once, finite, with no error        4x smaller step, then Gear integration
+output ends within 1% of the swing from its rail         stop time doubled
+output crosses its delay threshold exactly once          4x smaller step, then Gear integration
+slew thresholds crossed in the order of the edge         4x smaller step, then Gear integration
+output crosses no earlier than half a slew before input  4x smaller step, then Gear integration
+=======================================================  ==========================================
 
 The stop time and the maximum step follow the output, not the input ramp. After each point the
 characteriser learns two effective resistances, each a time over the load plus 2 fF: the output
@@ -155,17 +155,17 @@ runs on the combinational testbench with TE_B held low. The TE_B arcs run on two
 their own, templates/three_state_enable.sp and templates/three_state_disable.sp, each loaded
 once per worker. Their rules are listed below.
 
-==================  ===================================  =======================================
-bench               fixture on Z                         measured
-==================  ===================================  =======================================
-three_state_enable  ideal switch (10 ohm) to the rail     delay and slew on Z as for any arc; Z
-                    opposite the enabled level, opening   must lie within 1% of the swing from
-                    at 20 ps; TE_B ramps at 1.02 ns       that rail when TE_B starts to move
-three_state_disable ideal source at half the supply       time from the TE_B threshold to the
-                                                          last fall of the driver's current into
-                                                          the source through 10% of its steady
-                                                          value; may be negative
-==================  ===================================  =======================================
+===================  ===================================  =======================================
+bench                fixture on Z                         measured
+===================  ===================================  =======================================
+three_state_enable   ideal switch (10 ohm) to the rail     delay and slew on Z as for any arc; Z
+                     opposite the enabled level, opening   must lie within 1% of the swing from
+                     at 20 ps; TE_B ramps at 1.02 ns       that rail when TE_B starts to move
+three_state_disable  ideal source at half the supply       time from the TE_B threshold to the
+                                                           last fall of the driver's current into
+                                                           the source through 10% of its steady
+                                                           value; may be negative
+===================  ===================================  =======================================
 
 The steady current is taken first, in a short run with TE_B held enabling, for each state of A.
 It must be non-zero and flow out of the driver when Z is driven high and into it when Z is driven
@@ -381,15 +381,22 @@ capacitance, each coupling counted twice, and a 2 fF load) after the ramp, and t
 
 Every inner victim runs both edges in the eleven delay patterns of the plan (quiet, in_phase and
 out_of_phase on driver cells, and the fast, slow and both mixed orders of Thevenin neighbours, in
-and out of phase) and in glitch and glitch_fast, held low and held high. The quiet runs and a skew
-check run first: each source drives its own net with every other bit held, and a case whose
-source misses 0.8 (fast) or 1.5 (slow) times the victim's quiet far-end slew fails. The delay
-runs keep the waveforms of the victim and its neighbours at every node; from them the switch
-factor is taken by five candidate definitions, and each candidate's decoupled chain is played back
-against the coupled run (method document, section 3). far_end is the frozen definition. Each
-report (build/bus/NAME/report.txt) lists, per victim, edge and pattern, the Boolean S beside the
-measured S of each neighbour (Elmore-weighted mean and range), the delays, the far-end slews and,
-for the glitch patterns, the peak at the load input.
+and out of phase) and in glitch and glitch_fast, held low and held high. Each delay case measures
+two delays from the driver input's 50% point: the stage delay to the receiver pin (the load cell's
+input) and the path delay to the load cell's output. The quiet runs and a skew check run first.
+Each source drives its own net with every other bit held, and a case whose source's near-end
+20% to 80% slew misses 0.8 (fast) or 1.5 (slow) times the near-end slew of the victim driver's
+output in the quiet run fails; the far-end ratios are printed beside them and judge nothing. The
+delay runs keep the waveforms of the victim and its neighbours at every node. From them the
+switch factor is taken by the frozen definition, sign_split, chosen by the study of the method
+document (section 3), and the victim's decoupled chain is played back against the coupled run.
+Its worst stage-delay error ratio over every delay case is printed as pattern_error_ratio, which
+gates nothing. ``bus --study`` scores all six candidates and plays back a uniform-S sweep in
+place of the frozen definition alone. Each report (build/bus/NAME/report.txt) lists, per victim,
+edge and pattern, the Boolean S beside the measured S of each neighbour (Elmore-weighted mean and
+range), both delays, each switching neighbour's slew ratio along the wire with the "not skewed
+along the wire" mark, the far-end slews and, for the glitch patterns, the peak at the receiver
+pin.
 
 The extracted values of an inner net are listed below beside the hand sums, from ``make bus``
 on the sources of this release. The coupling hand sum is Magic's met2 sidewall line of the
@@ -403,43 +410,34 @@ length   R ohm      hand R ohm  c_c fF     hand c_c    c_g fF    N
 1500 um  1339.29    1339.29     170.455    170.455     87.41     8
 =======  =========  ==========  =========  ==========  ========  ==
 
-N = 16 moved the far-end delay by 0.021% (1000 um) and 0.031% (1500 um). The delays of the
-middle victim b2 from the driver input at 50% to the load output are listed below, with its quiet
-far-end slew, from ``bay-miller bus`` on the sources of commit 8393ae1.
+N = 16 moved the far-end delay by 0.021% (1000 um) and 0.031% (1500 um). The stage and path
+delays of the middle victim b2 at 1500 um are listed below as stage / path, from ``make study``
+on the sources of commit 88dbdab; the coupled runs do not depend on the switch-factor definition.
 
-=======  ====  ========  ========  ============  =============  =================  ==========
-length   edge  quiet     in_phase  out_of_phase  in_phase_fast  out_of_phase_fast  quiet slew
-=======  ====  ========  ========  ============  =============  =================  ==========
-1000 um  rise  650.18    362.37    1167.13       424.40         1199.80            591.46
-1000 um  fall  494.13    325.85    675.22        325.25         784.38             293.40
-1500 um  rise  899.93    468.00    1686.82       533.38         1734.47            957.47
-1500 um  fall  678.48    406.53    1020.47       401.73         1138.24            548.21
-=======  ====  ========  ========  ============  =============  =================  ==========
+=====  ===============  ===============  =================  ===============  =================
+edge   quiet            in_phase         out_of_phase       in_phase_fast    out_of_phase_fast
+=====  ===============  ===============  =================  ===============  =================
+rise   693.95 / 899.93  329.83 / 468.00  1476.17 / 1686.82  443.62 / 533.38  1526.12 / 1734.47
+fall   450.97 / 678.48  283.60 / 406.53  697.01 / 1020.47   296.87 / 401.73  887.93 / 1138.24
+=====  ===============  ===============  =================  ===============  =================
 
-All figures are in ps. out_of_phase_fast is the slowest pattern of every victim and edge at both
-lengths. in_phase is the fastest of every rising victim; of the falling victims, in_phase_fast is
-the fastest at 1500 um (by 2.2 to 4.8 ps) and, at 1000 um, of b2 alone (by 0.6 ps).
+All figures are in ps. Its quiet slews at the near and far end are 756.44 and 957.47 ps rising,
+and 215.89 and 548.21 ps falling. By stage delay, out_of_phase_fast is the slowest pattern of
+every victim and edge at every study length, in_phase the fastest up to 1500 um, and in_phase_fast
+joins or replaces it for falling victims at 2200 and 3000 um (method document, section 3.2).
 
-The glitch peaks at the load input of b2 are listed below (held low, then held high), from the
-same run.
+The glitch peaks at the receiver pin of b2 at 1500 um are +355.1 and -686.0 mV (glitch, held low
+and held high) and +690.3 and -818.9 mV (glitch_fast), from the same run.
 
-=======  ==================  ==================
-length   glitch              glitch_fast
-=======  ==================  ==================
-1000 um  +294.6 / -676.5 mV  +720.7 / -859.7 mV
-1500 um  +355.1 / -686.0 mV  +690.3 / -818.9 mV
-=======  ==================  ==================
-
-A length takes two segment-count runs and 175 (1000 um) or 179 (1500 um) runs on two workers:
-78 coupled cases, 34 skew-check runs (three of which repeat a cached point), 11 time-step runs and
-66 playbacks, in 359 s and 366 s of which about 3.7 s a run with its share of six model loads
-(``bay-miller bus`` on the sources of commit 8393ae1, outside CI, both lengths at once on four of
-eight cores).
+A study length takes two segment-count runs and 179 to 189 runs on two workers, about 7.3 to 8.0 s
+a run with its share of eight model loads, because each playback carries six copies and the
+sweep 19 (``make study``, the lengths side by side on eight cores). The CI stage runs 1500 um with
+the frozen definition alone (section 9).
 
 11. Not built
 =============
 
 The disable arcs of ebufn_2, power groups, the switch-factor solver and the decoupled SPEF, the
-decoupled glitch estimate, the ``check`` command, the planted faults of the bus, the bus's spec
+held-out lengths 850 and 2350 um, the decoupled glitch estimate, the ``check`` command, the planted faults of the bus, the bus's spec
 rows, and the next release stand in signoff/pending, each with its reason.
 ``signoff run signoff/bus.toml`` ends SIGNOFF OPEN with every locked row of the bus pending.

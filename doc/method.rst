@@ -103,10 +103,12 @@ kit's own definition of the disable delay is not stated in its files.
 --------------
 
 The switch factor of a neighbour j at a segment node k, seen from the victim v, is taken from the
-coupled run's waveforms at that node as S = sum(w dV_j) / sum(w dV_v) over a window. Five
-definitions were fixed in the code before any was scored, and none was changed after its first
-score. The delay threshold is VDD/2, t_0 is the victim driver input's 50% point, and t_k is the
-victim's first crossing of the threshold at node k.
+coupled run's waveforms at that node as S = sum(w dV_j) / sum(w dV_v) over a window. The delay
+threshold is VDD/2, t_0 is the victim driver input's 50% point, and t_k is the victim's first
+crossing of the threshold at node k. The first five definitions were fixed in the code before any
+was scored. sign_split was added after the first study's scores (section 3.7) and before any
+score of the second, so its worth rests on the held-out lengths. No constant of a candidate was
+changed after its first score.
 
 ==========  ===================================================================  =====================================
 candidate   window at node k                                                     weight w
@@ -116,7 +118,15 @@ far_end     t_0 to the victim's first crossing at the far end, for every node   
 departure   victim 10% of VDD away from its starting rail at node k, to t_k      1
 slope       slopes at t_k, over t_k +- 1% of (t_k - t_0)                          1
 time_cost   t_0 to t_k                                                           1 / max(abs(V_final - V_v), 0.05 VDD)
+sign_split  far_end's for a neighbour whose far_end S, as a mean weighted by     as the form used
+            R_up(k) c_c(k), is zero or positive; time_cost's for one whose mean
+            is negative
 ==========  ===================================================================  =====================================
+
+sign_split follows from the planning runs: charge that an aiding neighbour injects at a far node
+advances the far end directly, which the far-end window counts in full, while opposing charge is
+made up by the driver, whose time for it the time-cost weight gives. The choice is made once a
+neighbour, over the whole net, so one net is never split between the two forms.
 
 Each candidate gives the victim a grounded chain with c_loop = c_g + sum over j of (1 - S_jk)
 c_c,jk at each node (Switch-Factor Based Loop RLC Modeling for Efficient Timing Analysis,
@@ -126,21 +136,216 @@ c_loop is written as 0 and the case is marked clamped with its unclamped value.
 3.2 Study
 ---------
 
-For every delay pattern, both edges and every inner victim, the five chains are played back in one
-ngspice run as five copies of the victim alone, each with its own buf_8, 1 mohm join, chain,
-nand3_1 and 2 fF, at the maximum step of the coupled run it is judged against. The error of a
-playback is the larger of its errors in the delay to the load output and to the load input, each
-over max(5% of the coupled delay, 2 ps), so a ratio of 1 is the bound of delay_bound_ratio. The
-patterns a victim's SPEF files stand for are the smallest and largest coupled delay to the load
-output of that victim and edge, the timing path's own end, and every pattern within max(1%, 2 ps)
-of either is scored with them, so that a pick decided by a fraction of a picosecond cannot decide
-the choice (design review U1). The candidate with the least worst error over those patterns at
-both lengths is frozen, ties going to the least worst error over all patterns; a candidate that
-failed on any case would not be eligible, and none did.
+Every delay case is measured twice from the driver input's 50% point: the stage delay ends at
+the receiver pin (the load cell's input) crossing 50%, and the path delay at the load cell's
+output. A decoupled model is judged where it is defined, on its stage delay. For every delay
+pattern, both edges and every inner victim, the six chains are played back in one ngspice run as
+six copies of the victim alone, each with its own buf_8, 1 mohm join, chain, nand3_1 and 2 fF, at
+the maximum step of the coupled run it is judged against. The error ratio of a playback is its
+stage-delay error over max(5% of the coupled stage delay, 2 ps), so a ratio of 1 is the bound of
+delay_bound_ratio.
+
+The study lengths are 500, 1000, 1500, 2200 and 3000 um. The SPEF patterns of a victim and edge
+at one length are those with the smallest and largest coupled stage delay, with every pattern
+within max(1%, 2 ps) of either. The scored patterns of a victim and edge are its SPEF patterns at
+any study length, and each is scored at every length. The candidate with the least worst ratio
+over the scored patterns is frozen, ties going to the least worst ratio over every case, and a
+candidate that failed on any case is not eligible. ``bay-miller study`` applies the rule to the
+cases.tsv file that ``bus --study`` writes at each length.
+
+The figures below come from ``make -j5 study`` on the sources of commit 88dbdab, run outside CI
+on 2026-12-20 with the five lengths side by side, two workers each, on eight cores, with an empty
+cache. It took 952 s. Every case ran at every length: 78 coupled runs (66 delay and 12 glitch),
+66 playbacks of six copies, and N = 8 segments a net. No candidate failed on any case. The tables
+are copied from the build/study/study.txt that the run wrote.
+
+The scored patterns are in_phase and out_of_phase_fast for every victim and edge, and also
+in_phase_fast for the falling victims. in_phase_fast joins the SPEF patterns of b2 falling at
+2200 um (within 1% of in_phase) and is its smallest stage delay at 3000 um; it joins those of b1
+and b3 falling at 3000 um. The worst ratio of each candidate per scored pattern and length is
+listed below. Each row is the worst over the victims and edges that score the pattern; the last
+row of each length is the worst over all 66 delay cases of that length.
+
+=======  =================  =====  =====  =======  =========  =====  =========  ==========
+length   pattern            cases  plain  far_end  departure  slope  time_cost  sign_split
+=======  =================  =====  =====  =======  =========  =====  =========  ==========
+500 um   in_phase           6      0.03   0.01     0.08       0.33   0.02       0.01
+500 um   in_phase_fast      3      0.96   0.49     0.70       3.92   0.51       0.49
+500 um   out_of_phase_fast  6      1.19   0.66     4.10       9.17   0.62       0.62
+500 um   all patterns       66     1.44   1.21     4.77       9.17   1.09       1.21
+1000 um  in_phase           6      0.06   0.03     0.03       0.34   0.01       0.03
+1000 um  in_phase_fast      3      2.46   0.60     1.88       3.50   1.86       0.60
+1000 um  out_of_phase_fast  6      2.34   0.99     5.48       9.63   0.49       0.49
+1000 um  all patterns       66     2.92   1.96     6.07       14.69  2.19       1.96
+1500 um  in_phase           6      0.10   0.12     0.11       0.19   0.08       0.12
+1500 um  in_phase_fast      3      3.32   0.61     2.41       3.10   2.68       0.61
+1500 um  out_of_phase_fast  6      3.10   1.44     6.46       9.38   0.49       0.49
+1500 um  all patterns       66     4.59   1.71     6.46       10.37  3.64       1.71
+2200 um  in_phase           6      0.27   0.22     0.31       0.25   0.25       0.22
+2200 um  in_phase_fast      3      3.54   0.61     2.63       2.82   2.94       0.61
+2200 um  out_of_phase_fast  6      3.50   1.88     7.45       8.70   0.87       0.87
+2200 um  all patterns       66     6.28   1.88     7.45       8.70   5.21       1.37
+3000 um  in_phase           6      0.42   0.27     0.50       0.44   0.42       0.27
+3000 um  in_phase_fast      3      3.26   0.58     2.49       2.74   2.75       0.58
+3000 um  out_of_phase_fast  6      3.88   2.01     8.14       7.82   0.98       0.98
+3000 um  all patterns       66     7.10   2.10     8.14       7.82   6.03       1.70
+=======  =================  =====  =====  =======  =========  =====  =========  ==========
+
+The scores of the rule are listed below.
+
+==========  ===============  ============  ========
+candidate   scored patterns  all patterns  failures
+==========  ===============  ============  ========
+plain       3.879            7.097         0
+far_end     2.010            2.101         0
+departure   8.143            8.143         0
+slope       9.630            14.688        0
+time_cost   2.940            6.033         0
+sign_split  0.983            1.963         0
+==========  ===============  ============  ========
+
+3.3 Choice
+----------
+
+sign_split is frozen as the definition of the measured switch factor (commit c10092c). Its worst
+ratio over the scored patterns is 0.983, at 3000 um on out_of_phase_fast (b1 falling, +4.9%),
+against 2.010 for far_end and 2.940 for time_cost. far_end misses out_of_phase_fast by up to
++10.1% (3000 um), and time_cost misses in_phase_fast by up to 2.94 times the bound; sign_split
+takes far_end's values for the aiding neighbours of in_phase_fast and time_cost's for the
+opposing ones of out_of_phase_fast, and keeps both within the bound at every study length. Its
+ratio on out_of_phase_fast grows at the long lengths (0.62, 0.49, 0.49, 0.87 and 0.98 from 500 to
+3000 um), so the long held-out length will test it closely. The held-out lengths, 850 and
+2350 um, were not run by any stage before this choice was committed, and no constant was changed
+after the study.
+
+sign_split does not meet the bound on every pattern. Over every case of the five lengths its worst
+ratio per pattern is: quiet 0.85, in_phase 0.27, out_of_phase 1.11 (b1 falling at 2200 um,
+-5.5%), in_phase_fast 1.96 (b1 rising at 1000 um, -9.8%), out_of_phase_fast 0.98, in_phase_slow
+0.57, out_of_phase_slow 1.70 (b2 falling at 3000 um, -8.5%), the fast-and-slow mixed orders 1.15
+in phase and 1.09 out of phase. Every ratio above 1 falls on a pattern that is not a SPEF pattern
+of its victim and edge at any study length (in_phase_fast is scored for the falling victims
+only). These patterns stay in every report and in pattern_error_ratio, which gates nothing.
+
+3.4 Uniform switch factor
+-------------------------
+
+``bus --study`` also plays back, for every delay case of the middle victim b2, one uniform S for
+every coupled net at every node, 19 values from -3 to +1.5, each a copy of one playback run. The
+uniform S whose stage delay matches the coupled one is interpolated between sweep points, and the
+path delay at that S is compared with the coupled path delay. The scored patterns of b2 are listed
+below, from the same run.
+
+=======  =======  =================  ========  =======  =========  ==========
+length   victim   pattern            stage ps  path ps  uniform S  path error
+=======  =======  =================  ========  =======  =========  ==========
+500 um   b2 rise  in_phase           171.6     261.6    +0.828     -0.1%
+500 um   b2 rise  out_of_phase_fast  553.1     684.8    -1.731     +6.9%
+500 um   b2 fall  in_phase           187.9     256.6    +0.850     +1.0%
+500 um   b2 fall  in_phase_fast      213.0     257.3    +0.557     +15.8%
+500 um   b2 fall  out_of_phase_fast  372.2     483.8    -1.555     +9.3%
+1000 um  b2 rise  in_phase           245.6     362.4    +0.833     -0.4%
+1000 um  b2 rise  out_of_phase_fast  1024.2    1199.8   -1.583     +4.0%
+1000 um  b2 fall  in_phase           231.6     325.8    +0.854     +0.9%
+1000 um  b2 fall  in_phase_fast      252.7     325.2    +0.739     +11.0%
+1000 um  b2 fall  out_of_phase_fast  606.5     784.4    -1.320     +7.0%
+1500 um  b2 rise  in_phase           329.8     468.0    +0.835     -0.4%
+1500 um  b2 rise  out_of_phase_fast  1526.1    1734.5   -1.457     +2.3%
+1500 um  b2 fall  in_phase           283.6     406.5    +0.856     +0.7%
+1500 um  b2 fall  in_phase_fast      296.9     401.7    +0.812     +6.8%
+1500 um  b2 fall  out_of_phase_fast  887.9     1138.2   -1.171     +5.0%
+2200 um  b2 rise  in_phase           467.3     631.1    +0.837     -0.2%
+2200 um  b2 rise  out_of_phase_fast  2298.5    2540.9   -1.320     +1.0%
+2200 um  b2 fall  in_phase           377.4     544.2    +0.858     +0.4%
+2200 um  b2 fall  in_phase_fast      381.1     532.9    +0.851     +3.4%
+2200 um  b2 fall  out_of_phase_fast  1407.6    1764.4   -1.072     +3.4%
+3000 um  b2 rise  in_phase           654.0     843.2    +0.839     -0.1%
+3000 um  b2 rise  out_of_phase_fast  3315.1    3580.4   -1.211     +0.1%
+3000 um  b2 fall  in_phase           519.3     738.7    +0.860     +0.1%
+3000 um  b2 fall  in_phase_fast      513.8     720.5    +0.866     +1.6%
+3000 um  b2 fall  out_of_phase_fast  2211.0    2692.9   -1.035     +2.5%
+=======  =======  =================  ========  =======  =========  ==========
+
+Even the uniform S that reproduces the stage delay exactly leaves the path delay up to 15.8% off
+on these patterns (in_phase_fast falling at 500 um) and up to 23.8% over every pattern of b2
+(in_phase_fast rising at 500 um, in the bus report of that length). One capacitance per segment reproduces one crossing of the receiver-pin waveform but not
+its shape, and the load cell's delay depends on the shape. The path error falls with length, so
+the path bound of ``check`` (sta_path_error_pct, 10%) is tightest at the short held-out length.
+
+3.5 Measured range of S
+-----------------------
+
+By the frozen definition, over every delay pattern, victim, edge and node, and both neighbours of
+the victim, S runs as listed below, with its Elmore-weighted means (weight R_up(k) c_c(k)), from
+the same run.
+
+=======  ==================  ==================  ==================
+length   S at a node         weighted mean       factor 1 - S
+=======  ==================  ==================  ==================
+500 um   -2.278 to +1.171    -1.947 to +0.886    -0.171 to +3.278
+1000 um  -2.261 to +1.208    -1.781 to +0.880    -0.208 to +3.261
+1500 um  -2.207 to +1.220    -1.630 to +0.901    -0.220 to +3.207
+2200 um  -2.158 to +1.200    -1.513 to +0.943    -0.200 to +3.158
+3000 um  -2.121 to +1.168    -1.431 to +0.955    -0.168 to +3.121
+=======  ==================  ==================  ==================
+
+The factor 1 - S on c_c passes 3 at single nodes of out-of-phase cases with a fast neighbour,
+beyond the bound of -1 to 3 that the paper gives for it (Switch-Factor Based Loop RLC Modeling for
+Efficient Timing Analysis, Section 1), while the weighted means give factors from 0.045 to 2.947.
+Both reach well outside the Boolean 0 to 2. Every report lists S per victim, edge and pattern beside the Boolean
+value.
+
+3.6 Bench checks
+----------------
+
+Skew is judged at the driving point. The skew check runs every fast source on every bit and edge,
+and every slow source for each victim and edge that uses it, with the other bits held, and
+compares the source's 20% to 80% slew at its wire's near end with the near-end slew of the
+victim driver's output in the quiet run. The ratios of the study run are listed below, with the
+far-end ratios, which judge nothing.
+
+=======  ================  ================  ================  ================
+length   fast, near end     fast, far end     slow, near end    slow, far end
+=======  ================  ================  ================  ================
+500 um   0.027 to 0.071    0.124 to 0.394    3.123 to 3.541    3.016 to 3.143
+1000 um  0.014 to 0.044    0.221 to 0.645    3.360 to 4.888    2.957 to 3.093
+1500 um  0.010 to 0.035    0.306 to 0.755    3.733 to 7.138    2.928 to 3.067
+2200 um  0.007 to 0.031    0.396 to 0.829    4.455 to 11.668   2.908 to 3.039
+3000 um  0.006 to 0.030    0.468 to 0.872    5.581 to 18.997   2.895 to 3.015
+=======  ================  ================  ================  ================
+
+Every source meets its limit at the driving point. The far-end ratio of the fast sources passes
+0.8 at 2200 um and beyond, as design review W2 foresaw, and judges nothing.
+
+Every case also reports each switching neighbour's slew over the victim's along the wire, both
+from the case's own run, as a mean weighted by R_up(k) c_c(k). A skewed case whose Thevenin
+neighbour lies strictly between 0.8 and 1.5 is marked "not skewed along the wire"; it still runs
+and counts. The counts of marked cases (of 48 skewed cases a length) were 0, 8, 18, 19 and 21 from
+500 to 3000 um, all among in_phase_fast, out_of_phase_fast and the in-phase mixed orders. Over the
+study the fast neighbours'
+ratios along the wire ran from 0.098 to 1.810 and the slow ones' from 1.852 to 8.909.
+
+Halving the maximum step moved the stage and path delays of b2 rising, in every delay pattern, by
+at most 0.036%, 0.026%, 0.061%, 0.040% and 0.072% from 500 to 3000 um. The bench and the playback
+deck were each compared with a deck written by hand
+(``BusBench.SkewedAndGlitchCasesAgainstAHandBuiltDeck``: stage delay 526.63 against 526.65 ps,
+path delay 673.89 against 673.94 ps, near-end slews 337.05 against 337.06 ps for the driver and
+6.92 against 6.81 ps for the fast source, glitch peak 1003.8 against 1001.9 mV;
+``BusBench.PlaybackCopyAgainstAHandBuiltDeck``: stage delay 390.63 against 390.63 ps, path delay
+557.94 against 557.94 ps).
+
+3.7 First study
+---------------
+
+The first study (sources of commit 8393ae1) scored the five first candidates at 1000 and 1500 um
+by a rule that design review W1 replaced: the error of a playback was the larger of its errors
+in the delay to the load output and to the load input, each over max(5%, 2 ps), and the SPEF
+patterns were chosen by the delay to the load output. Its figures are kept below as the record of
+that rule. It froze far_end, which no longer stands.
 
 The figures below are from ``bay-miller bus`` at 1000 um and 1500 um on the sources of commit
-8393ae1, run outside CI with two workers a length on 2026-12-20. The tables are generated by
-scripts/study-table from that run's study.tsv and report.txt files. Every case ran: 78 coupled
+8393ae1, run outside CI with two workers a length on 2026-12-20. The tables were generated by
+scripts/study-table from that run's study.tsv and report.txt files; the script was removed with
+the file format that it read, and stands in commit b9ef443. Every case ran: 78 coupled
 runs a length (66 delay and 12 glitch), and 66 playbacks of five copies.
 
 The worst error ratio of each candidate is listed below, over both lengths, per pattern and over
@@ -241,9 +446,6 @@ in_phase_slow_fast      +17.2 / +13.2  -3.7 / -2.3  +17.8 / +12.3  -29.9 / -23.9
 out_of_phase_slow_fast  +6.5 / +4.0    +2.5 / +1.8  +21.0 / +18.5  -31.8 / -21.9  +3.7 / +1.9
 ======================  =============  ===========  =============  =============  =============
 
-3.3 Choice
-----------
-
 far_end is frozen as the definition of the measured switch factor. Its worst ratio over the
 scored patterns is 2.42 at 1000 um and 2.48 at 1500 um, against 4.27 and 4.08 for time_cost, the
 next. The plan's planning runs favoured time_cost, and its own figures are reproduced here:
@@ -262,29 +464,3 @@ above are from the run after those fixes, which changed the bench's step and the
 and no candidate. No constant of a candidate was chosen by looking at a score, and the held-out
 lengths (700 and 2600 um) have not been run.
 
-3.4 Measured range of S
------------------------
-
-By the frozen definition, over every delay pattern, victim, edge and node, S runs from -1.870 to
-+1.208 at 1000 um and from -1.810 to +1.220 at 1500 um; its Elmore-weighted means (weight R_up(k)
-c_c(k)) run from -1.804 to +0.880 and from -1.725 to +0.901. The factor 1 - S on c_c thus spans
--0.21 to 2.87 and -0.22 to 2.81, inside the bound of -1 to 3 that the paper gives for it
-(Switch-Factor Based Loop RLC Modeling for Efficient Timing Analysis, Section 1), and well outside
-the Boolean 0 to 2. Every report lists S per victim, edge and pattern beside the Boolean value.
-
-3.5 Bench checks
-----------------
-
-The skew check ran every fast source on every bit and edge, and every slow source for each victim
-and edge that uses it, with the other bits held. Against the victim's quiet far-end slew the fast
-sources reached 0.221 to 0.317 (rising victims) and 0.451 to 0.645 (falling) at 1000 um, and 0.306
-to 0.432 and 0.540 to 0.755 at 1500 um, against a limit of 0.8; the slow sources reached 2.928 to
-3.093 for an Elmore target of 3, against a floor of 1.5. A falling victim's quiet slew is about
-0.57 of a rising one's, so the fast ratio of falling victims grows towards the limit with length
-(design review U2).
-
-Halving the maximum step moved the delays of b2 rising, in every delay pattern, by at most 0.026%
-(1000 um) and 0.061% (1500 um). The bench and the playback deck were each compared with a deck
-written by hand (``BusBench.SkewedAndGlitchCasesAgainstAHandBuiltDeck``: 776.83 against 777.28 ps
-to the load output and 1004.1 against 1001.9 mV of glitch peak;
-``BusBench.PlaybackCopyAgainstAHandBuiltDeck``: 557.87 against 557.94 ps).

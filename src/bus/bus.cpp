@@ -1022,6 +1022,25 @@ int run_bus(const BusSettings& settings)
                        "Modeling for Efficient Timing Analysis, Section 1) gives.\n\n",
                        candidate_name(frozen_definition), s_low, s_high, mean_low, mean_high, 1 - s_high, 1 - s_low);
 
+    // Errors of one candidate's playbacks on one pattern, over victims and edges
+    struct PatternErrors {
+        std::vector<double> stage;   // % of the coupled delay
+        std::vector<double> path;
+        double              worst_ratio = 0;
+    };
+    auto pattern_errors = [&](Pattern pattern, size_t c) {
+        PatternErrors errors;
+        for (const CaseRecord* record : delay_cases) {
+            if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
+                continue;
+            const auto& result = record->candidates[c];
+            errors.stage.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
+            errors.path.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
+            errors.worst_ratio = std::max(errors.worst_ratio, result.ratio);
+        }
+        return errors;
+    };
+
     // Frozen definition's own models
     out << fmt::format("7. Decoupled playback of the frozen definition ({})\nEach delay case's grounded chain, c_loop = "
                        "c_g + sum of (1 - S) c_c at each node from the coupled run's waveforms, played back in ngspice "
@@ -1036,24 +1055,15 @@ int run_bus(const BusSettings& settings)
         if (!record->played || !record->candidates[frozen].ok)
             ++unplayed;
     for (Pattern pattern : delay_patterns()) {
-        std::vector<double> stage_errors, path_errors;
-        double worst_ratio = 0;
-        for (const CaseRecord* record : delay_cases) {
-            if (record->run.pattern != pattern || !record->played || !record->candidates[frozen].ok)
-                continue;
-            const auto& result = record->candidates[frozen];
-            stage_errors.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
-            path_errors.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
-            worst_ratio = std::max(worst_ratio, result.ratio);
-        }
-        pattern_error = std::max(pattern_error, worst_ratio);
-        if (stage_errors.empty()) {
+        PatternErrors errors = pattern_errors(pattern, frozen);
+        pattern_error = std::max(pattern_error, errors.worst_ratio);
+        if (errors.stage.empty()) {
             out << fmt::format("{:<24} 0      no case played back\n", pattern_name(pattern));
             continue;
         }
         out << fmt::format("{:<24} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n", pattern_name(pattern),
-                           stage_errors.size(), worst_signed(stage_errors), median(stage_errors),
-                           worst_signed(path_errors), median(path_errors), worst_ratio);
+                           errors.stage.size(), worst_signed(errors.stage), median(errors.stage),
+                           worst_signed(errors.path), median(errors.path), errors.worst_ratio);
     }
     if (unplayed)
         out << fmt::format("pattern_error_ratio: none, {} delay cases were not played back with the frozen "
@@ -1097,25 +1107,16 @@ int run_bus(const BusSettings& settings)
                "path  worst ratio\n";
         for (Pattern pattern : delay_patterns())
             for (size_t c = 0; c < candidate_count; ++c) {
-                std::vector<double> stage_errors, path_errors;
-                double worst_ratio = 0;
-                for (const CaseRecord* record : delay_cases) {
-                    if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
-                        continue;
-                    const auto& result = record->candidates[c];
-                    stage_errors.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
-                    path_errors.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
-                    worst_ratio = std::max(worst_ratio, result.ratio);
-                }
-                if (stage_errors.empty()) {
+                PatternErrors errors = pattern_errors(pattern, c);
+                if (errors.stage.empty()) {
                     out << fmt::format("{:<24} {:<11} 0      no case played back\n", pattern_name(pattern),
                                        candidate_name(candidates[c]));
                     continue;
                 }
                 out << fmt::format("{:<24} {:<11} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n",
-                                   pattern_name(pattern), candidate_name(candidates[c]), stage_errors.size(),
-                                   worst_signed(stage_errors), median(stage_errors), worst_signed(path_errors),
-                                   median(path_errors), worst_ratio);
+                                   pattern_name(pattern), candidate_name(candidates[c]), errors.stage.size(),
+                                   worst_signed(errors.stage), median(errors.stage), worst_signed(errors.path),
+                                   median(errors.path), errors.worst_ratio);
             }
         out << "\n";
     }

@@ -11,6 +11,7 @@
 
 #include "bus/study.h"
 #include "spice/waveform.h"
+#include "sampled.h"
 #include "thrown.h"
 
 using namespace bm::bus;
@@ -24,27 +25,6 @@ constexpr double femto        = 1e-15;
 constexpr double vdd          = 1.8;
 constexpr double not_a_number = std::numeric_limits<double>::quiet_NaN();
 constexpr double infinite     = std::numeric_limits<double>::infinity();
-
-// Samples every step from 0 to end
-std::vector<double> grid(double end, double step)
-{
-    long count = std::lround(end / step);
-    std::vector<double> time(static_cast<size_t>(count) + 1);
-    for (long i = 0; i <= count; ++i)
-        time[static_cast<size_t>(i)] = static_cast<double>(i) * step;
-    return time;
-}
-
-// Linear from `from` to `to` over start to start + duration, flat either side
-std::vector<double> ramp(const std::vector<double>& time, double start, double duration, double from, double to)
-{
-    std::vector<double> values;
-    for (double t : time) {
-        double fraction = std::clamp((t - start) / duration, 0.0, 1.0);
-        values.push_back(from + fraction * (to - from));
-    }
-    return values;
-}
 
 }  // namespace
 

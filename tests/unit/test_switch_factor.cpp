@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "bus/switch_factor.h"
+#include "sampled.h"
 #include "thrown.h"
 
 using namespace bm::bus;
@@ -17,27 +18,6 @@ namespace {
 constexpr double pico  = 1e-12;
 constexpr double femto = 1e-15;
 constexpr double vdd   = 1.8;
-
-// Samples every step from 0 to end
-std::vector<double> grid(double end, double step)
-{
-    long count = std::lround(end / step);
-    std::vector<double> time(static_cast<size_t>(count) + 1);
-    for (long i = 0; i <= count; ++i)
-        time[static_cast<size_t>(i)] = static_cast<double>(i) * step;
-    return time;
-}
-
-// Linear from `from` to `to` over start to start + duration, flat either side
-std::vector<double> ramp(const std::vector<double>& time, double start, double duration, double from, double to)
-{
-    std::vector<double> values;
-    for (double t : time) {
-        double fraction = std::clamp((t - start) / duration, 0.0, 1.0);
-        values.push_back(from + fraction * (to - from));
-    }
-    return values;
-}
 
 VictimEdge rising(double t0, double t_far = 0)
 {
