@@ -130,7 +130,6 @@ struct SweepRecord {
     std::string         error;
     std::vector<double> stage;   // s, per sweep value
     std::vector<double> path;
-    bool                clamped = false;
     UniformMatch        match;
 };
 
@@ -678,16 +677,17 @@ int run_bus(const BusSettings& settings)
     // victim, every sweep value a copy of one run
     std::vector<double> sweep = sweep_values();
     std::vector<SweepRecord> sweeps;
+    std::vector<double> sweep_clamped;   // sweep values with a node clamped at 0
     if (settings.study) {
         for (const CaseRecord* record : delay_cases)
             if (record->run.victim == middle)
                 sweeps.emplace_back(record);
         std::vector<std::vector<double>> loops;
-        bool clamped = false;
         for (double s : sweep) {
             LoopCapacitance loop = uniform_loop(network, middle, s);
             loops.push_back(loop.value);
-            clamped = clamped || loop.clamped;
+            if (loop.clamped)
+                sweep_clamped.push_back(s);
         }
         std::string sweep_deck = render_playback_deck(setup, static_cast<int>(sweep.size()), segments);
         cost.add(deal<SweepRecord>(geometry.name + " sweep", sweep_deck, workers, sweeps, pool,
@@ -703,7 +703,6 @@ int run_bus(const BusSettings& settings)
                                                record.run.rise, record.outcome.tmax, job);
                                            entry.stage = playback.stage_delay;
                                            entry.path = playback.path_delay;
-                                           entry.clamped = clamped;
                                            entry.match = uniform_match(sweep, entry.stage, entry.path,
                                                                        record.outcome.stage_delay);
                                            entry.ok = true;
@@ -1188,6 +1187,10 @@ int run_bus(const BusSettings& settings)
                            "uniform S whose stage delay matches the coupled one is interpolated between sweep "
                            "points, and the path delay at that S is compared with the coupled path delay.\n",
                            sweep.size(), sweep.front(), sweep.back());
+        std::string clamped;
+        for (double s : sweep_clamped)
+            clamped += fmt::format(" {:+.2f}", s);
+        out << fmt::format("values with a node clamped at 0:{}\n", clamped.empty() ? " none" : clamped);
         out << "edge pattern                  stage ps  path ps   uniform S  path error  stage ps at each S\n";
         for (const auto& entry : sweeps) {
             const BusCase& run = entry.record->run;

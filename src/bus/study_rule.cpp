@@ -312,19 +312,16 @@ std::map<VictimKey, std::vector<Pattern>> scored_patterns(const StudyTable& tabl
         for (Pattern pattern : spef_patterns(delays))
             sets[{victim, rise}].insert(pattern);
     }
+    std::map<VictimKey, std::vector<Pattern>> scored;
     for (const auto& [key, patterns] : sets) {
-        (void)patterns;
         for (double length : lengths)
             if (!groups.count({length, key.first, key.second}))
                 throw std::runtime_error(fmt::format("the study is incomplete: b{} {} has no cases at {:g} um",
                                                      key.first, edge_word(key.second), length));
-    }
-
-    std::map<VictimKey, std::vector<Pattern>> scored;
-    for (const auto& [key, patterns] : sets)
         for (Pattern pattern : delay_patterns())
             if (patterns.count(pattern))
                 scored[key].push_back(pattern);
+    }
     return scored;
 }
 
@@ -506,24 +503,23 @@ std::string write_study_report(const std::string& path, const StudyTable& table,
                 row.push_back(failed[c] ? fmt::format("failed {}", failed[c]) : number(worst[c], 2));
             rows.push_back(row);
         }
-        std::vector<std::string> row = {length_name(length), "all patterns", ""};
+        std::vector<double> worst(table.candidates.size(), 0);
+        std::vector<int> failed(table.candidates.size(), 0);
         int count = 0;
-        for (size_t c = 0; c < table.candidates.size(); ++c) {
-            double worst = 0;
-            int failed = 0;
-            count = 0;
-            for (const auto& entry : table.cases) {
-                if (entry.length_um != length)
-                    continue;
-                ++count;
+        for (const auto& entry : table.cases) {
+            if (entry.length_um != length)
+                continue;
+            ++count;
+            for (size_t c = 0; c < worst.size(); ++c) {
                 if (!entry.candidates[c].ok)
-                    ++failed;
+                    ++failed[c];
                 else
-                    worst = std::max(worst, entry.candidates[c].ratio);
+                    worst[c] = std::max(worst[c], entry.candidates[c].ratio);
             }
-            row.push_back(failed ? fmt::format("failed {}", failed) : number(worst, 2));
         }
-        row[2] = std::to_string(count);
+        std::vector<std::string> row = {length_name(length), "all patterns", std::to_string(count)};
+        for (size_t c = 0; c < worst.size(); ++c)
+            row.push_back(failed[c] ? fmt::format("failed {}", failed[c]) : number(worst[c], 2));
         rows.push_back(row);
     }
     out << rst_table(header, rows) << "\n";
