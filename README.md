@@ -72,26 +72,26 @@ The packages that the requirements name are all served by Debian, under the name
 ## 4. CI
 
 `.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
-`.ci/run` on a clean clone of commit 10dcf13, on two cores (`taskset -c 2,3`) with an empty cache
-and an empty HOME; they replace the estimates of the plan's CI budget for every stage built so far.
-The run passed in 1786 s.
+`.ci/run` on a clean clone of commit 8d57829, on two cores (`taskset -c 4,5`) with an empty cache
+and an empty HOME, while a second CI run used two other cores of the same machine. The run passed
+in 2144 s.
 
 | stage             | seconds | contents                                                        |
 |-------------------|---------|-----------------------------------------------------------------|
-| tests             | 230     | package check, build, 118 ctest entries two at a time           |
-| char-tt_1v50_085C | 1104    | the six drivers, 13160 ngspice runs                             |
-| map               | 1       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
-| char-tt_100C_1v80 | 196     | inv_2 and buf_8, 1620 ngspice runs                              |
+| tests             | 330     | package check, build, 275 ctest entries two at a time           |
+| char-tt_1v50_085C | 1087    | the six drivers                                                 |
+| map               | 0       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
+| char-tt_100C_1v80 | 186     | inv_2 and buf_8                                                 |
 | shape             | 232     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
-| signoff-reference | 6       | SIGNOFF PASS                                                    |
-| signoff-drivers   | 17      | SIGNOFF PASS, with the planted mapping fault caught             |
+| bus               | 282     | 1500 um with the frozen switch factor, 173 runs                 |
+| signoff-reference | 5       | SIGNOFF PASS                                                    |
+| signoff-drivers   | 21      | SIGNOFF PASS, with the planted mapping fault caught             |
+| signoff-bus       | 1       | SIGNOFF OPEN, every bus row pending                             |
 
-Commit f0535f7 added two stages after that run: `bus` (`make bus`, the coupled bus at 1000 and
-1500 um) and `signoff-bus`. Since commit 8393ae1 a bus length holds every pattern, the skew check,
-a time-step check and the switch-factor playback: 175 to 179 runs of about 3.7 s each with their
-share of six model loads, 359 s (1000 um) and 366 s (1500 um) on two workers, measured with
-`bay-miller bus` outside CI with both lengths at once on four of eight cores. The run cost fell
-from 4.8 s because each worker loads the models once a phase and a run takes at most 2000 steps.
+The bus stage builds one length, 1500 um, with the frozen switch factor alone: two segment-count
+runs, then 78 coupled cases, 34 skew-check runs, 11 time-step runs and 66 single-copy playbacks,
+of which 173 were simulated and the rest came from the cache, about 3 s a run with its share of
+six model loads. The study (`make study`) does not run in CI.
 The switch-factor solver, the decoupled SPEF, `check`, the held-out lengths and the planted faults
 are not built; the closing note of each issue gives the CI stage times of its last run.
 
