@@ -120,6 +120,36 @@ std::string number(double value, int digits)
     return fmt::format("{:.{}f}", value, digits);
 }
 
+// The six columns that open a row of either file, and their order
+template <typename Case>
+std::string case_fields(const Case& entry)
+{
+    return fmt::format("{:g}\t{}\t{}\t{}\t{}\t{}", entry.length_um, entry.victim, edge_word(entry.rise),
+                       pattern_name(entry.pattern), number(entry.stage / pico, 4), number(entry.path / pico, 4));
+}
+
+template <typename Case>
+void read_case_fields(const Row& row, Case& entry)
+{
+    entry.length_um = row.number_at(0);
+    entry.victim = row.bit_at(1);
+    entry.rise = row.rise_at(2);
+    entry.pattern = row.pattern_at(3);
+    entry.stage = row.number_at(4) * pico;
+    entry.path = row.number_at(5) * pico;
+    if (!(entry.length_um > 0) || !(entry.stage > 0) || !(entry.path > 0))
+        row.fail("a length or coupled delay is not positive");
+}
+
+template <typename Case>
+void sort_cases(std::vector<Case>& cases)
+{
+    std::sort(cases.begin(), cases.end(), [](const Case& a, const Case& b) {
+        return std::make_tuple(a.length_um, a.victim, !a.rise, static_cast<int>(a.pattern))
+             < std::make_tuple(b.length_um, b.victim, !b.rise, static_cast<int>(b.pattern));
+    });
+}
+
 // ----------------------------------------------------------------------------
 // reStructuredText
 // ----------------------------------------------------------------------------
@@ -179,8 +209,7 @@ void write_study_cases(const std::string& path, const StudyTable& table)
     for (const auto& entry : table.cases) {
         if (entry.candidates.size() != table.candidates.size())
             throw std::runtime_error("a study case does not hold every candidate");
-        out << fmt::format("{:g}\t{}\t{}\t{}\t{}\t{}", entry.length_um, entry.victim, edge_word(entry.rise),
-                           pattern_name(entry.pattern), number(entry.stage / pico, 4), number(entry.path / pico, 4));
+        out << case_fields(entry);
         for (const auto& result : entry.candidates) {
             if (!result.ok)
                 out << "\tfailed\tfailed\tfailed";
@@ -221,14 +250,7 @@ StudyTable read_study_cases(const std::string& path)
         if (fields.size() != header.size())
             row.fail(fmt::format("{} fields, not {}", fields.size(), header.size()));
         StudyCase entry;
-        entry.length_um = row.number_at(0);
-        entry.victim = row.bit_at(1);
-        entry.rise = row.rise_at(2);
-        entry.pattern = row.pattern_at(3);
-        entry.stage = row.number_at(4) * pico;
-        entry.path = row.number_at(5) * pico;
-        if (!(entry.length_um > 0) || !(entry.stage > 0) || !(entry.path > 0))
-            row.fail("a length or coupled delay is not positive");
+        read_case_fields(row, entry);
         for (size_t c = fixed; c < fields.size(); c += 3) {
             CandidatePlayback result;
             bool failed = fields[c] == "failed";
@@ -378,9 +400,7 @@ void write_sweep_cases(const std::string& path, const std::vector<SweepCase>& sw
     for (size_t c = 0; c < sweep_columns.size(); ++c)
         out << sweep_columns[c] << (c + 1 < sweep_columns.size() ? "\t" : "\n");
     for (const auto& sweep : sweeps)
-        out << fmt::format("{:g}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n", sweep.length_um, sweep.victim,
-                           edge_word(sweep.rise), pattern_name(sweep.pattern), number(sweep.stage / pico, 4),
-                           number(sweep.path / pico, 4), sweep.found ? "yes" : "no",
+        out << fmt::format("{}\t{}\t{}\t{}\n", case_fields(sweep), sweep.found ? "yes" : "no",
                            sweep.found ? number(sweep.s, 4) : "-", sweep.found ? number(sweep.path_at_s / pico, 4) : "-");
     if (!out)
         throw std::runtime_error(fmt::format("cannot write {}", path));
@@ -398,14 +418,7 @@ std::vector<SweepCase> read_sweep_cases(const std::string& path)
         if (fields.size() != sweep_columns.size())
             row.fail(fmt::format("{} fields, not {}", fields.size(), sweep_columns.size()));
         SweepCase sweep;
-        sweep.length_um = row.number_at(0);
-        sweep.victim = row.bit_at(1);
-        sweep.rise = row.rise_at(2);
-        sweep.pattern = row.pattern_at(3);
-        sweep.stage = row.number_at(4) * pico;
-        sweep.path = row.number_at(5) * pico;
-        if (!(sweep.length_um > 0) || !(sweep.stage > 0) || !(sweep.path > 0))
-            row.fail("a length or coupled delay is not positive");
+        read_case_fields(row, sweep);
         if (fields[6] == "yes") {
             sweep.found = true;
             sweep.s = row.number_at(7);
@@ -568,15 +581,9 @@ std::string run_study(const std::vector<std::string>& runs, const std::string& r
         for (const auto& sweep : read_sweep_cases(folder + "/sweep.tsv"))
             sweeps.push_back(sweep);
     }
-    std::sort(sweeps.begin(), sweeps.end(), [](const SweepCase& a, const SweepCase& b) {
-        return std::make_tuple(a.length_um, a.victim, !a.rise, static_cast<int>(a.pattern))
-             < std::make_tuple(b.length_um, b.victim, !b.rise, static_cast<int>(b.pattern));
-    });
+    sort_cases(sweeps);
     StudyTable joined = join_study_tables(tables);
-    std::sort(joined.cases.begin(), joined.cases.end(), [](const StudyCase& a, const StudyCase& b) {
-        return std::make_tuple(a.length_um, a.victim, !a.rise, static_cast<int>(a.pattern))
-             < std::make_tuple(b.length_um, b.victim, !b.rise, static_cast<int>(b.pattern));
-    });
+    sort_cases(joined.cases);
     return write_study_report(report, joined, sweeps, frozen);
 }
 
