@@ -33,6 +33,7 @@
 #include "kit/lef_rules.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
+#include "spice/session.h"
 
 namespace fs = std::filesystem;
 
@@ -376,7 +377,7 @@ double out_of_phase_far_delay(const Extraction& extraction, int bits, int segmen
     context.extraction = extraction;
     context.setup.name = "probe";
     spice::PoolSettings run_pool = pool;
-    run_pool.spiceinit = characterise::kit_spiceinit(context.char_context.kit);
+    run_pool.spiceinit = spice::spiceinit_text(context.char_context.kit.model_library);
     return convergence_delays(context, {segments}, run_pool).front();
 }
 
@@ -400,7 +401,7 @@ int run_bus(const BusSettings& settings)
 
     // Rules and geometry
     double length = parse_length_um(settings.length);
-    LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(char_context.kit.pdk_root, char_context.kit.name),
+    kit::LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(char_context.kit.pdk_root, char_context.kit.name),
                                              settings.layer);
     BusGeometry& geometry = context.geometry;
     geometry.bits = settings.bits;
@@ -429,7 +430,7 @@ int run_bus(const BusSettings& settings)
     context.extraction = read_ext((folder / "top.ext").string(), nets);
 
     spice::PoolSettings pool = settings.pool;
-    pool.spiceinit = characterise::kit_spiceinit(char_context.kit);
+    pool.spiceinit = spice::spiceinit_text(char_context.kit.model_library);
     pool.run_root = (folder / "run").string();
     int workers = std::max(1, pool.workers);
     Cost cost;

@@ -203,7 +203,7 @@ int run_logged(const std::vector<std::string>& arguments, const std::string& fol
 
 void write_layout(const BusGeometry& geometry, const std::string& folder)
 {
-    const LayerRules& rules = geometry.rules;
+    const kit::LayerRules& rules = geometry.rules;
     if (geometry.bits < 1)
         throw std::runtime_error(fmt::format("bus {} has {} bits", geometry.name, geometry.bits));
     if (!(geometry.width_um > 0) || !(geometry.length_um > 0) || !(geometry.pitch_um > geometry.width_um))

@@ -6,23 +6,9 @@
 #include <string>
 #include <vector>
 
+#include "kit/lef_rules.h"
+
 namespace bm::bus {
-
-// Routing rules of one layer and its neighbours, from the technology LEF, um
-struct LayerRules {
-    std::string layer;
-    double      width_um   = 0;   // minimum width
-    double      spacing_um = 0;   // minimum spacing
-    double      sheet_ohm  = 0;   // ohm per square
-    std::string below;            // routing layer directly below, and its pitch and width
-    double      below_pitch_um = 0;
-    double      below_width_um = 0;
-    std::string above;
-    double      above_pitch_um = 0;
-    double      above_width_um = 0;
-
-    double min_pitch_um() const { return width_um + spacing_um; }
-};
 
 // Parallel wires b0 .. b(bits-1) of one layer, placed at the pitch
 struct BusGeometry {
@@ -31,7 +17,7 @@ struct BusGeometry {
     double      length_um = 0;
     double      width_um  = 0;
     double      pitch_um  = 0;
-    LayerRules  rules;
+    kit::LayerRules rules;
 };
 
 // Extracted values of each net, in SI units

@@ -18,6 +18,7 @@
 #include "char/liberty_writer.h"
 #include "char/slowest.h"
 #include "char/three_state.h"
+#include "spice/session.h"
 
 namespace fs = std::filesystem;
 
@@ -278,28 +279,13 @@ std::vector<std::string> read_cell_list(const std::string& path)
     return cells;
 }
 
-std::string kit_spiceinit(const kit::Kit& kit)
-{
-    fs::path path = fs::path(kit.model_library).parent_path() / "spinit";
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error(fmt::format("cannot read the kit's ngspice init {}", path.string()));
-    std::ostringstream text;
-    text << in.rdbuf();
-
-    // ngspice starts a second, busy thread unless told otherwise, which costs
-    // a core per session for no speed (8.2 s against 9.1 s for 200 points)
-    text << "\nset num_threads=1\n";
-    return text.str();
-}
-
 std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
                                                  const spice::PoolSettings& settings)
 {
     CellPlan plan = plan_cell(context, cell);
     std::vector<PinCapacitance> result;
     spice::PoolSettings pool = settings;
-    pool.spiceinit = kit_spiceinit(context.kit);
+    pool.spiceinit = spice::spiceinit_text(context.kit.model_library);
     StepSummary steps;
     auto outcomes = spice::run_jobs({capacitance_job(context, plan, result, steps)}, pool);
     if (!outcomes.front().ok)
@@ -403,7 +389,7 @@ int run_char(const CharSettings& settings)
     }
 
     spice::PoolSettings pool = settings.pool;
-    pool.spiceinit = kit_spiceinit(context.kit);
+    pool.spiceinit = spice::spiceinit_text(context.kit.model_library);
     auto outcomes = spice::run_jobs(jobs, pool);
 
     // Results

@@ -61,9 +61,6 @@ struct CellResult {
 // must match the edge (a rising ramp draws charge out of the source)
 double charge_capacitance(double charge, double swing, Edge input_edge);
 
-// The kit's own ngspice init, with one thread a session
-std::string kit_spiceinit(const kit::Kit& kit);
-
 // Charge method on every input of a cell in every sensitising state, as
 // `char` runs it
 std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,

@@ -11,6 +11,7 @@
 
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
+#include "spice/measure.h"
 
 namespace bm::characterise {
 
@@ -27,8 +28,6 @@ constexpr double ramp_start      = 20e-12;   // input leaves its rail
 constexpr double stop_factor     = 20;       // stop = ramp end + 20 x the output part
 constexpr double parasitic_guess = 2e-15;    // output node capacitance in the estimate
 constexpr double first_resistance = 10e3;
-constexpr double step_check_pct  = 0.5;
-constexpr double step_check_abs  = 0.2e-12;
 constexpr int    max_reruns      = 2;
 
 // Numeric prefix and unit of a Liberty unit string such as "1ns"
@@ -322,8 +321,7 @@ std::string step_disagreement(const PointValue& coarse, const PointValue& fine)
 {
     std::string text;
     auto compare = [&](const char* name, double a, double b) {
-        double allowed = std::max(step_check_pct / 100 * std::fabs(b), step_check_abs);
-        if (std::fabs(a - b) > allowed)
+        if (!spice::steps_agree(a, b))
             text += fmt::format("{}{} {:.4g} ps against {:.4g} ps with a 4x smaller step", text.empty() ? "" : ", ",
                                 name, a / 1e-12, b / 1e-12);
     };

@@ -400,7 +400,7 @@ std::string nominal_tech_lef(const std::string& pdk_root, const std::string& kit
 // ============================================================================
 // Layer rules
 // ============================================================================
-bm::bus::LayerRules read_layer_rules(const std::string& lef_path, const std::string& layer)
+LayerRules read_layer_rules(const std::string& lef_path, const std::string& layer)
 {
     LayerFile file = read_layer_file(lef_path);
 
@@ -428,7 +428,7 @@ bm::bus::LayerRules read_layer_rules(const std::string& lef_path, const std::str
     const LayerSection& below = *routing[index - 1];
     const LayerSection& above = *routing[index + 1];
 
-    bm::bus::LayerRules rules;
+    LayerRules rules;
     rules.layer          = layer;
     rules.width_um       = layer_width(*target, lef_path);
     rules.spacing_um     = layer_spacing(*target, lef_path);
@@ -442,7 +442,7 @@ bm::bus::LayerRules read_layer_rules(const std::string& lef_path, const std::str
     return rules;
 }
 
-double resolve_pitch(const bm::bus::LayerRules& rules, const std::string& option)
+double resolve_pitch(const LayerRules& rules, const std::string& option)
 {
     double minimum = rules.min_pitch_um();
     if (rules.width_um <= 0 || rules.spacing_um <= 0)

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "spice/measure.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -162,6 +163,13 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
         throw MeasureError(text, measures);
     }
     return measures;
+}
+
+bool steps_agree(double coarse, double fine)
+{
+    if (!std::isfinite(coarse) || !std::isfinite(fine))
+        return false;
+    return std::fabs(coarse - fine) <= std::max(step_limit_fraction * std::fabs(fine), step_limit_floor);
 }
 
 }  // namespace bm::spice

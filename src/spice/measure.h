@@ -28,4 +28,11 @@ struct MeasureError : std::runtime_error {
     Measures partial;
 };
 
+// Two runs of one figure at different time steps agree when they differ by
+// at most 0.5% of the finer run's value or 0.2 ps, whichever is larger
+constexpr double step_limit_fraction = 0.005;
+constexpr double step_limit_floor    = 0.2e-12;   // s
+
+bool steps_agree(double coarse, double fine);
+
 }  // namespace bm::spice

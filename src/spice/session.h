@@ -73,6 +73,10 @@ private:
     std::string pending_;
 };
 
+// The kit's own ngspice init, spinit beside its models library, with one
+// thread a session
+std::string spiceinit_text(const std::string& model_library);
+
 // The version line ngspice prints (`ngspice -v`), read once
 const std::string& ngspice_version();
 

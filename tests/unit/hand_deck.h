@@ -14,6 +14,7 @@
 
 #include "char/characterise.h"
 #include "scratch.h"
+#include "spice/session.h"
 
 // Value of `name = number` in an ngspice batch log
 inline double log_value(const std::string& log, const std::string& name)
@@ -52,7 +53,7 @@ inline std::string run_hand_deck(const bm::kit::Kit& kit, const std::string& pat
 
     std::filesystem::path folder = fresh_folder("hand_deck");
     std::ofstream(folder / "deck.sp") << deck;
-    std::ofstream(folder / ".spiceinit") << bm::characterise::kit_spiceinit(kit);
+    std::ofstream(folder / ".spiceinit") << bm::spice::spiceinit_text(kit.model_library);
     std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
     if (std::system(command.c_str()) != 0)
         throw std::runtime_error("failed: " + command);

@@ -16,6 +16,7 @@
 #include "hand_deck.h"
 #include "kit/kit_library.h"
 #include "scratch.h"
+#include "spice/session.h"
 #include "thrown.h"
 
 using namespace bm::bus;
@@ -112,7 +113,7 @@ bm::spice::PoolSettings hand_pool(const bm::kit::Kit& kit, const std::string& na
     pool.quiet = true;
     pool.cache_folder = "";
     pool.run_root = fresh_folder(name).string();
-    pool.spiceinit = bm::characterise::kit_spiceinit(kit);
+    pool.spiceinit = bm::spice::spiceinit_text(kit.model_library);
     return pool;
 }
 

@@ -83,7 +83,7 @@ TEST(LefKitFile, MissingFileNamesPath)
 
 TEST_F(LefKit, Met2Rules)
 {
-    bm::bus::LayerRules rules = read_layer_rules(lef_path, "met2");
+    bm::kit::LayerRules rules = read_layer_rules(lef_path, "met2");
     EXPECT_EQ(rules.layer, "met2");
     EXPECT_DOUBLE_EQ(rules.width_um, 0.14);
     EXPECT_DOUBLE_EQ(rules.spacing_um, 0.14);
@@ -101,7 +101,7 @@ TEST_F(LefKit, Met2Rules)
 // li1 gives PITCH 0.46 0.34 and runs vertically, so 0.46 is its pitch
 TEST_F(LefKit, Met1Rules)
 {
-    bm::bus::LayerRules rules = read_layer_rules(lef_path, "met1");
+    bm::kit::LayerRules rules = read_layer_rules(lef_path, "met1");
     EXPECT_DOUBLE_EQ(rules.width_um, 0.14);
     EXPECT_DOUBLE_EQ(rules.spacing_um, 0.14);
     EXPECT_DOUBLE_EQ(rules.sheet_ohm, 0.125);
@@ -133,7 +133,7 @@ TEST_F(LefKit, LayerRefused)
 // ============================================================================
 TEST_F(LefKit, PitchAtMinimum)
 {
-    bm::bus::LayerRules rules = read_layer_rules(lef_path, "met2");
+    bm::kit::LayerRules rules = read_layer_rules(lef_path, "met2");
     EXPECT_DOUBLE_EQ(resolve_pitch(rules, "min"), 0.28);
     EXPECT_DOUBLE_EQ(resolve_pitch(rules, "0.28"), 0.28);
     EXPECT_DOUBLE_EQ(resolve_pitch(rules, "0.28um"), 0.28);
@@ -142,7 +142,7 @@ TEST_F(LefKit, PitchAtMinimum)
 
 TEST_F(LefKit, PitchBelowMinimum)
 {
-    bm::bus::LayerRules rules   = read_layer_rules(lef_path, "met2");
+    bm::kit::LayerRules rules   = read_layer_rules(lef_path, "met2");
     std::string         message = thrown_message([&] { resolve_pitch(rules, "0.279"); });
     EXPECT_EQ(message, "pitch 0.279 um is below met2's minimum 0.28 um (width 0.14 + spacing 0.14)");
     EXPECT_FALSE(thrown_message([&] { resolve_pitch(rules, "0.279um"); }).empty());
@@ -150,7 +150,7 @@ TEST_F(LefKit, PitchBelowMinimum)
 
 TEST_F(LefKit, PitchGarbled)
 {
-    bm::bus::LayerRules rules = read_layer_rules(lef_path, "met2");
+    bm::kit::LayerRules rules = read_layer_rules(lef_path, "met2");
     for (const char* option : {"", "wide", "0.3mm", "0.3.1", "nan", "um"}) {
         std::string message = thrown_message([&] { resolve_pitch(rules, option); });
         EXPECT_TRUE(mentions(message, "neither 'min' nor a number")) << option << ": " << message;
@@ -159,14 +159,14 @@ TEST_F(LefKit, PitchGarbled)
 
 TEST(LefPitch, EmptyRulesRefused)
 {
-    std::string message = thrown_message([] { resolve_pitch(bm::bus::LayerRules{}, "1.0"); });
+    std::string message = thrown_message([] { resolve_pitch(bm::kit::LayerRules{}, "1.0"); });
     EXPECT_TRUE(mentions(message, "no width and spacing")) << message;
 }
 
 // R = 0.125 * 1500 / 0.14 = 1339.3 ohm
 TEST_F(LefKit, WireResistanceByHand)
 {
-    bm::bus::LayerRules rules      = read_layer_rules(lef_path, "met2");
+    bm::kit::LayerRules rules      = read_layer_rules(lef_path, "met2");
     double              resistance = rules.sheet_ohm * 1500.0 / rules.width_um;
     EXPECT_NEAR(resistance, 1339.3, 0.05);
 }
@@ -179,7 +179,7 @@ TEST_F(LefKit, WireResistanceByHand)
 // is the one kept.
 TEST(LefFile, SmallFile)
 {
-    bm::bus::LayerRules rules = read_layer_rules(small_lef, "m2");
+    bm::kit::LayerRules rules = read_layer_rules(small_lef, "m2");
     EXPECT_DOUBLE_EQ(rules.width_um, 0.25);
     EXPECT_DOUBLE_EQ(rules.spacing_um, 0.28);
     EXPECT_DOUBLE_EQ(rules.sheet_ohm, 0.1);

@@ -9,6 +9,7 @@
 
 #include "char/characterise.h"
 #include "scratch.h"
+#include "spice/session.h"
 #include "spice/cache.h"
 #include "thrown.h"
 
@@ -102,7 +103,7 @@ TEST(StepControl, CoarseStepFailsTheCheckOnAKitCell)
     pool.quiet = true;
     pool.cache_folder = "";
     pool.run_root = fresh_folder("step_check").string();
-    pool.spiceinit = kit_spiceinit(inverter.context.kit);
+    pool.spiceinit = bm::spice::spiceinit_text(inverter.context.kit.model_library);
 
     const ArcEdge& arc = inverter.plan.arcs.front();
     Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,

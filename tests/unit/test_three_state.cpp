@@ -13,6 +13,7 @@
 #include "char/liberty_writer.h"
 #include "char/three_state.h"
 #include "hand_deck.h"
+#include "spice/session.h"
 #include "thrown.h"
 
 using namespace bm::characterise;
@@ -210,7 +211,7 @@ struct KitEbufn {
         pool.quiet = true;
         pool.cache_folder = "";
         pool.run_root = fresh_folder("ebufn").string();
-        pool.spiceinit = kit_spiceinit(context.kit);
+        pool.spiceinit = bm::spice::spiceinit_text(context.kit.model_library);
     }
 
     void run(const std::string& deck, const std::function<void(bm::spice::JobContext&)>& body)
