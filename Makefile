@@ -70,7 +70,7 @@ bus: build
 # Switch-factor study at the study lengths, outside CI; make -j5 study runs
 # the lengths side by side. The committed samples serve the SPEF check.
 study: $(STUDY_RUNS)
-	$(TOOL) study --runs $(STUDY_LENGTHS:%=build/study/met2_5b_%_min) --out build/study/study.txt
+	$(TOOL) study --runs $(STUDY_LENGTHS:%=build/study/met2_5b_%_min_tt_1v50_085C_buf_8_nand3_1) --out build/study/study.txt
 
 $(STUDY_RUNS): study-%: build
 	$(TOOL) bus --layer met2 --bits 5 --length $* --pitch min --driver sky130_fd_sc_hd__buf_8 \

@@ -366,10 +366,29 @@ signoff-bus            1
 
 ``bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8
 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C`` builds the coupled bus from layout to
-coupled runs in build/bus/NAME. The rules come from the kit's nominal technology LEF: met2 is
+coupled runs in build/bus/NAME, where NAME carries the layer, bits, length, pitch, canonical corner,
+driver and load (met2_5b_1500um_min_tt_1v50_085C_buf_8_nand3_1), so that runs at other corners or
+with other cells keep their own folders. The rules come from the kit's nominal technology LEF: met2 is
 0.14 um wide at 0.14 um spacing with 0.125 ohm/sq, so ``--pitch min`` is 0.28 um, and a pitch
 below it is refused with the rule; met1 below (0.34 um pitch, 0.14 um wide) and met3 above
 (0.68 um pitch, 0.3 um wide) cross the bus as grounded lines tied to VGND.
+
+Every input of a run is checked before layout, and a bad one stops the command with a message
+that names it. The checks are listed below.
+
+====================  ==========================================================================
+input                 check
+====================  ==========================================================================
+--bits                3 to 16
+--length              a positive length up to 10000 um
+--corner, --layer     the corner's name, the layer's LEF rules and the pitch
+tools                 magic, ngspice and sta on PATH
+files                 models header, cell netlist, Magic tech and startup files, deck templates
+--driver, --load      a subcircuit of the cell netlist with the pins the bench wires (A and X,
+                      A and Y)
+--lib                 CORNER/CELL.lib of the driver and the load, each holding its cell
+--out                 a folder that takes a file
+====================  ==========================================================================
 
 Each net is a Magic cell of its own (bN.mag, one met2 rectangle with a label at each end) placed
 at the pitch in top.mag. Magic extracts the flattened top cell with coupling kept (threshold 0)
@@ -380,7 +399,8 @@ coupling between nets. Each net then becomes a uniform chain of N pi segments wi
 resistance, ground capacitance and couplings divided equally, coupling between same-index nodes.
 N starts at 8 and doubles until the far-end delay of the middle bit rising out of phase moves by
 less than 0.2%. The same chains are written as a coupled SPICE netlist and as one SPEF file a
-net, whose couplings name the neighbour's node; OpenSTA reads every SPEF file with the written
+net, whose couplings name the neighbour's node as the neighbour's own file names it (dN:X and
+lN:A at the ends, bN:k between); OpenSTA reads every SPEF file with the written
 Liberty of the driver and load cells, with no warning and every bus net annotated.
 
 One circuit a length serves every run. Every bit runs from its buf_8 and from a Thevenin source,
@@ -408,17 +428,30 @@ delay runs keep the waveforms of the victim and its neighbours at every node. Fr
 switch factor is taken by the frozen definition, sign_split, chosen by the study of the method
 document (section 3), and the victim's decoupled chain is played back against the coupled run.
 Its worst stage-delay error ratio over every delay case is printed as pattern_error_ratio, which
-gates nothing. ``bus --study`` scores all six candidates and plays back a uniform-S sweep in
+gates nothing. A case fails when any of its steps fails (its run, the skew rule, the slew along
+the wire, the frozen definition's S or its playback), and a failed case is not played back. The
+middle victim's rising cases run again at half the maximum step, and each stage and path delay
+must agree within 0.5% or 0.2 ps, whichever is larger, as in the cell step check. ``bus`` exits
+with status 2 when a case, a skew check, a time-step check or the SPEF check fails, printing one
+FAILED line each, which section 15 of the report repeats. The long phases print a progress line
+every 25 cases. ``bus --study`` scores all six candidates and plays back a uniform-S sweep in
 place of the frozen definition alone. Each report (build/bus/NAME/report.txt) lists, per victim,
 edge and pattern, the Boolean S beside the measured S of each neighbour (Elmore-weighted mean and
 range), both delays, each switching neighbour's slew ratio along the wire with the "not skewed
 along the wire" mark, the far-end slews and, for the glitch patterns, the peak at the receiver
 pin.
 
-The extracted values of an inner net are listed below beside the hand sums, from ``make bus``
-on the sources of this release. The coupling hand sum is Magic's met2 sidewall line of the
-extraction style used (50 aF/um over 0.14 um spacing plus 0.3 um offset); the ground capacitance
-has no hand sum, being mostly fringe to the grounded lines.
+The extracted values of the middle net are compared with hand sums before the first
+simulation, and each ratio must lie in 0.8 to 1.25, which a factor of 2 always breaks. R is the
+sheet resistance times length over width. The coupling hand sum is Magic's met2 sidewall line of
+the extraction style used (50 aF/um over 0.14 um spacing plus 0.3 um offset). The ground hand sum
+adds the area capacitance over the met1 lines, under the met3 lines and over the substrate
+between, and the fringe of every edge facing the wire, each edge's tech-file value taken in the
+share 2/pi atan(d/h) for the clear distance d to the next shape and the dielectric height h. It
+leaves out the wire's ends, and its ratio sits near the low end of the bound (0.822 at 1000 um in
+``BusHandSum.ExtractedBusAgreesAndFactorsOfTwoBreak``, 0.825 at 300 um in the golden report), so
+it catches a factor of 2 and is no model of c_g. The values below are from ``make bus`` and
+``make study`` on the sources of commit 88dbdab.
 
 =======  =========  ==========  =========  ==========  ========  ==
 length   R ohm      hand R ohm  c_c fF     hand c_c    c_g fF    N

@@ -665,3 +665,98 @@ builds and the CI sample) are entered with the parts that they change.
      - ``SkewAlongWire.*``, ``AlongWireSkew.WeightedMeanByHand``, ``NodeSlew.*``,
        ``LastCrossing.*``; section 5 of every bus report. The held-out benches stand in
        signoff/pending.
+
+10. Review of the bus checks and the bus command's structure
+============================================================
+
+An audit of the bus checks, a run of ``bus`` as a new user would make it, and a comparison of the
+command's structure with OpenSTA's and ngspice's own sources gave the findings below. W8 and W9
+are the plan's own entries for the checks. The other rows cover the inputs and the structure that
+the same repair changed. The split of the command was checked by running the 3-bit, 300 um bus
+with the sources before the split (commit 7a46161) and after it. Every figure of the two reports
+is the same, and the reports differ only in the lines that this repair meant to change (folder
+name, section 2, the time-step limit, the SPEF sentence and the new verdict section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - W8
+     - A case where the frozen switch factor fails was reported as S FAILED and played back on
+       its ground capacitance alone, and ``bus`` exited 0. The time-step check printed a change
+       but held no limit.
+     - high
+     - A failed measurement fails its case through the one failure path of a case record, the
+       case is not played back, and ``bus`` exits with status 2, naming the case on a FAILED
+       line and in the report's verdict section. The time-step check holds the cell step check's
+       limit (0.5% or 0.2 ps, whichever is larger) on both the stage and the path delay, and a
+       miss fails the command.
+     - ``BusRecord.GarbledWaveformFileFailsTheCaseAndTheCommand``,
+       ``BusRecord.TruncatedWaveformFailsTheFrozenDefinitionAndTheCommand``,
+       ``BusRecord.TimeStepMissFailsTheCommand``, ``BusTimeStep.*``,
+       ``BusGolden.ThreeBitsAt300um`` (sections 12 and 15 of the expected report).
+   * - W9
+     - The extracted coupling and ground capacitance were printed beside a hand sum and never
+       compared, so a factor of 2 would pass. c_g had no hand sum.
+     - medium
+     - The middle net's R, c_g and c_c to each neighbour are compared with hand sums from the LEF
+       sheet resistance and the Magic tech file's per-area, per-perimeter and sidewall values.
+       Each ratio must lie in 0.8 to 1.25, which a factor of 2 always breaks, and a miss fails
+       the command before the first simulation. The c_g hand sum counts area and fringe to the
+       crossing lines and leaves out the wire's ends. It sits close to the low end (ratio 0.822
+       at 1000 um, 0.825 at 300 um), and its fringe model was chosen while the planning value
+       of c_g was known, so it is a coarse check that catches a factor of 2, not a model.
+     - ``BusHandSum.ExtractedBusAgreesAndFactorsOfTwoBreak`` (a Magic run of the 1000 um bus,
+       each of c_c and c_g times 2 and times 0.5), ``BusHandSum.BoundEnds``,
+       ``MagicTech.*``; section 2 of every bus report.
+   * - W10
+     - ``bus`` run before ``make`` simulated for 265 s and then failed on the missing driver
+       Liberty; an unknown driver failed only after layout and Magic; ``--bits 100000`` wrote
+       100,003 files; a run at another corner rewrote the first run's layout.
+     - high
+     - Every input is checked before layout: bits within 3 to 16, the length up to 10 mm, the
+       corner, the layer rules and pitch, the tools on PATH, the models header, cell netlist,
+       Magic tech and startup files, the templates, the driver and load by their subcircuits
+       and pins, the written Liberty of both cells holding the cell, and a writable output
+       folder. The folder name carries the corner, driver and load. The long phases print a
+       progress line every 25 cases.
+     - ``BusInputs.*`` (each failing before any file of a run is written),
+       ``BusInputs.FolderNameCarriesCornerDriverAndLoad``.
+   * - W11
+     - Each net's SPEF named its neighbour's end nodes b1:0 and b1:8, which the neighbour's own
+       file calls d1:X and l1:A. OpenSTA read the mismatched files with no warning, so its check
+       could not catch it.
+     - medium
+     - A coupling capacitor names the neighbour's node as the neighbour's own file does, from
+       one table of every net's end pins. The SPEF reader attributes each node to its net and
+       fails on a node it cannot attribute.
+     - ``Spef.NeighbourFilesNameTheSameNodes``, ``Spef.CouplingsReadBackByNeighbour``,
+       ``Spef.UnattributedNodeFails``, ``OpenSta.ReadsEveryNetWithoutWarning``.
+   * - W12
+     - ``run_bus`` was 686 lines with the report inline; kit/lef_rules.h included bus/network.h;
+       bus.cpp took ``CharContext`` and the ngspice init text from char; eight copied try blocks
+       each filled their own error string; a median over no value returned 0.
+     - medium
+     - ``run_bus`` is a list of named steps (inputs, extraction, segments, cases, quiet runs,
+       slow sources, coupled runs, skew, switch factors, playback, sweep, SPEF, study files,
+       patterns). The report writer is its own file with one function per numbered section.
+       ``LayerRules`` belongs to kit, the ngspice init text and the time-step limit to spice,
+       and bus has its own context. A case fails through ``CaseRecord::fail``. A median,
+       maximum, worst value or S range over no value throws, and a candidate's score over no
+       scored case makes it ineligible.
+     - ``BusGolden.ThreeBitsAt300um`` (the whole report of a 3-bit, 300 um bus against its
+       committed text), ``BusFigures.*``, ``BusRecord.FirstFailureKeptAndLaterStepsSkipped``,
+       ``StudyRuleScored.MaximaPerCandidateInBothOrders``,
+       ``StudyRuleScored.MaximumOverNoValueThrows``, ``StudyRulePick.ScoresGivenDirectly``.
+   * - W13
+     - extract_layout's failure paths had no failing case, and a layout folder without b0.mag
+       gave a message with an underflowed bit number.
+     - low
+     - A missing top.mag or b0.mag fails before Magic runs; the other failure paths are tested
+       with a stand-in ``magic`` first on PATH.
+     - ``BusLayout.*``.

@@ -3,7 +3,10 @@
 // ============================================================================
 #include "bus/bus.h"
 
+#include <unistd.h>
+
 #include <algorithm>
+#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -11,26 +14,17 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
-#include <map>
-#include <sstream>
+#include <mutex>
 #include <stdexcept>
-#include <tuple>
 
 #include <fmt/format.h>
 
-#include "bus/bench.h"
-#include "bus/chain.h"
 #include "bus/ext_parser.h"
 #include "bus/layout.h"
-#include "bus/network.h"
-#include "bus/patterns.h"
-#include "bus/study.h"
-#include "bus/study_rule.h"
-#include "bus/switch_factor.h"
-#include "char/characterise.h"
-#include "kit/corner.h"
-#include "kit/kit_library.h"
+#include "bus/report.h"
+#include "bus/run.h"
 #include "kit/lef_rules.h"
+#include "kit/magic_tech.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -50,6 +44,7 @@ constexpr double converge_limit   = 0.002;
 constexpr int    first_segments   = 8;
 constexpr int    max_doublings    = 6;
 constexpr double slow_slew_factor = 3;     // slow source target, times the victim's quiet slew
+constexpr int    progress_every   = 25;    // cases between progress lines
 
 // Uniform S sweep of the study, lowest to highest
 constexpr double sweep_low  = -3;
@@ -63,114 +58,6 @@ std::vector<double> sweep_values()
     for (int i = 0; i <= count; ++i)
         values.push_back(sweep_low + i * sweep_step);
     return values;
-}
-
-// ----------------------------------------------------------------------------
-// Cases
-// ----------------------------------------------------------------------------
-
-struct BusCase {
-    int     victim  = 1;
-    bool    rise    = true;   // victim edge; for a glitch, the neighbours' edge
-    Pattern pattern = Pattern::quiet;
-};
-
-std::string edge_name(const BusCase& run)
-{
-    if (is_glitch(run.pattern))
-        return run.rise ? "low" : "high";
-    return run.rise ? "rise" : "fall";
-}
-
-// What one candidate made of a delay case
-struct CandidateResult {
-    bool                          ok = true;   // S found at every node and played back
-    std::string                   error;
-    std::vector<NeighbourFactors> factors;
-    LoopCapacitance               loop;
-    double                        playback_stage = 0;
-    double                        playback_path  = 0;
-    double                        ratio          = 0;   // stage-delay error over the bound's scale
-};
-
-// A switching neighbour's slew over the victim's along the wire
-struct NeighbourSkew {
-    int    bit    = 0;
-    Source source = Source::held;
-    double ratio  = 0;
-};
-
-struct CaseRecord {
-    explicit CaseRecord(const BusCase& of) : run(of) {}
-
-    BusCase     run;
-    bool        ok = false;
-    std::string error;
-    RunOutcome  outcome;
-    bool        played = false;
-    std::string playback_error;
-    std::vector<CandidateResult> candidates;   // in the run's candidate order
-    std::vector<NeighbourSkew>   along;
-
-    // A Thevenin neighbour whose ratio along the wire lies inside the band
-    bool not_skewed_along_wire() const
-    {
-        for (const auto& entry : along)
-            if ((entry.source == Source::fast || entry.source == Source::slow) && !skewed_along_wire(entry.ratio))
-                return true;
-        return false;
-    }
-};
-
-// The uniform-S sweep of one delay case of the middle victim
-struct SweepRecord {
-    explicit SweepRecord(const CaseRecord* of) : record(of) {}
-
-    const CaseRecord*   record;
-    bool                ok = false;
-    std::string         error;
-    std::vector<double> stage;   // s, per sweep value
-    std::vector<double> path;
-    UniformMatch        match;
-};
-
-// Victim quiet figures of one victim and edge
-struct QuietFigures {
-    double t_x       = 0;
-    double slew      = 0;   // far end
-    double near_slew = 0;   // driver output, the skew rule's reference
-};
-
-struct BusContext {
-    characterise::CharContext char_context;
-    BusGeometry               geometry;
-    Extraction                extraction;
-    BenchSetup                setup;
-    BusSettings               settings;
-};
-
-BusContext bus_context(const BusSettings& settings)
-{
-    const char* pdk_root = std::getenv("PDK_ROOT");
-    BusContext context;
-    context.settings = settings;
-    auto& char_context = context.char_context;
-    char_context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
-    char_context.corner = kit::parse_corner(settings.corner);
-    char_context.corner_name = settings.corner;
-
-    BenchSetup& setup = context.setup;
-    setup.model_library = settings.models_header.empty() ? char_context.kit.model_library : settings.models_header;
-    setup.cell_netlist = settings.cell_netlist.empty() ? char_context.kit.spice_netlist : settings.cell_netlist;
-    setup.process = char_context.corner.process;
-    setup.temp = char_context.corner.temp;
-    setup.vdd = char_context.corner.vdd;
-    setup.driver = settings.driver;
-    setup.load = settings.load;
-    setup.driver_ohm = driver_guess;
-    setup.bits = settings.bits;
-    setup.layer = settings.layer;
-    return context;
 }
 
 // Drives of a case, with held bits at the victim's starting rail
@@ -215,17 +102,27 @@ std::vector<BitDrive> case_drives(const BenchSetup& setup, const BusCase& run, c
     return drives;
 }
 
-// Jobs that share a list of tasks, each worker holding its deck loaded once
+// Jobs that share a list of tasks, each worker holding its deck loaded once,
+// with a progress line every progress_every tasks
 template <typename Task>
 std::vector<spice::JobOutcome> deal(const std::string& name, const std::string& deck, int workers,
                                     std::vector<Task>& tasks, const spice::PoolSettings& pool,
                                     const std::function<void(Task&, spice::JobContext&)>& body)
 {
+    std::atomic<size_t> done{0};
+    std::mutex print;
     std::vector<spice::Job> jobs;
     for (int worker = 0; worker < workers; ++worker)
         jobs.push_back({fmt::format("{} {}", name, worker), deck, [&, worker](spice::JobContext& job) {
-                            for (size_t index = worker; index < tasks.size(); index += workers)
+                            for (size_t index = worker; index < tasks.size(); index += workers) {
                                 body(tasks[index], job);
+                                size_t count = ++done;
+                                if (count % progress_every == 0 && count < tasks.size()) {
+                                    std::lock_guard<std::mutex> lock(print);
+                                    std::printf("  %s: %zu of %zu\n", name.c_str(), count, tasks.size());
+                                    std::fflush(stdout);
+                                }
+                            }
                         }});
     auto outcomes = spice::run_jobs(jobs, pool);
     for (const auto& outcome : outcomes)
@@ -234,25 +131,17 @@ std::vector<spice::JobOutcome> deal(const std::string& name, const std::string& 
     return outcomes;
 }
 
-struct Cost {
-    int    runs    = 0;
-    int    loads   = 0;
-    double seconds = 0;
+using Task = std::function<void(spice::JobContext&)>;
 
-    void add(const std::vector<spice::JobOutcome>& outcomes)
-    {
-        for (const auto& outcome : outcomes) {
-            runs += outcome.points_simulated;
-            loads += outcome.model_loads;
-            seconds += outcome.seconds;
-        }
-    }
-};
+std::vector<spice::JobOutcome> deal_tasks(const std::string& name, const BusContext& context, std::vector<Task>& tasks)
+{
+    return deal<Task>(name, context.deck, context.workers, tasks, context.pool,
+                      [](Task& task, spice::JobContext& job) { task(job); });
+}
 
 // Far-end delays of the middle victim rising out of phase, one circuit a
 // segment count, the counts run side by side
-std::vector<double> convergence_delays(const BusContext& context, const std::vector<int>& counts,
-                                       const spice::PoolSettings& pool)
+std::vector<double> convergence_delays(const BusContext& context, const std::vector<int>& counts)
 {
     const BenchSetup& setup = context.setup;
     BusCase probe{setup.bits / 2, true, Pattern::out_of_phase};
@@ -267,7 +156,7 @@ std::vector<double> convergence_delays(const BusContext& context, const std::vec
                             RunPlan plan{case_drives(setup, probe, nullptr, {}), probe.victim, {}};
                             delays[index] = run_plan(setup, networks[index], plan, job).stage_delay;
                         }});
-    auto outcomes = spice::run_jobs(jobs, pool);
+    auto outcomes = spice::run_jobs(jobs, context.pool);
     for (size_t index = 0; index < counts.size(); ++index)
         if (!outcomes[index].ok)
             throw std::runtime_error(fmt::format("out_of_phase run at N = {} failed: {}", counts[index],
@@ -275,26 +164,501 @@ std::vector<double> convergence_delays(const BusContext& context, const std::vec
     return delays;
 }
 
-double median(std::vector<double> values)
+// ----------------------------------------------------------------------------
+// Inputs
+// ----------------------------------------------------------------------------
+
+std::string short_cell(const std::string& cell)
 {
-    if (values.empty())
-        return 0;
-    std::sort(values.begin(), values.end());
-    size_t middle = values.size() / 2;
-    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+    const std::string prefix = "sky130_fd_sc_hd__";
+    return cell.compare(0, prefix.size(), prefix) == 0 ? cell.substr(prefix.size()) : cell;
 }
 
-// Value of largest magnitude, its sign kept
-double worst_signed(const std::vector<double>& values)
+bool on_path(const std::string& tool)
 {
-    double worst = 0;
-    for (double value : values)
-        if (std::fabs(value) > std::fabs(worst))
-            worst = value;
-    return worst;
+    const char* path = std::getenv("PATH");
+    std::string folders = path ? path : "";
+    size_t start = 0;
+    while (start <= folders.size()) {
+        size_t end = folders.find(':', start);
+        if (end == std::string::npos)
+            end = folders.size();
+        fs::path candidate = fs::path(end > start ? folders.substr(start, end - start) : ".") / tool;
+        if (fs::is_regular_file(candidate) && access(candidate.c_str(), X_OK) == 0)
+            return true;
+        start = end + 1;
+    }
+    return false;
+}
+
+void need_file(const std::string& path, const std::string& what)
+{
+    if (!fs::is_regular_file(path))
+        throw std::runtime_error(fmt::format("{} {} does not exist", what, path));
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(fmt::format("cannot read {} {}", what, path));
+}
+
+// A written Liberty file must exist and describe the cell
+void need_liberty(const std::string& path, const std::string& cell)
+{
+    need_file(path, fmt::format("the written Liberty of {}, needed by the SPEF check,", cell));
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line)) {
+        size_t at = line.find("cell");
+        if (at == std::string::npos)
+            continue;
+        std::string rest = line.substr(at + 4);
+        rest.erase(std::remove_if(rest.begin(), rest.end(), [](char c) { return c == ' ' || c == '"'; }), rest.end());
+        if (rest.compare(0, cell.size() + 2, "(" + cell + ")") == 0)
+            return;
+    }
+    throw std::runtime_error(fmt::format("{} holds no cell {}", path, cell));
+}
+
+// Everything a run reads, checked before layout and the first simulation
+void check_inputs(BusContext& context)
+{
+    const BusSettings& settings = context.settings;
+    if (settings.bits < min_bits || settings.bits > max_bits)
+        throw std::runtime_error(fmt::format("--bits {} is outside {} to {}: a victim needs two neighbours, and "
+                                             "the cases grow with every bit",
+                                             settings.bits, min_bits, max_bits));
+
+    for (const char* tool : {"magic", "ngspice", "sta"})
+        if (!on_path(tool))
+            throw std::runtime_error(fmt::format("{} is not on PATH; the bus command runs it", tool));
+
+    need_file(context.setup.model_library, "the models header");
+    need_file(context.setup.cell_netlist, "the cell netlist");
+    need_file(context.tech_file, "Magic's tech file");
+    need_file((fs::path(context.kit.pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc").string(),
+              "Magic's startup file");
+    for (const char* name : {"bus_coupled.sp", "bus_playback.sp", "bus_extract.tcl", "bus_spef_check.tcl"})
+        spice::load_template(name);
+
+    // Driver and load by their subcircuits: unknown cells and foreign pins fail here
+    cell_instance("xd0", context.setup.driver, context.setup.cell_netlist, "in0", "x0", true);
+    cell_instance("xl0", context.setup.load, context.setup.cell_netlist, "b0_1", "y0", false);
+
+    context.liberty_files.clear();
+    for (const auto& cell : {settings.driver, settings.load}) {
+        std::string path = (fs::path(settings.liberty) / context.corner_name / (cell + ".lib")).string();
+        need_liberty(path, cell);
+        context.liberty_files.push_back(path);
+    }
+
+    // The output folder must take a file
+    fs::create_directories(context.folder);
+    fs::path probe = fs::path(context.folder) / ".write_check";
+    {
+        std::ofstream out(probe);
+        out << "bus\n";
+        if (!out)
+            throw std::runtime_error(fmt::format("cannot write into {}", context.folder));
+    }
+    fs::remove(probe);
+}
+
+// ----------------------------------------------------------------------------
+// Steps
+// ----------------------------------------------------------------------------
+
+// Layout, Magic and the extracted values against their hand sums
+void extract(BusContext& context, BusRun& run)
+{
+    const BusGeometry& geometry = context.geometry;
+    write_layout(geometry, context.folder);
+    extract_layout(context.folder, context.kit.pdk_root);
+    std::vector<std::string> nets;
+    for (int bit = 0; bit < geometry.bits; ++bit)
+        nets.push_back(bit_net(bit));
+    context.extraction = read_ext((fs::path(context.folder) / "top.ext").string(), nets);
+    run.hand = compare_with_hand_sums(context.extraction, hand_sums(geometry, context.tech_file),
+                                      bit_net(geometry.bits / 2));
+}
+
+// The middle victim out of phase, rising, until its far-end delay moves by
+// less than 0.2%; the first two counts run side by side
+void choose_segments(BusContext& context, BusRun& run)
+{
+    std::vector<int> counts = {first_segments, 2 * first_segments};
+    std::vector<double> delays = convergence_delays(context, counts);
+    for (size_t index = 0; index < counts.size(); ++index)
+        run.convergence.push_back({counts[index], delays[index]});
+    int segments = converged_segments(run.convergence, converge_limit);
+    for (int step = 2, count = 4 * first_segments; !segments && step <= max_doublings; ++step, count *= 2) {
+        run.convergence.push_back({count, convergence_delays(context, {count}).front()});
+        segments = converged_segments(run.convergence, converge_limit);
+    }
+    if (!segments)
+        throw std::runtime_error(fmt::format("the far-end delay did not converge within {} doublings", max_doublings));
+    context.segments = segments;
+    context.network = build_chains(context.extraction, segments);
+    context.deck = render_coupled_deck(context.setup, context.network);
+}
+
+// Every inner victim, both edges, every pattern; the time-step check runs
+// the middle victim rising in every delay pattern again at half the step;
+// the skew check runs a fast source on every bit, both edges
+void list_cases(const BusContext& context, BusRun& run)
+{
+    int bits = context.geometry.bits;
+    for (int victim = 1; victim + 1 < bits; ++victim)
+        for (bool rise : {true, false}) {
+            run.quiet_cases.emplace_back(BusCase{victim, rise, Pattern::quiet});
+            for (Pattern pattern : delay_patterns())
+                if (pattern != Pattern::quiet)
+                    run.cases.emplace_back(BusCase{victim, rise, pattern});
+            for (Pattern pattern : glitch_patterns())
+                run.cases.emplace_back(BusCase{victim, rise, pattern});
+        }
+    for (Pattern pattern : delay_patterns())
+        run.half_step.emplace_back(BusCase{bits / 2, true, pattern});
+    for (int bit = 0; bit < bits; ++bit)
+        for (bool source_rise : {true, false})
+            run.skew.emplace_back(Source::fast, bit, source_rise, -1, true, fast_source_ohm);
+}
+
+void traced_run(const BusContext& context, CaseRecord& record, const std::vector<BitDrive>& drives,
+                spice::JobContext& job)
+{
+    RunPlan plan{drives, record.run.victim, {}};
+    if (!is_glitch(record.run.pattern))
+        plan.traced = victim_nodes(context.network, record.run.victim);
+    record.outcome = run_plan(context.setup, context.network, plan, job);
+}
+
+void skew_run(const BusContext& context, SkewRun& entry, spice::JobContext& job)
+{
+    try {
+        std::vector<BitDrive> drives(context.geometry.bits);
+        for (auto& drive : drives)
+            drive.start_level = entry.source_rise ? 0 : context.setup.vdd;
+        BitDrive& source = drives[entry.bit];
+        source.source = entry.kind;
+        source.direction = entry.source_rise ? 1 : -1;
+        source.source_ohm = entry.ohm;
+        source.source_mid = input_mid();
+        RunOutcome outcome = run_plan(context.setup, context.network, RunPlan{drives, -1, {}}, job);
+        entry.slew = outcome.near_slews.at(entry.bit);
+        entry.far_slew = outcome.slews.at(entry.bit);
+        entry.ok = true;
+    } catch (const std::exception& error) {
+        entry.error = error.what();
+    }
+}
+
+const QuietFigures& quiet_of(const BusRun& run, const BusCase& of)
+{
+    auto found = run.quiet.find({of.victim, of.rise});
+    if (found == run.quiet.end())
+        throw std::runtime_error("the victim's quiet run failed");
+    return found->second;
+}
+
+// Quiet runs, which time every Thevenin source, and the fast skew runs
+void run_quiet(const BusContext& context, BusRun& run)
+{
+    std::vector<Task> tasks;
+    for (auto& record : run.quiet_cases)
+        tasks.push_back([&](spice::JobContext& job) {
+            guarded(record, "coupled run",
+                    [&] { traced_run(context, record, case_drives(context.setup, record.run, nullptr, {}), job); });
+        });
+    for (auto& entry : run.skew)
+        tasks.push_back([&](spice::JobContext& job) { skew_run(context, entry, job); });
+    run.cost.add(deal_tasks(context.setup.name + " quiet", context, tasks));
+
+    for (const auto& record : run.quiet_cases)
+        if (record.ok)
+            run.quiet[{record.run.victim, record.run.rise}] = {record.outcome.t_x,
+                                                               record.outcome.slews.at(record.run.victim),
+                                                               record.outcome.near_slews.at(record.run.victim)};
+}
+
+// Slow sources: an Elmore estimate of the source's own net for three times
+// the victim's quiet far-end slew, each with its skew runs
+void time_slow_sources(const BusContext& context, BusRun& run)
+{
+    const ChainNetwork& network = context.network;
+    for (const auto& [key, figures] : run.quiet) {
+        auto [victim, rise] = key;
+        for (int bit : {victim - 1, victim + 1}) {
+            std::string net = bit_net(bit);
+            double coupling = 0;
+            for (const auto& other : network.nets)
+                if (other.name != net)
+                    coupling += network.total_coupling(net, other.name);
+            double ohm = slow_source_resistance(slow_slew_factor * figures.slew, network.total_resistance(net),
+                                                network.total_ground(net) + coupling, load_guess);
+            run.slow_ohm[{bit, victim, rise}] = ohm;
+            for (bool source_rise : {true, false})
+                run.skew.emplace_back(Source::slow, bit, source_rise, victim, rise, ohm);
+        }
+    }
+}
+
+// Slow skew runs, every other coupled case and the half-step runs
+void run_coupled(const BusContext& context, BusRun& run, size_t first_slow)
+{
+    std::vector<Task> tasks;
+    for (size_t index = first_slow; index < run.skew.size(); ++index)
+        tasks.push_back([&, index](spice::JobContext& job) { skew_run(context, run.skew[index], job); });
+    for (auto& record : run.cases)
+        tasks.push_back([&](spice::JobContext& job) {
+            guarded(record, "coupled run", [&] {
+                traced_run(context, record,
+                           case_drives(context.setup, record.run, &quiet_of(run, record.run), run.slow_ohm), job);
+            });
+        });
+    for (auto& record : run.half_step)
+        tasks.push_back([&](spice::JobContext& job) {
+            guarded(record, "half-step run", [&] {
+                RunPlan plan{case_drives(context.setup, record.run, &quiet_of(run, record.run), run.slow_ohm),
+                             record.run.victim, {}};
+                plan.step_scale = 0.5;
+                record.outcome = run_plan(context.setup, context.network, plan, job);
+            });
+        });
+    run.cost.add(deal_tasks(context.setup.name + " cases", context, tasks));
+}
+
+// Every case that uses a source whose skew at the driving point missed fails
+void judge_skew(const BusContext& context, BusRun& run)
+{
+    for (auto& record : run.cases)
+        guarded(record, "skew", [&] {
+            const QuietFigures& figures = quiet_of(run, record.run);
+            check_case_skew(record.run.victim, record.run.rise,
+                            case_drives(context.setup, record.run, &figures, run.slow_ohm), run.skew,
+                            figures.near_slew);
+        });
+}
+
+// Quiet and delay cases by victim, edge and pattern
+void order_delay_cases(BusRun& run)
+{
+    for (auto& record : run.quiet_cases)
+        run.delay_cases.push_back(&record);
+    for (auto& record : run.cases)
+        if (!is_glitch(record.run.pattern))
+            run.delay_cases.push_back(&record);
+    std::sort(run.delay_cases.begin(), run.delay_cases.end(), [](const CaseRecord* a, const CaseRecord* b) {
+        return std::make_tuple(a->run.victim, !a->run.rise, static_cast<int>(a->run.pattern))
+             < std::make_tuple(b->run.victim, !b->run.rise, static_cast<int>(b->run.pattern));
+    });
+}
+
+// Every candidate's decoupled chain played back, one copy each
+void play_back(const BusContext& context, BusRun& run)
+{
+    std::string deck = render_playback_deck(context.setup, static_cast<int>(context.candidates.size()),
+                                            context.segments);
+    const ChainNetwork& network = context.network;
+    run.cost.add(deal<CaseRecord*>(
+        context.setup.name + " playback", deck, context.workers, run.delay_cases, context.pool,
+        [&](CaseRecord*& record, spice::JobContext& job) {
+            guarded(*record, "playback", [&] {
+                std::vector<std::vector<double>> loops;
+                for (const auto& result : record->candidates)
+                    loops.push_back(result.loop.value);
+                PlaybackResult playback = run_playback(context.setup, context.segments,
+                                                       network.net(bit_net(record->run.victim)).resistance, loops,
+                                                       record->run.rise, record->outcome.tmax, job);
+                for (size_t c = 0; c < loops.size(); ++c) {
+                    auto& result = record->candidates[c];
+                    if (!result.ok)
+                        continue;
+                    result.playback_stage = playback.stage_delay[c];
+                    result.playback_path = playback.path_delay[c];
+                    result.ratio = error_ratio(result.playback_stage, record->outcome.stage_delay);
+                }
+                record->played = true;
+            });
+        }));
+}
+
+// Study only: a uniform S on every delay case of the middle victim, every
+// sweep value a copy of one run
+void sweep_uniform(const BusContext& context, BusRun& run)
+{
+    int middle = context.geometry.bits / 2;
+    run.sweep = sweep_values();
+    for (const CaseRecord* record : run.delay_cases)
+        if (record->run.victim == middle)
+            run.sweeps.emplace_back(record);
+    std::vector<std::vector<double>> loops;
+    for (double s : run.sweep) {
+        LoopCapacitance loop = uniform_loop(context.network, middle, s);
+        loops.push_back(loop.value);
+        if (loop.clamped)
+            run.sweep_clamped.push_back(s);
+    }
+    std::string deck = render_playback_deck(context.setup, static_cast<int>(run.sweep.size()), context.segments);
+    const auto& resistance = context.network.net(bit_net(middle)).resistance;
+    run.cost.add(deal<SweepRecord>(context.setup.name + " sweep", deck, context.workers, run.sweeps, context.pool,
+                                   [&](SweepRecord& entry, spice::JobContext& job) {
+                                       const CaseRecord& record = *entry.record;
+                                       if (!record.ok) {
+                                           entry.error = "the coupled case failed";
+                                           return;
+                                       }
+                                       try {
+                                           PlaybackResult playback = run_playback(context.setup, context.segments,
+                                                                                  resistance, loops, record.run.rise,
+                                                                                  record.outcome.tmax, job);
+                                           entry.stage = playback.stage_delay;
+                                           entry.path = playback.path_delay;
+                                           entry.match = uniform_match(run.sweep, entry.stage, entry.path,
+                                                                       record.outcome.stage_delay);
+                                           entry.ok = true;
+                                       } catch (const std::exception& error) {
+                                           entry.error = error.what();
+                                       }
+                                   }));
+}
+
+// One file a net, read back by OpenSTA with the written cells
+void write_spef_files(const BusContext& context, BusRun& run)
+{
+    SpefNames names = bus_spef_names(context.geometry.bits);
+    for (int bit = 0; bit < context.geometry.bits; ++bit) {
+        run.spef_files.push_back((fs::path(context.folder) / (bit_net(bit) + ".spef")).string());
+        write_spef(context.network, bit_net(bit), names, run.spef_files.back());
+    }
+    try {
+        check_spef_with_opensta((fs::path(context.folder) / "sta").string(), context.liberty_files, run.spef_files,
+                                context.geometry.bits, context.settings.driver, context.settings.load);
+    } catch (const std::exception& error) {
+        run.spef_check = error.what();
+    }
+}
+
+// SPEF patterns of each victim and edge by coupled stage delay, and each
+// candidate's worst ratio over them and over every case
+void pick_patterns(const BusContext& context, BusRun& run, const StudyTable& table)
+{
+    for (int victim = 1; victim + 1 < context.geometry.bits; ++victim)
+        for (bool rise : {true, false}) {
+            Pick pick{victim, rise, {}, nullptr, nullptr, ""};
+            std::vector<PatternDelay> delays;
+            std::vector<const CaseRecord*> records;
+            for (const CaseRecord* record : run.delay_cases) {
+                if (record->run.victim != victim || record->run.rise != rise)
+                    continue;
+                if (!record->ok) {
+                    pick.note = fmt::format("{} failed, so no pattern is chosen", pattern_name(record->run.pattern));
+                    break;
+                }
+                delays.push_back({record->run.pattern, record->outcome.stage_delay});
+                records.push_back(record);
+            }
+            if (pick.note.empty()) {
+                pick.fastest = records[fastest_pattern(delays)];
+                pick.slowest = records[slowest_pattern(delays)];
+                pick.patterns = spef_patterns(delays);
+            }
+            run.picks.push_back(pick);
+        }
+
+    std::map<VictimKey, std::vector<Pattern>> scored;
+    for (const auto& pick : run.picks)
+        if (pick.fastest)
+            scored[{pick.victim, pick.rise}] = pick.patterns;
+        else
+            run.study_complete = false;
+    if (run.study_complete)
+        run.scores = score_candidates(table, scored);
+}
+
+// cases.tsv of this length, every delay case with every candidate, and in
+// the study sweep.tsv
+StudyTable write_study_files(const BusContext& context, BusRun& run)
+{
+    StudyTable table;
+    for (Candidate candidate : context.candidates)
+        table.candidates.push_back(candidate_name(candidate));
+    for (const CaseRecord* record : run.delay_cases) {
+        if (!record->played) {
+            run.study_complete = false;
+            continue;
+        }
+        StudyCase entry{context.geometry.length_um, record->run.victim, record->run.rise, record->run.pattern,
+                        record->outcome.stage_delay, record->outcome.path_delay, {}};
+        for (const auto& result : record->candidates)
+            entry.candidates.push_back({result.ok, result.playback_stage, result.playback_path, result.ratio});
+        table.cases.push_back(entry);
+    }
+    write_study_cases((fs::path(context.folder) / "cases.tsv").string(), table);
+    if (!context.settings.study)
+        return table;
+
+    std::vector<SweepCase> sweep_cases;
+    for (const auto& entry : run.sweeps) {
+        if (!entry.ok) {
+            run.study_complete = false;
+            continue;
+        }
+        const BusCase& of = entry.record->run;
+        sweep_cases.push_back({context.geometry.length_um, of.victim, of.rise, of.pattern,
+                               entry.record->outcome.stage_delay, entry.record->outcome.path_delay, entry.match.found,
+                               entry.match.s, entry.match.path});
+    }
+    write_sweep_cases((fs::path(context.folder) / "sweep.tsv").string(), sweep_cases);
+    return table;
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// Switch factors
+// ----------------------------------------------------------------------------
+
+void measure_switch_factors(const BusContext& context, const std::vector<CaseRecord*>& cases)
+{
+    const ChainNetwork& network = context.network;
+    double vdd = context.setup.vdd;
+    for (CaseRecord* record : cases) {
+        const BusCase& run = record->run;
+        guarded(*record, "slew along the wire", [&] {
+            for (int side : {-1, 1}) {
+                Source source = side < 0 ? left_source(run.pattern) : right_source(run.pattern);
+                if (source == Source::held)
+                    continue;
+                int bit = run.victim + side;
+                record->along.push_back(
+                    {bit, source, along_wire_skew(network, record->outcome.waves, run.victim, bit, vdd)});
+            }
+        });
+        if (!record->ok)
+            continue;
+
+        // A study candidate that fails keeps c_g alone in its playback copy,
+        // so that the others still play back; the frozen definition failing
+        // fails the case
+        for (Candidate candidate : context.candidates) {
+            CandidateResult result;
+            try {
+                result.factors = measured_factors(candidate, network, record->outcome.waves, run.victim, run.rise, vdd);
+                result.loop = victim_loop(network, run.victim, result.factors);
+            } catch (const std::exception& error) {
+                result.ok = false;
+                result.error = error.what();
+                result.factors.clear();
+                result.loop.value = network.net(bit_net(run.victim)).ground;
+                result.loop.unclamped = result.loop.value;
+            }
+            record->candidates.push_back(result);
+        }
+        const CandidateResult& frozen = record->candidates.at(context.frozen);
+        if (!frozen.ok)
+            record->fail(fmt::format("switch factor ({})", candidate_name(frozen_definition)), frozen.error);
+        record->outcome.waves = {};
+    }
+}
 
 // ----------------------------------------------------------------------------
 // Public helpers
@@ -314,47 +678,9 @@ double parse_length_um(const std::string& text)
     }
     if (used == 0 || used != number.size() || !(value > 0) || !std::isfinite(value))
         throw std::runtime_error(fmt::format("length '{}' is not a positive length in um", text));
+    if (value > max_length_um)
+        throw std::runtime_error(fmt::format("length '{}' is past the longest bus, {} um", text, max_length_um));
     return value;
-}
-
-double sidewall_coupling(const std::string& tech_path, const std::string& layer, double spacing_um, double length_um)
-{
-    if (layer.compare(0, 3, "met") != 0)
-        throw std::runtime_error(fmt::format("layer {} has no metal plane", layer));
-    std::string plane = "metal" + layer.substr(3);
-    std::ifstream in(tech_path);
-    if (!in)
-        throw std::runtime_error(fmt::format("cannot read the Magic tech file {}", tech_path));
-
-    // Only the lines of the plain variant "()" count
-    std::string line;
-    bool active = false;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        std::istringstream words(line);
-        std::string keyword;
-        if (!(words >> keyword))
-            continue;
-        if (keyword == "variants") {
-            std::string list;
-            std::getline(words, list);
-            active = list.find("()") != std::string::npos || list.find('*') != std::string::npos;
-            continue;
-        }
-        if (keyword != "defaultsidewall" || !active)
-            continue;
-        std::string types, on_plane;
-        double cap = 0, offset = 0;
-        if (!(words >> types >> on_plane))
-            throw std::runtime_error(fmt::format("{}:{}: garbled defaultsidewall line", tech_path, number));
-        if (on_plane != plane)
-            continue;
-        if (!(words >> cap >> offset) || !(cap > 0) || offset < 0)
-            throw std::runtime_error(fmt::format("{}:{}: garbled defaultsidewall line", tech_path, number));
-        return cap * 1e-18 * length_um / (spacing_um + offset);
-    }
-    throw std::runtime_error(fmt::format("{} has no defaultsidewall line for {} in variant ()", tech_path, plane));
 }
 
 double elmore_stop(double ramp_end, double driver_ohm, double wire_ohm, double ground_f, double coupling_f,
@@ -367,18 +693,55 @@ double elmore_stop(double ramp_end, double driver_ohm, double wire_ohm, double g
     return ramp_end + stop_factor * elmore;
 }
 
+std::string bus_folder_name(const BusSettings& settings, double length_um, const std::string& corner_name)
+{
+    return fmt::format("{}_{}b_{}um_{}_{}_{}_{}", settings.layer, settings.bits, spice::spice_number(length_um),
+                       settings.pitch, corner_name, short_cell(settings.driver), short_cell(settings.load));
+}
+
+BusContext open_context(const BusSettings& settings)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    BusContext context;
+    context.settings = settings;
+    context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
+    context.corner = kit::parse_corner(settings.corner);
+    context.corner_name = context.corner.name();
+    context.tech_file = kit::magic_tech_path(context.kit.pdk_root);
+
+    BenchSetup& setup = context.setup;
+    setup.model_library = settings.models_header.empty() ? context.kit.model_library : settings.models_header;
+    setup.cell_netlist = settings.cell_netlist.empty() ? context.kit.spice_netlist : settings.cell_netlist;
+    setup.process = context.corner.process;
+    setup.temp = context.corner.temp;
+    setup.vdd = context.corner.vdd;
+    setup.driver = settings.driver;
+    setup.load = settings.load;
+    setup.driver_ohm = driver_guess;
+    setup.bits = settings.bits;
+    setup.layer = settings.layer;
+
+    context.candidates = settings.study ? all_candidates() : std::vector<Candidate>{frozen_definition};
+    context.frozen = static_cast<size_t>(std::find(context.candidates.begin(), context.candidates.end(),
+                                                   frozen_definition)
+                                         - context.candidates.begin());
+    context.pool = settings.pool;
+    context.pool.spiceinit = spice::spiceinit_text(context.kit.model_library);
+    context.workers = std::max(1, context.pool.workers);
+    return context;
+}
+
 double out_of_phase_far_delay(const Extraction& extraction, int bits, int segments, const std::string& corner,
                               const spice::PoolSettings& pool)
 {
     BusSettings settings;
     settings.corner = corner;
     settings.bits = bits;
-    BusContext context = bus_context(settings);
+    settings.pool = pool;
+    BusContext context = open_context(settings);
     context.extraction = extraction;
     context.setup.name = "probe";
-    spice::PoolSettings run_pool = pool;
-    run_pool.spiceinit = spice::spiceinit_text(context.char_context.kit.model_library);
-    return convergence_delays(context, {segments}, run_pool).front();
+    return convergence_delays(context, {segments}).front();
 }
 
 // ----------------------------------------------------------------------------
@@ -388,873 +751,64 @@ double out_of_phase_far_delay(const Extraction& extraction, int bits, int segmen
 int run_bus(const BusSettings& settings)
 {
     auto started = std::chrono::steady_clock::now();
-    BusContext context = bus_context(settings);
-    auto& char_context = context.char_context;
-    BenchSetup& setup = context.setup;
-    double vdd = setup.vdd;
 
-    // Candidates: all six in the study, else the frozen definition alone
-    std::vector<Candidate> candidates = settings.study ? all_candidates() : std::vector<Candidate>{frozen_definition};
-    size_t candidate_count = candidates.size();
-    size_t frozen = static_cast<size_t>(std::find(candidates.begin(), candidates.end(), frozen_definition)
-                                        - candidates.begin());
-
-    // Rules and geometry
+    // Inputs, geometry and folder
+    BusContext context = open_context(settings);
     double length = parse_length_um(settings.length);
-    kit::LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(char_context.kit.pdk_root, char_context.kit.name),
-                                             settings.layer);
+    kit::LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(context.kit.pdk_root, context.kit.name),
+                                                  settings.layer);
     BusGeometry& geometry = context.geometry;
     geometry.bits = settings.bits;
-    if (geometry.bits < 3)
-        throw std::runtime_error("a bus needs at least 3 bits, so that a victim has two neighbours");
     geometry.length_um = length;
     geometry.width_um = rules.width_um;
     geometry.pitch_um = kit::resolve_pitch(rules, settings.pitch);
     geometry.rules = rules;
-    geometry.name = fmt::format("{}_{}b_{}um_{}", settings.layer, settings.bits, spice::spice_number(length),
-                                settings.pitch);
-    setup.name = geometry.name;
-    setup.length_um = length;
-    fs::path folder = fs::path(settings.out) / geometry.name;
-    fs::create_directories(folder);
-    std::printf("bus %s: %d wires of %s, %g um long, %g um wide at %g um pitch%s\n", geometry.name.c_str(),
-                geometry.bits, rules.layer.c_str(), length, geometry.width_um, geometry.pitch_um,
+    geometry.name = bus_folder_name(settings, length, context.corner_name);
+    context.setup.name = geometry.name;
+    context.setup.length_um = length;
+    context.folder = (fs::path(settings.out) / geometry.name).string();
+    check_inputs(context);
+    context.pool.run_root = (fs::path(context.folder) / "run").string();
+    std::printf("bus %s: %d wires of %s, %g um long, %g um wide at %g um pitch, %s, %s into %s%s\n",
+                geometry.name.c_str(), geometry.bits, rules.layer.c_str(), length, geometry.width_um,
+                geometry.pitch_um, context.corner_name.c_str(), settings.driver.c_str(), settings.load.c_str(),
                 settings.study ? ", with the switch-factor study" : "");
 
-    // Layout and extraction
-    write_layout(geometry, folder.string());
-    extract_layout(folder.string(), char_context.kit.pdk_root);
-    std::vector<std::string> nets;
-    for (int bit = 0; bit < geometry.bits; ++bit)
-        nets.push_back(bit_net(bit));
-    context.extraction = read_ext((folder / "top.ext").string(), nets);
+    // Steps
+    BusRun run;
+    extract(context, run);
+    choose_segments(context, run);
+    list_cases(context, run);
+    run_quiet(context, run);
+    size_t first_slow = run.skew.size();
+    time_slow_sources(context, run);
+    run_coupled(context, run, first_slow);
+    judge_skew(context, run);
+    order_delay_cases(run);
+    measure_switch_factors(context, run.delay_cases);
+    play_back(context, run);
+    if (settings.study)
+        sweep_uniform(context, run);
+    write_spef_files(context, run);
+    StudyTable table = write_study_files(context, run);
+    pick_patterns(context, run, table);
 
-    spice::PoolSettings pool = settings.pool;
-    pool.spiceinit = spice::spiceinit_text(char_context.kit.model_library);
-    pool.run_root = (folder / "run").string();
-    int workers = std::max(1, pool.workers);
-    Cost cost;
-
-    // Segments: the middle victim out of phase, rising, until its far-end
-    // delay moves by less than 0.2%; the first two counts run side by side
-    int middle = geometry.bits / 2;
-    std::vector<std::pair<int, double>> convergence;
-    std::vector<int> counts = {first_segments, 2 * first_segments};
-    std::vector<double> delays = convergence_delays(context, counts, pool);
-    for (size_t index = 0; index < counts.size(); ++index)
-        convergence.push_back({counts[index], delays[index]});
-    int segments = converged_segments(convergence, converge_limit);
-    for (int step = 2, count = 4 * first_segments; !segments && step <= max_doublings; ++step, count *= 2) {
-        convergence.push_back({count, convergence_delays(context, {count}, pool).front()});
-        segments = converged_segments(convergence, converge_limit);
-    }
-    if (!segments)
-        throw std::runtime_error(fmt::format("the far-end delay did not converge within {} doublings", max_doublings));
-    ChainNetwork network = build_chains(context.extraction, segments);
-    std::string deck = render_coupled_deck(setup, network);
-
-    // Cases: every inner victim, both edges, every pattern
-    std::vector<CaseRecord> quiet_cases, cases;
-    for (int victim = 1; victim + 1 < geometry.bits; ++victim)
-        for (bool rise : {true, false}) {
-            quiet_cases.emplace_back(BusCase{victim, rise, Pattern::quiet});
-            for (Pattern pattern : delay_patterns())
-                if (pattern != Pattern::quiet)
-                    cases.emplace_back(BusCase{victim, rise, pattern});
-            for (Pattern pattern : glitch_patterns())
-                cases.emplace_back(BusCase{victim, rise, pattern});
-        }
-    // Time-step check: the middle victim rising in every delay pattern again
-    // at half the maximum step
-    std::vector<CaseRecord> half_step;
-    for (Pattern pattern : delay_patterns())
-        half_step.emplace_back(BusCase{middle, true, pattern});
-    auto traced_run = [&](CaseRecord& record, const std::vector<BitDrive>& drives, spice::JobContext& job) {
-        RunPlan plan{drives, record.run.victim, {}};
-        if (!is_glitch(record.run.pattern))
-            plan.traced = victim_nodes(network, record.run.victim);
-        record.outcome = run_plan(setup, network, plan, job);
-        record.ok = true;
-    };
-
-    // Skew check runs: fast sources on every bit, both edges
-    std::vector<SkewRun> skew;
-    for (int bit = 0; bit < geometry.bits; ++bit)
-        for (bool source_rise : {true, false})
-            skew.emplace_back(Source::fast, bit, source_rise, -1, true, fast_source_ohm);
-    auto skew_run = [&](SkewRun& entry, spice::JobContext& job) {
-        try {
-            std::vector<BitDrive> drives(geometry.bits);
-            for (auto& drive : drives)
-                drive.start_level = entry.source_rise ? 0 : vdd;
-            BitDrive& source = drives[entry.bit];
-            source.source = entry.kind;
-            source.direction = entry.source_rise ? 1 : -1;
-            source.source_ohm = entry.ohm;
-            source.source_mid = input_mid();
-            RunOutcome outcome = run_plan(setup, network, RunPlan{drives, -1, {}}, job);
-            entry.slew = outcome.near_slews.at(entry.bit);
-            entry.far_slew = outcome.slews.at(entry.bit);
-            entry.ok = true;
-        } catch (const std::exception& error) {
-            entry.error = error.what();
-        }
-    };
-
-    // Phase 1: quiet runs, which time every Thevenin source, and the fast skew runs
-    {
-        std::vector<std::function<void(spice::JobContext&)>> tasks;
-        for (auto& record : quiet_cases)
-            tasks.push_back([&](spice::JobContext& job) {
-                try {
-                    traced_run(record, case_drives(setup, record.run, nullptr, {}), job);
-                } catch (const std::exception& error) {
-                    record.error = error.what();
-                }
-            });
-        for (auto& entry : skew)
-            tasks.push_back([&](spice::JobContext& job) { skew_run(entry, job); });
-        cost.add(deal<std::function<void(spice::JobContext&)>>(
-            geometry.name + " quiet", deck, workers, tasks, pool,
-            [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
-    }
-    std::map<std::pair<int, bool>, QuietFigures> quiet;
-    for (const auto& record : quiet_cases)
-        if (record.ok)
-            quiet[{record.run.victim, record.run.rise}] = {record.outcome.t_x,
-                                                           record.outcome.slews.at(record.run.victim),
-                                                           record.outcome.near_slews.at(record.run.victim)};
-
-    // Slow sources: an Elmore estimate of the source's own net for three
-    // times the victim's quiet far-end slew
-    std::map<std::tuple<int, int, bool>, double> slow_ohm;
-    size_t fast_runs = skew.size();
-    for (const auto& [key, figures] : quiet) {
-        auto [victim, rise] = key;
-        for (int bit : {victim - 1, victim + 1}) {
-            std::string net = bit_net(bit);
-            double coupling = 0;
-            for (const auto& other : network.nets)
-                if (other.name != net)
-                    coupling += network.total_coupling(net, other.name);
-            double ohm = slow_source_resistance(slow_slew_factor * figures.slew, network.total_resistance(net),
-                                                network.total_ground(net) + coupling, load_guess);
-            slow_ohm[{bit, victim, rise}] = ohm;
-            for (bool source_rise : {true, false})
-                skew.emplace_back(Source::slow, bit, source_rise, victim, rise, ohm);
-        }
-    }
-
-    auto quiet_of = [&](const BusCase& run) -> const QuietFigures& {
-        auto found = quiet.find({run.victim, run.rise});
-        if (found == quiet.end())
-            throw std::runtime_error("the victim's quiet run failed");
-        return found->second;
-    };
-
-    // Phase 2: slow skew runs and every other coupled case
-    {
-        std::vector<std::function<void(spice::JobContext&)>> tasks;
-        for (size_t index = fast_runs; index < skew.size(); ++index)
-            tasks.push_back([&, index](spice::JobContext& job) { skew_run(skew[index], job); });
-        for (auto& record : cases)
-            tasks.push_back([&](spice::JobContext& job) {
-                try {
-                    traced_run(record, case_drives(setup, record.run, &quiet_of(record.run), slow_ohm), job);
-                } catch (const std::exception& error) {
-                    record.error = error.what();
-                }
-            });
-        for (auto& record : half_step)
-            tasks.push_back([&](spice::JobContext& job) {
-                try {
-                    RunPlan plan{case_drives(setup, record.run, &quiet_of(record.run), slow_ohm), record.run.victim, {}};
-                    plan.step_scale = 0.5;
-                    record.outcome = run_plan(setup, network, plan, job);
-                    record.ok = true;
-                } catch (const std::exception& error) {
-                    record.error = error.what();
-                }
-            });
-        cost.add(deal<std::function<void(spice::JobContext&)>>(
-            geometry.name + " cases", deck, workers, tasks, pool,
-            [](std::function<void(spice::JobContext&)>& task, spice::JobContext& job) { task(job); }));
-    }
-
-    // Every case that uses a source whose skew at the driving point missed fails
-    for (auto& record : cases) {
-        if (!record.ok)
-            continue;
-        try {
-            const QuietFigures& figures = quiet_of(record.run);
-            check_case_skew(record.run.victim, record.run.rise, case_drives(setup, record.run, &figures, slow_ohm), skew,
-                            figures.near_slew);
-        } catch (const std::exception& error) {
-            record.ok = false;
-            record.error = error.what();
-        }
-    }
-
-    // Delay cases in report order
-    std::vector<CaseRecord*> delay_cases;
-    for (auto& record : quiet_cases)
-        delay_cases.push_back(&record);
-    for (auto& record : cases)
-        if (!is_glitch(record.run.pattern))
-            delay_cases.push_back(&record);
-    std::sort(delay_cases.begin(), delay_cases.end(), [](const CaseRecord* a, const CaseRecord* b) {
-        return std::make_tuple(a->run.victim, !a->run.rise, static_cast<int>(a->run.pattern))
-             < std::make_tuple(b->run.victim, !b->run.rise, static_cast<int>(b->run.pattern));
-    });
-
-    // Slew ratios along the wire and switch factors from the coupled waveforms.
-    // A candidate that fails on a case keeps a grounded chain of c_g alone in
-    // its playback copy, so the others still play back, and is marked failed.
-    for (CaseRecord* record : delay_cases) {
-        if (!record->ok)
-            continue;
-        const BusCase& run = record->run;
-        try {
-            for (int side : {-1, 1}) {
-                Source source = side < 0 ? left_source(run.pattern) : right_source(run.pattern);
-                if (source == Source::held)
-                    continue;
-                int bit = run.victim + side;
-                record->along.push_back({bit, source, along_wire_skew(network, record->outcome.waves, run.victim, bit,
-                                                                      vdd)});
-            }
-        } catch (const std::exception& error) {
-            record->ok = false;
-            record->error = std::string("slew along the wire: ") + error.what();
-            record->outcome.waves = {};
-            continue;
-        }
-        for (Candidate candidate : candidates) {
-            CandidateResult result;
-            try {
-                result.factors = measured_factors(candidate, network, record->outcome.waves, run.victim, run.rise, vdd);
-                result.loop = victim_loop(network, run.victim, result.factors);
-            } catch (const std::exception& error) {
-                result.ok = false;
-                result.error = std::string("switch factor: ") + error.what();
-                result.factors.clear();
-                result.loop.value = network.net(bit_net(run.victim)).ground;
-                result.loop.unclamped = result.loop.value;
-            }
-            record->candidates.push_back(result);
-        }
-        record->outcome.waves = {};
-    }
-
-    // Phase 3: every candidate's decoupled chain played back, one copy each
-    std::string playback_deck = render_playback_deck(setup, static_cast<int>(candidate_count), segments);
-    cost.add(deal<CaseRecord*>(geometry.name + " playback", playback_deck, workers, delay_cases, pool,
-                               [&](CaseRecord*& record, spice::JobContext& job) {
-                                   if (!record->ok)
-                                       return;
-                                   try {
-                                       std::vector<std::vector<double>> loops;
-                                       for (const auto& result : record->candidates)
-                                           loops.push_back(result.loop.value);
-                                       PlaybackResult playback = run_playback(
-                                           setup, segments, network.net(bit_net(record->run.victim)).resistance,
-                                           loops, record->run.rise, record->outcome.tmax, job);
-                                       for (size_t c = 0; c < loops.size(); ++c) {
-                                           auto& result = record->candidates[c];
-                                           if (!result.ok)
-                                               continue;
-                                           result.playback_stage = playback.stage_delay[c];
-                                           result.playback_path = playback.path_delay[c];
-                                           result.ratio = error_ratio(result.playback_stage,
-                                                                      record->outcome.stage_delay);
-                                       }
-                                       record->played = true;
-                                   } catch (const std::exception& error) {
-                                       record->playback_error = error.what();
-                                   }
-                               }));
-
-    // Phase 4, study only: a uniform S on every delay case of the middle
-    // victim, every sweep value a copy of one run
-    std::vector<double> sweep = sweep_values();
-    std::vector<SweepRecord> sweeps;
-    std::vector<double> sweep_clamped;   // sweep values with a node clamped at 0
-    if (settings.study) {
-        for (const CaseRecord* record : delay_cases)
-            if (record->run.victim == middle)
-                sweeps.emplace_back(record);
-        std::vector<std::vector<double>> loops;
-        for (double s : sweep) {
-            LoopCapacitance loop = uniform_loop(network, middle, s);
-            loops.push_back(loop.value);
-            if (loop.clamped)
-                sweep_clamped.push_back(s);
-        }
-        std::string sweep_deck = render_playback_deck(setup, static_cast<int>(sweep.size()), segments);
-        cost.add(deal<SweepRecord>(geometry.name + " sweep", sweep_deck, workers, sweeps, pool,
-                                   [&](SweepRecord& entry, spice::JobContext& job) {
-                                       const CaseRecord& record = *entry.record;
-                                       if (!record.ok) {
-                                           entry.error = "the coupled case failed";
-                                           return;
-                                       }
-                                       try {
-                                           PlaybackResult playback = run_playback(
-                                               setup, segments, network.net(bit_net(middle)).resistance, loops,
-                                               record.run.rise, record.outcome.tmax, job);
-                                           entry.stage = playback.stage_delay;
-                                           entry.path = playback.path_delay;
-                                           entry.match = uniform_match(sweep, entry.stage, entry.path,
-                                                                       record.outcome.stage_delay);
-                                           entry.ok = true;
-                                       } catch (const std::exception& error) {
-                                           entry.error = error.what();
-                                       }
-                                   }));
-    }
-
-    // SPEF, one file a net, read back by OpenSTA with the written cells
-    std::vector<std::string> spef_files;
-    for (int bit = 0; bit < geometry.bits; ++bit) {
-        spef_files.push_back((folder / (bit_net(bit) + ".spef")).string());
-        write_spef(network, bit_net(bit), SpefNames{"bus_top", fmt::format("d{}:X", bit), fmt::format("l{}:A", bit)},
-                   spef_files.back());
-    }
-    std::vector<std::string> liberty_files;
-    for (const auto& cell : {settings.driver, settings.load}) {
-        fs::path liberty = fs::path(settings.liberty) / settings.corner / (cell + ".lib");
-        if (!fs::exists(liberty))
-            throw std::runtime_error(fmt::format("no written Liberty {} for the SPEF check", liberty.string()));
-        liberty_files.push_back(liberty.string());
-    }
-    check_spef_with_opensta((folder / "sta").string(), liberty_files, spef_files, geometry.bits, settings.driver,
-                            settings.load);
-
-    // Study table of this length, every delay case with every candidate
-    StudyTable table;
-    for (Candidate candidate : candidates)
-        table.candidates.push_back(candidate_name(candidate));
-    bool study_complete = true;
-    for (const CaseRecord* record : delay_cases) {
-        if (!record->played) {
-            study_complete = false;
-            continue;
-        }
-        StudyCase entry{length, record->run.victim, record->run.rise, record->run.pattern,
-                        record->outcome.stage_delay, record->outcome.path_delay, {}};
-        for (const auto& result : record->candidates)
-            entry.candidates.push_back({result.ok, result.playback_stage, result.playback_path, result.ratio});
-        table.cases.push_back(entry);
-    }
-    write_study_cases((folder / "cases.tsv").string(), table);
-    if (settings.study) {
-        std::vector<SweepCase> sweep_cases;
-        for (const auto& entry : sweeps) {
-            if (!entry.ok) {
-                study_complete = false;
-                continue;
-            }
-            const BusCase& run = entry.record->run;
-            sweep_cases.push_back({length, run.victim, run.rise, run.pattern, entry.record->outcome.stage_delay,
-                                   entry.record->outcome.path_delay, entry.match.found, entry.match.s,
-                                   entry.match.path});
-        }
-        write_sweep_cases((folder / "sweep.tsv").string(), sweep_cases);
-    }
-
-    // SPEF patterns of this length by coupled stage delay
-    struct Pick {
-        int                  victim = 0;
-        bool                 rise   = true;
-        std::vector<Pattern> patterns;
-        const CaseRecord*    fastest = nullptr;
-        const CaseRecord*    slowest = nullptr;
-        std::string          note;
-    };
-    std::vector<Pick> picks;
-    for (int victim = 1; victim + 1 < geometry.bits; ++victim)
-        for (bool rise : {true, false}) {
-            Pick pick{victim, rise, {}, nullptr, nullptr, ""};
-            std::vector<PatternDelay> delays;
-            std::vector<const CaseRecord*> records;
-            for (const CaseRecord* record : delay_cases) {
-                if (record->run.victim != victim || record->run.rise != rise)
-                    continue;
-                if (!record->ok) {
-                    pick.note = fmt::format("{} failed, so no pattern is chosen", pattern_name(record->run.pattern));
-                    break;
-                }
-                delays.push_back({record->run.pattern, record->outcome.stage_delay});
-                records.push_back(record);
-            }
-            if (pick.note.empty()) {
-                pick.fastest = records[fastest_pattern(delays)];
-                pick.slowest = records[slowest_pattern(delays)];
-                pick.patterns = spef_patterns(delays);
-            }
-            picks.push_back(pick);
-        }
-
-    // Worst ratio of each candidate over this length's SPEF patterns and over all
-    std::vector<double> worst_spef(candidate_count, 0), worst_all(candidate_count, 0);
-    std::vector<int> candidate_failures(candidate_count, 0);
-    for (const CaseRecord* record : delay_cases) {
-        if (!record->played)
-            continue;
-        bool spef = false;
-        for (const auto& pick : picks)
-            if (pick.victim == record->run.victim && pick.rise == record->run.rise)
-                spef = std::find(pick.patterns.begin(), pick.patterns.end(), record->run.pattern)
-                    != pick.patterns.end();
-        for (size_t c = 0; c < candidate_count; ++c) {
-            if (!record->candidates[c].ok) {
-                ++candidate_failures[c];
-                continue;
-            }
-            worst_all[c] = std::max(worst_all[c], record->candidates[c].ratio);
-            if (spef)
-                worst_spef[c] = std::max(worst_spef[c], record->candidates[c].ratio);
-        }
-    }
-    for (const auto& pick : picks)
-        if (!pick.fastest)
-            study_complete = false;
-
-    // ------------------------------------------------------------------------
-    // Report
-    // ------------------------------------------------------------------------
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::ofstream out(folder / "report.txt");
-    out << fmt::format("bus {} at {}\n\n", geometry.name, settings.corner);
-    out << "1. Geometry and rules\n";
-    out << fmt::format("wires {} of {}, length {} um, width {} um, pitch {} um (minimum {} um)\n", geometry.bits,
-                       rules.layer, length, geometry.width_um, geometry.pitch_um, rules.min_pitch_um());
-    out << fmt::format("sheet resistance {} ohm/sq; {} below at {} um pitch, {} um wide; {} above at {} um pitch, "
-                       "{} um wide, both grounded\n\n",
-                       rules.sheet_ohm, rules.below, rules.below_pitch_um, rules.below_width_um, rules.above,
-                       rules.above_pitch_um, rules.above_width_um);
-    std::string tech = (fs::path(char_context.kit.pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech").string();
-    double hand_c = sidewall_coupling(tech, rules.layer, geometry.pitch_um - geometry.width_um, length);
-    out << fmt::format("2. Extracted values beside hand sums: R = sheet resistance x length / width = {:.2f} ohm; "
-                       "c_c = sidewall coupling / (spacing + offset) x length = {:.3f} fF, from {}; c_g has no hand "
-                       "sum, being mostly fringe to the grounded lines\n",
-                       rules.sheet_ohm * length / geometry.width_um, hand_c / 1e-15, tech);
-    out << "net   R ohm      hand R ohm  c_g fF     c_c fF to each neighbour (hand c_c)\n";
-    double hand_r = rules.sheet_ohm * length / geometry.width_um;
-    for (const auto& net : context.extraction.nets) {
-        std::string couplings;
-        for (const auto& coupling : context.extraction.couplings)
-            if (coupling.first == net.name || coupling.second == net.name)
-                couplings += fmt::format(" {}:{:.3f}", coupling.first == net.name ? coupling.second : coupling.first,
-                                         coupling.capacitance / 1e-15);
-        out << fmt::format("{:<5} {:<10.2f} {:<11.2f} {:<10.3f}{} ({:.3f})\n", net.name, net.resistance, hand_r,
-                           net.ground / 1e-15, couplings, hand_c / 1e-15);
-    }
-    out << "\n3. Segments (far-end delay of b" << middle << " rising, out_of_phase)\n";
-    out << "N     delay ps    change\n";
-    for (size_t index = 0; index < convergence.size(); ++index) {
-        double change = index == 0 ? 0
-                                   : std::fabs(convergence[index].second - convergence[index - 1].second)
-                                         / convergence[index - 1].second;
-        out << fmt::format("{:<5} {:<11.3f} {}\n", convergence[index].first, convergence[index].second / 1e-12,
-                           index == 0 ? std::string("-") : fmt::format("{:.3f}%", 100 * change));
-    }
-    out << fmt::format("chosen N = {} (first N whose delay moves by less than 0.2% at the next doubling)\n\n",
-                       segments);
-
-    // Sources and skew
-    out << fmt::format("4. Thevenin sources and skew check\n"
-                       "fast source {} ohm; slow source by an Elmore estimate of its own net (coupling once, {} fF "
-                       "load) for {} times the victim's quiet far-end slew; every ramp {} ps from 0% to 100%, its 50% "
-                       "point at the victim driver's output crossing in the quiet run. Each source drove its net with "
-                       "every other bit held at the source's starting rail. The rule is judged at the driving point: "
-                       "the source's 20% to 80% slew at its wire's near end over the near-end slew of the victim "
-                       "driver's output in the quiet run, fast at most {}, slow at least {}. The far-end ratio, "
-                       "against the victim's quiet far-end slew, is printed and judges nothing.\n",
-                       fast_source_ohm, load_guess / 1e-15, slow_slew_factor, source_ramp / 1e-12, fast_skew_limit,
-                       slow_skew_limit);
-    out << "victim quiet slews ps, near end / far end:";
-    for (const auto& [key, figures] : quiet)
-        out << fmt::format(" b{} {}: {:.2f} / {:.2f}", key.first, key.second ? "rise" : "fall",
-                           figures.near_slew / 1e-12, figures.slew / 1e-12);
-    out << "\nElmore column: ln 4 x (R_source (c_wire + c_load) + R_wire (c_wire / 2 + c_load)), coupling counted once, "
-           "the hand estimate beside each source's measured far-end slew\n";
-    out << "source bit edge  ohm       near ps   far ps    Elmore ps victim  near ratio  limit   met  far ratio\n";
-    auto elmore_slew = [&](int bit, double ohm) {
-        std::string net = bit_net(bit);
-        double wire = network.total_ground(net);
-        for (const auto& other : network.nets)
-            if (other.name != net)
-                wire += network.total_coupling(net, other.name);
-        double wire_ohm = network.total_resistance(net);
-        return std::log(4.0) * (ohm * (wire + load_guess) + wire_ohm * (wire / 2 + load_guess));
-    };
-    int skew_misses = 0;
-    std::map<Source, std::pair<double, double>> near_range, far_range;
-    for (const auto& entry : skew) {
-        std::vector<std::pair<int, bool>> victims;
-        if (entry.kind == Source::slow)
-            victims.push_back({entry.victim, entry.victim_rise});
-        else
-            for (int victim : {entry.bit - 1, entry.bit + 1})
-                if (victim >= 1 && victim + 1 < geometry.bits)
-                    for (bool rise : {true, false})
-                        victims.push_back({victim, rise});
-        if (!entry.ok) {
-            ++skew_misses;
-            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} FAILED: {}\n", source_name(entry.kind), entry.bit,
-                               entry.source_rise ? "rise" : "fall", entry.ohm, entry.error);
-            continue;
-        }
-        for (const auto& [victim, rise] : victims) {
-            auto found = quiet.find({victim, rise});
-            if (found == quiet.end())
-                continue;
-            double ratio = entry.slew / found->second.near_slew;
-            double far_ratio = entry.far_slew / found->second.slew;
-            bool met = skew_met(entry.kind, ratio);
-            skew_misses += met ? 0 : 1;
-            auto widen = [](std::map<Source, std::pair<double, double>>& range, Source kind, double value) {
-                auto [place, fresh] = range.try_emplace(kind, value, value);
-                if (!fresh)
-                    place->second = {std::min(place->second.first, value), std::max(place->second.second, value)};
-            };
-            widen(near_range, entry.kind, ratio);
-            widen(far_range, entry.kind, far_ratio);
-            out << fmt::format("{:<6} b{}  {:<5} {:<9.1f} {:<9.2f} {:<9.2f} {:<9.2f} b{} {} {:<11.3f} {:<7} {:<4} "
-                               "{:.3f}\n",
-                               source_name(entry.kind), entry.bit, entry.source_rise ? "rise" : "fall", entry.ohm,
-                               entry.slew / 1e-12, entry.far_slew / 1e-12, elmore_slew(entry.bit, entry.ohm) / 1e-12,
-                               victim, rise ? "rise" : "fall", ratio,
-                               entry.kind == Source::fast ? fmt::format("<= {}", fast_skew_limit)
-                                                          : fmt::format(">= {}", slow_skew_limit),
-                               met ? "yes" : "NO", far_ratio);
-        }
-    }
-    for (Source kind : {Source::fast, Source::slow})
-        if (near_range.count(kind))
-            out << fmt::format("{} sources: near-end ratio {:.3f} to {:.3f}, far-end ratio {:.3f} to {:.3f}\n",
-                               source_name(kind), near_range[kind].first, near_range[kind].second,
-                               far_range[kind].first, far_range[kind].second);
-    out << "\n";
-
-    // Cases
-    auto frozen_summary = [&](const CaseRecord& record, const std::string& net) {
-        const auto& factors = record.candidates[frozen].factors;
-        for (const auto& entry : factors)
-            if (entry.net == net)
-                return summarise_switch(entry.s, elmore_weights(network.net(bit_net(record.run.victim)).resistance,
-                                                                entry.coupling));
-        throw std::runtime_error(fmt::format("no switch factor for {}", net));
-    };
-    out << fmt::format("5. Coupled cases (driver inputs {} ps at 20% to 80%; stage delay from the driver input's 50% "
-                       "point to the receiver pin's, path delay to the load cell output's; S of each neighbour by the "
-                       "frozen definition, {}, as its Elmore-weighted mean over the nodes and its range; the slew "
-                       "ratio of each switching neighbour to the victim along the wire, weighted as S is, a skewed "
-                       "case with a Thevenin neighbour's ratio inside {} to {} marked \"not skewed along the wire\"; "
-                       "far-end 20% to 80% slews of every switching net; glitch cases give the held victim's largest "
-                       "excursion at the receiver pin)\n",
-                       input_slew / 1e-12, candidate_name(frozen_definition), fast_skew_limit, slow_skew_limit);
-    out << "victim edge pattern                  bool S  left S mean [range]      right S mean [range]     "
-           "stage ps  path ps   along the wire            far-end slews ps\n";
-    int failed = 0;
-    int not_skewed = 0;
-    double s_low = 1e9, s_high = -1e9, mean_low = 1e9, mean_high = -1e9;
-    std::vector<const CaseRecord*> listed;
-    for (const CaseRecord* record : delay_cases)
-        listed.push_back(record);
-    for (const auto& record : cases)
-        if (is_glitch(record.run.pattern))
-            listed.push_back(&record);
-    for (const CaseRecord* record : listed) {
-        const BusCase& run = record->run;
-        std::string head = fmt::format("b{}     {:<4} {:<24}", run.victim, edge_name(run), pattern_name(run.pattern));
-        if (!record->ok) {
-            ++failed;
-            out << head << " FAILED: " << record->error << "\n";
-            continue;
-        }
-        std::string slews;
-        for (const auto& [bit, slew] : record->outcome.slews)
-            slews += fmt::format(" b{}:{:.2f}", bit, slew / 1e-12);
-        if (is_glitch(run.pattern)) {
-            out << head << fmt::format(" -       peak {:+.1f} mV at the receiver pin, held {}{}\n",
-                                       record->outcome.peak / 1e-3, run.rise ? "low" : "high",
-                                       slews.empty() ? "" : "; neighbour slews ps" + slews);
-            continue;
-        }
-        std::string recrossed;
-        if (record->outcome.t_far - record->outcome.t_far_first > record->outcome.tmax)
-            recrossed = fmt::format("; far end RECROSSED VDD/2, first crossing {:.2f} ps earlier",
-                                    (record->outcome.t_far - record->outcome.t_far_first) / 1e-12);
-        if (!record->candidates[frozen].ok) {
-            ++failed;
-            out << head << " S FAILED: " << record->candidates[frozen].error << recrossed << "\n";
-            continue;
-        }
-        std::string sides;
-        for (int bit : {run.victim - 1, run.victim + 1}) {
-            SwitchSummary summary = frozen_summary(*record, bit_net(bit));
-            sides += fmt::format(" {:+.3f} [{:+.3f}, {:+.3f}]  ", summary.mean, summary.low, summary.high);
-            s_low = std::min(s_low, summary.low);
-            s_high = std::max(s_high, summary.high);
-            mean_low = std::min(mean_low, summary.mean);
-            mean_high = std::max(mean_high, summary.mean);
-        }
-        std::string along;
-        for (const auto& entry : record->along)
-            along += fmt::format("b{} {:.3f} ", entry.bit, entry.ratio);
-        if (along.empty())
-            along = "-";
-        if (record->not_skewed_along_wire()) {
-            along += "not skewed along the wire";
-            ++not_skewed;
-        }
-        out << head << fmt::format(" {:+d}     {} {:<9.2f} {:<9.2f} {:<25}{}{}\n", boolean_switch_factor(run.pattern),
-                                   sides, record->outcome.stage_delay / 1e-12, record->outcome.path_delay / 1e-12,
-                                   along, slews, recrossed);
-    }
-    out << fmt::format("{} skewed cases marked not skewed along the wire\n", not_skewed);
-    out << fmt::format("\n6. Measured switch factor range\nBy the frozen definition ({}), over every delay pattern, "
-                       "victim, edge and segment node: S from {:+.3f} to {:+.3f}, and its Elmore-weighted means from "
-                       "{:+.3f} to {:+.3f}. The factor 1 - S that multiplies c_c runs from {:+.3f} to {:+.3f}, "
-                       "beside the bound of -1 to 3 for that factor that the paper (Switch-Factor Based Loop RLC "
-                       "Modeling for Efficient Timing Analysis, Section 1) gives.\n\n",
-                       candidate_name(frozen_definition), s_low, s_high, mean_low, mean_high, 1 - s_high, 1 - s_low);
-
-    // Errors of one candidate's playbacks on one pattern, over victims and edges
-    struct PatternErrors {
-        std::vector<double> stage;   // % of the coupled delay
-        std::vector<double> path;
-        double              worst_ratio = 0;
-    };
-    auto pattern_errors = [&](Pattern pattern, size_t c) {
-        PatternErrors errors;
-        for (const CaseRecord* record : delay_cases) {
-            if (record->run.pattern != pattern || !record->played || !record->candidates[c].ok)
-                continue;
-            const auto& result = record->candidates[c];
-            errors.stage.push_back(100 * (result.playback_stage / record->outcome.stage_delay - 1));
-            errors.path.push_back(100 * (result.playback_path / record->outcome.path_delay - 1));
-            errors.worst_ratio = std::max(errors.worst_ratio, result.ratio);
-        }
-        return errors;
-    };
-
-    // Frozen definition's own models
-    out << fmt::format("7. Decoupled playback of the frozen definition ({})\nEach delay case's grounded chain, c_loop = "
-                       "c_g + sum of (1 - S) c_c at each node from the coupled run's waveforms, played back in ngspice "
-                       "with the transistor driver and load at the coupled run's step. Error ratio: the stage-delay "
-                       "error over max(5% of the coupled stage delay, 2 ps). Errors in % of the coupled delay, the "
-                       "worst keeping its sign, over victims and edges.\n",
-                       candidate_name(frozen_definition));
-    out << "pattern                  cases  worst stage  median stage  worst path  median path  worst ratio\n";
-    double pattern_error = 0;
-    int unplayed = 0;
-    for (const CaseRecord* record : delay_cases)
-        if (!record->played || !record->candidates[frozen].ok)
-            ++unplayed;
-    for (Pattern pattern : delay_patterns()) {
-        PatternErrors errors = pattern_errors(pattern, frozen);
-        pattern_error = std::max(pattern_error, errors.worst_ratio);
-        if (errors.stage.empty()) {
-            out << fmt::format("{:<24} 0      no case played back\n", pattern_name(pattern));
-            continue;
-        }
-        out << fmt::format("{:<24} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n", pattern_name(pattern),
-                           errors.stage.size(), worst_signed(errors.stage), median(errors.stage),
-                           worst_signed(errors.path), median(errors.path), errors.worst_ratio);
-    }
-    if (unplayed)
-        out << fmt::format("pattern_error_ratio: none, {} delay cases were not played back with the frozen "
-                           "definition\n\n",
-                           unplayed);
-    else
-        out << fmt::format("pattern_error_ratio = {:.4f}\n\n", pattern_error);
-
-    // Study at this length
-    out << "8. Switch-factor study at this length\n";
-    if (!settings.study) {
-        out << "not run: bus --study scores the six candidates\n\n";
-    } else {
-        out << fmt::format("SPEF patterns by coupled stage delay (smallest and largest, with every pattern within "
-                           "max({}%, {} ps) of either):\n",
-                           100 * near_fraction, near_floor / 1e-12);
-        for (const auto& pick : picks) {
-            if (!pick.fastest) {
-                out << fmt::format("  b{} {}: {}\n", pick.victim, pick.rise ? "rise" : "fall", pick.note);
-                continue;
-            }
-            std::string names;
-            for (Pattern pattern : pick.patterns)
-                names += std::string(" ") + pattern_name(pattern);
-            out << fmt::format("  b{} {}: fast {} ({:.2f} ps), slow {} ({:.2f} ps); SPEF patterns:{}\n", pick.victim,
-                               pick.rise ? "rise" : "fall", pattern_name(pick.fastest->run.pattern),
-                               pick.fastest->outcome.stage_delay / 1e-12, pattern_name(pick.slowest->run.pattern),
-                               pick.slowest->outcome.stage_delay / 1e-12, names);
-        }
-        out << "candidate   worst ratio, SPEF patterns of this length   worst ratio, all patterns\n";
-        for (size_t c = 0; c < candidate_count; ++c)
-            out << fmt::format("{:<11} {:<43.3f} {:.3f}{}\n", candidate_name(candidates[c]), worst_spef[c],
-                               worst_all[c],
-                               candidate_failures[c] ? fmt::format(" (failed on {} cases)", candidate_failures[c])
-                                                     : "");
-        out << fmt::format("the rule is applied over every study length by the study command; this length's "
-                           "figures are in cases.tsv{}\n",
-                           study_complete ? "" : "; the study is INCOMPLETE here, a case failed or was not played back");
-        out << "\nper pattern and candidate, errors in % of the coupled delay (worst keeps its sign), over victims and "
-               "edges:\npattern                  candidate   cases  worst stage  median stage  worst path  median "
-               "path  worst ratio\n";
-        for (Pattern pattern : delay_patterns())
-            for (size_t c = 0; c < candidate_count; ++c) {
-                PatternErrors errors = pattern_errors(pattern, c);
-                if (errors.stage.empty()) {
-                    out << fmt::format("{:<24} {:<11} 0      no case played back\n", pattern_name(pattern),
-                                       candidate_name(candidates[c]));
-                    continue;
-                }
-                out << fmt::format("{:<24} {:<11} {:<6} {:<+12.2f} {:<+13.2f} {:<+11.2f} {:<+12.2f} {:.3f}\n",
-                                   pattern_name(pattern), candidate_name(candidates[c]), errors.stage.size(),
-                                   worst_signed(errors.stage), median(errors.stage), worst_signed(errors.path),
-                                   median(errors.path), errors.worst_ratio);
-            }
-        out << "\n";
-    }
-
-    out << "9. Playback per case (coupled stage and path delays, ps, then each candidate's errors in % at the "
-           "receiver pin / load output)\n";
-    out << "victim edge pattern                  stage ps  path ps  ";
-    for (Candidate candidate : candidates)
-        out << fmt::format(" {:<15}", candidate_name(candidate));
-    out << " clamped\n";
-    for (const CaseRecord* record : delay_cases) {
-        std::string head = fmt::format("b{}     {:<4} {:<24}", record->run.victim, edge_name(record->run),
-                                       pattern_name(record->run.pattern));
-        if (!record->played) {
-            out << head << " not played: " << (record->ok ? record->playback_error : record->error) << "\n";
-            continue;
-        }
-        out << head << fmt::format(" {:<9.2f} {:<9.2f}", record->outcome.stage_delay / 1e-12,
-                                   record->outcome.path_delay / 1e-12);
-        std::string clamped;
-        for (size_t c = 0; c < candidate_count; ++c) {
-            const auto& result = record->candidates[c];
-            if (!result.ok) {
-                out << fmt::format(" {:<15}", "failed");
-                continue;
-            }
-            out << fmt::format(" {:<15}", fmt::format("{:+.2f}/{:+.2f}",
-                                                      100 * (result.playback_stage / record->outcome.stage_delay - 1),
-                                                      100 * (result.playback_path / record->outcome.path_delay - 1)));
-            if (result.loop.clamped) {
-                double least = *std::min_element(result.loop.unclamped.begin(), result.loop.unclamped.end());
-                clamped += fmt::format(" {} (least {:.2f} fF)", candidate_name(candidates[c]), least / 1e-15);
-            }
-        }
-        out << (clamped.empty() ? " -" : clamped) << "\n";
-    }
-
-    out << "\n10. Switch factor of every candidate (each neighbour's Elmore-weighted mean over the nodes and its "
-           "range)\n";
-    if (!settings.study)
-        out << "not run: bus --study computes the six candidates; section 5 gives the frozen definition's\n";
-    for (const CaseRecord* record : delay_cases) {
-        if (!record->ok || !settings.study)
-            continue;
-        for (size_t c = 0; c < candidate_count; ++c) {
-            const auto& result = record->candidates[c];
-            std::string line = fmt::format("b{}     {:<4} {:<24} {:<10}", record->run.victim, edge_name(record->run),
-                                           pattern_name(record->run.pattern), candidate_name(candidates[c]));
-            if (!result.ok) {
-                out << line << " FAILED: " << result.error << "\n";
-                continue;
-            }
-            for (const auto& entry : result.factors) {
-                SwitchSummary summary = summarise_switch(
-                    entry.s, elmore_weights(network.net(bit_net(record->run.victim)).resistance, entry.coupling));
-                line += fmt::format(" {}: {:+.3f} [{:+.3f}, {:+.3f}]", entry.net, summary.mean, summary.low,
-                                    summary.high);
-            }
-            out << line << "\n";
-        }
-    }
-
-    out << fmt::format("\n11. Uniform switch factor, b{}\n", middle);
-    if (!settings.study) {
-        out << "not run: bus --study plays the sweep back\n";
-    } else {
-        out << fmt::format("One S for every coupled net at every node, {} values from {:+.2f} to {:+.2f}, each a "
-                           "copy of one playback run per case; a loop capacitance below zero is written as 0. The "
-                           "uniform S whose stage delay matches the coupled one is interpolated between sweep "
-                           "points, and the path delay at that S is compared with the coupled path delay.\n",
-                           sweep.size(), sweep.front(), sweep.back());
-        std::string clamped;
-        for (double s : sweep_clamped)
-            clamped += fmt::format(" {:+.2f}", s);
-        out << fmt::format("values with a node clamped at 0:{}\n", clamped.empty() ? " none" : clamped);
-        out << "edge pattern                  stage ps  path ps   uniform S  path error  stage ps at each S\n";
-        for (const auto& entry : sweeps) {
-            const BusCase& run = entry.record->run;
-            std::string head = fmt::format("{:<4} {:<24}", edge_name(run), pattern_name(run.pattern));
-            if (!entry.ok) {
-                out << head << " FAILED: " << entry.error << "\n";
-                continue;
-            }
-            std::string points;
-            for (double value : entry.stage)
-                points += fmt::format(" {:.1f}", value / 1e-12);
-            out << head << fmt::format(" {:<9.2f} {:<9.2f} {:<10} {:<11}{}\n",
-                                       entry.record->outcome.stage_delay / 1e-12,
-                                       entry.record->outcome.path_delay / 1e-12,
-                                       entry.match.found ? fmt::format("{:+.3f}", entry.match.s) : "outside",
-                                       entry.match.found
-                                           ? fmt::format("{:+.2f}%", 100 * (entry.match.path
-                                                                                / entry.record->outcome.path_delay
-                                                                            - 1))
-                                           : "-",
-                                       points);
-        }
-    }
-
-    out << fmt::format("\n12. Time step\nb{} rising in every delay pattern, run again at half the maximum step; "
-                       "change of the stage and path delays\n",
-                       middle);
-    double step_worst = 0;
-    for (const auto& check : half_step) {
-        const CaseRecord* full = nullptr;
-        for (const CaseRecord* record : delay_cases)
-            if (record->run.victim == check.run.victim && record->run.rise && record->run.pattern == check.run.pattern)
-                full = record;
-        std::string head = fmt::format("{:<24}", pattern_name(check.run.pattern));
-        if (!check.ok || !full || !full->ok) {
-            out << head << " FAILED: " << (check.ok ? "the full-step case failed" : check.error) << "\n";
-            ++failed;
-            continue;
-        }
-        double change_stage = 100 * (check.outcome.stage_delay / full->outcome.stage_delay - 1);
-        double change_path = 100 * (check.outcome.path_delay / full->outcome.path_delay - 1);
-        step_worst = std::max({step_worst, std::fabs(change_stage), std::fabs(change_path)});
-        out << head << fmt::format(" step {:.2f} ps against {:.2f} ps: {:+.3f}% / {:+.3f}%\n",
-                                   check.outcome.tmax / 1e-12, full->outcome.tmax / 1e-12, change_stage, change_path);
-    }
-    out << fmt::format("largest change {:.3f}%\n", step_worst);
-
-    out << fmt::format("\n13. SPEF\none file a net, b0.spef to b{}.spef; OpenSTA read them with the written Liberty "
-                       "of {} and {} with no warning, every bus net annotated\n",
-                       geometry.bits - 1, settings.driver, settings.load);
-    out << fmt::format("\n14. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check, playback{}, "
-                       "after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; "
-                       "steps of at most 1/{} of each run's stop time; {:.1f} s for the whole command\n",
-                       cost.runs, workers, settings.study ? " and sweep" : "", convergence.size(), cost.loads,
-                       cost.runs ? cost.seconds / cost.runs : 0.0, setup.steps_per_stop, seconds);
+    // Report and verdict
+    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::string report = (fs::path(context.folder) / "report.txt").string();
+    write_bus_report(context, run, report);
+    std::vector<std::string> failures = run_failures(context, run);
     int played = 0;
-    for (const CaseRecord* record : delay_cases)
+    for (const CaseRecord* record : run.delay_cases)
         played += record->played ? 1 : 0;
-    std::printf("wrote %s (%d coupled cases, %d failed, %d played back, %d skew misses, N = %d; frozen %s%s)\n",
-                (folder / "report.txt").c_str(), static_cast<int>(quiet_cases.size() + cases.size()), failed, played,
-                skew_misses, segments, candidate_name(frozen_definition),
-                settings.study ? ", study written to cases.tsv and sweep.tsv" : "");
-    return failed || !study_complete || skew_misses ? 2 : 0;
+    std::printf("wrote %s (%d coupled cases, %d played back, N = %d; frozen %s%s)\n", report.c_str(),
+                static_cast<int>(run.quiet_cases.size() + run.cases.size()), played, context.segments,
+                candidate_name(frozen_definition), settings.study ? ", study written to cases.tsv and sweep.tsv" : "");
+    for (const auto& line : failures)
+        std::printf("FAILED %s\n", line.c_str());
+    if (!failures.empty())
+        std::printf("bus %s: %zu failures\n", geometry.name.c_str(), failures.size());
+    return bus_exit_status(context, run);
 }
 
 }  // namespace bm::bus

@@ -27,14 +27,18 @@ struct BusSettings {
     spice::PoolSettings pool;
 };
 
-// Length option in um, "1500um" or "1500"; a garbled or non-positive value throws
+// Bounds of the bus options
+constexpr int    min_bits      = 3;       // a victim needs two neighbours
+constexpr int    max_bits      = 16;
+constexpr double max_length_um = 10000;
+
+// Length option in um, "1500um" or "1500"; a garbled, non-positive or too
+// long value throws
 double parse_length_um(const std::string& text);
 
-// Hand sum of the coupling between two parallel wires of a layer, F: the
-// sidewall coupling of Magic's tech file (the first defaultsidewall line of
-// the layer's plane in the extract style variant "()"), cap / (spacing +
-// offset) per um of length. A missing file or line throws.
-double sidewall_coupling(const std::string& tech_path, const std::string& layer, double spacing_um, double length_um);
+// Run folder under --out: layer, bits, length, pitch, canonical corner,
+// driver and load, as met2_5b_1500um_min_tt_1v50_085C_buf_8_nand3_1
+std::string bus_folder_name(const BusSettings& settings, double length_um, const std::string& corner_name);
 
 // Stop time of a run from an Elmore estimate of its own network: driver and
 // wire resistance into every capacitance on the net, coupling counted twice

@@ -116,6 +116,30 @@ std::vector<std::string> split_words(const std::string& line)
     return words;
 }
 
+// Every name legal, and no pin the end of two nets
+void check_names(const SpefNames& names)
+{
+    if (!legal_name(names.design))
+        throw std::runtime_error(fmt::format("design name '{}' is not legal in SPEF", names.design));
+
+    std::map<std::string, std::string> ends;   // pin to its net
+    for (const auto& [net, pins] : names.pins) {
+        if (!legal_name(net))
+            throw std::runtime_error(fmt::format("net name '{}' is not legal in SPEF", net));
+        for (const auto& pin : {pins.driver_pin, pins.load_pin}) {
+            size_t colon = pin.find(':');
+            if (colon == std::string::npos || !legal_name(pin.substr(0, colon))
+                || !legal_name(pin.substr(colon + 1)))
+                throw std::runtime_error(
+                    fmt::format("pin '{}' of net {} is not of the form instance:pin", pin, net));
+            auto [entry, added] = ends.emplace(pin, net);
+            if (!added)
+                throw std::runtime_error(
+                    fmt::format("pin {} ends both net {} and net {}", pin, entry->second, net));
+        }
+    }
+}
+
 }  // namespace
 
 // ============================================================================
@@ -251,27 +275,47 @@ std::string coupled_spice(const ChainNetwork& network)
 // SPEF
 // ============================================================================
 
+SpefNames bus_spef_names(int bits)
+{
+    if (bits < 1)
+        throw std::runtime_error(fmt::format("a bus needs at least one bit, not {}", bits));
+    SpefNames names;
+    names.design = "bus_top";
+    for (int bit = 0; bit < bits; ++bit)
+        names.pins[fmt::format("b{}", bit)] = {fmt::format("d{}:X", bit), fmt::format("l{}:A", bit)};
+    return names;
+}
+
+std::string spef_node(const SpefNames& names, const std::string& net, int k, int segments)
+{
+    if (segments < 1)
+        throw std::runtime_error(fmt::format("a chain needs at least one segment, not {}", segments));
+    if (k < 0 || k > segments)
+        throw std::runtime_error(fmt::format("node {} lies outside 0 to {}", k, segments));
+    auto pins = names.pins.find(net);
+    if (pins == names.pins.end())
+        throw std::runtime_error(fmt::format("the SPEF names hold no pins for net {}", net));
+
+    if (k == 0)
+        return pins->second.driver_pin;
+    if (k == segments)
+        return pins->second.load_pin;
+    return fmt::format("{}:{}", net, k);
+}
+
 void write_spef(const ChainNetwork& network, const std::string& net, const SpefNames& names,
                 const std::string& path)
 {
     const ChainNet& chain = network.net(net);
     int last = network.segments;
-    if (!legal_name(names.design))
-        throw std::runtime_error(fmt::format("design name '{}' is not legal in SPEF", names.design));
-    for (const auto& pin : {names.driver_pin, names.load_pin}) {
-        size_t colon = pin.find(':');
-        if (colon == std::string::npos || !legal_name(pin.substr(0, colon)) || !legal_name(pin.substr(colon + 1)))
-            throw std::runtime_error(fmt::format("pin '{}' is not of the form instance:pin", pin));
-    }
+    check_names(names);
+    for (const auto& other : network.nets)
+        if (!names.pins.count(other.name))
+            throw std::runtime_error(fmt::format("the SPEF names hold no pins for net {}", other.name));
+    const NetPins& ends = names.pins.at(net);
 
-    // The net's ends are its pins; a neighbour's nodes are always NET:k
-    auto own = [&](int k) {
-        if (k == 0)
-            return names.driver_pin;
-        if (k == last)
-            return names.load_pin;
-        return fmt::format("{}:{}", net, k);
-    };
+    // Nodes as every file names them
+    auto node = [&](const std::string& name, int k) { return spef_node(names, name, k, last); };
     auto number = [](double value, double unit) { return fmt::format("{:.12g}", value / unit); };
 
     // Capacitors: ground first, then each neighbour
@@ -279,7 +323,7 @@ void write_spef(const ChainNetwork& network, const std::string& net, const SpefN
     int index = 0;
     double total = 0;
     for (int k = 0; k <= last; ++k) {
-        capacitors += fmt::format("{} {} {}\n", ++index, own(k), number(chain.ground[k], spef_capacitance));
+        capacitors += fmt::format("{} {} {}\n", ++index, node(net, k), number(chain.ground[k], spef_capacitance));
         total += chain.ground[k];
     }
     for (const auto& coupling : network.couplings) {
@@ -287,7 +331,7 @@ void write_spef(const ChainNetwork& network, const std::string& net, const SpefN
             continue;
         const std::string& neighbour = coupling.first == net ? coupling.second : coupling.first;
         for (int k = 0; k <= last; ++k) {
-            capacitors += fmt::format("{} {} {}:{} {}\n", ++index, own(k), neighbour, k,
+            capacitors += fmt::format("{} {} {} {}\n", ++index, node(net, k), node(neighbour, k),
                                       number(coupling.capacitance[k], spef_capacitance));
             total += coupling.capacitance[k];
         }
@@ -295,7 +339,7 @@ void write_spef(const ChainNetwork& network, const std::string& net, const SpefN
 
     std::string resistors;
     for (int k = 1; k <= last; ++k)
-        resistors += fmt::format("{} {} {} {}\n", k, own(k - 1), own(k),
+        resistors += fmt::format("{} {} {} {}\n", k, node(net, k - 1), node(net, k),
                                  number(chain.resistance[k - 1], spef_resistance));
 
     // An empty *DATE, so that the same network always gives the same file
@@ -317,16 +361,17 @@ void write_spef(const ChainNetwork& network, const std::string& net, const SpefN
     text += "\n";
     text += fmt::format("*D_NET {} {}\n", net, number(total, spef_capacitance));
     text += "*CONN\n";
-    text += fmt::format("*I {} O\n", names.driver_pin);
-    text += fmt::format("*I {} I\n", names.load_pin);
+    text += fmt::format("*I {} O\n", ends.driver_pin);
+    text += fmt::format("*I {} I\n", ends.load_pin);
     text += "*CAP\n" + capacitors;
     text += "*RES\n" + resistors;
     text += "*END\n";
     write_text(path, text);
 }
 
-Extraction read_spef_totals(const std::string& path, const std::string& net)
+Extraction read_spef_totals(const std::string& path, const std::string& net, const SpefNames& names)
 {
+    check_names(names);
     std::string text = read_text(path);
 
     int number = 0;
@@ -390,18 +435,31 @@ Extraction read_spef_totals(const std::string& path, const std::string& net)
             fail(fmt::format("a value comes before {}", keyword));
         return found_unit->second;
     };
-    // Empty for a node of the current net, else the neighbour's net
+    // Net that a pin of the names ends, or empty
+    auto pin_owner = [&](const std::string& node) -> std::string {
+        for (const auto& [name, ends] : names.pins)
+            for (std::string pin : {ends.driver_pin, ends.load_pin}) {
+                pin[pin.find(':')] = delimiter;
+                if (pin == node)
+                    return name;
+            }
+        return "";
+    };
+    // Net of a node: a pin of the current *CONN, a pin of the names, or
+    // NET:k of the current net or a named one
     auto owner = [&](const std::string& node) -> std::string {
         if (pins.count(node))
-            return "";
+            return current;
+        if (std::string name = pin_owner(node); !name.empty())
+            return name;
         size_t split = node.rfind(delimiter);
-        if (split == std::string::npos)
-            fail(fmt::format("node {} is neither a pin of *CONN nor NET{}k", node, delimiter));
-        std::string index = node.substr(split + 1);
-        if (index.empty() || index.find_first_not_of("0123456789") != std::string::npos)
-            fail(fmt::format("node {} is neither a pin of *CONN nor NET{}k", node, delimiter));
-        std::string name = node.substr(0, split);
-        return name == current ? "" : name;
+        std::string name = split == std::string::npos ? "" : node.substr(0, split);
+        std::string index = split == std::string::npos ? "" : node.substr(split + 1);
+        if (index.empty() || index.find_first_not_of("0123456789") != std::string::npos
+            || (name != current && !names.pins.count(name)))
+            fail(fmt::format("node {} is no pin of *CONN, no end pin of a named net and not NET{}k of a known net",
+                             node, delimiter));
+        return name;
     };
 
     std::istringstream in(text);
@@ -482,9 +540,12 @@ Extraction read_spef_totals(const std::string& path, const std::string& net)
             name_map[words[0].substr(1)] = words[1];
         } else if (section == "*CONN" && words.size() >= 3 && (keyword == "*I" || keyword == "*P")
                    && (words[2] == "I" || words[2] == "O" || words[2] == "B")) {
-            pins.insert(mapped(words[1]));
+            std::string pin = mapped(words[1]);
+            if (std::string name = pin_owner(pin); !name.empty() && name != current)
+                fail(fmt::format("pin {} of net {} is an end of net {} in the names", pin, current, name));
+            pins.insert(pin);
         } else if (section == "*CAP" && words.size() == 3) {
-            if (!owner(mapped(words[1])).empty())
+            if (owner(mapped(words[1])) != current)
                 fail(fmt::format("ground capacitor on node {} of another net", words[1]));
             double capacitance = value(words[2]) * unit("*C_UNIT");
             if (ours) {
@@ -494,9 +555,9 @@ Extraction read_spef_totals(const std::string& path, const std::string& net)
         } else if (section == "*CAP" && words.size() == 4) {
             std::string first = owner(mapped(words[1]));
             std::string second = owner(mapped(words[2]));
-            if (first.empty() == second.empty())
+            if ((first == current) == (second == current))
                 fail("a coupling capacitor must join a node of the net to a neighbour's node");
-            std::string neighbour = first.empty() ? second : first;
+            const std::string& neighbour = first == current ? second : first;
             double capacitance = value(words[3]) * unit("*C_UNIT");
             if (ours) {
                 read_total += capacitance;
@@ -509,7 +570,7 @@ Extraction read_spef_totals(const std::string& path, const std::string& net)
                     entry->second += capacitance;
             }
         } else if (section == "*RES" && words.size() == 4) {
-            if (!owner(mapped(words[1])).empty() || !owner(mapped(words[2])).empty())
+            if (owner(mapped(words[1])) != current || owner(mapped(words[2])) != current)
                 fail("a resistor must join two nodes of the net");
             double ohms = value(words[3]) * unit("*R_UNIT");
             if (ours)

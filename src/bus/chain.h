@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -49,20 +50,34 @@ ChainNetwork build_chains(const Extraction& extraction, int segments);
 // Element lines for ngspice, nodes NET_k and ground 0
 std::string coupled_spice(const ChainNetwork& network);
 
-struct SpefNames {
-    std::string design;
+// End pins of one net
+struct NetPins {
     std::string driver_pin;   // instance:pin at node 0, as d2:X
     std::string load_pin;     // instance:pin at node N, as l2:A
 };
 
-// One net's file, in the kit Liberty's units (ns, pF, kohm), its coupling
-// capacitors naming the neighbour's node NET:k
+// Names shared by every SPEF file of a network
+struct SpefNames {
+    std::string                    design;
+    std::map<std::string, NetPins> pins;   // every net of the network
+};
+
+// Bus of bus_verilog: design bus_top, net bN from dN:X to lN:A
+SpefNames bus_spef_names(int bits);
+
+// Node k of a net as every file names it: its pins at the ends, NET:k inside
+std::string spef_node(const SpefNames& names, const std::string& net, int k, int segments);
+
+// One net's file, in the kit Liberty's units (ns, pF, kohm). Names must hold
+// every net of the network, so that a coupling capacitor names the
+// neighbour's node as the neighbour's own file does.
 void write_spef(const ChainNetwork& network, const std::string& net, const SpefNames& names,
                 const std::string& path);
 
 // The net's total resistance and ground capacitance, and its total coupling
-// to each neighbour (first is the net), in SI units
-Extraction read_spef_totals(const std::string& path, const std::string& net);
+// to each neighbour (first is the net), in SI units. Every node must be the
+// net's own or a node of a net in names.
+Extraction read_spef_totals(const std::string& path, const std::string& net, const SpefNames& names);
 
 // Smaller segment count of the first pair of neighbouring entries whose
 // far-end delays differ by less than limit (a fraction of the earlier

@@ -307,6 +307,8 @@ void extract_layout(const std::string& folder, const std::string& pdk_root)
     fs::path base(folder);
     if (!fs::is_regular_file(base / "top.mag"))
         throw std::runtime_error(fmt::format("no top.mag in {}", folder));
+    if (!fs::is_regular_file(base / "b0.mag"))
+        throw std::runtime_error(fmt::format("no wire cell b0.mag beside top.mag in {}", folder));
     fs::path rcfile = fs::path(pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc";
     if (!fs::is_regular_file(rcfile))
         throw std::runtime_error(fmt::format("Magic startup file {} does not exist", rcfile.string()));

@@ -352,13 +352,17 @@ std::vector<CandidateScore> score_candidates(const StudyTable& table,
 {
     std::vector<CandidateScore> scores;
     for (const auto& name : table.candidates)
-        scores.push_back({name, 0, 0, 0});
+        scores.push_back({name, 0, 0, 0, 0, 0});
+    if (table.cases.empty())
+        throw std::runtime_error("the study holds no case to score");
+    int scored_count = 0;
     for (const auto& entry : table.cases) {
         if (entry.candidates.size() != scores.size())
             throw std::runtime_error("a study case does not hold every candidate");
         auto found = scored.find({entry.victim, entry.rise});
         bool is_scored = found != scored.end()
                       && std::find(found->second.begin(), found->second.end(), entry.pattern) != found->second.end();
+        scored_count += is_scored ? 1 : 0;
         for (size_t c = 0; c < scores.size(); ++c) {
             const auto& result = entry.candidates[c];
             if (!result.ok) {
@@ -366,10 +370,15 @@ std::vector<CandidateScore> score_candidates(const StudyTable& table,
                 continue;
             }
             scores[c].worst_all = std::max(scores[c].worst_all, result.ratio);
-            if (is_scored)
+            ++scores[c].all_cases;
+            if (is_scored) {
                 scores[c].worst_scored = std::max(scores[c].worst_scored, result.ratio);
+                ++scores[c].scored_cases;
+            }
         }
     }
+    if (!scored_count)
+        throw std::runtime_error("the study holds no case of a scored pattern");
     return scores;
 }
 
@@ -377,7 +386,7 @@ size_t study_pick(const std::vector<CandidateScore>& scores)
 {
     size_t pick = scores.size();
     for (size_t c = 0; c < scores.size(); ++c) {
-        if (scores[c].failures)
+        if (scores[c].failures || !scores[c].scored_cases)
             continue;
         if (pick == scores.size() || scores[c].worst_scored < scores[pick].worst_scored
             || (scores[c].worst_scored == scores[pick].worst_scored && scores[c].worst_all < scores[pick].worst_all))

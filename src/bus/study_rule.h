@@ -66,8 +66,12 @@ struct CandidateScore {
     double      worst_scored = 0;   // over every scored pattern at every length
     double      worst_all    = 0;   // over every case
     int         failures     = 0;   // cases where the candidate failed
+    int         scored_cases = 0;   // cases that worst_scored is taken over
+    int         all_cases    = 0;   // cases that worst_all is taken over
 };
 
+// Each candidate's worst ratios. A table without a case, or without a case
+// of a scored pattern, throws, so no maximum is taken over no value.
 std::vector<CandidateScore> score_candidates(const StudyTable& table,
                                              const std::map<VictimKey, std::vector<Pattern>>& scored);
 

@@ -68,20 +68,6 @@ TEST(BusStop, ThousandTimesTheCapacitanceStillGivesADelay)
     EXPECT_GT(large, 100 * base);
 }
 
-// Magic's met2 sidewall line of variant (): 50 aF/um over (0.14 + 0.3) um,
-// 113.636 fF at 1000 um, which the extraction gives to the last digit
-TEST(BusHandSum, SidewallCouplingFromTheTechFile)
-{
-    const char* pdk_root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(pdk_root);
-    std::string tech = std::string(pdk_root) + "/sky130A/libs.tech/magic/sky130A.tech";
-    EXPECT_NEAR(sidewall_coupling(tech, "met2", 0.14, 1000) / 1e-15, 113.636, 0.001);
-    EXPECT_NEAR(sidewall_coupling(tech, "met2", 0.14, 1500) / 1e-15, 170.455, 0.001);
-    EXPECT_THROW(sidewall_coupling("tests/cases/absent.tech", "met2", 0.14, 1000), std::runtime_error);
-    EXPECT_THROW(sidewall_coupling(tech, "li1", 0.17, 1000), std::runtime_error);
-    EXPECT_THROW(sidewall_coupling(tech, "met9", 0.14, 1000), std::runtime_error);
-}
-
 // ----------------------------------------------------------------------------
 // Second simulation of the bench
 // ----------------------------------------------------------------------------

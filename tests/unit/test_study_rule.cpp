@@ -364,14 +364,52 @@ TEST(StudyRulePick, TieOnScoredGoesToTheLeastOverAll)
 
 TEST(StudyRulePick, ScoresGivenDirectly)
 {
-    std::vector<CandidateScore> scores = {{"plain", 0.9, 1.4, 0}, {"far_end", 0.9, 1.1, 0}, {"slope", 1.0, 1.0, 0}};
+    std::vector<CandidateScore> scores = {
+        {"plain", 0.9, 1.4, 0, 4, 8}, {"far_end", 0.9, 1.1, 0, 4, 8}, {"slope", 1.0, 1.0, 0, 4, 8}};
     EXPECT_EQ(study_pick(scores), 1u);
     std::swap(scores[0], scores[1]);
     EXPECT_EQ(study_pick(scores), 0u);
 
     // A full tie goes to the earlier entry
-    std::vector<CandidateScore> equal = {{"slope", 0.7, 1.0, 0}, {"plain", 0.7, 1.0, 0}};
+    std::vector<CandidateScore> equal = {{"slope", 0.7, 1.0, 0, 4, 8}, {"plain", 0.7, 1.0, 0, 4, 8}};
     EXPECT_EQ(study_pick(equal), 0u);
+
+    // A candidate whose worst is over no scored case is not eligible
+    std::vector<CandidateScore> empty = {{"slope", 0, 0, 0, 0, 8}, {"plain", 0.7, 1.0, 0, 4, 8}};
+    EXPECT_EQ(study_pick(empty), 1u);
+    std::swap(empty[0], empty[1]);
+    EXPECT_EQ(study_pick(empty), 0u);
+}
+
+TEST(StudyRuleScored, MaximaPerCandidateInBothOrders)
+{
+    // Each candidate's worst comes from a different case, and the order of
+    // the cases does not move it
+    StudyTable table = two_length_table();
+    set_ratios(table, 1000, Pattern::in_phase_fast, 0.7, 0.2);
+    set_ratios(table, 2000, Pattern::in_phase_fast, 0.4, 0.9);
+    set_ratios(table, 2000, Pattern::quiet, 1.3, 0.1);
+    set_ratios(table, 1000, Pattern::quiet, 0.2, 1.6);
+    for (int order = 0; order < 2; ++order) {
+        auto scores = score_candidates(table, scored_patterns(table));
+        EXPECT_DOUBLE_EQ(scores[0].worst_scored, 0.7);
+        EXPECT_DOUBLE_EQ(scores[1].worst_scored, 0.9);
+        EXPECT_DOUBLE_EQ(scores[0].worst_all, 1.3);
+        EXPECT_DOUBLE_EQ(scores[1].worst_all, 1.6);
+        EXPECT_EQ(scores[0].all_cases, static_cast<int>(table.cases.size()));
+        EXPECT_GT(scores[0].scored_cases, 0);
+        EXPECT_LT(scores[0].scored_cases, scores[0].all_cases);
+        std::reverse(table.cases.begin(), table.cases.end());
+    }
+}
+
+TEST(StudyRuleScored, MaximumOverNoValueThrows)
+{
+    StudyTable table = two_length_table();
+    EXPECT_TRUE(mentions(thrown_message([&] { score_candidates(table, {}); }), "no case of a scored pattern"));
+    StudyTable empty;
+    empty.candidates = table.candidates;
+    EXPECT_TRUE(mentions(thrown_message([&] { score_candidates(empty, {}); }), "no case"));
 }
 
 TEST(StudyRulePick, FailedCandidateNotEligible)

@@ -35,8 +35,8 @@ so and exits with status 3.
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
 | `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
-| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | layout to coupled runs in every pattern, coupled SPEF, playback of the frozen switch factor; `--study` adds every candidate and a uniform-S sweep; solver and decoupled SPEF not built |
-| `study` | `bay-miller study --runs build/study/met2_5b_500um_min ... --out build/study/study.txt` | the study's rule over the `bus --study` runs of every study length |
+| `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | inputs checked before layout, layout to coupled runs in every pattern, coupled SPEF, playback of the frozen switch factor, exit status 2 with a FAILED line for each failed case or check; `--study` adds every candidate and a uniform-S sweep; solver and decoupled SPEF not built |
+| `study` | `bay-miller study --runs build/study/met2_5b_500um_min_tt_1v50_085C_buf_8_nand3_1 ... --out build/study/study.txt` | the study's rule over the `bus --study` runs of every study length |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
 
 `make map` maps tests/cases/mapping/bus_driver.v with Yosys `abc -liberty` onto the written
