@@ -41,7 +41,7 @@ int main(int argc, char** argv)
     bm::bus::BusSettings bus_settings;
     auto* bus_command = app.add_subcommand("bus", "coupled bus from layout to coupled runs and SPEF");
     bus_command->add_option("--layer", bus_settings.layer, "routing layer (met2)");
-    bus_command->add_option("--bits", bus_settings.bits, "wires")->check(CLI::PositiveNumber);
+    bus_command->add_option("--bits", bus_settings.bits, "wires, 3 to 16");
     bus_command->add_option("--length", bus_settings.length, "wire length, e.g. 1500um")->required();
     bus_command->add_option("--pitch", bus_settings.pitch, "min, or a pitch in um");
     bus_command->add_option("--driver", bus_settings.driver, "driver cell");
