@@ -344,20 +344,21 @@ A point costs about 0.07 to 0.08 s on inv_2, 0.09 to 0.13 s on the multi-input c
 of ``signoff`` has nothing to compare and reports N/A. The CI run of commit 660524d gave
 11892 runs for the five cells then built; its table read 13620 in error.
 
-The stages of the CI run of commit 8d57829 (clean clone, empty HOME, two cores, passed in 2144 s)
-are listed below. The bus stage builds 1500 um with the frozen switch factor (section 10).
+The stages of the CI run of commit b7f1fbb (clean clone, empty HOME, two cores, passed in 2453 s)
+are listed below. The bus stage builds 1500 um with the frozen switch factor (section 10). The
+tests stage holds the golden report of a 3-bit, 300 um bus, which took 183 s of it.
 
 =====================  ==========
 stage                  seconds
 =====================  ==========
-tests                  330
-char-tt_1v50_085C      1087
-map                    0
-char-tt_100C_1v80      186
-shape                  232
-bus                    282
+tests                  555
+char-tt_1v50_085C      1119
+map                    1
+char-tt_100C_1v80      219
+shape                  241
+bus                    293
 signoff-reference      5
-signoff-drivers        21
+signoff-drivers        19
 signoff-bus            1
 =====================  ==========
 

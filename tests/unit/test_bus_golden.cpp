@@ -21,7 +21,7 @@ namespace {
 const fs::path golden_path = fs::path(BAY_MILLER_SOURCE_DIR) / "tests" / "cases" / "bus" / "golden_3b_300um.txt";
 
 const char* const golden_header =
-    "# Expected report of bay-miller bus --bits 3 --length 300um --jobs 2 --lib samples/lib, the rest default.\n"
+    "# Expected report of bay-miller bus --bits 3 --length 300um --jobs 1 --lib samples/lib, the rest default.\n"
     "# Generated file: BAY_MILLER_WRITE_GOLDEN=1 unit_tests --gtest_filter=BusGolden.* writes it from a fresh run.\n"
     "# Section 14 (run count, load count and seconds) depends on timing and the cache, and is not compared.\n";
 
@@ -76,7 +76,7 @@ TEST(BusGolden, ThreeBitsAt300um)
     settings.length = "300um";
     settings.out = (folder / "out").string();
     settings.liberty = (fs::path(BAY_MILLER_SOURCE_DIR) / "samples" / "lib").string();
-    settings.pool.workers = 2;
+    settings.pool.workers = 1;
     settings.pool.cache_folder = (folder / "cache").string();
     ASSERT_EQ(bm::bus::run_bus(settings), 0);
 

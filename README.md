@@ -72,21 +72,24 @@ The packages that the requirements name are all served by Debian, under the name
 ## 4. CI
 
 `.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
-`.ci/run` on a clean clone of commit 8d57829, on two cores (`taskset -c 4,5`) with an empty cache
-and an empty HOME, while a second CI run used two other cores of the same machine. The run passed
-in 2144 s.
+`.ci/run` on a clean clone of commit b7f1fbb, on two cores (`taskset -c 2,3`) with an empty cache
+and an empty HOME. The run passed in 2453 s.
 
 | stage             | seconds | contents                                                        |
 |-------------------|---------|-----------------------------------------------------------------|
-| tests             | 330     | package check, build, 275 ctest entries two at a time           |
-| char-tt_1v50_085C | 1087    | the six drivers                                                 |
-| map               | 0       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
-| char-tt_100C_1v80 | 186     | inv_2 and buf_8                                                 |
-| shape             | 232     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
-| bus               | 282     | 1500 um with the frozen switch factor, 173 runs                 |
+| tests             | 555     | package check, build, 317 ctest entries two at a time           |
+| char-tt_1v50_085C | 1119    | the six drivers                                                 |
+| map               | 1       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
+| char-tt_100C_1v80 | 219     | inv_2 and buf_8                                                 |
+| shape             | 241     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
+| bus               | 293     | 1500 um with the frozen switch factor, 173 runs                 |
 | signoff-reference | 5       | SIGNOFF PASS                                                    |
-| signoff-drivers   | 21      | SIGNOFF PASS, with the planted mapping fault caught             |
+| signoff-drivers   | 19      | SIGNOFF PASS, with the planted mapping fault caught             |
 | signoff-bus       | 1       | SIGNOFF OPEN, every bus row pending                             |
+
+The tests stage grew by 225 s over commit 8d57829, most of it the golden report of a 3-bit, 300 um
+bus (183 s on two workers in that run). It now runs on one worker, so that the other core keeps
+the rest of the tests going.
 
 The bus stage builds one length, 1500 um, with the frozen switch factor alone: two segment-count
 runs, then 78 coupled cases, 34 skew-check runs, 11 time-step runs and 66 single-copy playbacks,
