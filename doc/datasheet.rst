@@ -387,7 +387,8 @@ tools                 magic, ngspice and sta on PATH
 files                 models header, cell netlist, Magic tech and startup files, deck templates
 --driver, --load      a subcircuit of the cell netlist with the pins the bench wires (A and X,
                       A and Y)
---lib                 CORNER/CELL.lib of the driver and the load, each holding its cell
+--lib                 CORNER/CELL.lib of the driver and the load, each parsing and holding its
+                      cell
 --out                 a folder that takes a file
 ====================  ==========================================================================
 

@@ -722,7 +722,7 @@ name, section 2, the time-step limit, the SPEF sentence and the new verdict sect
      - Every input is checked before layout: bits within 3 to 16, the length up to 10 mm, the
        corner, the layer rules and pitch, the tools on PATH, the models header, cell netlist,
        Magic tech and startup files, the templates, the driver and load by their subcircuits
-       and pins, the written Liberty of both cells holding the cell, and a writable output
+       and pins, the written Liberty of both cells parsing and holding the cell, and a writable output
        folder. The folder name carries the corner, driver and load. The long phases print a
        progress line every 25 cases.
      - ``BusInputs.*`` (each failing before any file of a run is written),

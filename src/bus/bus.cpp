@@ -3,8 +3,6 @@
 // ============================================================================
 #include "bus/bus.h"
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <atomic>
 #include <chrono>
@@ -24,6 +22,7 @@
 #include "bus/report.h"
 #include "bus/run.h"
 #include "kit/lef_rules.h"
+#include "kit/liberty_parser.h"
 #include "kit/magic_tech.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
@@ -174,23 +173,6 @@ std::string short_cell(const std::string& cell)
     return cell.compare(0, prefix.size(), prefix) == 0 ? cell.substr(prefix.size()) : cell;
 }
 
-bool on_path(const std::string& tool)
-{
-    const char* path = std::getenv("PATH");
-    std::string folders = path ? path : "";
-    size_t start = 0;
-    while (start <= folders.size()) {
-        size_t end = folders.find(':', start);
-        if (end == std::string::npos)
-            end = folders.size();
-        fs::path candidate = fs::path(end > start ? folders.substr(start, end - start) : ".") / tool;
-        if (fs::is_regular_file(candidate) && access(candidate.c_str(), X_OK) == 0)
-            return true;
-        start = end + 1;
-    }
-    return false;
-}
-
 void need_file(const std::string& path, const std::string& what)
 {
     if (!fs::is_regular_file(path))
@@ -200,22 +182,12 @@ void need_file(const std::string& path, const std::string& what)
         throw std::runtime_error(fmt::format("cannot read {} {}", what, path));
 }
 
-// A written Liberty file must exist and describe the cell
+// A written Liberty file must parse and hold the cell
 void need_liberty(const std::string& path, const std::string& cell)
 {
     need_file(path, fmt::format("the written Liberty of {}, needed by the SPEF check,", cell));
-    std::ifstream in(path);
-    std::string line;
-    while (std::getline(in, line)) {
-        size_t at = line.find("cell");
-        if (at == std::string::npos)
-            continue;
-        std::string rest = line.substr(at + 4);
-        rest.erase(std::remove_if(rest.begin(), rest.end(), [](char c) { return c == ' ' || c == '"'; }), rest.end());
-        if (rest.compare(0, cell.size() + 2, "(" + cell + ")") == 0)
-            return;
-    }
-    throw std::runtime_error(fmt::format("{} holds no cell {}", path, cell));
+    if (!kit::parse_liberty_file(path).child("cell", cell))
+        throw std::runtime_error(fmt::format("{} holds no cell {}", path, cell));
 }
 
 // Everything a run reads, checked before layout and the first simulation
@@ -228,7 +200,7 @@ void check_inputs(BusContext& context)
                                              settings.bits, min_bits, max_bits));
 
     for (const char* tool : {"magic", "ngspice", "sta"})
-        if (!on_path(tool))
+        if (find_program(tool).empty())
             throw std::runtime_error(fmt::format("{} is not on PATH; the bus command runs it", tool));
 
     need_file(context.setup.model_library, "the models header");

@@ -132,20 +132,6 @@ std::string last_lines(const std::string& text, int count)
     return tail;
 }
 
-// Absolute path of a program on PATH, or empty
-std::string find_program(const std::string& name)
-{
-    const char* path = std::getenv("PATH");
-    std::istringstream folders(path ? path : "");
-    std::string folder;
-    while (std::getline(folders, folder, ':')) {
-        fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
-        if (access(candidate.c_str(), X_OK) == 0)
-            return candidate.string();
-    }
-    return "";
-}
-
 // Runs a program in folder with its output in log_path. Returns the exit
 // status; throws when it cannot start or runs past the time-out.
 int run_logged(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
@@ -301,6 +287,19 @@ void write_layout(const BusGeometry& geometry, const std::string& folder)
 // ============================================================================
 // Extraction
 // ============================================================================
+
+std::string find_program(const std::string& name)
+{
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
+        if (fs::is_regular_file(candidate) && access(candidate.c_str(), X_OK) == 0)
+            return candidate.string();
+    }
+    return "";
+}
 
 void extract_layout(const std::string& folder, const std::string& pdk_root)
 {

@@ -21,6 +21,9 @@ inline const char* const ground_net = "VGND";
 // a pitch not above the width or an unknown layer throws.
 void write_layout(const BusGeometry& geometry, const std::string& folder);
 
+// Absolute path of an executable program on PATH, or empty
+std::string find_program(const std::string& name);
+
 // Runs Magic on folder/top.mag with templates/bus_extract.tcl and leaves the
 // script, top.ext, top.res.ext, top.spice and magic.log in folder. Throws,
 // with the last lines of the log, on a non-zero exit, a time-out, an error or

@@ -272,29 +272,4 @@ WireCapacitance read_wire_capacitance(const std::string& tech_path, const std::s
     return result;
 }
 
-double sidewall_coupling(const std::string& tech_path, const std::string& layer, double spacing_um, double length_um)
-{
-    int index = stack_index(layer);
-    if (index < 1)
-        throw std::runtime_error(fmt::format("layer {} has no metal plane", layer));
-    const StackLayer& wire = stack[index];
-    ExtractRules rules = read_extract_rules(tech_path);
-
-    // Any type on the plane, as the first line of the plane
-    const Rule* found = nullptr;
-    for (const auto& rule : rules.rules)
-        if (rule.keyword == "defaultsidewall" && rule.words[1] == wire.plane) {
-            found = &rule;
-            break;
-        }
-    if (!found)
-        throw std::runtime_error(fmt::format("{} has no defaultsidewall line for {} in extract variant ()",
-                                             tech_path, wire.plane));
-    double cap = found->numbers[0];
-    double offset = found->numbers.size() > 1 ? found->numbers[1] : 0;
-    if (!(cap > 0) || offset < 0)
-        throw std::runtime_error(fmt::format("{}:{}: garbled defaultsidewall line", tech_path, found->line));
-    return cap * 1e-18 * length_um / (spacing_um + offset);
-}
-
 }  // namespace bm::kit

@@ -55,8 +55,4 @@ struct WireCapacitance {
 // a missing rule (named) and a garbled line (naming file and line).
 WireCapacitance read_wire_capacitance(const std::string& tech_path, const std::string& layer);
 
-// Coupling of two parallel wires of a metal, F: the first defaultsidewall
-// line of the layer's plane, cap / (spacing + offset) per um of length
-double sidewall_coupling(const std::string& tech_path, const std::string& layer, double spacing_um, double length_um);
-
 }  // namespace bm::kit

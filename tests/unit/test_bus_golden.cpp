@@ -13,6 +13,7 @@
 
 #include "bus/bus.h"
 #include "scratch.h"
+#include "small_bus.h"
 
 namespace fs = std::filesystem;
 
@@ -71,13 +72,7 @@ std::string read_text(const fs::path& path)
 TEST(BusGolden, ThreeBitsAt300um)
 {
     fs::path folder = fresh_folder("bus_golden");
-    bm::bus::BusSettings settings;
-    settings.bits = 3;
-    settings.length = "300um";
-    settings.out = (folder / "out").string();
-    settings.liberty = (fs::path(BAY_MILLER_SOURCE_DIR) / "samples" / "lib").string();
-    settings.pool.workers = 1;
-    settings.pool.cache_folder = (folder / "cache").string();
+    bm::bus::BusSettings settings = small_bus(folder);
     ASSERT_EQ(bm::bus::run_bus(settings), 0);
 
     fs::path report = folder / "out" / "met2_3b_300um_min_tt_1v50_085C_buf_8_nand3_1" / "report.txt";

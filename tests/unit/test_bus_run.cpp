@@ -15,6 +15,7 @@
 #include "bus/run.h"
 #include "sampled.h"
 #include "scratch.h"
+#include "small_bus.h"
 #include "spice/waveform.h"
 #include "thrown.h"
 
@@ -72,6 +73,14 @@ std::string write_waves(const fs::path& folder, const ChainNetwork& network, dou
         out << "\n";
     }
     return path;
+}
+
+// The quiet case of b1 rising, listed as a delay case
+CaseRecord& quiet_case(BusRun& run)
+{
+    run.quiet_cases.emplace_back(BusCase{1, true, Pattern::quiet});
+    run.delay_cases.push_back(&run.quiet_cases.back());
+    return run.quiet_cases.back();
 }
 
 RunOutcome delays(double stage, double path)
@@ -186,8 +195,7 @@ TEST(BusRecord, GarbledWaveformFileFailsTheCaseAndTheCommand)
     }
 
     BusRun run;
-    run.quiet_cases.emplace_back(BusCase{1, true, Pattern::quiet});
-    CaseRecord& record = run.quiet_cases.back();
+    CaseRecord& record = quiet_case(run);
     guarded(record, "coupled run", [&] {
         record.outcome.waves = bm::spice::read_wrdata(path, victim_nodes(context.network, 1), 401 * pico);
     });
@@ -208,10 +216,8 @@ TEST(BusRecord, TruncatedWaveformFailsTheFrozenDefinitionAndTheCommand)
     std::string path = write_waves(folder, context.network, 400 * pico, 150 * pico);
 
     BusRun run;
-    run.quiet_cases.emplace_back(BusCase{1, true, Pattern::quiet});
-    CaseRecord& record = run.quiet_cases.back();
+    CaseRecord& record = quiet_case(run);
     record.outcome.waves = bm::spice::read_wrdata(path, victim_nodes(context.network, 1), 150 * pico);
-    run.delay_cases.push_back(&record);
     measure_switch_factors(context, run.delay_cases);
 
     EXPECT_FALSE(record.ok);
@@ -230,10 +236,8 @@ TEST(BusRecord, WholeWaveformGivesTheFrozenFactor)
     std::string path = write_waves(folder, context.network, 200 * pico, 400 * pico);
 
     BusRun run;
-    run.quiet_cases.emplace_back(BusCase{1, true, Pattern::quiet});
-    CaseRecord& record = run.quiet_cases.back();
+    CaseRecord& record = quiet_case(run);
     record.outcome.waves = bm::spice::read_wrdata(path, victim_nodes(context.network, 1), 400 * pico);
-    run.delay_cases.push_back(&record);
     measure_switch_factors(context, run.delay_cases);
 
     ASSERT_TRUE(record.ok) << record.error;
@@ -247,9 +251,7 @@ TEST(BusRecord, TimeStepMissFailsTheCommand)
 {
     BusContext context = three_net_context(4);
     BusRun run;
-    run.quiet_cases.emplace_back(BusCase{1, true, Pattern::quiet});
-    run.quiet_cases.back().outcome = delays(400 * pico, 500 * pico);
-    run.delay_cases.push_back(&run.quiet_cases.back());
+    quiet_case(run).outcome = delays(400 * pico, 500 * pico);
     run.half_step.emplace_back(BusCase{1, true, Pattern::quiet});
     run.half_step.back().outcome = delays(397.9 * pico, 500 * pico);
     EXPECT_EQ(bus_exit_status(context, run), 2);
@@ -265,18 +267,6 @@ TEST(BusRecord, TimeStepMissFailsTheCommand)
 // ============================================================================
 
 namespace {
-
-BusSettings small_bus(const fs::path& folder)
-{
-    BusSettings settings;
-    settings.bits = 3;
-    settings.length = "300um";
-    settings.out = (folder / "out").string();
-    settings.liberty = (fs::path(BAY_MILLER_SOURCE_DIR) / "samples" / "lib").string();
-    settings.pool.workers = 1;
-    settings.pool.cache_folder = (folder / "cache").string();
-    return settings;
-}
 
 // Nothing of a run is left: no layout, no run folder, no cache
 bool nothing_run(const fs::path& folder)
@@ -368,4 +358,19 @@ TEST(BusInputs, FolderNameCarriesCornerDriverAndLoad)
     EXPECT_EQ(bus_folder_name(settings, 1500, "tt_1v50_085C"), "met2_5b_1500um_min_tt_1v50_085C_buf_8_nand3_1");
     settings.driver = "sky130_fd_sc_hd__buf_4";
     EXPECT_EQ(bus_folder_name(settings, 1500, "tt_1v80_100C"), "met2_5b_1500um_min_tt_1v80_100C_buf_4_nand3_1");
+}
+
+TEST(BusInputs, GarbledLibertyFailsBeforeLayout)
+{
+    fs::path folder = fresh_folder("bus_garbled_lib");
+    fs::path lib = folder / "lib" / "tt_1v50_085C";
+    fs::create_directories(lib);
+    fs::path samples = fs::path(BAY_MILLER_SOURCE_DIR) / "samples" / "lib" / "tt_1v50_085C";
+    fs::copy_file(samples / "sky130_fd_sc_hd__nand3_1.lib", lib / "sky130_fd_sc_hd__nand3_1.lib");
+    std::ofstream(lib / "sky130_fd_sc_hd__buf_8.lib") << "library (bay_miller) {\n  cell (sky130_fd_sc_hd__buf_8) {\n";
+    BusSettings settings = small_bus(folder);
+    settings.liberty = (folder / "lib").string();
+    std::string message = thrown_message([&] { run_bus(settings); });
+    EXPECT_TRUE(mentions(message, "sky130_fd_sc_hd__buf_8.lib")) << message;
+    EXPECT_TRUE(nothing_run(folder));
 }

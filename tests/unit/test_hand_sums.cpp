@@ -16,6 +16,7 @@
 #include "bus/layout.h"
 #include "kit/lef_rules.h"
 #include "kit/magic_tech.h"
+#include "kit_root.h"
 #include "scratch.h"
 #include "thrown.h"
 
@@ -24,14 +25,6 @@ using namespace bm::bus;
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return root;
-}
 
 std::string kit_tech()
 {
@@ -162,7 +155,6 @@ TEST(MagicTech, MissingFileFails)
 
     std::string absent = (root / "absent.tech").string();
     EXPECT_TRUE(mentions(thrown_message([&] { bm::kit::read_wire_capacitance(absent, "met2"); }), absent));
-    EXPECT_TRUE(mentions(thrown_message([&] { bm::kit::sidewall_coupling(absent, "met2", 0.14, 1000); }), absent));
 }
 
 TEST(MagicTech, GarbledOrMissingLineFails)
@@ -195,12 +187,11 @@ TEST(MagicTech, GarbledOrMissingLineFails)
 // 113.636 fF at 1000 um, which the extraction gives to the last digit
 TEST(BusHandSum, SidewallCouplingFromTheTechFile)
 {
-    std::string tech = kit_tech();
-    EXPECT_NEAR(bm::kit::sidewall_coupling(tech, "met2", 0.14, 1000) / 1e-15, 113.636, 0.001);
-    EXPECT_NEAR(bm::kit::sidewall_coupling(tech, "met2", 0.14, 1500) / 1e-15, 170.455, 0.001);
-    EXPECT_THROW(bm::kit::sidewall_coupling("tests/cases/absent.tech", "met2", 0.14, 1000), std::runtime_error);
-    EXPECT_THROW(bm::kit::sidewall_coupling(tech, "li1", 0.17, 1000), std::runtime_error);
-    EXPECT_THROW(bm::kit::sidewall_coupling(tech, "met9", 0.14, 1000), std::runtime_error);
+    auto caps = bm::kit::read_wire_capacitance(kit_tech(), "met2");
+    EXPECT_DOUBLE_EQ(caps.sidewall, 50);
+    EXPECT_DOUBLE_EQ(caps.sidewall_offset, 0.3);
+    EXPECT_NEAR(hand_sums(kit_bus(1000), kit_tech()).coupling / 1e-15, 113.636, 0.001);
+    EXPECT_NEAR(hand_sums(kit_bus(1500), kit_tech()).coupling / 1e-15, 170.455, 0.001);
 }
 
 // ============================================================================

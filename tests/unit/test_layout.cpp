@@ -11,20 +11,13 @@
 #include <string>
 
 #include "bus/layout.h"
+#include "kit_root.h"
 #include "scratch.h"
 #include "thrown.h"
 
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return root;
-}
 
 // Puts a folder first on PATH while the guard lives. extract_layout looks
 // magic up on PATH itself, so the fake is found ahead of the real one.
