@@ -6,6 +6,8 @@ BUILD    := build/cmake
 TOOL     := $(BUILD)/bay-miller
 WORKERS  ?= 2
 CELLS    := tests/cases/drivers.txt
+SAMPLE_CELLS := tests/cases/drivers_sample.txt
+COMMITTED_CELLS := sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2
 REFERENCE_CELLS := tests/cases/reference.txt
 SHAPE_CELLS := tests/cases/three_state.txt
 BUS_LENGTHS := 1500um
@@ -14,7 +16,7 @@ STUDY_RUNS := $(STUDY_LENGTHS:%=study-%)
 STUDY_LIB ?= samples/lib
 KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 
-.PHONY: all deps build test lib lib-drivers lib-reference signoff map shape bus study $(STUDY_RUNS)
+.PHONY: all deps build test lib lib-drivers lib-sample lib-reference signoff map shape z-load bus study $(STUDY_RUNS)
 
 # Main job
 all: signoff
@@ -36,6 +38,15 @@ lib: lib-drivers lib-reference
 
 lib-drivers: build
 	$(TOOL) char --cells $(CELLS) --corner tt_1v50_085C --out build/lib --jobs $(WORKERS)
+
+# CI's fixed sample, one cell per code path, beside the committed files of
+# the other two drivers, which lib-drivers regenerates
+lib-sample: build
+	$(TOOL) char --cells $(SAMPLE_CELLS) --corner tt_1v50_085C --out build/lib --jobs $(WORKERS)
+	for cell in $(COMMITTED_CELLS); do \
+		cp samples/lib/tt_1v50_085C/$$cell.lib build/lib/tt_1v50_085C/$$cell.lib || exit 1; \
+		echo "lib-sample: $$cell.lib is the committed sample, not characterised in this run"; \
+	done
 
 lib-reference: build
 	$(TOOL) char --cells $(REFERENCE_CELLS) --corner tt_100C_1v80 --out build/lib --jobs $(WORKERS)
@@ -59,6 +70,12 @@ shape: build
 	$(TOOL) char --cells $(SHAPE_CELLS) --corner tt_100C_1v80 --out build/shape --jobs $(WORKERS)
 	scripts/disable-shape build/shape/tt_100C_1v80/sky130_fd_sc_hd__ebufn_2.report $(KIT_REFERENCE) \
 		sky130_fd_sc_hd__ebufn_2
+
+# ebufn_2 A to Z in OpenSTA with set_load C and C - C_Z, against ngspice
+# with C alone on Z
+z-load: Z_LOAD_LIB ?= samples/lib/tt_1v50_085C/sky130_fd_sc_hd__ebufn_2.lib
+z-load:
+	scripts/z-load-sta $(Z_LOAD_LIB)
 
 # Coupled met2 bus with the frozen switch factor, from layout to playback
 bus: build

@@ -151,9 +151,10 @@ largest value. mux2i_1 S shows why: its two states give 3.76 fF and 3.98 fF on t
 ======================
 
 ebufn_2 drives Z from A while TE_B is low and releases it while TE_B is high. Its A to Z arc
-runs on the combinational testbench with TE_B held low. The TE_B arcs run on two testbenches of
-their own, templates/three_state_enable.sp and templates/three_state_disable.sp, each loaded
-once per worker. Their rules are listed below.
+runs on the combinational testbench with TE_B held low. The TE_B arcs run on testbenches of
+their own, templates/three_state_enable.sp and templates/three_state_disable.sp, and the
+disable comparison adds templates/three_state_release.sp. Each is loaded once per worker. Their
+rules are listed below.
 
 ===================  ===================================  =======================================
 bench                fixture on Z                         measured
@@ -161,10 +162,14 @@ bench                fixture on Z                         measured
 three_state_enable   ideal switch (10 ohm) to the rail     delay and slew on Z as for any arc; Z
                      opposite the enabled level, opening   must lie within 1% of the swing from
                      at 20 ps; TE_B ramps at 1.02 ns       that rail when TE_B starts to move
-three_state_disable  ideal source at half the supply       time from the TE_B threshold to the
-                                                           last fall of the driver's current into
-                                                           the source through 10% of its steady
+three_state_disable  ideal source at a share of the        time from the TE_B threshold to the
+                     supply from the driven rail (10%,     last fall of the driver's current into
+                     25% or 50%, one a candidate)          the source through 10% of its steady
                                                            value; may be negative
+three_state_release  30 kohm pull to the rail opposite     time from the TE_B threshold until Z
+                     the driven level; an ideal switch     has moved 10% of the supply, less the
+                     (0.01 ohm, 1e15 ohm open) from a      same move behind the switch opening at
+                     source at the driven level            that threshold with the driver off
 ===================  ===================================  =======================================
 
 The steady current is taken first, in a short run with TE_B held enabling, for each state of A.
@@ -178,11 +183,14 @@ stop time of an enable point is at least the ramp end plus 7 times the switch re
 the load; the holding source of the disable bench adds no RC. cell_rise of a disable arc is 0 to Z
 (A low) and cell_fall is 1 to Z (A high).
 
-The disable arcs are characterised and reported but not written to the Liberty file. Their
-definition fails its second simulation: the current into the holding source times the drain of
-the node between the enable and data devices, and it orders the two edges unlike Z released
-through one pull (doc/method.rst section 2). They stand in signoff/pending with the measured
-error until a definition passes. ``signoff`` notes the arc as left out.
+The disable tables that ``char`` characterises and reports are those of hold_mid, the source at
+half the supply. Every run of a three-state cell also runs the disable comparison of the method
+document (section 2): each of the three candidates and the release at the smallest, middle and
+largest slew of the grid at its smallest load, one job on the disable deck and one on the release
+deck. The disable arcs are written only when the first candidate that passes is the one
+characterised. At tt_1v50_085C no candidate passes, so the arcs are left out of the Liberty file,
+the report gives the comparison, and they stand in signoff/pending with every candidate's figures.
+``signoff`` notes the arc as left out.
 
 Z's capacitance with the driver off is taken on the disable bench: TE_B is held high, the load
 is removed, and the holding source ramps Z over the first grid slew, its charge integrated as for
@@ -232,11 +240,24 @@ footprint, pg_pin groups, pin directions, function strings, related power and gr
 timing groups with their related_pin, timing_sense and timing_type. Each timing group holds
 cell_rise, rise_transition, cell_fall and fall_transition on its refined grid, with one
 lu_table_template for each grid size. Inputs carry capacitance, rise_capacitance and
-fall_capacitance, and outputs the last index values as max_capacitance and max_transition.
-Numbers are written with 6 significant digits, and header values copied from the kit with 10.
+fall_capacitance. The header keeps the kit's corner-independent defaults (default_max_transition,
+default_fanout_load, default_input_pin_cap, default_output_pin_cap, default_inout_pin_cap and
+in_place_swap_mode). Every pin's max_transition is the kit's default_max_transition (1.5 ns). An
+output's max_capacitance is the load at which its output slew, in the row of the largest input
+slew at or below max_transition, reaches max_transition, linear between the two loads either side
+and the least over the output's written slew tables; it is the last load index where no table
+reaches the limit. The tables keep their full grid. Numbers are written with 6 significant digits,
+and header values copied from the kit with 10.
 
-The Liberty files of inv_2 and buf_8 at both corners are committed under samples/lib, and the
-``rebuilt`` check of ``signoff`` holds them to each fresh build.
+OpenSTA adds an output pin's own capacitance to the net it drives, while the kit's tables, these
+tables and ``signoff``'s decks take the index value as the external load. A path through ebufn_2
+in OpenSTA therefore carries Z's capacitance twice, with the kit's library as with this one.
+``make z-load`` (scripts/z-load-sta) gives its size.
+
+The Liberty files of the six drivers at tt_1v50_085C and of inv_2 and buf_8 at tt_100C_1v80 are
+committed under samples/lib, written by ``make lib`` with the sources of section 8. The ``rebuilt``
+check of ``signoff`` holds every file that CI characterises afresh to its committed copy, within
+1% or 0.5 ps.
 
 8. Measured results
 ===================
@@ -309,7 +330,40 @@ own operating point (``ThreeStateBench.OutputCapacitanceAgainstAHandBuiltDeck``)
 checked on ebufn_2 A to Z at 53.1 ps and 10.85 fF: 220.35 ps and 193.25 ps against 220.36 ps and
 193.26 ps from a hand-built deck with 10.8496 fF on Z (``ThreeStateBench.LoadRuleAgainstAHandBuiltDeck``).
 ``signoff`` simulates the enable arcs and passes them; it does not simulate three_state_disable,
-and notes the disable arcs as left out of the library.
+and notes the disable arcs as left out of the library. TE_B gives 3.1620 fF rising and 3.2935 fF
+falling (A high, the larger state), against 3.1624 fF and 3.2897 fF from a hand-built deck that
+ramps TE_B on the kit's cell with Z preset as on the enable bench; the hand deck's two edges
+differ by 3.9%, so a swapped edge fails the 1% bound
+(``ThreeStateBench.EnablePinCapacitanceAgainstAHandBuiltDeck``).
+
+The written max_capacitance of every output is listed below against the last load index of its
+tables, from the samples written by ``make lib`` with the sources of the commit that added this
+table. The row read is the input slew of 1.5 ns, except buf_8, whose grid has 1.20237 ns as its
+largest slew at or below it. buf_8 at tt_1v50_085C was worked by hand from its rise_transition
+row: 0.40963 ns at 232.079 fF and 1.85245 ns at 1077.22 fF cross 1.5 ns at 870.77 fF, the value
+written.
+
+=============  ========  ===============  =================  =====
+corner         cell      max_capacitance  last load index    share
+=============  ========  ===============  =================  =====
+tt_1v50_085C   inv_2     211.53 fF        344.25 fF          61.4%
+tt_1v50_085C   nand3_1   91.19 fF         128.18 fF          71.1%
+tt_1v50_085C   a21oi_2   100.46 fF        134.59 fF          74.6%
+tt_1v50_085C   mux2i_1   50.08 fF         72.34 fF           69.2%
+tt_1v50_085C   buf_8     870.77 fF        5000 fF            17.4%
+tt_1v50_085C   ebufn_2   99.33 fF         134.58 fF          73.8%
+tt_100C_1v80   inv_2     299.06 fF        344.25 fF          86.9%
+tt_100C_1v80   buf_8     1223.25 fF       5000 fF            24.5%
+=============  ========  ===============  =================  =====
+
+The double count of Z's capacitance in OpenSTA (section 7) was measured by ``make z-load`` on the
+ebufn_2 sample at tt_1v50_085C: A to Z at 53.1 ps input slew and an external load of 10.8496 fF,
+a grid point. OpenSTA times the net at C plus Z's own capacitance (14.114 fF rising, 13.851 fF
+falling) and gives 255.90 ps and 205.97 ps, against 220.36 ps and 193.26 ps from ngspice with
+10.8496 fF on Z (tests/cases/spice/ebufn_2_a_to_z.sp). The double count adds 35.5 ps (16.1%) to
+the rise and 12.7 ps (6.6%) to the fall. With set_load reduced by Z's capacitance OpenSTA gives
+220.34 ps and 193.25 ps, within 0.02 ps of ngspice. The kit's library has the same convention and
+so the same effect.
 
 The step rules of section 3 were introduced in commit efba78f. Against the samples of the point
 runner before them (commit 760fe98), at grid points that both hold, they moved buf_8's transition
@@ -321,7 +375,10 @@ tables by up to 13.9% (tt_1v50_085C fall_transition at 3.387 ns and 50 fF, 153.1
 
 ``.ci/run`` installs the missing Debian packages, checks the tools of the image, runs ``make
 test``, characterises both corners, runs ``signoff run`` on both configurations, prints
-signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR.
+signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR. At
+tt_1v50_085C it characterises the fixed sample of inv_2, buf_8, mux2i_1 and ebufn_2
+(``make lib-sample``), one cell for each code path, and takes nand3_1 and a21oi_2 from their
+committed samples, which ``make lib-drivers`` regenerates outside CI.
 
 The stage times of the CI run of section 8 are listed below.
 

@@ -760,3 +760,89 @@ name, section 2, the time-step limit, the SPEF sentence and the new verdict sect
      - A missing top.mag or b0.mag fails before Magic runs; the other failure paths are tested
        with a stand-in ``magic`` first on PATH.
      - ``BusLayout.*``.
+
+11. Review of the disable definition, the output limits and the CI sample
+=========================================================================
+
+The revised plan (section 9) entered the disable definition, the output limits, Z's capacitance
+in OpenSTA and the CI sample as W3 to W6 and X5. The rows below give each with what was built
+and the test or run behind it. R1 is a finding of the comparison itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - W3
+     - The disable delay with Z held at half the supply fails its second simulation (0 to Z
+       40.48 ps against 57.85 ps with the first release, the edges ordered oppositely), because
+       the node between the enable and data devices drains into the holding source, so ebufn_2
+       ships without disable arcs.
+     - high
+     - Three candidates fixed in order (the source at 10%, 25% and 50% of the supply from the
+       driven rail), each compared with the release through one 30 kohm pull less the same move
+       behind an ideal switch, at the smallest, middle and largest slew at the smallest load.
+       Every ``char`` run of a three-state cell runs the comparison, and the arcs are written
+       only when the characterised candidate is the first that passes. No candidate passes at
+       tt_1v50_085C (R1), so the arcs stay out and stand in signoff/pending with every
+       candidate's figures. No band was widened.
+     - ``DisableVerdict.*`` (band just inside and just past, order in both senses, first passing
+       in both orders, garbled figures); ``DisableRelease.AgainstHandBuiltDecks``;
+       ``DisableCandidate.HoldQuarterAtTheFirstPoint``; the listed misses
+       ``ListedMiss.DisableHoldNearRailAgainstRelease`` and
+       ``ListedMiss.DisableAgainstReleaseThroughOnePull``; the comparison table in the method
+       document, section 2.
+   * - R1
+     - The release through one 30 kohm pull starts 1 to Z at 1.218 V, 19% of the supply below the
+       rail, because the pull-up of ebufn_2 (two devices in series) is weak at 1.50 V. As TE_B
+       ramps slowly, the partly turned-off pull-up lets Z move 10% of the supply before TE_B
+       reaches its threshold: the driver's part of the release is -22.7 ps at 0.122 ns and
+       -644 ps at 1.5 ns, so no candidate can lie in the ratio band there.
+     - high
+     - None in this issue. The comparison and its band are the plan's, and a change of the
+       release (its pull, its move or its slews) is for the plan and its review. The figures of
+       every candidate stand in signoff/pending.
+     - The comparison table in the report of ebufn_2 at tt_1v50_085C and in the method document,
+       section 2.
+   * - W4
+     - At 1.50 V the slew at the last load index reaches 2.36 ns on inv_2 and 8.56 ns on buf_8,
+       while max_transition was 1.5 ns and max_capacitance the last index, so OpenSTA flagged
+       the slew long before the capacitance.
+     - medium
+     - max_transition is the kit header's default_max_transition on every pin, and an output's
+       max_capacitance is the load at which the output slew, in the row of the largest input
+       slew at or below max_transition, reaches it, the least over the output's tables and never
+       above the last index. The header keeps the kit's corner-independent defaults.
+     - ``SlewLimitedLoad.*`` (crossing between two loads, never crossing, just at and just past
+       the limit, least over tables in both orders, unusable tables);
+       ``LibertyWriter.OutputLimitsAndHeaderDefaults``; the max_capacitance table in the
+       datasheet, section 8.
+   * - W5
+     - OpenSTA adds Z's own pin capacitance to the net that Z drives, while the kit, ``signoff``
+       and this project take the index value as the external load, so a path through ebufn_2
+       carries that capacitance twice.
+     - low
+     - The convention stands, shared with the kit. scripts/z-load-sta measures the effect with
+       OpenSTA against ngspice at one load, and the datasheet states it.
+     - ``z_load_sta`` (ctest); the figures in the datasheet, section 8.
+   * - W6
+     - CI took 1785 s on two cores with two bus lengths and no solver, check or faults; the
+       held-out lengths, the check and three fault runs would pass 60 minutes.
+     - high
+     - CI characterises a fixed sample of four drivers afresh at tt_1v50_085C and signs off
+       nand3_1 and a21oi_2 from their committed files (X5). The bus stages of the budget are
+       built by later issues.
+     - CI stage times in the datasheet, section 9, and in every closing note.
+   * - X5
+     - A CI sample of inv_2, buf_8, nand3_1 and ebufn_2 never runs a multi-state arc or a pin
+       with both senses, so a fault in the slowest-state pick or the per-sense grouping would
+       pass CI while the committed a21oi_2 and mux2i_1 files drift.
+     - medium
+     - The sample is inv_2, buf_8, mux2i_1 and ebufn_2, one for each code path, each held to its
+       committed file by its own ``rebuilt`` entry. The README names the two files that CI does
+       not regenerate.
+     - ``[[rebuilt]]`` on the four cells in signoff/drivers.toml; the CI run of this change.

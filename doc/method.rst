@@ -12,70 +12,115 @@ the datasheet.
 2. Three-state disable delay
 ============================
 
-2.1 Definition
+2.1 Candidates
 --------------
 
-The disable delay of ebufn_2 runs from TE_B crossing its input threshold (50%) to the last time
-the driver's current into an ideal source holding Z at half the supply falls through 10% of its
-steady value. The steady value is the current with TE_B held enabling, taken in a run of its own
-and checked again at the start of every point. The delay is negative where the driver turns off
-before TE_B reaches its threshold, and it is written as measured. The load at each index value
-sits on Z as for every arc, but the holding source fixes Z, so the tables are flat over load.
+A disable delay runs from TE_B crossing its input threshold (50%) to the last time the driver's
+current into an ideal source holding Z falls through 10% of its steady value. The steady value is
+the current with TE_B held enabling, taken in a run of its own at the same holding level and
+checked again at the start of every point. The delay is negative where the driver turns off
+before TE_B reaches its threshold, and it is written as measured. The holding source fixes Z, so
+the tables time the driver, not the fixture, and stay flat over load as the kit's do. A pull
+resistance that released Z would have to be about 29 ohm to reproduce the kit's flat tables, and
+such a pull drags Z past 10% of the swing even with the driver fully on (design review, case S3).
+A driver kept enabled keeps its full current and fails the measure
+(``ThreeStateBench.DriverKeptEnabledFailsTheDisableMeasure``).
 
-The definition times the driver and not the fixture. A pull resistance that released Z would
-have to be about 29 ohm to reproduce the kit's flat tables, and such a pull drags Z past 10% of
-the swing even with the driver fully on (design review, case S3). The holding source has no
-such limit: a driver kept enabled keeps its full current and fails the measure
-(``ThreeStateBench.DisableAgainstReleaseAndKeptEnabledFails``).
+The field has no single level for the holding source. Half the supply, the first level tried,
+failed its second simulation, because the node between the enable and data devices of the pull-up
+drains into the source after the enable device is off (design review T1). The level is therefore
+chosen from three candidates, fixed in this order of preference before any was scored.
+
+==============  ===================================================
+candidate       level of the holding source
+==============  ===================================================
+hold_near_rail  10% of the supply from the rail that A drives Z to
+hold_quarter    25% of the supply from that rail
+hold_mid        50% of the supply
+==============  ===================================================
 
 2.2 Second simulation
 ---------------------
 
-One point is compared with a simulation of another kind: Z released into the index load through
-one pull of 30 kohm to the opposite rail, timed from the TE_B threshold until Z has moved 10% of
-the way from its driven level to that rail (tests/cases/spice/ebufn_2_release.sp). The pull is
-2.6 and 7 times the driver's on-resistance at Z = 0.75 V (11.5 kohm up and 4.24 kohm down, from
-the steady currents of 65.4 uA and -176.9 uA), so Z starts at 1.22 V and 0.10 V. One pull serves
-both edges, so the RC of the 10% move (about 20 ps) is the same on each and the order of the
-edges is the driver's.
+The second simulation is of another kind. Z is released into the smallest index load through one
+pull of 30 kohm to the rail opposite its driven level and timed from the TE_B threshold until it
+has moved 10% of the supply from its driven level. From that is taken the time of the same move
+when the driver is held off and an ideal switch, from a source at the driven level, opens at the
+TE_B threshold. The subtraction removes the pull's own RC (20.69 ps and 26.64 ps here), which a
+holding source does not see, so both kinds time the driver alone. The release deck is
+templates/three_state_release.sp, and its figures agree within 0.1% with hand-built decks of
+both parts (tests/cases/spice/ebufn_2_release.sp and ebufn_2_switch_release.sp, whose switch is
+a behavioural conductance; ``DisableRelease.AgainstHandBuiltDecks``).
 
-The comparison at tt_1v50_085C, 0.01 ns and 3.23 fF is listed below, as printed by the unit test
-``ListedMiss.DisableAgainstReleaseThroughOnePull`` in the test stage of the CI run of the
-datasheet, section 8.
+A candidate passes when, at the smallest, middle and largest slew of the grid, both edges lie
+within a ratio of 0.8 to 1.6 of the release and both kinds order the two edges alike. The band
+is left by a factor of 2 either way, and a swapped edge breaks the order. The first candidate
+that passes is the definition. Every ``char`` run of a three-state cell runs the comparison and
+writes it to the cell's report. The figures below are from the report of ebufn_2 at
+tt_1v50_085C, 3.23 fF, written by ``make lib-drivers`` with five workers on the sources of the
+commit that added this section, and the CI run of datasheet section 9 gave the same figures.
 
-=========  ==============  =========  ======
-edge       holding source  release    ratio
-=========  ==============  =========  ======
-0 to Z     40.48 ps        57.85 ps   0.700
-1 to Z     47.78 ps        45.57 ps   1.048
-=========  ==============  =========  ======
+The release is listed first. The driver's part is the release less the switch move.
 
-The test accepts a ratio between 0.8 and 1.6 on each edge, a band that a factor of 2 either way
-leaves (2.10 and 1.40, or 0.52 and 0.35, of which one edge lies outside in each case), and it
-requires both kinds to order the two edges alike, which a swapped edge would not. The holding
-source fails on both counts: 0 to Z lies 30% under the release, and it puts 1 to Z after 0 to Z
-where the release puts it 21% before.
+==========  ======  ==========  ==========  ==========  ============
+slew        edge    Z driven    release     switch      driver part
+==========  ======  ==========  ==========  ==========  ============
+0.01 ns     0 to Z  0.1007 V    59.42 ps    20.69 ps    38.73 ps
+0.01 ns     1 to Z  1.2179 V    51.99 ps    26.64 ps    25.35 ps
+0.1225 ns   0 to Z  0.1007 V    92.83 ps    20.69 ps    72.14 ps
+0.1225 ns   1 to Z  1.2179 V    3.94 ps     26.64 ps    -22.70 ps
+1.5 ns      0 to Z  0.1007 V    184.00 ps   20.69 ps    163.31 ps
+1.5 ns      1 to Z  1.2179 V    -617.57 ps  26.64 ps    -644.22 ps
+==========  ======  ==========  ==========  ==========  ============
 
-The cause was found by a probe copy of the subcircuit with 0 V sources in the rail legs of the
-enable devices. With Z held at 0.75 V, the node between the enable and data devices of the
-pull-up sits at 1.28 V. When TE_B turns the enable device off, that node drains through the data
-device into the holding source, and the 10% crossing times the drain: the VPWR leg carries 65 uA
-before TE_B moves and under 5 nA from 37.4 ps, while the current into the source stays above
-10% until 76.1 ps. On a real bus Z sits at its driven rail and that node has little to give.
+Each candidate against it is listed below, with the ratio to the driver's part.
 
-The disable arcs are therefore characterised and reported, with their tables in the cell's
-report, but left out of the written Liberty file, and they stand in signoff/pending with these
-figures. A definition that passes this comparison is for the plan and its review; the reviewer of
-the change proposes the release through one pull itself.
+==============  =========  =========  ======  ==========  ======  =======
+candidate       slew       0 to Z     ratio   1 to Z      ratio   order
+==============  =========  =========  ======  ==========  ======  =======
+hold_near_rail  0.01 ns    42.06 ps   1.086   45.61 ps    1.799   differs
+hold_near_rail  0.1225 ns  86.44 ps   1.198   45.70 ps    -2.014  same
+hold_near_rail  1.5 ns     198.08 ps  1.213   -26.90 ps   0.042   same
+hold_quarter    0.01 ns    37.99 ps   0.981   27.86 ps    1.099   same
+hold_quarter    0.1225 ns  80.13 ps   1.111   21.32 ps    -0.939  same
+hold_quarter    1.5 ns     186.04 ps  1.139   -109.77 ps  0.170   same
+hold_mid        0.01 ns    40.48 ps   1.045   47.78 ps    1.885   differs
+hold_mid        0.1225 ns  81.26 ps   1.127   32.34 ps    -1.425  same
+hold_mid        1.5 ns     190.54 ps  1.167   -115.05 ps  0.179   same
+==============  =========  =========  ======  ==========  ======  =======
+
+No candidate passes. hold_near_rail and hold_mid put 1 to Z after 0 to Z at 0.01 ns, where the
+release puts it before, and lie 80% and 89% above the release on that edge. hold_quarter passes at
+0.01 ns and every 0 to Z point, but 1 to Z fails at the middle and largest slew for every
+candidate: with the pull at 30 kohm, Z driven high starts at 1.218 V, 19% of the supply below the
+rail, because the two series devices of the pull-up are weak at 1.50 V, and as TE_B ramps slowly
+the partly turned-off pull-up lets Z move 10% of the supply before TE_B reaches its threshold.
+The driver's part of the release is then negative (-22.70 ps and -644.22 ps), and no holding
+level can lie within the band of it (design review, case R1).
+
+The disable arcs are therefore characterised with hold_mid and reported, with their tables in the
+cell's report, but left out of the written Liberty file. They stand in signoff/pending with the
+figures of every candidate. No band was widened and no candidate was added after the scores; a
+change of the release is for the plan and its review. At the first grid point the comparison is
+also held by unit tests, one a candidate: ``DisableCandidate.HoldQuarterAtTheFirstPoint`` passes,
+and ``ListedMiss.DisableHoldNearRailAgainstRelease`` and
+``ListedMiss.DisableAgainstReleaseThroughOnePull`` (hold_mid) are listed misses that ctest
+expects to fail.
 
 2.3 Shape against the kit
 -------------------------
 
 ebufn_2 is also characterised at the kit's own corner tt_100C_1v80, into build/shape (``make
 shape``), and its disable tables, read from the cell's report, are set beside the kit's by
-scripts/disable-shape. The kit's tables are read for this comparison only. The figures below come
-from the shape stage of the CI run of the datasheet, section 8, and are the same as those of
-``make shape`` run on the same sources with four workers.
+scripts/disable-shape. The kit's tables are read for this comparison only. No candidate passed
+section 2.2, so no definition is in force and the tables are hold_mid's. The figures below come
+from ``make shape`` run with four workers on the sources of the commit that added the candidates,
+and they are the same as those of the shape stage of the CI run of datasheet section 8, made
+before the candidates.
+
+The same run compared the candidates at tt_100C_1v80, and none passes there either: the driver's
+part of the 1 to Z release is -6.95 ps at 0.1225 ns and -378.23 ps at 1.5 ns, with Z driven high
+at 1.549 V against the pull.
 
 =========  ========  ==================  =================  ========
 table      slew ns   kit (ps over load)  ours               ours/kit

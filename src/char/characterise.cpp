@@ -15,6 +15,7 @@
 
 #include <fmt/format.h>
 
+#include "char/disable_compare.h"
 #include "char/liberty_writer.h"
 #include "char/slowest.h"
 #include "char/three_state.h"
@@ -209,6 +210,16 @@ void write_report(const std::string& path, const CellResult& result, const CharC
                            refinement.within_bound ? "" : "  OUTSIDE THE ARC BOUND");
     }
 
+    if (!result.disable_comparison.empty())
+        out << fmt::format("\nDisable comparison. Each candidate holds Z at a share of the supply from the driven rail;\n"
+                           "the release runs Z into one {:.0f} kohm pull to the opposite rail and is timed from the\n"
+                           "enable pin's threshold to a {:.0f}% move of the supply, less the same move behind an ideal\n"
+                           "switch. A candidate passes within a ratio of {} to {} on both edges and the same edge\n"
+                           "order at every slew. The tables below the arcs are of {}.\n",
+                           release_pull / 1e3, release_move * 100, disable_ratio_low, disable_ratio_high,
+                           characterised_disable.name)
+            << result.disable_comparison;
+
     std::string left_out = left_out_groups(result);
     if (!left_out.empty())
         out << "\nArcs left out of the Liberty file (reason under Arcs), delay tables in library units:\n"
@@ -243,16 +254,6 @@ double charge_capacitance(double charge, double swing, Edge input_edge)
         throw std::runtime_error(fmt::format("pin charge {} C has the wrong sign for a {} edge", charge,
                                              edge_name(input_edge)));
     return std::fabs(charge) / swing;
-}
-
-std::string left_out_reason(const ArcEdge& arc)
-{
-    // The holding-source delay times the drain of the node between the
-    // enable and data devices and orders the two edges unlike a release of
-    // Z through one pull, so it fails its second simulation
-    if (arc.timing_type == "three_state_disable")
-        return "the holding-source disable delay fails its second simulation (signoff/pending)";
-    return "";
 }
 
 std::vector<std::string> read_cell_list(const std::string& path)
@@ -351,13 +352,16 @@ int run_char(const CharSettings& settings)
     std::vector<std::unique_ptr<ThreeStatePlan>> three_state_plans(plans.size());
     std::vector<PinCapacitance> enable_pin_slots(plans.size()), output_slots(plans.size());
     std::vector<StepSummary> enable_steps(plans.size()), disable_steps(plans.size());
+    std::vector<DisableComparison> comparisons(plans.size());
     std::vector<spice::Job> jobs;
     std::vector<size_t> job_cell;
     std::vector<ArcResult*> job_arc;
-    auto add = [&](spice::Job job, size_t cell, ArcResult* arc) {
+    std::vector<bool> compares;
+    auto add = [&](spice::Job job, size_t cell, ArcResult* arc, bool comparison = false) {
         jobs.push_back(std::move(job));
         job_cell.push_back(cell);
         job_arc.push_back(arc);
+        compares.push_back(comparison);
     };
 
     // Jobs grouped by deck, so a worker loads each deck of a cell at most once
@@ -386,6 +390,8 @@ int run_char(const CharSettings& settings)
                 add(output_capacitance_job(context, plan, three_state, output_slots[index], disable_steps[index]),
                     index, nullptr);
         }
+        for (auto& job : disable_comparison_jobs(context, plan, three_state, comparisons[index]))
+            add(std::move(job), index, nullptr, true);
     }
 
     spice::PoolSettings pool = settings.pool;
@@ -407,14 +413,27 @@ int run_char(const CharSettings& settings)
         result.seconds += outcome.seconds;
         if (job_arc[job]) {
             job_arc[job]->arc = plans[job_cell[job]].arcs.at(job_arc[job] - arc_results[job_cell[job]].data());
-            job_arc[job]->left_out = left_out_reason(job_arc[job]->arc);
             job_arc[job]->runs = outcome.points_simulated;
             job_arc[job]->error = outcome.error;
         }
         if (!outcome.ok) {
             result.ok = false;
             result.error += (result.error.empty() ? "" : "; ") + jobs[job].name + ": " + outcome.error;
+            if (compares[job])
+                comparisons[job_cell[job]].error += (comparisons[job_cell[job]].error.empty() ? "" : "; ")
+                                                    + jobs[job].name + ": " + outcome.error;
         }
+    }
+
+    // Disable arcs are written only where their candidate passes its comparison
+    for (size_t index = 0; index < plans.size(); ++index) {
+        if (!three_state_plans[index])
+            continue;
+        std::string reason = disable_left_out(comparisons[index]);
+        for (auto& arc : arc_results[index])
+            if (arc.arc.timing_type == "three_state_disable")
+                arc.left_out = reason;
+        results[index].disable_comparison = comparison_text(comparisons[index], context.units);
     }
 
     // An arc whose unseen points miss the arc bound leaves its cell out

@@ -30,9 +30,6 @@ struct ArcResult {
     std::string  left_out;     // why the arc is not written, where it is not
 };
 
-// Arcs characterised and reported but not written, with the reason
-std::string left_out_reason(const ArcEdge& arc);
-
 // The largest over the pin's sensitising states, each edge on its own
 struct PinCapacitance {
     std::string pin;
@@ -51,6 +48,7 @@ struct CellResult {
     std::vector<PinCapacitance> capacitances;          // inputs
     std::vector<PinCapacitance> output_capacitances;   // three-state outputs with the driver off
     StepSummary                 capacitance_steps;
+    std::string                 disable_comparison;    // report text, three-state cells
     int                         points_simulated = 0;
     int                         points_cached = 0;
     int                         model_loads = 0;

@@ -43,6 +43,11 @@ std::string exact_list(const std::vector<double>& values)
     return text;
 }
 
+std::string exact(double value)
+{
+    return fmt::format("{:.10g}", value);
+}
+
 std::string template_name(const Table& table)
 {
     return fmt::format("del_1_{}_{}", table.index_1.size(), table.index_2.size());
@@ -72,6 +77,61 @@ void table_group(Writer& writer, int depth, const char* kind, const Table& table
 
 }  // namespace
 
+// ----------------------------------------------------------------------------
+// Output limits
+// ----------------------------------------------------------------------------
+
+double slew_limited_load(const Table& slew, double max_transition)
+{
+    const auto& slews = slew.index_1;
+    const auto& loads = slew.index_2;
+    if (slews.empty() || loads.empty() || slew.values.size() != slews.size())
+        throw std::runtime_error("a slew table without its indices cannot set max_capacitance");
+
+    int row = -1;
+    for (size_t index = 0; index < slews.size(); ++index)
+        if (slews[index] <= max_transition)
+            row = static_cast<int>(index);
+    if (row < 0)
+        throw std::runtime_error(fmt::format("no input slew of the table is at or below max_transition {}",
+                                             number(max_transition)));
+    const auto& values = slew.values[row];
+    if (values.size() != loads.size())
+        throw std::runtime_error("a slew table row does not match its load index");
+
+    for (size_t column = 0; column < loads.size(); ++column) {
+        if (!std::isfinite(values[column]))
+            throw std::runtime_error("a slew table holds a value that is not a number");
+        if (values[column] < max_transition)
+            continue;
+        if (column == 0)
+            throw std::runtime_error(fmt::format("output slew {} at the smallest load {} already reaches "
+                                                 "max_transition {} (input slew {})",
+                                                 number(values[0]), number(loads[0]), number(max_transition),
+                                                 number(slews[row])));
+
+        // Linear in load between the two loads either side of the crossing
+        double below = values[column - 1], above = values[column];
+        double share = (max_transition - below) / (above - below);
+        return loads[column - 1] + share * (loads[column] - loads[column - 1]);
+    }
+    return loads.back();
+}
+
+double slew_limited_load(const std::vector<const Table*>& slews, double max_transition)
+{
+    if (slews.empty())
+        throw std::runtime_error("an output with no slew table has no max_capacitance");
+    double least = slew_limited_load(*slews.front(), max_transition);
+    for (const Table* table : slews)
+        least = std::min(least, slew_limited_load(*table, max_transition));
+    return least;
+}
+
+// ----------------------------------------------------------------------------
+// Cell file
+// ----------------------------------------------------------------------------
+
 std::string liberty_text(const CellResult& result, const kit::KitCell& cell, const kit::KitHeader& header,
                          const kit::Corner& corner, const std::string& corner_name)
 {
@@ -93,6 +153,12 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
     writer.line(1, fmt::format("leakage_power_unit : \"{}\";", header.leakage_power_unit));
     writer.line(1, fmt::format("capacitive_load_unit ({}, \"{}\");", number(header.capacitive_load_scale),
                                header.capacitive_load_unit));
+    writer.line(1, fmt::format("default_fanout_load : {};", exact(header.default_fanout_load)));
+    writer.line(1, fmt::format("default_inout_pin_cap : {};", exact(header.default_inout_pin_cap)));
+    writer.line(1, fmt::format("default_input_pin_cap : {};", exact(header.default_input_pin_cap)));
+    writer.line(1, fmt::format("default_max_transition : {};", exact(header.default_max_transition)));
+    writer.line(1, fmt::format("default_output_pin_cap : {};", exact(header.default_output_pin_cap)));
+    writer.line(1, fmt::format("in_place_swap_mode : \"{}\";", header.in_place_swap_mode));
     writer.line(1, fmt::format("nom_process : {};", number(header.nom_process)));
     writer.line(1, fmt::format("nom_voltage : {};", number(corner.vdd)));
     writer.line(1, fmt::format("nom_temperature : {};", number(corner.temp)));
@@ -189,9 +255,7 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
             writer.line(3, fmt::format("capacitance : {};", number((found->rise + found->fall) / 2)));
             writer.line(3, fmt::format("rise_capacitance : {};", number(found->rise)));
             writer.line(3, fmt::format("fall_capacitance : {};", number(found->fall)));
-            const ArcResult* any = result.arcs.empty() ? nullptr : &result.arcs.front();
-            if (any)
-                writer.line(3, fmt::format("max_transition : {};", number(any->delay.index_1.back())));
+            writer.line(3, fmt::format("max_transition : {};", exact(header.default_max_transition)));
         }
         if (!pin.function.empty())
             writer.line(3, fmt::format("function : \"{}\";", pin.function));
@@ -213,13 +277,15 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
                 writer.line(3, fmt::format("rise_capacitance : {};", number(found->rise)));
                 writer.line(3, fmt::format("fall_capacitance : {};", number(found->fall)));
             }
-            const ArcResult* first = nullptr;
+            std::vector<const Table*> slews;
             for (const auto& arc : result.arcs)
-                if (arc.arc.output_pin == pin.name && !first)
-                    first = &arc;
-            if (first) {
-                writer.line(3, fmt::format("max_capacitance : {};", number(first->delay.index_2.back())));
-                writer.line(3, fmt::format("max_transition : {};", number(first->delay.index_1.back())));
+                if (arc.arc.output_pin == pin.name && arc.left_out.empty()
+                    && arc.arc.timing_type != "three_state_disable")
+                    slews.push_back(&arc.slew);
+            if (!slews.empty()) {
+                double limit = header.default_max_transition;
+                writer.line(3, fmt::format("max_capacitance : {};", number(slew_limited_load(slews, limit))));
+                writer.line(3, fmt::format("max_transition : {};", exact(limit)));
             }
 
             // One timing group per kit group, rise and fall edges together

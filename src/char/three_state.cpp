@@ -18,7 +18,6 @@ using spice::Measures;
 
 namespace {
 
-constexpr double disable_ramp_start = 20e-12;
 constexpr double steady_stop        = 100e-12;
 constexpr double steady_step        = 0.5e-12;
 constexpr double steady_at          = 90e-12;
@@ -29,38 +28,10 @@ double percent(double rise_pct, double fall_pct, Edge edge)
     return (edge == Edge::rise ? rise_pct : fall_pct) / 100;
 }
 
-double input_cross(const CharContext& context, const Stimulus& stimulus, double start)
-{
-    const auto& header = context.header;
-    double pct = percent(header.input_threshold_pct_rise, header.input_threshold_pct_fall, stimulus.input_edge);
-    double ramp = ramp_seconds(context, stimulus);
-    return start + ramp * (stimulus.input_edge == Edge::rise ? pct : 1 - pct);
-}
-
 const LogicFunction& three_state_function(const CellPlan& plan, std::unique_ptr<LogicFunction>& holder)
 {
     holder = std::make_unique<LogicFunction>(plan.cell->pin(plan.output)->three_state);
     return *holder;
-}
-
-// The level of the enable pin that enables the output in a state
-bool enabling_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels)
-{
-    std::unique_ptr<LogicFunction> holder;
-    const LogicFunction& three_state = three_state_function(plan, holder);
-    levels[enable_pin] = false;
-    bool disabled_low = three_state.eval(levels);
-    levels[enable_pin] = true;
-    if (disabled_low == three_state.eval(levels))
-        throw std::runtime_error(fmt::format("{} does not enable {} in state {}", enable_pin, plan.output,
-                                             state_text(levels)));
-    return disabled_low;
-}
-
-bool driven_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels)
-{
-    levels[enable_pin] = enabling_level(plan, enable_pin, levels);
-    return LogicFunction(plan.cell->pin(plan.output)->function).eval(levels);
 }
 
 std::string hold_vector(double volts)
@@ -88,6 +59,43 @@ double window_charge(const Measures& measures, const std::string& name, double e
 }  // namespace
 
 // ----------------------------------------------------------------------------
+// Levels
+// ----------------------------------------------------------------------------
+
+bool enabling_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels)
+{
+    std::unique_ptr<LogicFunction> holder;
+    const LogicFunction& three_state = three_state_function(plan, holder);
+    levels[enable_pin] = false;
+    bool disabled_low = three_state.eval(levels);
+    levels[enable_pin] = true;
+    if (disabled_low == three_state.eval(levels))
+        throw std::runtime_error(fmt::format("{} does not enable {} in state {}", enable_pin, plan.output,
+                                             state_text(levels)));
+    return disabled_low;
+}
+
+bool driven_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels)
+{
+    levels[enable_pin] = enabling_level(plan, enable_pin, levels);
+    return LogicFunction(plan.cell->pin(plan.output)->function).eval(levels);
+}
+
+double input_cross(const CharContext& context, const Stimulus& stimulus, double start)
+{
+    const auto& header = context.header;
+    double pct = percent(header.input_threshold_pct_rise, header.input_threshold_pct_fall, stimulus.input_edge);
+    double ramp = ramp_seconds(context, stimulus);
+    return start + ramp * (stimulus.input_edge == Edge::rise ? pct : 1 - pct);
+}
+
+double hold_level(const CharContext& context, const DisableCandidate& candidate, bool driven_high)
+{
+    double vdd = context.corner.vdd;
+    return driven_high ? vdd * (1 - candidate.share) : vdd * candidate.share;
+}
+
+// ----------------------------------------------------------------------------
 // Plan
 // ----------------------------------------------------------------------------
 
@@ -109,6 +117,8 @@ ThreeStatePlan plan_three_state(const CharContext& context, const CellPlan& plan
     result.enable_deck = render_cell_deck(context, *plan.cell, plan.output, plan.inputs, "three_state_enable.sp",
                                           {{"switch_resistance", spice::spice_number(preset_resistance)}});
     result.disable_deck = render_cell_deck(context, *plan.cell, plan.output, plan.inputs, "three_state_disable.sp", {});
+    result.release_deck = render_cell_deck(context, *plan.cell, plan.output, plan.inputs, "three_state_release.sp",
+                                           {{"pull", spice::spice_number(release_pull)}});
     return result;
 }
 
@@ -196,18 +206,19 @@ Bench enable_bench(const CharContext& context, const CellPlan& plan, const Three
 }
 
 Bench disable_bench(const CharContext& context, const CellPlan& plan, const ThreeStatePlan& three_state,
-                    const SteadyCurrents& steady)
+                    const SteadyCurrents& steady, const DisableCandidate& candidate)
 {
     Bench bench;
     bench.deck = three_state.disable_deck;
-    bench.prepare = [&context, &plan, &steady](const Stimulus& stimulus, const PointTiming& timing, bool gear) {
+    bench.prepare = [&context, &plan, &three_state, &steady, candidate](const Stimulus& stimulus,
+                                                                        const PointTiming& timing, bool gear) {
         auto found = steady.find(state_text(stimulus.sides));
         if (found == steady.end())
             throw std::runtime_error(fmt::format("no steady current was measured in state {}",
                                                  state_text(stimulus.sides)));
-        double vdd = context.corner.vdd;
         double ramp = ramp_seconds(context, stimulus);
         double charge_end = disable_ramp_start + ramp + charge_settle;
+        bool driven_high = driven_level(plan, three_state.enable_pin, stimulus.sides);
 
         Prepared prepared;
         auto& request = prepared.request;
@@ -217,7 +228,7 @@ Bench disable_bench(const CharContext& context, const CellPlan& plan, const Thre
         request.alters.push_back({"cload", spice::spice_number(stimulus.load * context.units.capacitance)});
         for (auto& alter : input_alters(context, plan.inputs, stimulus, disable_ramp_start))
             request.alters.push_back(alter);
-        request.alters.push_back({"@vhold[pwl]", hold_vector(vdd / 2)});
+        request.alters.push_back({"@vhold[pwl]", hold_vector(hold_level(context, candidate, driven_high))});
 
         DisableCheck check;
         check.steady = found->second;
@@ -260,7 +271,7 @@ Bench disable_bench(const CharContext& context, const CellPlan& plan, const Thre
 
 double measure_steady_current(const CharContext& context, const CellPlan& plan,
                               const ThreeStatePlan& three_state, const std::map<std::string, bool>& sides,
-                              spice::JobContext& job)
+                              spice::JobContext& job, const DisableCandidate& candidate)
 {
     auto levels = sides;
     levels[three_state.enable_pin] = enabling_level(plan, three_state.enable_pin, sides);
@@ -274,7 +285,7 @@ double measure_steady_current(const CharContext& context, const CellPlan& plan,
     request.alters.push_back({"cload", "1e-15"});
     for (auto& alter : input_alters(context, plan.inputs, held, disable_ramp_start))
         request.alters.push_back(alter);
-    request.alters.push_back({"@vhold[pwl]", hold_vector(context.corner.vdd / 2)});
+    request.alters.push_back({"@vhold[pwl]", hold_vector(hold_level(context, candidate, driven_high))});
     request.measures = {{"i_steady", fmt::format("find i(vhold) at={}", spice::spice_number(steady_at))}};
 
     Measures measures = job.measure(request);

@@ -22,12 +22,31 @@ constexpr double preset_resistance  = 10;        // ohm, switch closed
 constexpr double fixture_rc_stops   = 7;         // stop at least ramp end + 7 x fixture RC
 constexpr double disable_fraction   = 0.1;       // driver off at 10% of its steady current
 constexpr double preset_limit       = 0.01;      // output within 1% of the swing of its preset
+constexpr double disable_ramp_start = 20e-12;    // enable pin ramps on the disable and release decks
+constexpr double release_pull       = 30e3;      // ohm, the release's pull to the opposite rail
+constexpr double release_move       = 0.1;       // share of the supply that Z moves on release
+
+// Disable candidates, in order of preference. Each holds Z with an ideal
+// source at a share of the supply from the rail that the driver drives Z to.
+struct DisableCandidate {
+    const char* name;
+    double      share;
+};
+constexpr DisableCandidate disable_candidates[] = {
+    {"hold_near_rail", 0.10},
+    {"hold_quarter",   0.25},
+    {"hold_mid",       0.50},
+};
+
+// The candidate whose tables `char` characterises and reports
+constexpr DisableCandidate characterised_disable = disable_candidates[2];
 
 // Decks of a cell with a three-state output, and its enable pin
 struct ThreeStatePlan {
     std::string enable_pin;
     std::string enable_deck;
     std::string disable_deck;
+    std::string release_deck;
 };
 
 // Throws when the cell has no three-state output or when the three_state
@@ -67,14 +86,27 @@ PointValue evaluate_disable(const spice::Measures& measures, const DisableCheck&
 Bench enable_bench(const CharContext& context, const CellPlan& plan, const ThreeStatePlan& three_state);
 
 // Disable: steady holds the steady current of each side state, keyed by
-// state_text, measured by measure_steady_current before the points run
+// state_text, measured by measure_steady_current with the same candidate
+// before the points run
 using SteadyCurrents = std::map<std::string, double>;
 Bench disable_bench(const CharContext& context, const CellPlan& plan, const ThreeStatePlan& three_state,
-                    const SteadyCurrents& steady);
+                    const SteadyCurrents& steady, const DisableCandidate& candidate = characterised_disable);
 
 double measure_steady_current(const CharContext& context, const CellPlan& plan,
                               const ThreeStatePlan& three_state, const std::map<std::string, bool>& sides,
-                              spice::JobContext& job);
+                              spice::JobContext& job, const DisableCandidate& candidate = characterised_disable);
+
+// Time at which a stimulus ramp from start crosses its input threshold
+double input_cross(const CharContext& context, const Stimulus& stimulus, double start);
+
+// Level of the holding source, V
+double hold_level(const CharContext& context, const DisableCandidate& candidate, bool driven_high);
+
+// The level that the driver drives the output to in a state of the other inputs
+bool driven_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels);
+
+// The enable pin's level that enables the output in a state
+bool enabling_level(const CellPlan& plan, const std::string& enable_pin, std::map<std::string, bool> levels);
 
 // Output capacitance with the driver off: the holding source ramps Z, the
 // load is removed, and the stimulus pin names the output

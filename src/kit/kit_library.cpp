@@ -279,6 +279,17 @@ KitHeader read_kit_header(const LibertyGroup& library)
     header.nom_voltage     = library.number("nom_voltage");
     header.nom_temperature = library.number("nom_temperature");
 
+    // Defaults that hold at every corner
+    header.default_max_transition = library.number("default_max_transition");
+    header.default_fanout_load    = library.number("default_fanout_load");
+    header.default_inout_pin_cap  = library.number("default_inout_pin_cap");
+    header.default_input_pin_cap  = library.number("default_input_pin_cap");
+    header.default_output_pin_cap = library.number("default_output_pin_cap");
+    header.in_place_swap_mode     = library.text("in_place_swap_mode");
+    if (!(header.default_max_transition > 0))
+        throw std::runtime_error(fmt::format("{}: default_max_transition {} is not a time", where(library),
+                                             header.default_max_transition));
+
     for (const auto& attribute : library.attributes) {
         if (attribute.name != "voltage_map")
             continue;

@@ -52,6 +52,14 @@ struct KitHeader {
     // voltage_map(NAME, V) entries in file order
     std::vector<std::pair<std::string, double>> voltage_map;
 
+    // Corner-independent defaults, written back unchanged
+    double      default_max_transition = 0;   // time unit
+    double      default_fanout_load    = 0;
+    double      default_inout_pin_cap  = 0;   // capacitive load unit
+    double      default_input_pin_cap  = 0;
+    double      default_output_pin_cap = 0;
+    std::string in_place_swap_mode;
+
     // Full 0 to 100% ramp time of an input edge for a given slew:
     // slew / ((upper - lower) / 100) / derate. Throws if the kit's
     // normalized_driver_waveform is not that straight ramp within 0.1%.

@@ -142,6 +142,13 @@ TEST(KitHeaderReader, MissingItemNamed)
                      attributes.end());
     std::string message = thrown_message([&] { read_kit_header(library); });
     EXPECT_TRUE(mentions(message, "slew_derate_from_library")) << message;
+
+    library = parse_liberty_file(small_library);
+    attributes.erase(std::remove_if(attributes.begin(), attributes.end(),
+                                    [](const LibertyAttribute& item) { return item.name == "default_max_transition"; }),
+                     attributes.end());
+    message = thrown_message([&] { read_kit_header(library); });
+    EXPECT_TRUE(mentions(message, "default_max_transition")) << message;
 }
 
 TEST_F(KitLiberty, HeaderOfKit)
@@ -158,6 +165,9 @@ TEST_F(KitLiberty, HeaderOfKit)
     EXPECT_DOUBLE_EQ(header.slew_derate_from_library, 1.0);
     EXPECT_NEAR(header.ramp_time(0.01, true), 0.01 / 0.6, 1e-9);
     EXPECT_NEAR(header.ramp_time(0.2, false), 0.2 / 0.6, 1e-9);
+    EXPECT_DOUBLE_EQ(header.default_max_transition, 1.5);
+    EXPECT_DOUBLE_EQ(header.default_fanout_load, 1.0);
+    EXPECT_EQ(header.in_place_swap_mode, "match_footprint");
 }
 
 // ============================================================================

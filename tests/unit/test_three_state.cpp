@@ -3,6 +3,7 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -10,6 +11,9 @@
 #include <map>
 #include <tuple>
 
+#include <fmt/format.h>
+
+#include "char/disable_compare.h"
 #include "char/liberty_writer.h"
 #include "char/three_state.h"
 #include "hand_deck.h"
@@ -272,53 +276,132 @@ TEST(ThreeStateBench, DriverKeptEnabledFailsTheDisableMeasure)
     EXPECT_TRUE(mentions(kept_enabled, "measure t_off failed")) << kept_enabled;
 }
 
-// The disable delay at the first grid point against Z released into the same
-// load through one pull of 30 kohm to the other rail, 2.6 and 7 times the
-// driver's on-resistance at Z = 0.75 V, timed to a 10% move of Z
-// (tests/cases/spice/ebufn_2_release.sp). The ratio must lie in [0.8, 1.6]
-// on each edge, which a factor of 2 either way leaves, and both kinds must
-// order the two edges alike, which a swapped edge would not.
-//
-// Listed miss: the holding-source delay fails this comparison (signoff/pending,
-// project:char:three_state_disable), so ctest expects this test to fail.
-TEST(ListedMiss, DisableAgainstReleaseThroughOnePull)
+// ----------------------------------------------------------------------------
+// Disable candidates against the release
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// One candidate and the release at the first grid point, both edges, as
+// the disable comparison of `char` takes them
+DisableComparison first_point_comparison(KitEbufn& kit, size_t candidate)
 {
-    KitEbufn kit;
-    SteadyCurrents steady;
-    std::map<bool, double> delay;
+    DisablePoint point;
+    point.slew = first_slew;
+    point.load = first_load;
+    point.delay.assign(std::size(disable_candidates), {NAN, NAN});
+    auto stimulus = [](bool high) {
+        return Stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew, first_load};
+    };
+    const DisableCandidate& hold = disable_candidates[candidate];
     kit.run(kit.three_state.disable_deck, [&](bm::spice::JobContext& job) {
+        SteadyCurrents steady;
         for (bool high : {false, true})
             steady[high ? "A=1" : "A=0"] =
-                measure_steady_current(kit.context, kit.plan, kit.three_state, {{"A", high}}, job);
-        Bench bench = disable_bench(kit.context, kit.plan, kit.three_state, steady);
+                measure_steady_current(kit.context, kit.plan, kit.three_state, {{"A", high}}, job, hold);
+        Bench bench = disable_bench(kit.context, kit.plan, kit.three_state, steady, hold);
         PointRunner runner(kit.context, bench, job, StepLimits{});
+        for (bool high : {false, true})
+            point.delay[candidate][high] = runner.run(stimulus(high), hold.name).value.delay;
+    });
+    kit.run(kit.three_state.release_deck, [&](bm::spice::JobContext& job) {
+        for (bool high : {false, true})
+            point.release[high] = measure_release(kit.context, kit.plan, kit.three_state, stimulus(high), job);
+    });
+    DisableComparison comparison;
+    comparison.points.push_back(point);
+    return comparison;
+}
+
+// Prints the figures and returns the verdict; a passing candidate is also
+// held to its band and edge order, which a factor of 2 either way or a
+// swapped edge would leave
+CandidateVerdict judge_first_point(KitEbufn& kit, size_t candidate)
+{
+    DisableComparison comparison = first_point_comparison(kit, candidate);
+    const DisablePoint& point = comparison.points.front();
+    for (int edge = 0; edge < 2; ++edge)
+        std::printf("%s %s: candidate %.2f ps, release %.2f ps less switch %.2f ps = %.2f ps, ratio %.3f\n",
+                    disable_candidates[candidate].name, edge ? "1 to Z" : "0 to Z", point.delay[candidate][edge] / 1e-12,
+                    point.release[edge].release / 1e-12, point.release[edge].switch_move / 1e-12,
+                    point.release[edge].net() / 1e-12, point.delay[candidate][edge] / point.release[edge].net());
+    CandidateVerdict verdict = judge_candidate(comparison, candidate);
+    std::printf("%s at the first point: %s\n", disable_candidates[candidate].name,
+                verdict.pass ? "passes" : verdict.reason.c_str());
+    if (verdict.pass) {
+        for (int edge = 0; edge < 2; ++edge) {
+            double ratio = point.delay[candidate][edge] / point.release[edge].net();
+            EXPECT_GE(ratio, disable_ratio_low);
+            EXPECT_LE(ratio, disable_ratio_high);
+            for (double factor : {2.0, 0.5})
+                EXPECT_FALSE(factor * ratio <= disable_ratio_high && factor * ratio >= disable_ratio_low)
+                    << "a factor of " << factor << " would pass";
+        }
+        DisableComparison swapped = comparison;
+        std::swap(swapped.points.front().release[0], swapped.points.front().release[1]);
+        EXPECT_FALSE(judge_candidate(swapped, candidate).pass) << "swapped edges would pass";
+    }
+    return verdict;
+}
+
+}  // namespace
+
+// The product's release and switch move at the first point against the
+// hand-built decks tests/cases/spice/ebufn_2_release.sp and
+// ebufn_2_switch_release.sp, within 1% each
+TEST(DisableRelease, AgainstHandBuiltDecks)
+{
+    KitEbufn kit;
+    std::map<bool, ReleaseFigures> ours;
+    kit.run(kit.three_state.release_deck, [&](bm::spice::JobContext& job) {
         for (bool high : {false, true}) {
             Stimulus stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew,
                               first_load};
-            delay[high] = runner.run(stimulus, "disable").value.delay;
+            ours[high] = measure_release(kit.context, kit.plan, kit.three_state, stimulus, job);
         }
     });
-    for (bool high : {false, true})
-        std::printf("driven %s: steady %.4g A, on-resistance %.0f ohm\n", high ? "high" : "low",
-                    steady[high ? "A=1" : "A=0"], 0.75 / std::fabs(steady[high ? "A=1" : "A=0"]));
+    for (bool high : {false, true}) {
+        std::map<std::string, std::string> tokens{{"@A@", high ? "1.5" : "0"},
+                                                  {"@TARGET@", high ? "0" : "1.5"},
+                                                  {"@MOVE@", high ? "-0.15" : "0.15"},
+                                                  {"@PULL@", "30k"}};
+        std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_release.sp", tokens);
+        double driven = log_value(log, "z_driven"), release = log_value(log, "release");
+        tokens["@LEVEL@"] = fmt::format("{:.7g}", driven);
+        log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_switch_release.sp", tokens);
+        double switch_move = log_value(log, "switch_move");
+        std::printf("%s to Z: driven %.4f V against %.4f V, release %.2f ps against %.2f ps, switch %.2f ps against "
+                    "%.2f ps\n",
+                    high ? "1" : "0", ours[high].driven, driven, ours[high].release / 1e-12, release / 1e-12,
+                    ours[high].switch_move / 1e-12, switch_move / 1e-12);
+        EXPECT_NEAR(ours[high].driven, driven, 1e-3);
+        EXPECT_NEAR(ours[high].release, release, 0.01 * std::fabs(release));
+        EXPECT_NEAR(ours[high].switch_move, switch_move, 0.01 * switch_move);
+    }
+}
 
-    std::map<bool, double> release;
-    for (bool high : {false, true}) {
-        std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_release.sp",
-                                        {{"@A@", high ? "1.5" : "0"}, {"@TARGET@", high ? "0" : "1.5"},
-                                         {"@PULL@", "30k"}});
-        release[high] = log_value(log, "release");
-    }
-    for (bool high : {false, true}) {
-        double ratio = delay[high] / release[high];
-        std::printf("disable %s to Z: holding source %.2f ps, release %.2f ps, ratio %.3f\n", high ? "1" : "0",
-                    delay[high] / 1e-12, release[high] / 1e-12, ratio);
-        EXPECT_GT(ratio, 0.8) << high;
-        EXPECT_LT(ratio, 1.6) << high;
-        for (double factor : {2.0, 0.5})
-            EXPECT_FALSE(factor * ratio < 1.6 && factor * ratio > 0.8) << "a factor of " << factor << " would pass";
-    }
-    EXPECT_EQ(delay[true] > delay[false], release[true] > release[false]) << "the edges are ordered differently";
+// hold_quarter passes at the first point; it fails at the middle and largest
+// slews, where the release of 1 to Z comes before the threshold (signoff/pending)
+TEST(DisableCandidate, HoldQuarterAtTheFirstPoint)
+{
+    KitEbufn kit;
+    EXPECT_TRUE(judge_first_point(kit, 1).pass);
+}
+
+// Listed misses: these candidates fail at the first point (signoff/pending,
+// project:char:three_state_disable), so ctest expects them to fail
+TEST(ListedMiss, DisableHoldNearRailAgainstRelease)
+{
+    KitEbufn kit;
+    CandidateVerdict verdict = judge_first_point(kit, 0);
+    EXPECT_TRUE(verdict.pass) << verdict.reason;
+}
+
+TEST(ListedMiss, DisableAgainstReleaseThroughOnePull)
+{
+    KitEbufn kit;
+    CandidateVerdict verdict = judge_first_point(kit, 2);
+    EXPECT_TRUE(verdict.pass) << verdict.reason;
 }
 
 // The enable preset limit: Z 0.9% of the swing from its preset passes and
@@ -357,7 +440,7 @@ TEST(ThreeStateWriter, OutputCapacitanceAndLeftOutGroup)
         entry.arc = arc;
         entry.delay = table;
         entry.slew = table;
-        entry.left_out = left_out_reason(arc);
+        entry.left_out = arc.timing_type == "three_state_disable" ? "no candidate passes" : "";
         result.arcs.push_back(entry);
     }
     result.capacitances = {{"A", 0.0013, 0.0014, "", "", 1}, {"TE_B", 0.0031, 0.0033, "", "", 2}};
@@ -435,4 +518,62 @@ TEST(ThreeStateBench, LoadRuleAgainstAHandBuiltDeck)
         EXPECT_NEAR(ours[edge].delay, hand[edge].delay, 0.01 * hand[edge].delay);
         EXPECT_NEAR(ours[edge].slew, hand[edge].slew, 0.01 * hand[edge].slew);
     }
+}
+
+// TE_B as `char` takes it, against a hand-built deck in each state of A
+// (tests/cases/spice/ebufn_2_te_b_cap.sp). The two edges lie more than 2%
+// apart, so a 1% match on each also catches a rise taken as a fall.
+TEST(ThreeStateBench, EnablePinCapacitanceAgainstAHandBuiltDeck)
+{
+    KitEbufn kit;
+    PinCapacitance slot;
+    StepSummary steps;
+    std::map<std::pair<bool, Edge>, double> ours;
+
+    // The per-state points below repeat the job's own requests, so a fresh
+    // cache returns them without a second simulation
+    kit.pool.cache_folder = fresh_folder("ebufn_cache").string();
+    kit.run(kit.three_state.enable_deck, [&](bm::spice::JobContext& job) {
+        // The job as `char` runs it
+        enable_pin_capacitance_job(kit.context, kit.plan, kit.three_state, slot, steps).body(job);
+        int simulated = job.points_simulated();
+
+        // Each state on the job's benches
+        Bench enabling = enable_bench(kit.context, kit.plan, kit.three_state);
+        Bench disabling = disabling_charge_bench(kit.context, kit.plan, kit.three_state);
+        for (Edge edge : {Edge::fall, Edge::rise}) {
+            PointRunner runner(kit.context, edge == Edge::fall ? enabling : disabling, job, StepLimits{});
+            for (bool high : {false, true}) {
+                Stimulus stimulus{"TE_B", edge, high ? Edge::rise : Edge::fall, {{"A", high}}, first_slew,
+                                  first_load, true};
+                double charge = runner.run(stimulus, "TE_B capacitance").value.charge;
+                ours[{high, edge}] = charge_capacitance(charge, 1.5, edge) / 1e-15;
+            }
+        }
+        std::printf("job: %d points simulated, per state: %d more\n", simulated, job.points_simulated() - simulated);
+    });
+
+    std::string log = run_hand_deck(kit.context.kit, "tests/cases/spice/ebufn_2_te_b_cap.sp", {});
+    std::map<Edge, double> hand_largest;
+    for (bool high : {false, true})
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            std::string name = std::string("q_") + edge_name(edge) + (high ? "_a1" : "_a0");
+            double value = charge_capacitance(log_value(log, name), 1.5, edge) / 1e-15;
+            hand_largest[edge] = std::max(hand_largest[edge], value);
+            std::printf("TE_B %s with A=%d: %.4f fF against %.4f fF\n", edge_name(edge), high ? 1 : 0,
+                        ours[{high, edge}], value);
+        }
+
+    // Largest over states, as written
+    std::map<Edge, double> written{{Edge::rise, slot.rise * kit.context.units.capacitance / 1e-15},
+                                   {Edge::fall, slot.fall * kit.context.units.capacitance / 1e-15}};
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        std::printf("TE_B %s, largest: %.4f fF (%s) against %.4f fF\n", edge_name(edge), written[edge],
+                    (edge == Edge::rise ? slot.rise_state : slot.fall_state).c_str(), hand_largest[edge]);
+        EXPECT_NEAR(written[edge], hand_largest[edge], 0.01 * hand_largest[edge]) << edge_name(edge);
+    }
+
+    double apart = std::fabs(hand_largest[Edge::rise] - hand_largest[Edge::fall]);
+    std::printf("hand rise and fall %.2f%% apart\n", 100 * apart / hand_largest[Edge::fall]);
+    EXPECT_GT(apart, 0.02 * hand_largest[Edge::fall]);
 }

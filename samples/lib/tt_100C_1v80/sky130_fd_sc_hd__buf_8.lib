@@ -10,6 +10,12 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
     pulling_resistance_unit : "1kohm";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_max_transition : 1.5;
+    default_output_pin_cap : 0;
+    in_place_swap_mode : "match_footprint";
     nom_process : 1;
     nom_voltage : 1.8;
     nom_temperature : 100;
@@ -98,7 +104,7 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
             capacitance : 0.00636617;
             rise_capacitance : 0.00636689;
             fall_capacitance : 0.00636544;
-            max_transition : 5;
+            max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -108,8 +114,8 @@ library ("sky130_fd_sc_hd__buf_8__tt_100C_1v80") {
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            max_capacitance : 5;
-            max_transition : 5;
+            max_capacitance : 1.22325;
+            max_transition : 1.5;
             timing () {
                 related_pin : "A";
                 timing_sense : "positive_unate";

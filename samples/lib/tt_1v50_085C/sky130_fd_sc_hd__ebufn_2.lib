@@ -10,6 +10,12 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
     pulling_resistance_unit : "1kohm";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_max_transition : 1.5;
+    default_output_pin_cap : 0;
+    in_place_swap_mode : "match_footprint";
     nom_process : 1;
     nom_voltage : 1.5;
     nom_temperature : 85;
@@ -122,7 +128,7 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
             capacitance : 0.00313271;
             rise_capacitance : 0.00326425;
             fall_capacitance : 0.00300117;
-            max_capacitance : 0.134576;
+            max_capacitance : 0.0993279;
             max_transition : 1.5;
             timing () {
                 related_pin : "A";

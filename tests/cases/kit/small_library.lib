@@ -11,6 +11,12 @@ library ("small_library") {
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0, "ff");
     default_wire_load_mode : top;
+    default_fanout_load : 1.0;
+    default_inout_pin_cap : 0.0;
+    default_input_pin_cap : 0.0;
+    default_max_transition : 1.5;
+    default_output_pin_cap : 0.0;
+    in_place_swap_mode : "match_footprint";
 
     // rise edges agree with the waveform, fall edges do not
     input_threshold_pct_rise : 50.0;

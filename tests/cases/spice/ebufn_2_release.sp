@@ -1,13 +1,13 @@
 * ebufn_2_release.sp   ebufn_2 disable by releasing Z into a pull, hand-built
 *
-* Written for the disable-delay test at tt_1v50_085C, as a second kind of
+* Written for the disable comparison at tt_1v50_085C, as a second kind of
 * simulation beside the holding-source bench. A is held at @A@ V, so the
 * driver holds Z near that rail against a pull of @PULL@ ohm to the other
 * rail (@TARGET@ V), with the first index load 3.2303 fF on Z. TE_B ramps up
 * in 16.6667 ps (the first grid slew) from 20 ps, crossing 50% at
-* 28.3333 ps. The delay runs from there until Z has moved 10% of the way
-* from its driven level to the pull's rail. The test replaces @A@, @PULL@,
-* @TARGET@, @MODELS@ and @CELLS@.
+* 28.3333 ps. The release runs from there until Z has moved @MOVE@ V (10%
+* of the supply, towards the pull's rail) from its driven level. The test
+* replaces @A@, @MOVE@, @PULL@, @TARGET@, @MODELS@ and @CELLS@.
 
 .lib "@MODELS@" tt
 .include "@CELLS@"
@@ -29,7 +29,7 @@ vpull pull 0 @TARGET@
 .control
 tran 0.05p 1n 0 0.05p
 meas tran z_driven find v(Z) at=20p
-let z_moved = z_driven + 0.1 * (@TARGET@ - z_driven)
+let z_moved = z_driven + @MOVE@
 meas tran t_moved when v(Z)=z_moved cross=1
 let release = t_moved - 28.33333e-12
 print z_driven release

@@ -16,11 +16,21 @@ that are missing, checks the tools of the image and builds the tool.
 | `make`      | main job: characterises the drivers and the reference cells, runs `signoff`    |
 | `make test` | builds and passes the unit tests (GoogleTest through ctest)                    |
 
-CI runs `.ci/run`, which calls `make test`, characterises, maps a small three-state bus driver
+CI runs `.ci/run`, which calls `make test`, characterises its fixed sample of the drivers
+(`make lib-sample`), maps a small three-state bus driver
 onto the written cells with Yosys (`make map`), characterises ebufn_2 at the reference corner
 beside the kit's disable tables (`make shape`), builds the coupled bus at 1500 um with the frozen
 switch factor (`make bus`), runs `signoff run` on every configuration, prints
 `signoff/pending` and the time of each stage.
+
+CI's sample at tt_1v50_085C is one driver for each code path of `char`: inv_2 and buf_8 (single
+input), mux2i_1 (arcs with several side states and a select pin with both senses) and ebufn_2
+(three-state output). These four are characterised afresh and held to their committed files by
+the `rebuilt` check of `signoff`. The Liberty files of nand3_1 and a21oi_2 are not regenerated in
+CI: `make lib-sample` copies the committed samples/lib/tt_1v50_085C/sky130_fd_sc_hd__nand3_1.lib
+and sky130_fd_sc_hd__a21oi_2.lib into build/lib, and `signoff` judges them there, re-simulating
+their arcs. `make lib-drivers` (part of `make`) characterises all six with the same sources, and
+the committed samples of all six come from it.
 
 `make -j5 study` runs the switch-factor study outside CI: `bus --study` at the five study lengths
 (500, 1000, 1500, 2200 and 3000 um) into build/study, and `bay-miller study`, which applies the
@@ -34,7 +44,7 @@ so and exits with status 3.
 
 | command | example                                                                                   | status    |
 |---------|-------------------------------------------------------------------------------------------|-----------|
-| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out (signoff/pending) |
+| `char`  | `bay-miller char --cells tests/cases/drivers.txt --corner tt_1v50_085C --out build/lib`   | built for the six drivers; ebufn_2's disable arcs are left out, because no disable candidate passes its comparison with the release through one pull (signoff/pending) |
 | `bus`   | `bay-miller bus --layer met2 --bits 5 --length 1500um --pitch min --driver sky130_fd_sc_hd__buf_8 --load sky130_fd_sc_hd__nand3_1 --corner tt_1v50_085C` | inputs checked before layout, layout to coupled runs in every pattern, coupled SPEF, playback of the frozen switch factor, exit status 2 with a FAILED line for each failed case or check; `--study` adds every candidate and a uniform-S sweep; solver and decoupled SPEF not built |
 | `study` | `bay-miller study --runs build/study/met2_5b_500um_min_tt_1v50_085C_buf_8_nand3_1 ... --out build/study/study.txt` | the study's rule over the `bus --study` runs of every study length |
 | `check` | `bay-miller check --paths tests/cases/bus5.sdc`                                            | not built |
