@@ -5,24 +5,12 @@
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 cases=tests/cases/shape
-scratch=$(mktemp -d) || exit 1
-trap 'rm -rf "$scratch"' EXIT
-failures=0
+source tests/unit/script_cases.sh
 
-# check NAME pass|fail TEXT ARGUMENTS...; the output must hold TEXT
 check() {
     local name=$1 wanted=$2 text=$3
     shift 3
-    scripts/disable-shape "$@" > "$scratch/$name.out" 2>&1
-    local status=$? got=pass
-    [ $status -eq 0 ] || got=fail
-    if [ "$got" = "$wanted" ] && grep -qF -- "$text" "$scratch/$name.out"; then
-        echo "ok     $name ($got)"
-    else
-        echo "WRONG  $name: expected $wanted with \"$text\", got $got"
-        sed 's/^/       /' "$scratch/$name.out"
-        failures=$((failures + 1))
-    fi
+    script_case "$name" "$wanted" "$text" scripts/disable-shape "$@"
 }
 
 # Worked by hand, from a report and from a Liberty file: cell_rise at 0.01 ns is 30..31 ps (spread 1) against
@@ -40,5 +28,4 @@ check garbled   fail "not a number"       $cases/garbled.lib $cases/kit.lib shap
 check no_cell   fail "has no cell"        $cases/written.lib $cases/kit.lib other_cell
 check arguments fail "usage"              $cases/written.lib
 
-[ $failures -eq 0 ] || { echo "$failures case(s) wrong"; exit 1; }
-echo "all disable-shape cases right"
+cases_done disable-shape

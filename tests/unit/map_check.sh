@@ -7,26 +7,14 @@ cd "$(dirname "$0")/../.."
 
 cases=tests/cases/mapping
 samples=samples/lib/tt_1v50_085C
-scratch=$(mktemp -d) || exit 1
-trap 'rm -rf "$scratch"' EXIT
-failures=0
+source tests/unit/script_cases.sh
 script=scripts/map-design
 
 # expect pass|fail NAME MESSAGE ARGUMENTS...; a failure must print MESSAGE
 expect() {
     local wanted=$1 name=$2 message=$3
     shift 3
-    "$script" --out "$scratch/$name" "$@" > "$scratch/$name.out" 2>&1
-    local status=$?
-    local got=pass
-    [ $status -eq 0 ] || got=fail
-    if [ "$got" = "$wanted" ] && grep -qF -- "$message" "$scratch/$name.out"; then
-        echo "ok     $name ($got)"
-    else
-        echo "WRONG  $name: expected $wanted with \"$message\", got $got"
-        sed 's/^/       /' "$scratch/$name.out"
-        failures=$((failures + 1))
-    fi
+    script_case "$name" "$wanted" "$message" "$script" --out "$scratch/$name" "$@"
 }
 
 # Libraries with a missing and a garbled file
@@ -74,8 +62,4 @@ expect_with() {
 }
 expect_with "$scratch/planted/scripts/map-design" fail flow_planted_enable "map_proof.tcl failed" "${bus[@]}"
 
-if [ $failures -gt 0 ]; then
-    echo "map_check: $failures case(s) wrong"
-    exit 1
-fi
-echo "map_check: every case as expected"
+cases_done map_check

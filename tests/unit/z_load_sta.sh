@@ -4,24 +4,12 @@
 # ============================================================================
 set -uo pipefail
 cd "$(dirname "$0")/../.."
-scratch=$(mktemp -d) || exit 1
-trap 'rm -rf "$scratch"' EXIT
-failures=0
+source tests/unit/script_cases.sh
 
-# check NAME pass|fail TEXT ARGUMENTS...; the output must hold TEXT
 check() {
     local name=$1 wanted=$2 text=$3
     shift 3
-    scripts/z-load-sta "$@" > "$scratch/$name.out" 2>&1
-    local status=$? got=pass
-    [ $status -eq 0 ] || got=fail
-    if [ "$got" = "$wanted" ] && grep -qF -- "$text" "$scratch/$name.out"; then
-        echo "ok     $name ($got)"
-    else
-        echo "WRONG  $name: expected $wanted with \"$text\", got $got"
-        failures=$((failures + 1))
-    fi
-    sed 's/^/       /' "$scratch/$name.out"
+    script_case "$name" "$wanted" "$text" scripts/z-load-sta "$@"
 }
 
 check arguments fail "usage"                    tests/cases/zload/garbled.lib extra
@@ -35,5 +23,4 @@ for edge in rise fall; do
         || { echo "WRONG  sample: no $edge row with C + C_Z and C as OpenSTA's loads"; failures=$((failures + 1)); }
 done
 
-[ $failures -eq 0 ] || { echo "$failures case(s) wrong"; exit 1; }
-echo "all z-load-sta cases right"
+cases_done z-load-sta
