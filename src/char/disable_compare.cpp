@@ -100,12 +100,14 @@ ReleaseFigures measure_release(const CharContext& context, const CellPlan& plan,
         release.alters.push_back(alter);
     release.alters.push_back({"@vpull[pwl]", level(pull_rail)});
     release.alters.push_back({"@vclose[pwl]", level(0)});
-    release.measures = {{"z_driven", fmt::format("find {} at={}", output, spice::spice_number(release_probe))}};
-    figures.driven = measure_or_fail(job.measure(release), "z_driven", what);
+    spice::PointRequest steady = release;
+    steady.tstop = disable_ramp_start;
+    steady.tmax = step_for(steady.tstop);
+    steady.measures = {{"z_driven", fmt::format("find {} at={}", output, spice::spice_number(release_probe))}};
+    figures.driven = measure_or_fail(job.measure(steady), "z_driven", what);
 
     double moved = figures.driven + (driven_high ? -1 : 1) * release_move * vdd;
-    release.measures.push_back(
-        {"t_moved", fmt::format("when {}={} cross=1", output, spice::spice_number(moved))});
+    release.measures = {{"t_moved", fmt::format("when {}={} cross=1", output, spice::spice_number(moved))}};
     Measures released = job.measure(release);
     figures.release = measure_or_fail(released, "t_moved", what) - cross;
 
