@@ -380,6 +380,19 @@ TEST(DisableRelease, AgainstHandBuiltDecks)
     }
 }
 
+// A driver kept enabled (TE_B held low) never lets Z make its move, so the
+// release fails with the measure named
+TEST(DisableRelease, DriverKeptEnabledFails)
+{
+    KitEbufn kit;
+    std::string message;
+    kit.run(kit.three_state.release_deck, [&](bm::spice::JobContext& job) {
+        Stimulus held{"none", Edge::rise, Edge::rise, {{"A", false}, {"TE_B", false}}, first_slew, first_load};
+        message = thrown_message([&] { measure_release(kit.context, kit.plan, kit.three_state, held, job); });
+    });
+    EXPECT_TRUE(mentions(message, "measure t_moved failed")) << message;
+}
+
 // hold_quarter passes at the first point; it fails at the middle and largest
 // slews, where the release of 1 to Z comes before the threshold (signoff/pending)
 TEST(DisableCandidate, HoldQuarterAtTheFirstPoint)
