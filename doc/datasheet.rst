@@ -401,23 +401,28 @@ A point costs about 0.07 to 0.08 s on inv_2, 0.09 to 0.13 s on the multi-input c
 of ``signoff`` has nothing to compare and reports N/A. The CI run of commit 660524d gave
 11892 runs for the five cells then built; its table read 13620 in error.
 
-The stages of the CI run of commit b7f1fbb (clean clone, empty HOME, two cores, passed in 2453 s)
-are listed below. The bus stage builds 1500 um with the frozen switch factor (section 10). The
-tests stage holds the golden report of a 3-bit, 300 um bus, which took 183 s of it.
+The stages of the CI run of commit b147be5 (clean clone, empty HOME, two cores, passed in 2021 s)
+are listed below. The drivers' stage characterises the sample of four and copies the committed
+files of nand3_1 and a21oi_2; its four Liberty files and the two of tt_100C_1v80 were
+byte-identical to the committed samples, and its ebufn_2 report gave the disable comparison of
+the method document, section 2, figure for figure.
 
-=====================  ==========
-stage                  seconds
-=====================  ==========
-tests                  555
-char-tt_1v50_085C      1119
-map                    1
-char-tt_100C_1v80      219
-shape                  241
-bus                    293
-signoff-reference      5
-signoff-drivers        19
-signoff-bus            1
-=====================  ==========
+=====================  ==========  ==================================================
+stage                  seconds     contents
+=====================  ==========  ==================================================
+tests                  548         build and 336 ctest entries, two at a time (339 s)
+char-tt_1v50_085C      706         4 cells, 26 jobs, 7088 ngspice runs
+map                    1           Yosys mapping, proof and OpenSTA of the bus driver
+char-tt_100C_1v80      191         2 cells, 1620 ngspice runs
+shape                  255         ebufn_2 at tt_100C_1v80, 1479 ngspice runs
+bus                    299         1500 um with the frozen switch factor
+signoff-reference      6           rebuilt, liberty, logic, arcs, reference
+signoff-drivers        14          the same but reference, and the mapping fault
+signoff-bus            1           every bus row pending
+=====================  ==========  ==================================================
+
+mux2i_1 takes 642 of the 1402 job seconds of the drivers' stage (4100 runs), buf_8 354 (728
+runs), ebufn_2 322 (1312 runs, the disable comparison included) and inv_2 84 (948 runs).
 
 10. Bus
 =======

@@ -791,7 +791,8 @@ and the test or run behind it. R1 is a finding of the comparison itself.
        tt_1v50_085C (R1), so the arcs stay out and stand in signoff/pending with every
        candidate's figures. No band was widened.
      - ``DisableVerdict.*`` (band just inside and just past, order in both senses, first passing
-       in both orders, garbled figures); ``DisableRelease.AgainstHandBuiltDecks``;
+       in both orders, garbled figures); ``DisableRelease.AgainstHandBuiltDecks``,
+       ``DisableRelease.DriverKeptEnabledFails``;
        ``DisableCandidate.HoldQuarterAtTheFirstPoint``; the listed misses
        ``ListedMiss.DisableHoldNearRailAgainstRelease`` and
        ``ListedMiss.DisableAgainstReleaseThroughOnePull``; the comparison table in the method

@@ -82,31 +82,27 @@ The packages that the requirements name are all served by Debian, under the name
 ## 4. CI
 
 `.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
-`.ci/run` on a clean clone of commit b7f1fbb, on two cores (`taskset -c 2,3`) with an empty cache
-and an empty HOME. The run passed in 2453 s.
+`.ci/run` on a clean clone of commit b147be5, on two cores (`taskset -c 2,3`) with an empty cache
+and an empty HOME. The run passed in 2021 s.
 
 | stage             | seconds | contents                                                        |
 |-------------------|---------|-----------------------------------------------------------------|
-| tests             | 555     | package check, build, 317 ctest entries two at a time           |
-| char-tt_1v50_085C | 1119    | the six drivers                                                 |
+| tests             | 548     | package check, build, 336 ctest entries two at a time (339 s)   |
+| char-tt_1v50_085C | 706     | the sample of four drivers, 7088 runs, and two committed files  |
 | map               | 1       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
-| char-tt_100C_1v80 | 219     | inv_2 and buf_8                                                 |
-| shape             | 241     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
-| bus               | 293     | 1500 um with the frozen switch factor, 173 runs                 |
-| signoff-reference | 5       | SIGNOFF PASS                                                    |
-| signoff-drivers   | 19      | SIGNOFF PASS, with the planted mapping fault caught             |
+| char-tt_100C_1v80 | 191     | inv_2 and buf_8                                                 |
+| shape             | 255     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
+| bus               | 299     | 1500 um with the frozen switch factor                           |
+| signoff-reference | 6       | SIGNOFF PASS                                                    |
+| signoff-drivers   | 14      | SIGNOFF PASS, with the planted mapping fault caught             |
 | signoff-bus       | 1       | SIGNOFF OPEN, every bus row pending                             |
 
-The tests stage grew by 225 s over commit 8d57829, most of it the golden report of a 3-bit, 300 um
-bus (183 s on two workers in that run). It now runs on one worker, so that the other core keeps
-the rest of the tests going.
-
-The bus stage builds one length, 1500 um, with the frozen switch factor alone: two segment-count
-runs, then 78 coupled cases, 34 skew-check runs, 11 time-step runs and 66 single-copy playbacks,
-of which 173 were simulated and the rest came from the cache, about 3 s a run with its share of
-six model loads. The study (`make study`) does not run in CI.
-The switch-factor solver, the decoupled SPEF, `check`, the held-out lengths and the planted faults
-are not built; the closing note of each issue gives the CI stage times of its last run.
+Two stages are over the times that the plan budgets for them, and both stand in
+signoff/pending: the tests (548 s against 5 minutes) and the drivers' sample (706 s against
+8 minutes, of which mux2i_1 took 642 job seconds for its 4100 runs). The study (`make study`)
+does not run in CI. The switch-factor solver, the decoupled SPEF, `check`, the held-out lengths
+and the planted faults are not built; the closing note of each issue gives the CI stage times of
+its last run.
 
 ## 5. Documents
 
