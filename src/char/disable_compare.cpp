@@ -87,7 +87,6 @@ ReleaseFigures measure_release(const CharContext& context, const CellPlan& plan,
     double cross = input_cross(context, stimulus, disable_ramp_start);
     std::string load = spice::spice_number(stimulus.load * context.units.capacitance);
     std::string output = fmt::format("v({})", plan.output);
-    auto level = [](double volts) { return spice::pwl_vector({{0, volts}, {1e-9, volts}}); };
     std::string what = fmt::format("release {} {}", state_text(stimulus.sides), stimulus.slew);
 
     // Driver on against the pull, then turned off
@@ -98,8 +97,8 @@ ReleaseFigures measure_release(const CharContext& context, const CellPlan& plan,
     release.alters.push_back({"cload", load});
     for (auto& alter : input_alters(context, plan.inputs, stimulus, disable_ramp_start))
         release.alters.push_back(alter);
-    release.alters.push_back({"@vpull[pwl]", level(pull_rail)});
-    release.alters.push_back({"@vclose[pwl]", level(0)});
+    release.alters.push_back({"@vpull[pwl]", hold_vector(pull_rail)});
+    release.alters.push_back({"@vclose[pwl]", hold_vector(0)});
     spice::PointRequest steady = release;
     steady.tstop = disable_ramp_start;
     steady.tmax = step_for(steady.tstop);
@@ -121,8 +120,8 @@ ReleaseFigures measure_release(const CharContext& context, const CellPlan& plan,
     moving.alters.push_back({"cload", load});
     for (auto& alter : input_alters(context, plan.inputs, quiet, disable_ramp_start))
         moving.alters.push_back(alter);
-    moving.alters.push_back({"@vpull[pwl]", level(pull_rail)});
-    moving.alters.push_back({"@vlevel[pwl]", level(figures.driven)});
+    moving.alters.push_back({"@vpull[pwl]", hold_vector(pull_rail)});
+    moving.alters.push_back({"@vlevel[pwl]", hold_vector(figures.driven)});
     moving.alters.push_back(
         {"@vclose[pwl]", spice::pwl_vector({{0, 1}, {cross, 1}, {cross + switch_opening, 0}})});
     moving.measures = {

@@ -35,17 +35,17 @@ std::string list(const std::vector<double>& values)
 }
 
 // Header values copied from the kit keep ten digits, so they read back unchanged
+std::string exact(double value)
+{
+    return fmt::format("{:.10g}", value);
+}
+
 std::string exact_list(const std::vector<double>& values)
 {
     std::string text;
     for (double value : values)
-        text += (text.empty() ? "" : ", ") + fmt::format("{:.10g}", value);
+        text += (text.empty() ? "" : ", ") + exact(value);
     return text;
-}
-
-std::string exact(double value)
-{
-    return fmt::format("{:.10g}", value);
 }
 
 std::string template_name(const Table& table)

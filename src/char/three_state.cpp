@@ -34,11 +34,6 @@ const LogicFunction& three_state_function(const CellPlan& plan, std::unique_ptr<
     return *holder;
 }
 
-std::string hold_vector(double volts)
-{
-    return spice::pwl_vector({{0, volts}, {1e-9, volts}});
-}
-
 double get(const Measures& measures, const std::string& name)
 {
     auto found = measures.find(name);
@@ -87,6 +82,11 @@ double input_cross(const CharContext& context, const Stimulus& stimulus, double 
     double pct = percent(header.input_threshold_pct_rise, header.input_threshold_pct_fall, stimulus.input_edge);
     double ramp = ramp_seconds(context, stimulus);
     return start + ramp * (stimulus.input_edge == Edge::rise ? pct : 1 - pct);
+}
+
+std::string hold_vector(double volts)
+{
+    return spice::pwl_vector({{0, volts}, {1e-9, volts}});
 }
 
 double hold_level(const CharContext& context, const DisableCandidate& candidate, bool driven_high)

@@ -99,6 +99,9 @@ double measure_steady_current(const CharContext& context, const CellPlan& plan,
 // Time at which a stimulus ramp from start crosses its input threshold
 double input_cross(const CharContext& context, const Stimulus& stimulus, double start);
 
+// A source vector that holds one level from the start
+std::string hold_vector(double volts);
+
 // Level of the holding source, V
 double hold_level(const CharContext& context, const DisableCandidate& candidate, bool driven_high);
 
