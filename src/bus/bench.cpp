@@ -171,6 +171,51 @@ double run_stop(const BenchSetup& setup, const ChainNetwork& network, const std:
 // Runs
 // ----------------------------------------------------------------------------
 
+std::vector<std::string> at_rail(const std::string& node, bool high, double vdd)
+{
+    return spice::within(fmt::format("v({})", node), high ? vdd : 0, settle_limit / 2 * vdd);
+}
+
+std::vector<std::vector<std::string>> run_stops(const BenchSetup& setup, const ChainNetwork& network,
+                                                const RunPlan& plan)
+{
+    double vdd = setup.vdd;
+    double ramps_end = ramp_start;
+    std::vector<std::string> settled;
+    for (size_t bit = 0; bit < plan.drives.size(); ++bit) {
+        const BitDrive& drive = plan.drives[bit];
+        if (drive.direction == 0)
+            continue;
+        ramps_end = std::max(ramps_end, thevenin(drive) ? drive.source_mid + source_ramp / 2
+                                                        : ramp_start + input_ramp());
+        std::string net = bit_net(static_cast<int>(bit));
+        for (const auto& node : {net + "_0", far_node(static_cast<int>(bit), network.segments)})
+            for (auto& condition : at_rail(node, drive.direction > 0, vdd))
+                settled.push_back(condition);
+    }
+    if (settled.empty())
+        throw std::runtime_error("a run with no switching bit has nothing to stop on");
+    settled.push_back(fmt::format("time > {}", spice::spice_number(ramps_end)));
+
+    if (plan.victim < 0)
+        return {settled};
+    const BitDrive& victim = plan.drives[plan.victim];
+    if (victim.direction == 0) {
+        for (auto& condition : at_rail(far_node(plan.victim, network.segments), victim.start_level > vdd / 2, vdd))
+            settled.push_back(condition);
+        return {settled};
+    }
+
+    // The load output's rail follows the load cell's function, so either rail serves
+    std::string output = fmt::format("y{}", plan.victim);
+    auto high = settled, low = settled;
+    for (auto& condition : at_rail(output, true, vdd))
+        high.push_back(condition);
+    for (auto& condition : at_rail(output, false, vdd))
+        low.push_back(condition);
+    return {high, low};
+}
+
 RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const RunPlan& plan,
                     spice::JobContext& job)
 {
@@ -192,8 +237,7 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
         return fmt::format("when v({})={} cross={}", node, spice::spice_number(level), cross);
     };
     auto settle = [&](const std::string& name, const std::string& node) {
-        request.measures.push_back(
-            {name, fmt::format("find v({}) at={}", node, spice::spice_number(0.999 * outcome.stop))});
+        request.measures.push_back({name, fmt::format("v({})", node), true});
     };
     bool victim_moves = plan.victim >= 0 && plan.drives[plan.victim].direction != 0;
     if (victim_moves) {
@@ -218,6 +262,8 @@ RunOutcome run_plan(const BenchSetup& setup, const ChainNetwork& network, const 
             request.measures.push_back({fmt::format("t_nhi{}", bit), when(near, 0.8 * vdd, "last")});
             settle(fmt::format("v_end{}", bit), node);
         }
+
+    request.stops = run_stops(setup, network, plan);
 
     spice::Measures measures;
     if (plan.traced.empty()) {

@@ -89,6 +89,16 @@ struct RunPlan {
     double                   step_scale = 1;   // maximum step, times stop / steps_per_stop
 };
 
+// Stop conditions of a node within half the settle limit of a rail
+std::vector<std::string> at_rail(const std::string& node, bool high, double vdd);
+
+// Breakpoints of a run's measured stop: every ramp over, both ends of every
+// switching wire within half the settle limit of its final rail, a held
+// victim's far end back at its rail, and a switching victim's load output at
+// either rail; the Elmore stop stays the limit
+std::vector<std::vector<std::string>> run_stops(const BenchSetup& setup, const ChainNetwork& network,
+                                                const RunPlan& plan);
+
 // The far end is the receiver pin, the load cell's input. The stage delay
 // ends there and the path delay at the load cell's output, both from the
 // driver input's 50% point.

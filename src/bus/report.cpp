@@ -494,10 +494,11 @@ void cost_section(Out& out, const BusContext& context, const BusRun& run)
     const Cost& cost = run.cost;
     out << fmt::format("14. Cost\n{} runs on {} workers (coupled cases, skew check, time-step check, playback{}, "
                        "after {} segment-count runs), {} model loads, {:.2f} s a run with its share of the loads; "
-                       "steps of at most 1/{} of each run's stop time; {:.1f} s for the whole command\n\n",
+                       "steps of at most 1/{} of each run's stop time; {:.1f} s for the whole command\n"
+                       "job time: {}\n\n",
                        cost.runs, context.workers, context.settings.study ? " and sweep" : "", run.convergence.size(),
                        cost.loads, cost.runs ? cost.seconds / cost.runs : 0.0, context.setup.steps_per_stop,
-                       run.seconds);
+                       run.seconds, spice::profile_text(cost.profile));
 }
 
 void verdict_section(Out& out, const BusContext& context, const BusRun& run)

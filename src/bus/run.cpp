@@ -63,6 +63,7 @@ void Cost::add(const std::vector<spice::JobOutcome>& outcomes)
         runs += outcome.points_simulated;
         loads += outcome.model_loads;
         seconds += outcome.seconds;
+        profile.add(outcome.profile);
     }
 }
 

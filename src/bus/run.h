@@ -112,9 +112,10 @@ struct Pick {
 };
 
 struct Cost {
-    int    runs    = 0;
-    int    loads   = 0;
-    double seconds = 0;
+    int            runs    = 0;
+    int            loads   = 0;
+    double         seconds = 0;
+    spice::Profile profile;
 
     void add(const std::vector<spice::JobOutcome>& outcomes);
 };

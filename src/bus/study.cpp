@@ -165,9 +165,23 @@ PlaybackResult run_playback(const BenchSetup& setup, int segments, const std::ve
         std::string far = node_name(fmt::format("p{}", c), segments);
         request.measures.push_back({fmt::format("t_far{}", c), when(far)});
         request.measures.push_back({fmt::format("t_out{}", c), when(fmt::format("yp{}", c))});
-        request.measures.push_back(
-            {fmt::format("v_end{}", c), fmt::format("find v({}) at={}", far, spice::spice_number(0.999 * result.stop))});
+        request.measures.push_back({fmt::format("v_end{}", c), fmt::format("v({})", far), true});
     }
+
+    // Measured stop: the ramps over, every far end within half the settle
+    // limit of its rail, and every load output at the same rail
+    std::vector<std::string> settled = {fmt::format("time > {}", spice::spice_number(ramp_start + input_ramp()))};
+    for (size_t c = 0; c < loops.size(); ++c)
+        for (auto& condition : at_rail(node_name(fmt::format("p{}", c), segments), rise, vdd))
+            settled.push_back(condition);
+    auto high = settled, low = settled;
+    for (size_t c = 0; c < loops.size(); ++c) {
+        for (auto& condition : at_rail(fmt::format("yp{}", c), true, vdd))
+            high.push_back(condition);
+        for (auto& condition : at_rail(fmt::format("yp{}", c), false, vdd))
+            low.push_back(condition);
+    }
+    request.stops = {high, low};
 
     spice::Measures measures = job.measure(request);
     for (size_t c = 0; c < loops.size(); ++c) {

@@ -152,6 +152,7 @@ void write_report(const std::string& path, const CellResult& result, const CharC
     out << fmt::format("runs cached      {}\n", result.points_cached);
     out << fmt::format("model loads      {}\n", result.model_loads);
     out << fmt::format("job seconds      {:.1f}\n", result.seconds);
+    out << fmt::format("profile          {}\n", spice::profile_text(result.profile));
 
     out << "\nArcs. Points are grid points of the arc's tables, each run in every state; runs count every\n"
            "ngspice run of the job, reruns and step checks included. Inserted counts the slews and loads\n"
@@ -411,6 +412,7 @@ int run_char(const CharSettings& settings)
         result.points_cached += outcome.points_cached;
         result.model_loads += outcome.model_loads;
         result.seconds += outcome.seconds;
+        result.profile.add(outcome.profile);
         if (job_arc[job]) {
             job_arc[job]->arc = plans[job_cell[job]].arcs.at(job_arc[job] - arc_results[job_cell[job]].data());
             job_arc[job]->runs = outcome.points_simulated;

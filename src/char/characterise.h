@@ -53,6 +53,7 @@ struct CellResult {
     int                         points_cached = 0;
     int                         model_loads = 0;
     double                      seconds = 0;
+    spice::Profile              profile;
 };
 
 // Charge drawn from the ideal source over an edge, as a capacitance; the sign

@@ -189,11 +189,21 @@ Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stim
                         {"t_out_last", when(out_pct, "last")},
                         {"t_lo", when(lo_pct, "1")},
                         {"t_hi", when(hi_pct, "1")},
-                        {"v_end", fmt::format("find {} at={}", output, spice::spice_number(0.999 * request.tstop))}};
+                        {"v_end", output, true}};
     if (stimulus.charge)
         request.measures.push_back({"q_" + spice::lower_case(stimulus.pin),
                                     fmt::format("integ i({}) from={} to={}", source_name(stimulus.pin),
                                                 spice::spice_number(start), spice::spice_number(charge_end))});
+
+    // Measured stop: inputs at their rails, the output within half the
+    // settle limit of its final rail, so the settle check has margin over the
+    // printed digits, and any charge window closed
+    double rail = stimulus.output_edge == Edge::rise ? vdd : 0;
+    std::vector<std::string> stop = spice::within(output, rail, settle_limit / 2 * vdd);
+    stop.push_back(fmt::format("time > {}", spice::spice_number(start + ramp)));
+    if (stimulus.charge)
+        stop.push_back(fmt::format("time > {}", spice::spice_number(charge_end)));
+    request.stops = {stop};
 
     auto& check = prepared.check;
     check.vdd = vdd;

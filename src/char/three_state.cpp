@@ -359,6 +359,7 @@ Bench disabling_charge_bench(const CharContext& context, const CellPlan& plan, c
         kept.push_back({"v_preset", fmt::format("find v({}) at={}", plan.output, spice::spice_number(enable_ramp_start))});
         kept.push_back({"v_end", fmt::format("find v({}) at={}", plan.output, spice::spice_number(end))});
         request.measures = kept;
+        request.stops = {{fmt::format("time > {}", spice::spice_number(end))}};
 
         // The disabling edge kicks the floating output through the driver's
         // own capacitances (71 mV at tt_1v50_085C with A low), so at the end

@@ -5,6 +5,7 @@
 
 #include <atomic>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <mutex>
@@ -17,6 +18,28 @@
 namespace fs = std::filesystem;
 
 namespace bm::spice {
+
+void Profile::add(const Profile& other)
+{
+    load += other.load;
+    points += other.points;
+    transient += other.transient;
+    reached += other.reached;
+    limit += other.limit;
+    profiled += other.profiled;
+    unprofiled += other.unprofiled;
+}
+
+std::string profile_text(const Profile& profile)
+{
+    std::string text = fmt::format("load {:.1f} s, points {:.1f} s, transient {:.1f} s", profile.load,
+                                   profile.points, profile.transient);
+    if (profile.limit > 0)
+        text += fmt::format(", {:.0f}% of the stop limits", 100 * profile.reached / profile.limit);
+    if (profile.unprofiled > 0)
+        text += fmt::format(", {} points unprofiled", profile.unprofiled);
+    return text;
+}
 
 JobContext::JobContext(int worker, const std::string& run_dir, const std::string& deck_text,
                        const Cache& cache, const PoolSettings& settings,
@@ -35,6 +58,7 @@ void JobContext::open_session()
         session_.reset();
         session_ = std::make_unique<Session>(run_dir_, deck_, settings_.spiceinit);
         ++loads_;
+        profile_.load += session_->load_seconds();
     }
 }
 
@@ -50,6 +74,17 @@ std::string JobContext::run_point(const PointRequest& point)
         throw MeasureError(error.what());
     }
     ++simulated_;
+
+    const Session::PointCost& cost = session_->last_cost();
+    profile_.points += cost.wall;
+    if (std::isfinite(cost.transient) && std::isfinite(cost.reached)) {
+        profile_.transient += cost.transient;
+        profile_.reached += cost.reached;
+        profile_.limit += point.tstop;
+        ++profile_.profiled;
+    } else {
+        ++profile_.unprofiled;
+    }
     return log;
 }
 
@@ -86,12 +121,21 @@ JobContext::Traced JobContext::trace(const PointRequest& point)
     fs::path file = fs::path(run_dir_) / point.waveform_file;
     std::error_code ignored;
     fs::remove(file, ignored);
-    std::string log = run_point(point);
+
+    // The file must reach the run's own last time, which a measured stop
+    // sets short of tstop
+    PointRequest request = point;
+    request.measures.push_back({traced_end, "time", true});
+    std::string log = run_point(request);
 
     Traced traced;
-    traced.measures = parse_measures(log, measure_names(point));
+    traced.measures = parse_measures(log, measure_names(request));
+    double end = traced.measures.at(traced_end);
+    if (!(end > 0 && end <= point.tstop * (1 + 1e-9)))
+        throw MeasureError(fmt::format("the run ends at {:g} s, outside 0 to its tstop {:g} s", end, point.tstop),
+                           traced.measures);
     try {
-        traced.waves = read_wrdata(file.string(), point.waveforms, point.tstop);
+        traced.waves = read_wrdata(file.string(), point.waveforms, end);
     } catch (const std::exception& error) {
         throw MeasureError(error.what(), traced.measures);
     }
@@ -134,6 +178,7 @@ std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolSetting
                 outcome.points_simulated = context.points_simulated();
                 outcome.points_cached    = context.points_cached();
                 outcome.model_loads      = context.model_loads();
+                outcome.profile          = context.profile();
             } catch (const std::exception& error) {
                 outcome.error = error.what();
             }
@@ -145,10 +190,10 @@ std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolSetting
             if (!outcome.ok)
                 ++failed;
             if (!settings.quiet)
-                std::printf("[%d/%zu done, %d failed] %s: %d simulated, %d cached, %d loads, %.1f s%s\n",
+                std::printf("[%d/%zu done, %d failed] %s: %d simulated, %d cached, %d loads, %.1f s (%s)%s\n",
                             done, jobs.size(), failed, job.name.c_str(), outcome.points_simulated,
                             outcome.points_cached, outcome.model_loads, outcome.seconds,
-                            outcome.ok ? "" : " FAILED");
+                            profile_text(outcome.profile).c_str(), outcome.ok ? "" : " FAILED");
             std::fflush(stdout);
         }
     };

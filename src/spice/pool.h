@@ -15,6 +15,23 @@
 
 namespace bm::spice {
 
+constexpr const char* traced_end = "t_end";
+
+// Where a job's wall time went, in seconds. The points' own time splits
+// into ngspice's transient and the rest (alters, measures, output); a point
+// whose log held no profile lines is counted apart.
+struct Profile {
+    double load       = 0;   // circuits loaded
+    double points     = 0;   // point commands, sent to sentinel
+    double transient  = 0;   // ngspice's transient analysis time
+    double reached    = 0;   // simulated time the transients reached
+    double limit      = 0;   // their stop limits, tstop
+    int    profiled   = 0;
+    int    unprofiled = 0;
+
+    void add(const Profile& other);
+};
+
 struct PoolSettings {
     int         workers            = 2;
     std::string run_root           = "build/run";
@@ -36,7 +53,8 @@ public:
     Measures measure(const PointRequest& point);
 
     // The measures and the named node waveforms of a point, always simulated
-    // because the cache holds no waveforms; a missing or garbled file throws
+    // because the cache holds no waveforms; a missing, garbled or short file
+    // throws. The measures also hold traced_end, the run's last time.
     struct Traced {
         Measures  measures;
         Waveforms waves;
@@ -47,6 +65,7 @@ public:
     int points_simulated() const { return simulated_; }
     int points_cached() const { return cached_; }
     int model_loads() const { return loads_; }
+    const Profile& profile() const { return profile_; }
 
 private:
     void        open_session();
@@ -62,6 +81,7 @@ private:
     int simulated_ = 0;
     int cached_    = 0;
     int loads_     = 0;
+    Profile profile_;
 };
 
 struct Job {
@@ -77,7 +97,11 @@ struct JobOutcome {
     int         points_cached    = 0;
     int         model_loads      = 0;
     double      seconds          = 0;
+    Profile     profile;
 };
+
+// "load 6.9 s, points 23.1 s, transient 14.0 s, 41% of the stop limits"
+std::string profile_text(const Profile& profile);
 
 // Jobs are taken in list order by the first free worker; each worker has its
 // own run folder run_root/wK and its own session. Outcomes are in list order.

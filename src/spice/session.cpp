@@ -10,6 +10,8 @@
 
 #include <array>
 #include <cerrno>
+#include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <filesystem>
@@ -26,6 +28,14 @@ namespace fs = std::filesystem;
 
 namespace bm::spice {
 
+std::vector<std::string> within(const std::string& vector, double level, double margin)
+{
+    if (!(margin > 0))
+        throw std::runtime_error(fmt::format("a stop band around {} needs a positive margin", vector));
+    return {fmt::format("{} > {}", vector, spice_number(level - margin)),
+            fmt::format("{} < {}", vector, spice_number(level + margin))};
+}
+
 std::string point_text(const PointRequest& point)
 {
     std::string text;
@@ -33,10 +43,25 @@ std::string point_text(const PointRequest& point)
         text += fmt::format("alter {}={}\n", alter.target, alter.value);
     // The method is set on every point because an option holds in the session
     text += fmt::format("option method={}\n", point.gear ? "gear" : "trap");
+
+    // Measured stop
+    for (const auto& breakpoint : point.stops) {
+        if (breakpoint.empty())
+            throw std::runtime_error("a stop breakpoint needs a condition");
+        text += "stop";
+        for (const auto& condition : breakpoint)
+            text += " when " + condition;
+        text += "\n";
+    }
     text += fmt::format("tran {} {} 0 {}\n", spice_number(point.tmax), spice_number(point.tstop),
                         spice_number(point.tmax));
-    for (const auto& measure : point.measures)
-        text += fmt::format("echo @@meas {}\nmeas tran {} {}\n", measure.name, measure.name, measure.spec);
+    for (const auto& measure : point.measures) {
+        if (measure.final)
+            text += fmt::format("let {} = {}[length(time)-1]\necho @@meas {}\nprint {}\n", measure.name,
+                                measure.spec, measure.name, measure.name);
+        else
+            text += fmt::format("echo @@meas {}\nmeas tran {} {}\n", measure.name, measure.name, measure.spec);
+    }
 
     // One time column for every node, ten digits after the point
     if (!point.waveforms.empty()) {
@@ -46,6 +71,10 @@ std::string point_text(const PointRequest& point)
             text += fmt::format(" v({})", node);
         text += "\n";
     }
+
+    // A breakpoint outlives its run in the session
+    if (!point.stops.empty())
+        text += "delete all\n";
     return text;
 }
 
@@ -110,6 +139,12 @@ Session::Session(const std::string& run_dir, const std::string& deck_text,
     to_child_   = to_child[1];
     from_child_ = from_child[0];
     signal(SIGPIPE, SIG_IGN);
+
+    // Circuit loaded
+    auto start = std::chrono::steady_clock::now();
+    send("echo @@bay-miller-loaded\n");
+    read_until("@@bay-miller-loaded");
+    load_seconds_ = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
 Session::~Session()
@@ -179,17 +214,60 @@ std::string Session::run(const PointRequest& point)
     ++points_;
     std::string sentinel = fmt::format("@@bay-miller-point-{}", points_);
 
-    // The cache key is this same text, so a point is keyed by what ran
+    // The cache key is this same text, so a point is keyed by what ran; the
+    // profile lines follow it and stay out of the key
     std::string commands = point_text(point);
+    commands += "echo @@profile\nrusage trantime\nprint time[length(time)-1]\n";
     commands += "destroy all\n";
     commands += fmt::format("echo {}\n", sentinel);
 
+    auto start = std::chrono::steady_clock::now();
     send(commands);
     std::string log = read_until(sentinel);
+    last_cost_.wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    // A run that failed before its transient ended has no profile
+    if (auto profile = parse_profile(log)) {
+        last_cost_.transient = profile->transient_total - transient_total_;
+        last_cost_.reached = profile->reached;
+        transient_total_ = profile->transient_total;
+    } else {
+        last_cost_.transient = NAN;
+        last_cost_.reached = NAN;
+    }
 
     std::ofstream out(fs::path(run_dir_) / "point.log");
     out << commands << "----\n" << log;
     return log;
+}
+
+std::optional<ProfileLines> parse_profile(const std::string& log)
+{
+    size_t at = log.rfind("\n@@profile\n");
+    if (at == std::string::npos && log.compare(0, 10, "@@profile\n") != 0)
+        return std::nullopt;
+    std::istringstream lines(log.substr(at == std::string::npos ? 0 : at + 1));
+    std::string line;
+    std::optional<double> transient, reached;
+    auto number_after = [](const std::string& text, const std::string& head) -> std::optional<double> {
+        if (text.compare(0, head.size(), head) != 0)
+            return std::nullopt;
+        std::string rest = text.substr(head.size());
+        char* end = nullptr;
+        double value = std::strtod(rest.c_str(), &end);
+        if (end == rest.c_str() || rest.find_first_not_of(" \t", end - rest.c_str()) != std::string::npos
+            || !std::isfinite(value))
+            return std::nullopt;
+        return value;
+    };
+    while (std::getline(lines, line)) {
+        if (auto value = number_after(line, "Transient analysis time = "))
+            transient = value;
+        if (auto value = number_after(line, "time[length(time)-1] = "))
+            reached = value;
+    }
+    if (!transient || !reached)
+        return std::nullopt;
+    return ProfileLines{*transient, *reached};
 }
 
 std::string spiceinit_text(const std::string& model_library)

@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -16,10 +17,12 @@ struct Alter {
     std::string value;
 };
 
-// A measure sent after the transient as `meas tran NAME SPEC`
+// A measure sent after the transient as `meas tran NAME SPEC`, or with
+// final set, the last sample of the vector SPEC (v(Y)) printed as NAME
 struct MeasureCommand {
     std::string name;
     std::string spec;
+    bool        final = false;
 };
 
 // One transient point on the loaded circuit
@@ -30,11 +33,19 @@ struct PointRequest {
     double tmax  = 0;        // s, maximum step
     bool   gear  = false;    // Gear integration in place of trapezoidal
 
+    // Measured stop: each entry is one breakpoint whose conditions (v(y) >
+    // 1.4925, time > 1e-9) must all hold, and the transient ends at the first
+    // breakpoint met; tstop stays the limit when none is
+    std::vector<std::vector<std::string>> stops;
+
     // Node voltages written after the measures to waveform_file in the run
     // folder, when any are named
     std::vector<std::string> waveforms;
     std::string              waveform_file = "wave.txt";
 };
+
+// Stop conditions that hold while a vector (v(y)) lies within margin of a level
+std::vector<std::string> within(const std::string& vector, double level, double margin);
 
 // The commands that run a point on the loaded deck, also its cache key
 std::string point_text(const PointRequest& point);
@@ -60,6 +71,19 @@ public:
     const std::string& deck_text() const { return deck_; }
     int points_run() const { return points_; }
 
+    // Cost of the last point: wall time of its commands, ngspice's own
+    // transient time, and the time its transient reached (s); the last two
+    // are NaN where the point's log held no profile
+    struct PointCost {
+        double wall      = 0;
+        double transient = 0;
+        double reached   = 0;
+    };
+    const PointCost& last_cost() const { return last_cost_; }
+
+    // Wall time from the start of ngspice to the circuit loaded (s)
+    double load_seconds() const { return load_seconds_; }
+
 private:
     std::string read_until(const std::string& sentinel);
     void        send(const std::string& text);
@@ -71,7 +95,19 @@ private:
     int         from_child_ = -1;
     int         points_   = 0;
     std::string pending_;
+    double      load_seconds_ = 0;
+    double      transient_total_ = 0;   // ngspice's count, which runs on over the session
+    PointCost   last_cost_;
 };
+
+// The two profile lines that Session::run asks ngspice for after a point:
+// the session's transient time so far and the point's last time point.
+// Empty when either is missing or garbled, as after a failed transient.
+struct ProfileLines {
+    double transient_total = 0;   // s
+    double reached         = 0;   // s
+};
+std::optional<ProfileLines> parse_profile(const std::string& log);
 
 // The kit's own ngspice init, spinit beside its models library, with one
 // thread a session

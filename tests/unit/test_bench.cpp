@@ -3,6 +3,7 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <string>
@@ -188,4 +189,75 @@ TEST(BenchFactors, ErrorRatioScale)
     EXPECT_NEAR(error_ratio(21e-12, 20e-12), 0.5, 1e-9);
     EXPECT_THROW(error_ratio(1e-9, 0), std::runtime_error);
     EXPECT_THROW(error_ratio(NAN, 1e-9), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Measured stop
+// ----------------------------------------------------------------------------
+
+namespace {
+
+ChainNetwork three_chains()
+{
+    ChainNetwork network;
+    network.segments = 2;
+    for (const char* name : {"b0", "b1", "b2"})
+        network.nets.push_back({name, {100, 100}, {2e-15, 2e-15, 2e-15}});
+    return network;
+}
+
+bool holds(const std::vector<std::string>& breakpoint, const std::string& condition)
+{
+    return std::find(breakpoint.begin(), breakpoint.end(), condition) != breakpoint.end();
+}
+
+}  // namespace
+
+// A rising victim b1 on its driver beside a fast source falling on b0 with
+// its ramp ending at 305 ps, b2 held: both ends of both switching wires within
+// 0.0075 V of their rails, the source's ramp over, and the victim's load output
+// at either rail, each rail its own breakpoint
+TEST(BenchStop, SwitchingVictimByHand)
+{
+    BenchSetup setup;
+    setup.vdd = 1.5;
+    std::vector<BitDrive> drives(3);
+    drives[0] = {Source::fast, -1, 1.5, 50, 300e-12};
+    drives[1] = {Source::driver, 1, 0.0, 0, 0};
+    auto stops = run_stops(setup, three_chains(), RunPlan{drives, 1, {}});
+    ASSERT_EQ(stops.size(), 2u);
+    for (const auto& breakpoint : stops) {
+        for (const char* condition : {"v(b0_0) > -0.0075", "v(b0_0) < 0.0075", "v(b0_2) > -0.0075",
+                                      "v(b0_2) < 0.0075", "v(b1_0) > 1.4925", "v(b1_0) < 1.5075",
+                                      "v(b1_2) > 1.4925", "v(b1_2) < 1.5075", "time > 3.05e-10"})
+            EXPECT_TRUE(holds(breakpoint, condition)) << condition;
+        EXPECT_FALSE(holds(breakpoint, "v(b2_2) > -0.0075"));
+    }
+    EXPECT_TRUE(holds(stops[0], "v(y1) > 1.4925"));
+    EXPECT_TRUE(holds(stops[0], "v(y1) < 1.5075"));
+    EXPECT_TRUE(holds(stops[1], "v(y1) > -0.0075"));
+    EXPECT_TRUE(holds(stops[1], "v(y1) < 0.0075"));
+    EXPECT_EQ(stops[0].size(), 11u);
+}
+
+// A held victim at 1.5 V between two rising fast sources must be back within
+// its band, and the driver ramp ends at 186.7 ps when a cell switches
+TEST(BenchStop, HeldVictimAndDriverRampByHand)
+{
+    BenchSetup setup;
+    setup.vdd = 1.5;
+    std::vector<BitDrive> glitch(3);
+    glitch[0] = {Source::fast, 1, 0.0, 50, 100e-12};
+    glitch[1] = {Source::held, 0, 1.5, 0, 0};
+    glitch[2] = {Source::driver, 1, 0.0, 0, 0};
+    auto stops = run_stops(setup, three_chains(), RunPlan{glitch, 1, {}});
+    ASSERT_EQ(stops.size(), 1u);
+    EXPECT_TRUE(holds(stops[0], "v(b1_2) > 1.4925"));
+    EXPECT_TRUE(holds(stops[0], "v(b1_2) < 1.5075"));
+    EXPECT_TRUE(holds(stops[0], "time > 1.866666667e-10"));
+    EXPECT_FALSE(holds(stops[0], "v(y1) > 1.4925"));
+
+    std::vector<BitDrive> quiet(3);
+    quiet[1] = {Source::held, 0, 0.0, 0, 0};
+    EXPECT_THROW(run_stops(setup, three_chains(), RunPlan{quiet, 1, {}}), std::runtime_error);
 }

@@ -209,3 +209,38 @@ TEST(BusBench, PlaybackCopyAgainstAHandBuiltDeck)
     EXPECT_LT(playback.path_delay[0], 0.9 * playback.path_delay[1]);
     EXPECT_LT(playback.path_delay[2], playback.path_delay[0]);
 }
+
+// A wire of 1 ohm and 1 aF gives an Elmore stop just past the driver's input
+// ramp, long before buf_8 can move its output, so the run ends at that limit
+// and the case fails rather than giving a delay
+TEST(BusStop, RunThatCannotSettleEndsAtTheElmoreLimitAndFails)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(pdk_root);
+    bm::kit::Kit kit = bm::kit::open_kit("sky130_fd_sc_hd", pdk_root);
+    BenchSetup setup = hand_setup(kit, 3);
+    setup.driver_ohm = 1;
+    Extraction extraction;
+    for (const char* name : {"b0", "b1", "b2"})
+        extraction.nets.push_back({name, 1, 1e-18});
+    extraction.couplings = {{"b0", "b1", 1e-18}, {"b1", "b2", 1e-18}};
+    ChainNetwork network = build_chains(extraction, 2);
+
+    std::vector<BitDrive> quiet(3);
+    quiet[1] = {Source::driver, 1, 0.0, 0, 0};
+    double stop = run_stop(setup, network, quiet, 1);
+    EXPECT_LT(stop, ramp_start + input_ramp() + 1e-12);
+
+    std::string error;
+    bm::spice::Job job{"cut", render_coupled_deck(setup, network), [&](bm::spice::JobContext& context) {
+                           error = thrown_message([&] { run_plan(setup, network, RunPlan{quiet, 1, {}}, context); });
+                       }};
+    auto outcome = bm::spice::run_jobs({job}, hand_pool(kit, "bus_cut"));
+    ASSERT_TRUE(outcome.front().ok) << outcome.front().error;
+    EXPECT_FALSE(error.empty());
+    const auto& profile = outcome.front().profile;
+    EXPECT_EQ(profile.profiled, 1);
+    EXPECT_NEAR(profile.reached, stop, 1e-6 * stop);
+    EXPECT_DOUBLE_EQ(profile.limit, stop);
+    std::printf("cut run: stop %.2f ps, %s\n", stop / 1e-12, error.c_str());
+}

@@ -108,3 +108,144 @@ TEST(Pool, FailedPointFailsItsJobOnly)
     EXPECT_NE(outcomes[0].error.find("t_never"), std::string::npos);
     EXPECT_TRUE(outcomes[1].ok);
 }
+
+// ----------------------------------------------------------------------------
+// Measured stop
+// ----------------------------------------------------------------------------
+
+TEST(MeasuredStop, EndsOnceSettledWithTheSameMeasures)
+{
+    Session session(fresh_folder("stop").string(), rc_deck, "");
+    PointRequest full = rc_point(1e3);
+    full.measures.push_back({"v_last", "v(out)", true});
+    auto whole = parse_measures(session.run(full), {"t_half", "v_last"});
+    EXPECT_DOUBLE_EQ(session.last_cost().reached, full.tstop);
+
+    // tau = 1 ns, so 0.995 V is reached 5.3 ns after the step
+    PointRequest stopped = full;
+    stopped.stops = {{"v(out) > 0.995", "time > 1e-12"}};
+    auto early = parse_measures(session.run(stopped), {"t_half", "v_last"});
+    EXPECT_EQ(early.at("t_half"), whole.at("t_half"));
+    EXPECT_GT(session.last_cost().reached, 5.2e-9);
+    EXPECT_LT(session.last_cost().reached, 5.4e-9);
+    EXPECT_GT(early.at("v_last"), 0.995);
+    EXPECT_LT(early.at("v_last"), whole.at("v_last"));
+
+    // The breakpoint does not outlive its point
+    auto again = parse_measures(session.run(full), {"t_half", "v_last"});
+    EXPECT_DOUBLE_EQ(session.last_cost().reached, full.tstop);
+    EXPECT_EQ(again.at("v_last"), whole.at("v_last"));
+}
+
+TEST(MeasuredStop, ConditionNeverMetEndsAtTheLimit)
+{
+    Session session(fresh_folder("stop_limit").string(), rc_deck, "");
+    PointRequest point = rc_point(1e3);
+    point.tstop = 2e-9;
+    point.measures.push_back({"v_last", "v(out)", true});
+    point.stops = {{"v(out) > 0.995"}};
+    auto measures = parse_measures(session.run(point), {"t_half", "v_last"});
+    EXPECT_DOUBLE_EQ(session.last_cost().reached, 2e-9);
+    EXPECT_NEAR(measures.at("v_last"), 1 - std::exp(-2.0), 0.01);
+}
+
+TEST(MeasuredStop, EitherBreakpointEndsTheRunAndEveryConditionOfOneMustHold)
+{
+    Session session(fresh_folder("stop_either").string(), rc_deck, "");
+    PointRequest point = rc_point(1e3);
+    point.stops = {{"v(out) > 0.5", "time > 8e-9"}, {"v(out) > 0.9"}};
+    session.run(point);
+    EXPECT_NEAR(session.last_cost().reached, std::log(10.0) * 1e-9, 0.02e-9);
+
+    point.stops = {{"v(out) > 0.9", "time > 4e-9"}, {"v(out) > 2"}};
+    session.run(point);
+    EXPECT_NEAR(session.last_cost().reached, 4e-9, 0.02e-9);
+}
+
+TEST(MeasuredStop, PointTextHoldsOneStopLineABreakpointAndClearsThem)
+{
+    PointRequest point = rc_point(1e3);
+    EXPECT_EQ(point_text(point).find("stop"), std::string::npos);
+    EXPECT_EQ(point_text(point).find("delete all"), std::string::npos);
+
+    point.stops = {{"v(out) > 0.995", "time > 1e-9"}, {"v(out) < 0.005"}};
+    std::string text = point_text(point);
+    size_t first = text.find("stop when v(out) > 0.995 when time > 1e-9\n");
+    size_t second = text.find("stop when v(out) < 0.005\n");
+    ASSERT_NE(first, std::string::npos);
+    ASSERT_NE(second, std::string::npos);
+    EXPECT_LT(second, text.find("tran "));
+    EXPECT_GT(text.rfind("delete all\n"), text.find("meas tran"));
+
+    point.stops = {{}};
+    EXPECT_THROW(point_text(point), std::runtime_error);
+}
+
+TEST(MeasuredStop, TracedWaveformsReachTheRunsOwnEnd)
+{
+    std::vector<Job> jobs;
+    double end = 0;
+    size_t rows = 0;
+    jobs.push_back({"traced", rc_deck, [&](JobContext& context) {
+                        PointRequest point = rc_point(1e3);
+                        point.stops = {{"v(out) > 0.995"}};
+                        point.waveforms = {"out"};
+                        auto traced = context.trace(point);
+                        end = traced.measures.at(traced_end);
+                        rows = traced.waves.time.size();
+                        EXPECT_NEAR(traced.waves.time.back(), end, 1e-6 * end);
+                    }});
+    auto outcomes = run_jobs(jobs, settings("stop_trace", 1));
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    EXPECT_GT(end, 5.2e-9);
+    EXPECT_LT(end, 5.4e-9);
+    EXPECT_GT(rows, 2u);
+}
+
+// ----------------------------------------------------------------------------
+// Profile
+// ----------------------------------------------------------------------------
+
+TEST(Profile, LinesOfAPointAreRead)
+{
+    std::string log = "t_half = 1e-9\nngspice 4 -> echo @@profile\n@@profile\nngspice 5 -> rusage trantime\n"
+                      "Transient analysis time = 0.0461892\nngspice 6 -> print time[length(time)-1]\n"
+                      "time[length(time)-1] = 1.085000e-09\n";
+    auto profile = parse_profile(log);
+    ASSERT_TRUE(profile);
+    EXPECT_DOUBLE_EQ(profile->transient_total, 0.0461892);
+    EXPECT_DOUBLE_EQ(profile->reached, 1.085e-09);
+}
+
+TEST(Profile, MissingOrGarbledLinesGiveNoProfile)
+{
+    std::string head = "ngspice 4 -> echo @@profile\n@@profile\n";
+    EXPECT_FALSE(parse_profile("t_half = 1e-9\n"));
+    EXPECT_FALSE(parse_profile(head + "Transient analysis time = 0.04\n"));
+    EXPECT_FALSE(parse_profile(head + "time[length(time)-1] = 1e-09\n"));
+    EXPECT_FALSE(parse_profile(head + "Transient analysis time = 0.04x\ntime[length(time)-1] = 1e-09\n"));
+    EXPECT_FALSE(parse_profile(head + "Transient analysis time = 0.04\ntime[length(time)-1] = nan\n"));
+}
+
+TEST(Profile, JobsCountLoadsPointsAndTheirTransients)
+{
+    std::vector<Job> jobs;
+    jobs.push_back({"profiled", rc_deck, [](JobContext& context) {
+                        PointRequest point = rc_point(1e3);
+                        point.stops = {{"v(out) > 0.995"}};
+                        context.measure(point);
+                        context.measure(rc_point(2e3));
+                    }});
+    auto outcomes = run_jobs(jobs, settings("profile", 1));
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    const Profile& profile = outcomes[0].profile;
+    EXPECT_EQ(profile.profiled, 2);
+    EXPECT_EQ(profile.unprofiled, 0);
+    EXPECT_GT(profile.load, 0);
+    EXPECT_GT(profile.transient, 0);
+    EXPECT_LE(profile.transient, profile.points);
+    EXPECT_DOUBLE_EQ(profile.limit, 20e-9);
+    EXPECT_GT(profile.reached, 15.2e-9);
+    EXPECT_LT(profile.reached, 15.4e-9);
+    EXPECT_NE(profile_text(profile).find("of the stop limits"), std::string::npos);
+}

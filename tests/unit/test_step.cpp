@@ -144,3 +144,66 @@ TEST(StepCheck, EachStateIsCheckedOnItsOwnCount)
     EXPECT_EQ(first, (std::vector<int>{0, step_check_every}));
     EXPECT_EQ(second, (std::vector<int>{0, step_check_every}));
 }
+
+// ----------------------------------------------------------------------------
+// Measured stop on the kit's inv_2
+// ----------------------------------------------------------------------------
+
+// The stop ends a point once the output has settled, with every delay and
+// slew measure exactly as the run to the full stop time gives it; a point
+// whose output cannot settle runs to its limit and fails as unsettled
+TEST(MeasuredStop, KitInverterKeepsItsMeasuresAndFailsAnUnsettledPoint)
+{
+    KitInverter inverter;
+    bm::spice::PoolSettings pool;
+    pool.workers = 1;
+    pool.quiet = true;
+    pool.cache_folder = "";
+    pool.run_root = fresh_folder("stop_kit").string();
+    pool.spiceinit = bm::spice::spiceinit_text(inverter.context.kit.model_library);
+
+    const ArcEdge& arc = inverter.plan.arcs.front();
+    Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,
+                      arc.states.front().state.levels, 0.1, 0.05};
+    double ramp_end = 20e-12 + ramp_seconds(inverter.context, stimulus);
+    PointTiming timing{ramp_end + 4e-9, 2e-12, 0};
+    Prepared stopped = prepare(inverter.context, inverter.plan, stimulus, timing, false);
+    Prepared full = stopped;
+    full.request.stops.clear();
+    PointTiming short_timing{ramp_end + 10e-12, 0.5e-12, 0};
+    Prepared cut = prepare(inverter.context, inverter.plan, stimulus, short_timing, false);
+    ASSERT_EQ(stopped.request.stops.size(), 1u);
+
+    bm::spice::Measures stopped_measures, full_measures;
+    std::string cut_error;
+    bool cut_unsettled = false;
+    std::vector<bm::spice::Profile> profiles;
+    bm::spice::Job job{"stop", inverter.plan.deck, [&](bm::spice::JobContext& context) {
+                           stopped_measures = context.measure(stopped.request);
+                           profiles.push_back(context.profile());
+                           full_measures = context.measure(full.request);
+                           profiles.push_back(context.profile());
+                           try {
+                               context.measure(cut.request);
+                           } catch (const bm::spice::MeasureError& error) {
+                               cut_error = error.what();
+                               cut_unsettled = cut.unsettled(error.partial);
+                           }
+                           profiles.push_back(context.profile());
+                       }};
+    auto outcomes = bm::spice::run_jobs({job}, pool);
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    ASSERT_EQ(profiles.size(), 3u);
+
+    for (const char* name : {"t_out", "t_out_last", "t_lo", "t_hi"})
+        EXPECT_EQ(stopped_measures.at(name), full_measures.at(name)) << name;
+    double stopped_reached = profiles[0].reached;
+    EXPECT_LT(stopped_reached, 0.5 * timing.tstop);
+    // ngspice prints the last time to seven digits
+    EXPECT_NEAR(profiles[1].reached - profiles[0].reached, timing.tstop, 1e-6 * timing.tstop);
+    EXPECT_NO_THROW(stopped.evaluate(stopped_measures));
+
+    EXPECT_NEAR(profiles[2].reached - profiles[1].reached, short_timing.tstop, 1e-6 * short_timing.tstop);
+    EXPECT_TRUE(mentions(cut_error, "t_out")) << cut_error;
+    EXPECT_TRUE(cut_unsettled);
+}
