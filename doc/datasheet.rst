@@ -55,6 +55,17 @@ the line that each echoed ``meas`` command prints. No stage of the characteriser
 ``alterparam`` or ``reset``, because every value of a point is an instance value. The cache key is
 the same command text with the deck, the contents of every included file and the ngspice version.
 
+The device models are written into the deck itself, and the deck names only kit files. From the
+process section of the kit's combined library the .param lines and the includes under
+continuous/ are kept, in file order and with absolute paths. The legacy discrete models that the
+section includes after them (corners/, rescap/) are left out, so a session loads in about 1 s
+instead of 11 s. Every device that the deck's cells instantiate, followed through nested
+subcircuits of the kit's netlist, must be a .subckt or .model of the kept files. Otherwise the
+deck takes the whole section with ``.lib``, as it does for a Monte Carlo or mismatch section.
+The kit's flip-flops and latches take that path, because sky130_fd_pr__special_nfet_01v8 is
+defined only in the legacy part. The bus command includes a header given by ``--models`` whole,
+and the hand-built decks of the tests keep the kit's whole section.
+
 The input edge is the header's driver waveform, a straight ramp whose 0 to 100% time is the slew
 divided by the slew threshold span (0.6) and the derate (1.0); the reader checks that the kit's
 normalized_driver_waveform is that ramp. The ramp starts at 20 ps. Delay runs from the input's

@@ -8,7 +8,7 @@
 * ramp is a PWL source set by alter for each run; the circuit is never reset.
 * Wire nodes are named NET_k, k = 0 at the joins.
 
-.lib "{{model_library}}" {{process}}
+{{models}}
 .include "{{cell_netlist}}"
 .temp {{temp}}
 

@@ -5,7 +5,7 @@
 * load cell. The copies share no node, so one run plays back one model each.
 * Chain nodes are named pC_k, k = 0 at the join.
 
-.lib "{{model_library}}" {{process}}
+{{models}}
 .include "{{cell_netlist}}"
 .temp {{temp}}
 

@@ -5,7 +5,7 @@
 * circuit serves every arc, side state, edge and pin-capacitance point of the
 * cell and is never reset. The input crossing time is known from the ramp.
 
-.lib "{{model_library}}" {{process}}
+{{models}}
 .include "{{cell_netlist}}"
 .temp {{temp}}
 

@@ -6,7 +6,7 @@
 * preset level, the inputs and the load with alter and sends its own meas
 * commands; the circuit is never reset.
 
-.lib "{{model_library}}" {{process}}
+{{models}}
 .include "{{cell_netlist}}"
 .temp {{temp}}
 

@@ -7,7 +7,7 @@
 * sources, the pull and the switch with alter; the switch is open unless a
 * point closes it.
 
-.lib "{{model_library}}" {{process}}
+{{models}}
 .include "{{cell_netlist}}"
 .temp {{temp}}
 

@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "bus/bus.h"
+#include "kit/models.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
 
@@ -62,6 +63,13 @@ std::string cell_instance(const std::string& instance, const std::string& cell, 
     return text + " " + cell + "\n";
 }
 
+std::string bench_models(const BenchSetup& setup)
+{
+    if (!setup.models_header.empty())
+        return kit::whole_section(setup.models_header, setup.process);
+    return kit::deck_models(setup.model_library, setup.process, setup.cell_netlist, {setup.driver, setup.load}).text;
+}
+
 std::string render_coupled_deck(const BenchSetup& setup, const ChainNetwork& network)
 {
     std::string bits;
@@ -84,8 +92,7 @@ std::string render_coupled_deck(const BenchSetup& setup, const ChainNetwork& net
                           {"layer", setup.layer},
                           {"length", spice::spice_number(setup.length_um)},
                           {"segments", std::to_string(network.segments)},
-                          {"model_library", setup.model_library},
-                          {"process", setup.process},
+                          {"models", bench_models(setup)},
                           {"cell_netlist", setup.cell_netlist},
                           {"temp", spice::spice_number(setup.temp)},
                           {"vdd", spice::spice_number(setup.vdd)},

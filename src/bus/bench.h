@@ -40,7 +40,8 @@ struct BenchSetup {
     int         bits      = 5;
     std::string driver;          // non-inverting cell, pins A and X
     std::string load;            // cell whose pin A takes the far end, its output Y
-    std::string model_library;
+    std::string model_library;   // the kit's library
+    std::string models_header;   // given by --models, used whole in place of the kit's lines
     std::string process;
     std::string cell_netlist;
     double      temp = 0;
@@ -66,6 +67,9 @@ struct BitDrive {
 // Instance line of a driver (A to X) or load cell (A to Y, other inputs high)
 std::string cell_instance(const std::string& instance, const std::string& cell, const std::string& netlist,
                           const std::string& input, const std::string& output, bool driver);
+
+// Model lines of the bench's decks
+std::string bench_models(const BenchSetup& setup);
 
 // The coupled deck of a length: every bit with its driver cell, Thevenin
 // source, joins, wire and load cell

@@ -203,7 +203,8 @@ void check_inputs(BusContext& context)
         if (find_program(tool).empty())
             throw std::runtime_error(fmt::format("{} is not on PATH; the bus command runs it", tool));
 
-    need_file(context.setup.model_library, "the models header");
+    if (!context.setup.models_header.empty())
+        need_file(context.setup.models_header, "the models header");
     need_file(context.setup.cell_netlist, "the cell netlist");
     need_file(context.tech_file, "Magic's tech file");
     need_file((fs::path(context.kit.pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc").string(),
@@ -682,7 +683,8 @@ BusContext open_context(const BusSettings& settings)
     context.tech_file = kit::magic_tech_path(context.kit.pdk_root);
 
     BenchSetup& setup = context.setup;
-    setup.model_library = settings.models_header.empty() ? context.kit.model_library : settings.models_header;
+    setup.model_library = context.kit.model_library;
+    setup.models_header = settings.models_header;
     setup.cell_netlist = settings.cell_netlist.empty() ? context.kit.spice_netlist : settings.cell_netlist;
     setup.process = context.corner.process;
     setup.temp = context.corner.temp;

@@ -21,7 +21,7 @@ struct BusSettings {
     std::string corner = "tt_1v50_085C";
     std::string out    = "build/bus";
     std::string liberty = "build/lib";   // written Liberty, CORNER/CELL.lib, for the SPEF check
-    std::string models_header;   // empty: the kit's tt section
+    std::string models_header;   // empty: the kit's continuous models
     std::string cell_netlist;    // empty: the kit's SPICE
     bool        study = false;   // every candidate and the uniform-S sweep, not the frozen definition alone
     spice::PoolSettings pool;

@@ -9,6 +9,7 @@
 
 #include <fmt/format.h>
 
+#include "kit/models.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
 #include "spice/measure.h"
@@ -83,8 +84,8 @@ std::string render_cell_deck(const CharContext& context, const kit::KitCell& cel
     values.insert({{"cell", cell.name},
                    {"output", output},
                    {"corner", context.corner_name},
-                   {"model_library", context.kit.model_library},
-                   {"process", context.corner.process},
+                   {"models", kit::deck_models(context.kit.model_library, context.corner.process,
+                                               context.kit.spice_netlist, {cell.name}).text},
                    {"cell_netlist", context.kit.spice_netlist},
                    {"temp", spice::spice_number(context.corner.temp)},
                    {"vdd", spice::spice_number(context.corner.vdd)},
