@@ -58,10 +58,11 @@ the same command text with the deck, the contents of every included file and the
 The device models are written into the deck itself, and the deck names only kit files. From the
 process section of the kit's combined library the .param lines and the includes under
 continuous/ are kept, in file order and with absolute paths. The legacy discrete models that the
-section includes after them (corners/, rescap/) are left out, so a session loads in about 1 s
-instead of 11 s. Every device that the deck's cells instantiate, followed through nested
-subcircuits of the kit's netlist, must be a .subckt or .model of the kept files. Otherwise the
-deck takes the whole section with ``.lib``, as it does for a Monte Carlo or mismatch section.
+section includes after them (corners/, rescap/) are left out, so a session of inv_2 with one
+point takes about 1 s instead of about 10 s. Every device that the deck's cells instantiate,
+followed through nested subcircuits of the kit's netlist, must be a .subckt or .model of the
+kept files. Otherwise the deck takes the whole section with ``.lib``, as it does for a Monte
+Carlo or mismatch section.
 The kit's flip-flops and latches take that path, because sky130_fd_pr__special_nfet_01v8 is
 defined only in the legacy part. The bus command includes a header given by ``--models`` whole,
 and the hand-built decks of the tests keep the kit's whole section.
