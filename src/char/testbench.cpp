@@ -190,7 +190,8 @@ Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stim
                         {"t_out_last", when(out_pct, "last")},
                         {"t_lo", when(lo_pct, "1")},
                         {"t_hi", when(hi_pct, "1")},
-                        {"v_end", output, true}};
+                        {"v_end", output, true},
+                        {"t_end", "time", true}};
     if (stimulus.charge)
         request.measures.push_back({"q_" + spice::lower_case(stimulus.pin),
                                     fmt::format("integ i({}) from={} to={}", source_name(stimulus.pin),
@@ -218,10 +219,16 @@ Prepared prepare_at(const CharContext& context, const CellPlan& plan, const Stim
         check.charge_end = charge_end;
     }
     prepared.evaluate = [check](const Measures& measures) { return evaluate_point(measures, check); };
-    prepared.unsettled = [check](const Measures& partial) {
+    // Unsettled only where the run reached its stop time off the rail; a
+    // transient that aborted part way goes on to a finer step and Gear
+    double tstop = request.tstop;
+    prepared.unsettled = [check, tstop](const Measures& partial) {
         auto end = partial.find("v_end");
+        auto last = partial.find("t_end");
         double rail = check.output_edge == Edge::rise ? check.vdd : 0;
-        return end != partial.end() && std::fabs(end->second - rail) > settle_limit * check.vdd;
+        return end != partial.end() && last != partial.end()
+            && last->second >= tstop * (1 - spice::print_tolerance)
+            && std::fabs(end->second - rail) > settle_limit * check.vdd;
     };
     return prepared;
 }

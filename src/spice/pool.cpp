@@ -131,11 +131,11 @@ JobContext::Traced JobContext::trace(const PointRequest& point)
     Traced traced;
     traced.measures = parse_measures(log, measure_names(request));
     double end = traced.measures.at(traced_end);
-    if (!(end > 0 && end <= point.tstop * (1 + 1e-9)))
+    if (!(end > 0 && end <= point.tstop * (1 + print_tolerance)))
         throw MeasureError(fmt::format("the run ends at {:g} s, outside 0 to its tstop {:g} s", end, point.tstop),
                            traced.measures);
     try {
-        traced.waves = read_wrdata(file.string(), point.waveforms, end);
+        traced.waves = read_wrdata(file.string(), point.waveforms, std::min(end, point.tstop));
     } catch (const std::exception& error) {
         throw MeasureError(error.what(), traced.measures);
     }

@@ -44,6 +44,9 @@ struct PointRequest {
     std::string              waveform_file = "wave.txt";
 };
 
+// Relative rounding of a value that ngspice prints to seven digits
+constexpr double print_tolerance = 1e-6;
+
 // Stop conditions that hold while a vector (v(y)) lies within margin of a level
 std::vector<std::string> within(const std::string& vector, double level, double margin);
 

@@ -249,3 +249,21 @@ TEST(Profile, JobsCountLoadsPointsAndTheirTransients)
     EXPECT_LT(profile.reached, 15.4e-9);
     EXPECT_NE(profile_text(profile).find("of the stop limits"), std::string::npos);
 }
+
+// ngspice prints the last time to seven digits until a traced point sets
+// more, so a run that reaches a tstop of many digits must still pass
+TEST(MeasuredStop, TracedRunToItsLimitPassesOnAFreshSession)
+{
+    std::vector<Job> jobs;
+    double end = 0;
+    jobs.push_back({"limit", rc_deck, [&](JobContext& context) {
+                        PointRequest point = rc_point(1e3);
+                        point.tstop = 1.23456789e-9;
+                        point.stops = {{"v(out) > 0.995"}};
+                        point.waveforms = {"out"};
+                        end = context.trace(point).measures.at(traced_end);
+                    }});
+    auto outcomes = run_jobs(jobs, settings("stop_limit_trace", 1));
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    EXPECT_NEAR(end, 1.23456789e-9, print_tolerance * 1.23456789e-9);
+}

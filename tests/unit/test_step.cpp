@@ -207,3 +207,25 @@ TEST(MeasuredStop, KitInverterKeepsItsMeasuresAndFailsAnUnsettledPoint)
     EXPECT_TRUE(mentions(cut_error, "t_out")) << cut_error;
     EXPECT_TRUE(cut_unsettled);
 }
+
+// A run that aborted part way (a step too small) reads its last sample off
+// the rail, and must go on to a finer step and Gear rather than a longer stop
+TEST(MeasuredStop, OnlyARunThatReachedItsStopTimeIsUnsettled)
+{
+    KitInverter inverter;
+    const ArcEdge& arc = inverter.plan.arcs.front();
+    Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,
+                      arc.states.front().state.levels, 0.1, 0.05};
+    Prepared prepared = prepare(inverter.context, inverter.plan, stimulus, PointTiming{1e-9, 1e-12, 0}, false);
+    double vdd = inverter.context.corner.vdd;
+    double rail = arc.output_edge == Edge::rise ? vdd : 0;
+    double middle = vdd / 2;
+
+    EXPECT_TRUE(prepared.unsettled({{"v_end", middle}, {"t_end", 1e-9}}));
+    EXPECT_TRUE(prepared.unsettled({{"v_end", middle}, {"t_end", 1e-9 * (1 - 0.5e-6)}}));
+    EXPECT_FALSE(prepared.unsettled({{"v_end", middle}, {"t_end", 1e-9 * (1 - 2e-6)}}));
+    EXPECT_FALSE(prepared.unsettled({{"v_end", middle}, {"t_end", 0.4e-9}}));
+    EXPECT_FALSE(prepared.unsettled({{"v_end", rail}, {"t_end", 1e-9}}));
+    EXPECT_FALSE(prepared.unsettled({{"v_end", middle}}));
+    EXPECT_FALSE(prepared.unsettled({{"t_end", 1e-9}}));
+}
