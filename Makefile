@@ -1,7 +1,7 @@
 # ============================================================================
 # Makefile   set-up, build, unit tests and the main job
 # ============================================================================
-PACKAGES := cmake g++ make pkg-config libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev libgtest-dev
+PACKAGES := cmake ninja-build g++ make pkg-config libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev libgtest-dev
 BUILD    := build/cmake
 TOOL     := $(BUILD)/bay-miller
 WORKERS  ?= 2
@@ -25,8 +25,11 @@ deps:
 	scripts/install-packages $(PACKAGES)
 	scripts/check-tools
 
+# CMake keeps the generator of an existing build folder, so a folder made for
+# Unix Makefiles is removed before the Ninja configure
 build: deps
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@grep -qs '^CMAKE_GENERATOR:INTERNAL=Ninja$$' $(BUILD)/CMakeCache.txt || rm -rf $(BUILD)
+	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j 2
 
 # Unit tests

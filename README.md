@@ -78,6 +78,7 @@ The packages that the requirements name are all served by Debian, under the name
 | xxHash       | libxxhash-dev       |
 | GoogleTest   | libgtest-dev        |
 | CMake, g++   | cmake, g++          |
+| Ninja        | ninja-build         |
 
 ## 4. CI
 
