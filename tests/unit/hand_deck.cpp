@@ -4,11 +4,13 @@
 #include "hand_deck.h"
 
 #include <regex>
+#include <set>
+
+#include "kit/models.h"
 
 std::string run_hand_deck(const bm::kit::Kit& kit, const std::string& path,
                           std::map<std::string, std::string> tokens)
 {
-    tokens["@MODELS@"] = kit.model_library;
     tokens["@CELLS@"] = kit.spice_netlist;
     std::ifstream in(path);
     if (!in)
@@ -16,6 +18,18 @@ std::string run_hand_deck(const bm::kit::Kit& kit, const std::string& path,
     std::stringstream text;
     text << in.rdbuf();
     std::string deck = text.str();
+
+    // Model lines of the deck's own cells, as the product's decks take them;
+    // ModelLines.SevenDriversMatchTheWholeSection holds them to the whole section
+    if (!tokens.count("@MODEL_LINES@")) {
+        std::set<std::string> named;
+        std::regex cell_name("sky130_fd_sc_hd__[a-z0-9_]+");
+        for (std::sregex_iterator it(deck.begin(), deck.end(), cell_name), end; it != end; ++it)
+            named.insert(it->str());
+        tokens["@MODEL_LINES@"] = bm::kit::deck_models(kit.model_library, "tt", kit.spice_netlist,
+                                                       {named.begin(), named.end()})
+                                      .text;
+    }
     for (const auto& [token, value] : tokens)
         for (size_t at = deck.find(token); at != std::string::npos; at = deck.find(token, at + value.size()))
             deck.replace(at, token.size(), value);

@@ -30,8 +30,9 @@ inline double log_value(const std::string& log, const std::string& name)
     throw std::runtime_error("no " + name + " in the log");
 }
 
-// Runs a deck from tests/cases with its @TOKENS@ replaced, @MODELS@ and
-// @CELLS@ by the kit's files, under the kit's ngspice init; returns the log.
+// Runs a deck from tests/cases with its @TOKENS@ replaced, @CELLS@ by the
+// kit's netlist and @MODEL_LINES@, unless given, by the model lines of the
+// deck's cells, under the kit's ngspice init; returns the log.
 // It is defined in hand_deck.cpp, so std::regex is compiled once rather than
 // in every test file that runs a deck.
 std::string run_hand_deck(const bm::kit::Kit& kit, const std::string& path,

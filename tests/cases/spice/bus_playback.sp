@@ -3,10 +3,10 @@
 * Written as a second simulation beside the playback deck, at
 * tt_1v50_085C. buf_8 drives two pi segments of 400 ohm with @C0@, @C1@ and
 * @C2@ to ground into pin A of a nand3_1 with B and C high, 2 fF on its
-* output. The driver input is @VIN@. The test replaces the tokens, @MODELS@
-* and @CELLS@.
+* output. The driver input is @VIN@. The test replaces the tokens and fills
+* in the model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

@@ -7,9 +7,9 @@
 * ramps (@V0@, @V2@) behind @R0@ and @R2@ ohm. Every far end drives pin A of
 * a nand3_1 with B and C high, 2 fF on its output. The near-end 20% to 80%
 * times of b1 and b0 are measured at node 0 for the skew rule. The test
-* replaces the tokens, @MODELS@ and @CELLS@.
+* replaces the tokens and fills in the model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

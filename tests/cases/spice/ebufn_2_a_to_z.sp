@@ -4,9 +4,10 @@
 * up at 20 ps and down at 3.02 ns in 88.5548 ps (the grid slew 53.1329 ps at
 * 20% to 80%), and Z carries the index value 10.8496 fF itself. Delay runs
 * from A at 50% (64.2774 ps and 3.0642774 ns) to Z at 50%, and slew from Z
-* at 20% to 80%. The test replaces @MODELS@ and @CELLS@.
+* at 20% to 80%. The test fills in the
+* model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

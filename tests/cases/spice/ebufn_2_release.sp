@@ -7,9 +7,10 @@
 * in 16.6667 ps (the first grid slew) from 20 ps, crossing 50% at
 * 28.3333 ps. The release runs from there until Z has moved @MOVE@ V (10%
 * of the supply, towards the pull's rail) from its driven level. The test
-* replaces @A@, @MOVE@, @PULL@, @TARGET@, @MODELS@ and @CELLS@.
+* replaces @A@, @MOVE@, @PULL@ and @TARGET@, and fills in the model lines
+* and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

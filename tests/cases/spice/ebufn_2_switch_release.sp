@@ -7,9 +7,10 @@
 * Z then moves into the first index load 3.2303 fF and the driver's own
 * capacitance through @PULL@ ohm to @TARGET@ V. The move is timed to
 * @MOVE@ V (10% of the supply, towards the pull's rail). The test replaces
-* @A@, @LEVEL@, @MOVE@, @PULL@, @TARGET@, @MODELS@ and @CELLS@.
+* @A@, @LEVEL@, @MOVE@, @PULL@ and @TARGET@, and fills in the model lines
+* and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

@@ -8,9 +8,9 @@
 * which the driver then keeps. One transient runs for each state of A and
 * each edge, from its own operating point. The charge through vte_b from
 * 1.02 ns to 2.0366667 ns, divided by 1.5 V, is the pin's capacitance. The
-* test replaces @MODELS@ and @CELLS@.
+* test fills in the model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

@@ -7,9 +7,9 @@
 * the driver's internal nodes behind Z are left at other voltages after a
 * rising edge. The charge through vz over the ramp and the nanosecond after
 * it, divided by 1.5 V, is the rise and fall capacitance. The test replaces
-* @A@, @MODELS@ and @CELLS@.
+* @A@ and fills in the model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

@@ -5,10 +5,10 @@
 * switches Y). S ramps 0 to 1.5 V in 16.6667 ps (the first grid slew, 10 ps
 * at 20% to 80%) with 0.5 fF on Y, then ramps back down at 2.02 ns. The
 * charge through vs over each ramp and the nanosecond after it, divided by
-* 1.5 V, is the pin's rise and fall capacitance. The test also replaces
-* @MODELS@ and @CELLS@ with the kit's model library and cell netlist.
+* 1.5 V, is the pin's rise and fall capacitance. The test also fills
+* in the model lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 

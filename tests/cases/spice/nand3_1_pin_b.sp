@@ -4,10 +4,10 @@
 * (the first grid slew, 10 ps at 20% to 80%) with A and C high and 0.5 fF
 * on Y, then ramps back down at 2.02 ns. The charge through vb over each
 * ramp and the nanosecond after it, divided by 1.5 V, is the pin's rise and
-* fall capacitance. The test replaces @MODELS@ and @CELLS@ with the kit's
-* model library and cell netlist.
+* fall capacitance. The test fills in the model
+* lines and the cell netlist.
 
-.lib "@MODELS@" tt
+@MODEL_LINES@
 .include "@CELLS@"
 .temp 85
 
