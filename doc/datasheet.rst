@@ -64,8 +64,11 @@ followed through nested subcircuits of the kit's netlist, must be a .subckt or .
 kept files. Otherwise the deck takes the whole section with ``.lib``, as it does for a Monte
 Carlo or mismatch section.
 The kit's flip-flops and latches take that path, because sky130_fd_pr__special_nfet_01v8 is
-defined only in the legacy part. The bus command includes a header given by ``--models`` whole,
-and the hand-built decks of the tests keep the kit's whole section.
+defined only in the legacy part. The bus command includes a header given by ``--models`` whole.
+The hand-built decks of the tests take the model lines of their own cells, and
+``ModelLines.SevenDriversMatchTheWholeSection`` runs seven drivers on one ramp with the kept lines
+and with the whole section, which gave all 28 delays and slews equal to every printed digit.
+scripts/z-load-sta keeps the whole section.
 
 The input edge is the header's driver waveform, a straight ramp whose 0 to 100% time is the slew
 divided by the slew threshold span (0.6) and the derate (1.0); the reader checks that the kit's
@@ -101,6 +104,22 @@ maximum step           stop time / 1000 or expected edge / 40, whichever is smal
 edge rerun             a point whose slew is under half the expected edge runs again
                        at once, timed from its own values
 =====================  ================================================================
+
+The stop time is a limit, and a point normally ends before it. Each point sends one ``stop
+when`` breakpoint ahead of ``tran``, whose conditions are the input ramp over, the output within
+0.5% of the supply of its final rail on either side, and for a charge point the charge window
+closed. The transient ends at the first time point at which all of them hold. The maximum step
+and the stop time given to ``tran`` are those of the table above, so every time point up to the
+breakpoint is the one that the full run takes, and the measures come out equal to every printed
+digit (``MeasuredStop.KitInverterKeepsItsMeasuresAndFailsAnUnsettledPoint``). The settle rule
+reads the output's last sample. A point that meets its breakpoint lies inside half of the rule's
+1% there, and a point that reaches the stop time is judged at the stop time, where it was judged
+at 0.999 of it before the breakpoint. A second crossing of the delay threshold is seen up to the
+breakpoint, by which time the inputs are at their rails and the output lies within 0.5% of its
+rail. A transient that aborts before its stop time is not counted as unsettled, so it takes the
+finer step and then Gear as before (``MeasuredStop.OnlyARunThatReachedItsStopTimeIsUnsettled``).
+The three-state disable bench, whose current can cross its threshold again late in the run
+(section 5), keeps its full stop time.
 
 A slow input no longer stretches the stop time. At tt_100C_1v80, 1.775 ns and 10.8 fF, buf_8
 crosses 418 ps after its input but within the ramp, with a 55 ps edge, so its stop lies 1.1 ns
@@ -386,55 +405,83 @@ tables by up to 13.9% (tt_1v50_085C fall_transition at 3.387 ns and 50 fF, 153.1
 =====
 
 ``.ci/run`` installs the missing Debian packages, checks the tools of the image, runs ``make
-test``, characterises both corners, runs ``signoff run`` on both configurations, prints
-signoff/pending and prints the time of each stage. It fails on SIGNOFF FAIL or ERROR. At
-tt_1v50_085C it characterises the fixed sample of inv_2, buf_8, mux2i_1 and ebufn_2
-(``make lib-sample``), one cell for each code path, and takes nand3_1 and a21oi_2 from their
-committed samples, which ``make lib-drivers`` regenerates outside CI.
+test``, characterises both corners, maps the bus driver, runs the shape stage and the bus at
+1500 um, runs ``signoff run`` on the three configurations, prints signoff/pending and prints the
+time of each stage. It fails on SIGNOFF FAIL or ERROR. At tt_1v50_085C it characterises the fixed
+sample of inv_2, buf_8, mux2i_1 and ebufn_2 (``make lib-sample``), one cell for each code path,
+and takes nand3_1 and a21oi_2 from their committed samples, which ``make lib-drivers``
+regenerates outside CI. In a clone with no shared lock folder beside it the lock check of
+``signoff`` has nothing to compare and reports N/A.
 
-The stage times of the CI run of section 8 are listed below.
+The stage times of the CI run of commit 2cec161 are listed below, with the plan's budget of each
+stage. The run used a clean clone, an empty cache and an empty HOME on two cores
+(``taskset -c 0,1``), and passed in 718 s. Its four Liberty files of tt_1v50_085C and two of
+tt_100C_1v80 were byte-identical to the committed samples.
 
-=====================  ==========  ==================================================
-stage                  seconds     contents
-=====================  ==========  ==================================================
-tests                  230         build and 118 ctest entries, two at a time
-char-tt_1v50_085C      1104        6 cells, 38 jobs, 13160 ngspice runs, 16 model loads
-map                    1           Yosys mapping, proof and OpenSTA of the bus driver
-char-tt_100C_1v80      196         2 cells, 6 jobs, 1620 ngspice runs, 4 model loads
-shape                  232         ebufn_2 at tt_100C_1v80, 1434 ngspice runs
-signoff-reference      6           rebuilt, liberty, logic, arcs, reference
-signoff-drivers        17          the same but reference, and the mapping fault
-=====================  ==========  ==================================================
+=====================  ==========  ===============  ==========================================
+stage                  seconds     budget           contents
+=====================  ==========  ===============  ==========================================
+tests                  205         300              package check, Ninja build, 357 ctest
+                                                    entries two at a time (104 s)
+char-tt_1v50_085C      251         480              4 cells, 26 jobs, 7088 ngspice runs
+map                    0                            Yosys mapping, proof and OpenSTA
+char-tt_100C_1v80      72          360 with shape   2 cells, 1620 ngspice runs
+shape                  115                          ebufn_2 at tt_100C_1v80, 1479 ngspice runs
+bus                    58          960, 3 lengths   1500 um with the frozen switch factor
+signoff-reference      5                            rebuilt, liberty, logic, arcs, reference
+signoff-drivers        11                           the same but reference, and the mapping fault
+signoff-bus            1                            every bus row pending
+=====================  ==========  ===============  ==========================================
 
-The whole run took 1786 s against the 60-minute limit. The multi-input cells and ebufn_2 take
-most of the drivers stage, because every state runs at every point and ebufn_2 runs three decks.
-A point costs about 0.07 to 0.08 s on inv_2, 0.09 to 0.13 s on the multi-input cells and 0.33 to
-0.39 s on buf_8, on two workers. In a clone with no shared lock folder beside it the lock check
-of ``signoff`` has nothing to compare and reports N/A. The CI run of commit 660524d gave
-11892 runs for the five cells then built; its table read 13620 in error.
+The profile below shows where the time of each stage went before and after the changes of
+this release, measured on one machine on two cores (``taskset -c 0,1``). Before is the sources of
+commit f642138 with the profile counters of this release added and nothing else changed; after
+is the CI run above. Each job reports, summed over its sessions, the wall time of its model
+loads, of its points from the commands sent to the last line read, and ngspice's own transient
+time within the points (``rusage trantime``), with the simulated time of its points as a share
+of their stop times. Job seconds less loads and points is the tool's own side (deck text, cache,
+parsing), under 3 s a cell in both.
 
-The stages of the CI run of commit b147be5 (clean clone, empty HOME, two cores, passed in 2021 s)
-are listed below. The drivers' stage characterises the sample of four and copies the committed
-files of nand3_1 and a21oi_2; its four Liberty files and the two of tt_100C_1v80 were
-byte-identical to the committed samples, and its ebufn_2 report gave the disable comparison of
-the method document, section 2, figure for figure.
+=========  =====  ===========================  ===========================  ========
+cell       runs   before: job, load, points,   after: job, load, points,    share of
+                  transient (s)                transient (s)                stop time
+=========  =====  ===========================  ===========================  ========
+inv_2      948    81.5, 19.3, 60.0, 51.9       22.8, 0.6, 20.6, 13.5        18%
+buf_8      728    315.0, 19.4, 293.8, 286.3    103.7, 0.7, 101.7, 95.0      22%
+mux2i_1    4100   535.1, 16.8, 511.3, 445.0    218.8, 0.5, 211.9, 119.3     18%
+ebufn_2    1312   249.2, 51.6, 194.2, 184.6    151.8, 2.2, 146.5, 134.0     44%
+bus 1500   173    226.0, 51.0, 357.6, 350.8    57.2, 2.4, 95.1, 89.6        21%
+=========  =====  ===========================  ===========================  ========
 
-=====================  ==========  ==================================================
-stage                  seconds     contents
-=====================  ==========  ==================================================
-tests                  548         build and 336 ctest entries, two at a time (339 s)
-char-tt_1v50_085C      706         4 cells, 26 jobs, 7088 ngspice runs
-map                    1           Yosys mapping, proof and OpenSTA of the bus driver
-char-tt_100C_1v80      191         2 cells, 1620 ngspice runs
-shape                  255         ebufn_2 at tt_100C_1v80, 1479 ngspice runs
-bus                    299         1500 um with the frozen switch factor
-signoff-reference      6           rebuilt, liberty, logic, arcs, reference
-signoff-drivers        14          the same but reference, and the mapping fault
-signoff-bus            1           every bus row pending
-=====================  ==========  ==================================================
+Before, the sample took 595 s and the bus 226 s on this machine, every run simulated to its full
+stop time, and the sample's 13 model loads took 107 s. The bus row gives the whole
+command, whose job time sums both workers. ebufn_2 keeps 44% because its disable bench runs to
+its stop time (section 3). The rest of a point (points less transient, 7 to 23 ms a point) is
+ngspice's handling of the alters, the measures and the profile lines. Step-check reruns,
+edge reruns and refinement points are counted per arc in each cell's report; no count changed.
 
-mux2i_1 takes 642 of the 1402 job seconds of the drivers' stage (4100 runs), buf_8 354 (728
-runs), ebufn_2 322 (1312 runs, the disable comparison included) and inv_2 84 (948 runs).
+The levers and the time each saved on the same machine are listed below.
+
+=======================  ============================================  =============================
+lever                    change                                        saving
+=======================  ============================================  =============================
+model lines              decks carry the continuous models of the      sample loads 107 s to 4 s of
+                         tt section (section 3)                        job time; a hand-built deck
+                                                                       about 8 s
+measured stop            points and bus runs end at a breakpoint,      sample transients 968 s to
+                         the stop time kept as the limit (sections     362 s of job time; bus 351 s
+                         3 and 10)                                     to 90 s
+build                    Ninja, precompiled headers, unit tests in     compile 331 s to 201 s of CPU;
+                         unity batches at -O0, the hand-deck runner    build about 170 s to about
+                         in its own file                               100 s of wall time
+hand-built decks         the model lines of their own cells            with the two above, ctest
+                                                                       246 s to 104 s of wall time
+=======================  ============================================  =============================
+
+The tests stage of the sources of commit f642138 took about 425 s on this machine (build 172 s,
+ctest 246 s), with the golden bus report alone at 121 s, which is 45 s now. No test, case,
+point or pattern was dropped, and the ctest entries grew from 337 to 357 with the tests of the
+changes. The unit tests' own code is compiled at -O0; the library under test keeps -O2.
 
 10. Bus
 =======
@@ -490,7 +537,15 @@ victim driver's output crossing in the quiet run. The stop time of a run is 20 t
 estimate of the victim's network (a 1 kohm driver and the wire's resistance into its ground
 capacitance, each coupling counted twice, and a 2 fF load) after the ramp, and the maximum step is
 1/2000 of it; a network with every capacitance 1000 times larger still gives a delay
-(``BusStop.ThousandTimesTheCapacitanceStillGivesADelay``).
+(``BusStop.ThousandTimesTheCapacitanceStillGivesADelay``). The Elmore stop is a limit. A run ends
+at the first time point at which every ramp is over, both ends of every switching wire lie within
+0.5% of the supply of their final rail on either side, a held victim's far end is back within
+that band of its rail, and a switching victim's load output lies within it of either rail (two
+breakpoints, one a rail, because the load cell's sense is not assumed). A run that never gets
+there ends at the Elmore stop and fails its case (``BusStop.RunThatCannotSettleEndsAtTheElmoreLimitAndFails``).
+Every run keeps the maximum step of its Elmore stop, and the report of the 1500 um bus with the
+breakpoints was identical, outside its cost section, to the report of the sources of commit
+f642138, which ran every transient to its stop.
 
 Every inner victim runs both edges in the eleven delay patterns of the plan (quiet, in_phase and
 out_of_phase on driver cells, and the fast, slow and both mixed orders of Thevenin neighbours, in

@@ -847,3 +847,79 @@ and the test or run behind it. R1 is a finding of the comparison itself.
        committed file by its own ``rebuilt`` entry. The README names the two files that CI does
        not regenerate.
      - ``[[rebuilt]]`` on the four cells in signoff/drivers.toml; the CI run of this change.
+
+12. Review of CI's time
+=======================
+
+CI on a clean clone of commit f642138 took 1912 s on two cores, with its tests stage (527 s) and
+its sample of four drivers (660 s) over the plan's budgets, and the budget did not close once the
+bus benches were counted (Y2 and Z3 of the plan's review). A profile showed where the time went:
+every ngspice session spent 7 to 9 s loading the kit's models, every cell point and bus run
+simulated to its full stop time, of which 17% to 24% was needed, and the unit tests took about
+170 s to compile on two cores. Three changes to the architecture followed, each claimed to change
+no measured value: the model lines (decks carry the continuous models of the process section,
+and the whole section only where a cell needs a legacy device), the measured stop (section 3 and
+10 of the datasheet), and the build (Ninja, precompiled headers, unit tests in unity batches at
+-O0). The changed plan was then given, with the requirements, to one reviewer who had no part in
+it. The reviewer regenerated every committed Liberty file and the 1500 um bus report, ran the
+whole ctest, and probed the stop at bus lengths down to 10 um and with a transient that aborts,
+and reported D1 to D3. The model lines held: the kept lines gave a21oi_2 identical to 15 digits in
+the tt, ss, ff, sf, fs, ll and hh sections, and no top-level .param of those sections is shared
+with the legacy files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - Y2
+     - CI took 1912 s on two cores at commit f642138 with one bus length and no solver, check or
+       faults; the tests stage (527 s) and the drivers' sample (660 s) were over their budgets.
+     - high
+     - The model lines, the measured stop and the build changes, each measured on two cores
+       (datasheet, section 9). No case, test, point or pattern was dropped.
+     - CI run of commit 2cec161: tests 205 s, sample 251 s, reference corner 72 s, shape 115 s,
+       bus 58 s, 718 s in all.
+   * - Z3
+     - The budget did not close on its own measured times: the tests stage could not fall below
+       its build and golden test (389 s against 300 s), the reference corner and shape took 426 s
+       against 360 s, and the bus at three lengths scaled to 953 s before any solver pass.
+     - high
+     - The same changes. The golden test fell from 159 s to 45 s and the build from about 170 s
+       to about 100 s; the reference corner and shape together took 187 s; the bus at 1500 um took
+       58 s, about 180 s for three lengths by length, leaving about 13 minutes of the bus's 16 for
+       the solver and playback.
+     - CI run of commit 2cec161; the profile in the datasheet, section 9.
+   * - D1
+     - A traced bus run that reaches its stop time printed its last time to seven digits on a
+       fresh session (3.404980e-10 against a stop of 3.404979835e-10 s at 11 um), so the check
+       that the run ended inside its stop time failed the case.
+     - medium
+     - The end time is compared within ngspice's seven printed digits (one part in a million),
+       and the waveform file is read up to the smaller of the two.
+     - ``MeasuredStop.TracedRunToItsLimitPassesOnAFreshSession`` (a stop of 1.23456789 ns on a
+       fresh session).
+   * - D2
+     - A cell point whose transient aborts part way ("Timestep too small") read its last sample
+       off the rail, so it counted as unsettled and doubled its stop time twice, where the
+       finer step and then Gear integration were due.
+     - medium
+     - A point is unsettled only when its run reached its stop time (a measure of the last time
+       point) and its output lies off the rail.
+     - ``MeasuredStop.OnlyARunThatReachedItsStopTimeIsUnsettled`` (end just inside and just past
+       one part in a million of the stop time, an aborted run, a settled one, each measure
+       missing).
+   * - D3
+     - A run that reaches its stop time is now judged at the stop time and no longer at 0.999 of
+       it, so the end level printed for a run that fails to settle moves (0.0248 V to 0.0246 V at
+       30 um), and a run that settles in the last 0.1% of its stop time now passes.
+     - low
+     - None. The rule is the plan's (the output ends within 1% of its rail), and the stop time is
+       where such a run ends; the datasheet, section 3, states the change.
+     - The CI run of commit 2cec161, whose six Liberty files were byte-identical to the committed
+       samples (``rebuilt``); the 1500 um report, identical outside its cost section to that of
+       commit f642138.

@@ -78,32 +78,35 @@ The packages that the requirements name are all served by Debian, under the name
 | xxHash       | libxxhash-dev       |
 | GoogleTest   | libgtest-dev        |
 | CMake, g++   | cmake, g++          |
-| Ninja        | ninja-build         |
+
+The build also uses Ninja (ninja-build), which `make` installs with the others.
 
 ## 4. CI
 
 `.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
-`.ci/run` on a clean clone of commit b147be5, on two cores (`taskset -c 2,3`) with an empty cache
-and an empty HOME. The run passed in 2021 s.
+`.ci/run` on a clean clone of commit 2cec161, on two cores (`taskset -c 0,1`) with an empty cache
+and an empty HOME. The run passed in 718 s. The plan's budget of each stage is beside it.
 
-| stage             | seconds | contents                                                        |
-|-------------------|---------|-----------------------------------------------------------------|
-| tests             | 548     | package check, build, 336 ctest entries two at a time (339 s)   |
-| char-tt_1v50_085C | 706     | the sample of four drivers, 7088 runs, and two committed files  |
-| map               | 1       | Yosys mapping, proof and OpenSTA timing of the bus driver       |
-| char-tt_100C_1v80 | 191     | inv_2 and buf_8                                                 |
-| shape             | 255     | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
-| bus               | 299     | 1500 um with the frozen switch factor                           |
-| signoff-reference | 6       | SIGNOFF PASS                                                    |
-| signoff-drivers   | 14      | SIGNOFF PASS, with the planted mapping fault caught             |
-| signoff-bus       | 1       | SIGNOFF OPEN, every bus row pending                             |
+| stage             | seconds | budget            | contents                                                        |
+|-------------------|---------|-------------------|-----------------------------------------------------------------|
+| tests             | 205     | 300               | package check, Ninja build, 357 ctest entries two at a time (104 s) |
+| char-tt_1v50_085C | 251     | 480               | the sample of four drivers, 7088 runs, and two committed files  |
+| map               | 0       |                   | Yosys mapping, proof and OpenSTA timing of the bus driver       |
+| char-tt_100C_1v80 | 72      | 360 with shape    | inv_2 and buf_8, 1620 runs                                      |
+| shape             | 115     |                   | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
+| bus               | 58      | 960 for 3 lengths | 1500 um with the frozen switch factor, 173 runs                 |
+| signoff-reference | 5       |                   | SIGNOFF PASS                                                    |
+| signoff-drivers   | 11      |                   | SIGNOFF PASS, with the planted mapping fault caught             |
+| signoff-bus       | 1       |                   | SIGNOFF OPEN, every bus row pending                             |
 
-Two stages are over the times that the plan budgets for them, and both stand in
-signoff/pending: the tests (548 s against 5 minutes) and the drivers' sample (706 s against
-8 minutes, of which mux2i_1 took 642 job seconds for its 4100 runs). The study (`make study`)
-does not run in CI. The switch-factor solver, the decoupled SPEF, `check`, the held-out lengths
-and the planted faults are not built; the closing note of each issue gives the CI stage times of
-its last run.
+Every stage is within its budget. Three changes brought them there, each with no measured value
+changed: decks carry only the continuous models of the kit's tt section where that defines every
+device of their cells (a model load of about 1 s in place of 7 to 9 s), every cell point and bus
+run ends once its nodes have settled with its stop time kept as the limit, and the unit tests are
+built with Ninja, precompiled headers and unity batches at -O0. The datasheet, section 9, gives
+the profile behind them. The study (`make study`) does not run in CI. The switch-factor solver,
+the decoupled SPEF, `check`, the held-out lengths and the planted faults of the bus are not
+built; the closing note of each issue gives the CI stage times of its last run.
 
 ## 5. Documents
 
