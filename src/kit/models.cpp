@@ -12,31 +12,13 @@
 
 #include <fmt/format.h>
 
+#include "spice/deck.h"
+
 namespace fs = std::filesystem;
 
 namespace bm::kit {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::vector<std::string> words;
-    std::istringstream in(line);
-    std::string word;
-    while (in >> word) {
-        if (word.size() >= 2 && (word.front() == '"' || word.front() == '\''))
-            word = word.substr(1, word.size() - 2);
-        words.push_back(word);
-    }
-    return words;
-}
 
 // Statements of a SPICE file: comments and blank lines dropped, + lines joined
 std::vector<std::string> statements(const std::string& path)
@@ -80,7 +62,7 @@ struct Section {
 
 bool switch_set(const std::string& param_line)
 {
-    std::string text = lower(param_line);
+    std::string text = spice::lower_case(param_line);
     for (const char* name : {"mc_mm_switch", "mc_pr_switch"}) {
         size_t at = text.find(name);
         if (at == std::string::npos)
@@ -105,10 +87,10 @@ Section read_section(const std::string& library, const std::string& name)
     Section section;
     bool inside = false, closed = false;
     for (const auto& statement : statements(library)) {
-        auto words = words_of(statement);
-        std::string keyword = lower(words[0]);
+        auto words = spice::split_words(statement);
+        std::string keyword = spice::lower_case(words[0]);
         if (!inside) {
-            inside = keyword == ".lib" && words.size() == 2 && lower(words[1]) == lower(name);
+            inside = keyword == ".lib" && words.size() == 2 && spice::lower_case(words[1]) == spice::lower_case(name);
             continue;
         }
         if (keyword == ".endl") {
@@ -148,10 +130,10 @@ void collect_definitions(const std::string& path, std::set<std::string>& visited
 
     fs::path folder = fs::path(path).parent_path();
     for (const auto& statement : statements(path)) {
-        auto words = words_of(statement);
-        std::string keyword = lower(words[0]);
+        auto words = spice::split_words(statement);
+        std::string keyword = spice::lower_case(words[0]);
         if ((keyword == ".subckt" || keyword == ".model") && words.size() >= 2)
-            names.insert(lower(words[1]));
+            names.insert(spice::lower_case(words[1]));
         else if ((keyword == ".include" || keyword == ".inc") && words.size() >= 2)
             collect_definitions(absolute_include(words[1], folder), visited, names);
     }
@@ -169,10 +151,10 @@ std::map<std::string, std::vector<std::string>> netlist_bodies(const std::string
     std::map<std::string, std::vector<std::string>> bodies;
     std::vector<std::string>* body = nullptr;
     for (const auto& statement : statements(cell_netlist)) {
-        auto words = words_of(statement);
-        std::string keyword = lower(words[0]);
+        auto words = spice::split_words(statement);
+        std::string keyword = spice::lower_case(words[0]);
         if (keyword == ".subckt" && words.size() >= 2) {
-            body = &bodies[lower(words[1])];
+            body = &bodies[spice::lower_case(words[1])];
             continue;
         }
         if (keyword == ".ends") {
@@ -185,7 +167,7 @@ std::map<std::string, std::vector<std::string>> netlist_bodies(const std::string
         if (keyword[0] == 'x') {
             for (size_t index = words.size() - 1; index > 0; --index)
                 if (words[index].find('=') == std::string::npos) {
-                    body->push_back(lower(words[index]));
+                    body->push_back(spice::lower_case(words[index]));
                     break;
                 }
         } else if (std::string("mdqjz").find(keyword[0]) != std::string::npos) {
@@ -224,9 +206,9 @@ std::set<std::string> cell_devices(const std::string& cell_netlist, const std::v
     auto bodies = netlist_bodies(cell_netlist);
     std::set<std::string> seen, devices;
     for (const auto& cell : cells) {
-        if (!bodies.count(lower(cell)))
+        if (!bodies.count(spice::lower_case(cell)))
             throw std::runtime_error(fmt::format("{} has no subcircuit '{}'", cell_netlist, cell));
-        follow(bodies, lower(cell), seen, devices);
+        follow(bodies, spice::lower_case(cell), seen, devices);
     }
     return devices;
 }

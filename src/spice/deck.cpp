@@ -32,19 +32,6 @@ std::string read_file(const std::string& path)
     return text.str();
 }
 
-std::vector<std::string> split_words(const std::string& line)
-{
-    std::vector<std::string> words;
-    std::istringstream in(line);
-    std::string word;
-    while (in >> word) {
-        if (word.size() >= 2 && (word.front() == '"' || word.front() == '\''))
-            word = word.substr(1, word.size() - 2);
-        words.push_back(word);
-    }
-    return words;
-}
-
 std::string source_root()
 {
     if (const char* root = std::getenv("BAY_MILLER_ROOT"); root && *root)
@@ -141,6 +128,19 @@ std::string render(const std::string& text, const std::map<std::string, std::str
         if (!used.count(key))
             throw std::runtime_error(fmt::format("value {} is not used by the template", key));
     return out;
+}
+
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::vector<std::string> words;
+    std::istringstream in(line);
+    std::string word;
+    while (in >> word) {
+        if (word.size() >= 2 && (word.front() == '"' || word.front() == '\''))
+            word = word.substr(1, word.size() - 2);
+        words.push_back(word);
+    }
+    return words;
 }
 
 std::string lower_case(std::string text)

@@ -5,6 +5,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace bm::spice {
 
@@ -17,6 +18,9 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 
 // ASCII lower case, as ngspice compares names
 std::string lower_case(std::string text);
+
+// Words of a deck line, quotes around a word taken off
+std::vector<std::string> split_words(const std::string& line);
 
 // Number as written into a deck or a command: enough digits to round-trip
 std::string spice_number(double value);

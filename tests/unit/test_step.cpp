@@ -46,6 +46,18 @@ struct KitInverter {
         context.units = library_units(context.header);
         plan = plan_cell(context, library.cells.at("sky130_fd_sc_hd__inv_2"));
     }
+
+    // One worker, no cache, a fresh run folder
+    bm::spice::PoolSettings pool(const std::string& name) const
+    {
+        bm::spice::PoolSettings settings;
+        settings.workers = 1;
+        settings.quiet = true;
+        settings.cache_folder = "";
+        settings.run_root = fresh_folder(name).string();
+        settings.spiceinit = bm::spice::spiceinit_text(context.kit.model_library);
+        return settings;
+    }
 };
 
 }  // namespace
@@ -98,12 +110,7 @@ TEST(StepControl, OtherFailuresAreNotRetried)
 TEST(StepControl, CoarseStepFailsTheCheckOnAKitCell)
 {
     KitInverter inverter;
-    bm::spice::PoolSettings pool;
-    pool.workers = 1;
-    pool.quiet = true;
-    pool.cache_folder = "";
-    pool.run_root = fresh_folder("step_check").string();
-    pool.spiceinit = bm::spice::spiceinit_text(inverter.context.kit.model_library);
+    bm::spice::PoolSettings pool = inverter.pool("step_check");
 
     const ArcEdge& arc = inverter.plan.arcs.front();
     Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,
@@ -155,12 +162,7 @@ TEST(StepCheck, EachStateIsCheckedOnItsOwnCount)
 TEST(MeasuredStop, KitInverterKeepsItsMeasuresAndFailsAnUnsettledPoint)
 {
     KitInverter inverter;
-    bm::spice::PoolSettings pool;
-    pool.workers = 1;
-    pool.quiet = true;
-    pool.cache_folder = "";
-    pool.run_root = fresh_folder("stop_kit").string();
-    pool.spiceinit = bm::spice::spiceinit_text(inverter.context.kit.model_library);
+    bm::spice::PoolSettings pool = inverter.pool("stop_kit");
 
     const ArcEdge& arc = inverter.plan.arcs.front();
     Stimulus stimulus{arc.related_pin, arc.states.front().input_edge, arc.output_edge,
