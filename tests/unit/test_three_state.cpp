@@ -62,6 +62,34 @@ const ArcEdge& find_arc(const std::vector<ArcEdge>& arcs, const std::string& typ
     throw std::runtime_error("no " + type + " arc");
 }
 
+// How a point's evaluation ends
+enum class PointVerdict { pass, fail, unsettled };
+
+PointVerdict point_verdict(const std::function<void()>& evaluate)
+{
+    try {
+        evaluate();
+    } catch (const PointFailure& failure) {
+        return failure.unsettled ? PointVerdict::unsettled : PointVerdict::fail;
+    }
+    return PointVerdict::pass;
+}
+
+// A disable point that passes every check: input at 28 ps, ramp end at 36 ps
+DisableCheck passing_disable_check(double steady)
+{
+    DisableCheck check;
+    check.steady = steady;
+    check.input_cross = 28e-12;
+    check.ramp_end = 36e-12;
+    return check;
+}
+
+bm::spice::Measures passing_disable_measures(double steady)
+{
+    return {{"i_start", steady}, {"i_end", 0.05 * steady}, {"t_start", 40e-12}, {"t_off", 60e-12}};
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -125,6 +153,33 @@ TEST(ThreeStatePlan, GarbledThreeStateAndMissingEnablePinFail)
     EXPECT_TRUE(mentions(message, "no three_state")) << message;
 }
 
+TEST(ThreeStatePlan, EnablePinMustBeOneInputThatEnables)
+{
+    CharContext context;
+    auto cell = ebufn_cell();
+    CellPlan plan;
+    plan.cell = &cell;
+    plan.output = "Z";
+    plan.inputs = {"A", "TE_B"};
+    auto& three_state = cell.pins.back().three_state;
+
+    // TE_B low enables Z, which then follows A
+    EXPECT_FALSE(enabling_level(plan, "TE_B", {{"A", true}}));
+    EXPECT_TRUE(driven_level(plan, "TE_B", {{"A", true}}));
+
+    three_state = "(TE_B&A)";
+    std::string message = thrown_message([&] { plan_three_state(context, plan); });
+    EXPECT_TRUE(mentions(message, "exactly one input")) << message;
+
+    three_state = "(Z)";
+    message = thrown_message([&] { plan_three_state(context, plan); });
+    EXPECT_TRUE(mentions(message, "not an input")) << message;
+
+    three_state = "(TE_B&!TE_B)";
+    message = thrown_message([&] { enabling_level(plan, "TE_B", {{"A", true}}); });
+    EXPECT_TRUE(mentions(message, "does not enable")) << message;
+}
+
 // ----------------------------------------------------------------------------
 // Disable measure
 // ----------------------------------------------------------------------------
@@ -181,6 +236,124 @@ TEST(DisableMeasure, FractionJustInsideAndJustPast)
         measures.erase("t_off");
         EXPECT_THROW(evaluate_disable(measures, check), PointFailure);
     }
+}
+
+TEST(DisableMeasure, SteadyCurrentJustEitherSideOfZero)
+{
+    EXPECT_NO_THROW(check_steady_current(1e-15, true));
+    EXPECT_NO_THROW(check_steady_current(-1e-15, false));
+    EXPECT_THROW(check_steady_current(-1e-15, true), std::runtime_error);
+    EXPECT_THROW(check_steady_current(1e-15, false), std::runtime_error);
+    EXPECT_THROW(check_steady_current(INFINITY, true), std::runtime_error);
+    EXPECT_THROW(check_steady_current(-INFINITY, false), std::runtime_error);
+}
+
+// The current before the edge within 1% of the steady one, above and below
+// it, for a driver pulling either way
+TEST(DisableMeasure, SteadyLimitJustInsideAndJustPastOnBothSides)
+{
+    for (double steady : {-2.0e-4, 1.0e-4}) {
+        DisableCheck check = passing_disable_check(steady);
+        bm::spice::Measures measures = passing_disable_measures(steady);
+        for (double share : {0.991, 1.009}) {
+            measures["i_start"] = share * steady;
+            EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass)
+                << steady << " at " << share;
+        }
+        for (double share : {0.989, 1.011}) {
+            measures["i_start"] = share * steady;
+            EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail)
+                << steady << " at " << share;
+        }
+        measures.erase("i_start");
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    }
+}
+
+// The end current within the off fraction, in the sense of the steady
+// current and past zero against it; a current past the fraction may settle
+// on a longer stop
+TEST(DisableMeasure, OffFractionJustInsideAndJustPastOnBothSides)
+{
+    for (double steady : {-2.0e-4, 1.0e-4}) {
+        DisableCheck check = passing_disable_check(steady);
+        bm::spice::Measures measures = passing_disable_measures(steady);
+        for (double share : {0.099, -0.099}) {
+            measures["i_end"] = share * steady;
+            EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass)
+                << steady << " at " << share;
+        }
+        for (double share : {0.101, -0.101}) {
+            measures["i_end"] = share * steady;
+            EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::unsettled)
+                << steady << " at " << share;
+        }
+
+        // The fraction is taken from the check, not the default
+        check.fraction = 0.05;
+        measures["i_end"] = 0.049 * steady;
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass);
+        measures["i_end"] = 0.051 * steady;
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::unsettled);
+
+        measures.erase("i_end");
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    }
+}
+
+// The off level must come after the 90% level, by any margin
+TEST(DisableMeasure, OffAfterNinetyPercentInBothOrders)
+{
+    DisableCheck check = passing_disable_check(1.0e-4);
+    bm::spice::Measures measures = passing_disable_measures(1.0e-4);
+    measures["t_start"] = 40e-12;
+    measures["t_off"] = 40.001e-12;
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass);
+    measures["t_off"] = 40e-12;
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    measures["t_off"] = 39.999e-12;
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    measures["t_off"] = 60e-12;
+    measures.erase("t_start");
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+}
+
+// A charge point: the driver off by the window end, and the integral carried
+// up to that end within 1e-5 of it
+TEST(DisableMeasure, ChargeWindowJustInsideAndJustPast)
+{
+    constexpr double end = 1.0367e-9;
+    DisableCheck check = passing_disable_check(1.0e-4);
+    check.charge_measure = "q_te_b";
+    check.charge_end = end;
+    bm::spice::Measures measures = passing_disable_measures(1.0e-4);
+    measures["q_te_b"] = 3.2e-15;
+    measures["q_te_b.to"] = end;
+    EXPECT_DOUBLE_EQ(evaluate_disable(measures, check).charge, 3.2e-15);
+
+    // Turn-off time against the window end
+    measures["t_off"] = end - 1e-15;
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass);
+    measures["t_off"] = end + 1e-15;
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    measures["t_off"] = 60e-12;
+
+    // Integral end, short of the window and beyond it
+    for (double share : {1 - 0.9e-5, 1 + 0.9e-5}) {
+        measures["q_te_b.to"] = share * end;
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::pass) << share;
+    }
+    for (double share : {1 - 1.1e-5, 1 + 1.1e-5}) {
+        measures["q_te_b.to"] = share * end;
+        EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail) << share;
+    }
+
+    // Missing end and missing charge
+    measures.erase("q_te_b.to");
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
+    measures["q_te_b.to"] = end;
+    measures.erase("q_te_b");
+    EXPECT_EQ(point_verdict([&] { evaluate_disable(measures, check); }), PointVerdict::fail);
 }
 
 // ----------------------------------------------------------------------------
@@ -434,6 +607,287 @@ TEST(ThreeStateBench, EnablePresetJustInsideAndJustPast)
     EXPECT_THROW(prepared.evaluate(measures), PointFailure);
     measures.erase("v_preset");
     EXPECT_THROW(prepared.evaluate(measures), PointFailure);
+}
+
+namespace {
+
+// Enable-bench measures of a clean edge 50 ps after the input threshold
+bm::spice::Measures enable_measures(const Prepared& prepared, bool rise, double vdd, double preset)
+{
+    double cross = prepared.check.input_cross;
+    double first = cross + 30e-12, last = cross + 70e-12;
+    return {{"t_out", cross + 50e-12},
+            {"t_out_last", cross + 50e-12},
+            {"t_lo", rise ? first : last},
+            {"t_hi", rise ? last : first},
+            {"v_end", rise ? vdd : 0},
+            {"v_preset", preset}};
+}
+
+// Disabling-edge measures with Z held where the driver left it
+bm::spice::Measures disabling_measures(const Prepared& prepared, double held)
+{
+    const std::string& charge = prepared.check.charge_measure;
+    return {{charge, 2.1e-15}, {charge + ".to", prepared.check.charge_end}, {"v_preset", held}, {"v_end", held}};
+}
+
+}  // namespace
+
+// The enable preset limit on both edges, with Z on either side of its preset
+TEST(ThreeStateBench, EnablePresetOnBothEdgesAndSides)
+{
+    KitEbufn kit;
+    double vdd = kit.context.corner.vdd;
+    Bench bench = enable_bench(kit.context, kit.plan, kit.three_state);
+    for (bool high : {true, false}) {
+        Stimulus stimulus{"TE_B", Edge::fall, high ? Edge::rise : Edge::fall, {{"A", high}}, first_slew, first_load};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        double preset = high ? 0 : vdd;
+        bm::spice::Measures measures = enable_measures(prepared, high, vdd, preset);
+        EXPECT_NEAR(prepared.evaluate(measures).delay, 50e-12, 1e-18);
+        for (double share : {-0.009, 0.009}) {
+            measures["v_preset"] = preset + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+        }
+        for (double share : {-0.011, 0.011}) {
+            measures["v_preset"] = preset + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high << share;
+        }
+    }
+}
+
+// Z's final level and the charge window on the enable bench, both edges
+TEST(ThreeStateBench, EnableSettleAndChargeWindowJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    double vdd = kit.context.corner.vdd;
+    Bench bench = enable_bench(kit.context, kit.plan, kit.three_state);
+    for (bool high : {true, false}) {
+        Stimulus stimulus{"TE_B", Edge::fall, high ? Edge::rise : Edge::fall, {{"A", high}}, first_slew, first_load,
+                          true};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        const std::string& charge = prepared.check.charge_measure;
+        double end = prepared.check.charge_end;
+        ASSERT_EQ(charge, "q_te_b");
+        double preset = high ? 0 : vdd, rail = high ? vdd : 0;
+        bm::spice::Measures measures = enable_measures(prepared, high, vdd, preset);
+        measures[charge] = -4.4e-15;
+        measures[charge + ".to"] = end;
+        EXPECT_DOUBLE_EQ(prepared.evaluate(measures).charge, -4.4e-15);
+
+        // Settle, short of the rail and beyond it
+        for (double share : {-0.009, 0.009}) {
+            measures["v_end"] = rail + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+        }
+        for (double share : {-0.011, 0.011}) {
+            measures["v_end"] = rail + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::unsettled)
+                << high << share;
+        }
+        measures["v_end"] = rail;
+
+        // Z's later slew threshold against the window end
+        const char* later = high ? "t_hi" : "t_lo";
+        double kept = measures[later];
+        measures[later] = end - 1e-15;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high;
+        measures[later] = end + 1e-15;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+        measures[later] = kept;
+
+        // Integral end
+        for (double share : {1 - 0.9e-5, 1 + 0.9e-5}) {
+            measures[charge + ".to"] = share * end;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+        }
+        for (double share : {1 - 1.1e-5, 1 + 1.1e-5}) {
+            measures[charge + ".to"] = share * end;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high << share;
+        }
+        measures.erase(charge + ".to");
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+    }
+}
+
+// The disabling edge leaves Z where the driver held it: it must start within
+// 1% of the swing of that level, above or below it
+TEST(ThreeStateBench, DisablingEdgePresetJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    double vdd = kit.context.corner.vdd;
+    Bench bench = disabling_charge_bench(kit.context, kit.plan, kit.three_state);
+    for (bool high : {true, false}) {
+        Stimulus stimulus{"TE_B", Edge::rise, high ? Edge::rise : Edge::fall, {{"A", high}}, first_slew, first_load,
+                          true};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        double held = high ? vdd : 0;
+        bm::spice::Measures measures = disabling_measures(prepared, held);
+        PointValue value = prepared.evaluate(measures);
+        EXPECT_DOUBLE_EQ(value.charge, 2.1e-15);
+        EXPECT_DOUBLE_EQ(value.slew, ramp_seconds(kit.context, stimulus));
+        for (double share : {-0.009, 0.009}) {
+            measures["v_preset"] = held + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+        }
+        for (double share : {-0.011, 0.011}) {
+            measures["v_preset"] = held + share * vdd;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high << share;
+        }
+        measures.erase("v_preset");
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+    }
+}
+
+// The kick of the disabling edge: Z must end short of the slew threshold on
+// its side (80% of 1.5 V when held high, 20% when held low), here 0.1% of the
+// swing either side of it
+TEST(ThreeStateBench, DisablingEdgeKickJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    double vdd = kit.context.corner.vdd;
+    Bench bench = disabling_charge_bench(kit.context, kit.plan, kit.three_state);
+    for (bool high : {true, false}) {
+        Stimulus stimulus{"TE_B", Edge::rise, high ? Edge::rise : Edge::fall, {{"A", high}}, first_slew, first_load,
+                          true};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        double held = high ? vdd : 0;
+        double limit = high ? 1.2 : 0.3;
+        double step = 0.001 * vdd;
+        bm::spice::Measures measures = disabling_measures(prepared, held);
+
+        // A 71 mV kick (tt_1v50_085C, A low) passes at either held level
+        measures["v_end"] = high ? held - 0.071 : held + 0.071;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high;
+        measures["v_end"] = high ? limit + step : limit - step;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high;
+        measures["v_end"] = high ? limit - step : limit + step;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+        measures.erase("v_end");
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+    }
+}
+
+TEST(ThreeStateBench, DisablingEdgeChargeWindowJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    Bench bench = disabling_charge_bench(kit.context, kit.plan, kit.three_state);
+    Stimulus stimulus{"TE_B", Edge::rise, Edge::rise, {{"A", true}}, first_slew, first_load, true};
+    Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+    const std::string& charge = prepared.check.charge_measure;
+    double end = prepared.check.charge_end;
+    bm::spice::Measures measures = disabling_measures(prepared, kit.context.corner.vdd);
+    EXPECT_FALSE(prepared.unsettled(measures));
+    for (double share : {1 - 0.9e-5, 1 + 0.9e-5}) {
+        measures[charge + ".to"] = share * end;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << share;
+    }
+    for (double share : {1 - 1.1e-5, 1 + 1.1e-5}) {
+        measures[charge + ".to"] = share * end;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << share;
+    }
+    measures.erase(charge + ".to");
+    EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail);
+    measures[charge + ".to"] = end;
+    measures.erase(charge);
+    EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail);
+
+    // The disabling edge is run for its charge alone
+    stimulus.charge = false;
+    EXPECT_THROW(bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false), std::runtime_error);
+}
+
+// The disable bench's own check: the steady current of the point's state,
+// the default off fraction, and the charge window from the ramp
+TEST(ThreeStateBench, DisableLimitsOnThePreparedPoint)
+{
+    KitEbufn kit;
+    SteadyCurrents steady{{"A=0", -2.8e-4}, {"A=1", 1.2e-4}};
+    Bench bench = disable_bench(kit.context, kit.plan, kit.three_state, steady);
+    for (bool high : {false, true}) {
+        Stimulus stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew, first_load,
+                          true};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        double current = steady.at(high ? "A=1" : "A=0");
+        double cross = input_cross(kit.context, stimulus, disable_ramp_start);
+        double end = disable_ramp_start + ramp_seconds(kit.context, stimulus) + charge_settle;
+        bm::spice::Measures measures{{"i_start", current},           {"i_end", 0.05 * current},
+                                     {"t_start", cross + 10e-12},    {"t_off", cross + 30e-12},
+                                     {"q_te_b", 1.7e-15},            {"q_te_b.to", end}};
+        PointValue value = prepared.evaluate(measures);
+        EXPECT_NEAR(value.delay, 30e-12, 1e-18);
+        EXPECT_DOUBLE_EQ(value.charge, 1.7e-15);
+
+        // Steady limit
+        for (double share : {0.991, 1.009}) {
+            measures["i_start"] = share * current;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+        }
+        for (double share : {0.989, 1.011}) {
+            measures["i_start"] = share * current;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high << share;
+        }
+        measures["i_start"] = current;
+
+        // Off fraction, in the verdict and in the rerun decision
+        for (double share : {0.099, -0.099}) {
+            measures["i_end"] = share * current;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high << share;
+            EXPECT_FALSE(prepared.unsettled({{"i_end", share * current}})) << high << share;
+        }
+        for (double share : {0.101, -0.101}) {
+            measures["i_end"] = share * current;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::unsettled)
+                << high << share;
+            EXPECT_TRUE(prepared.unsettled({{"i_end", share * current}})) << high << share;
+        }
+        EXPECT_FALSE(prepared.unsettled({}));
+        measures["i_end"] = 0.05 * current;
+
+        // Turn-off against the window end
+        measures["t_off"] = end - 1e-15;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << high;
+        measures["t_off"] = end + 1e-15;
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << high;
+    }
+
+    // A state whose steady current was never measured
+    steady.erase("A=1");
+    Stimulus unmeasured{"TE_B", Edge::rise, Edge::fall, {{"A", true}}, first_slew, first_load};
+    std::string message =
+        thrown_message([&] { bench.prepare(unmeasured, PointTiming{3e-9, 1e-12, 10e-12}, false); });
+    EXPECT_TRUE(mentions(message, "no steady current")) << message;
+}
+
+// Z's own capacitance: the integral carried up to 1 ns after the holding
+// source's ramp, within 1e-5 of that end
+TEST(ThreeStateBench, OutputChargeWindowJustInsideAndJustPast)
+{
+    KitEbufn kit;
+    Bench bench = output_charge_bench(kit.context, kit.plan, kit.three_state);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        Stimulus stimulus{"Z", edge, edge, {{"A", true}, {"TE_B", true}}, first_slew, first_load, true};
+        Prepared prepared = bench.prepare(stimulus, PointTiming{3e-9, 1e-12, 10e-12}, false);
+        double ramp = ramp_seconds(kit.context, stimulus);
+        double end = disable_ramp_start + ramp + charge_settle;
+        bm::spice::Measures measures{{"q_output", -4.8e-15}, {"q_output.to", end}};
+        PointValue value = prepared.evaluate(measures);
+        EXPECT_DOUBLE_EQ(value.charge, -4.8e-15);
+        EXPECT_DOUBLE_EQ(value.slew, ramp);
+        for (double share : {1 - 0.9e-5, 1 + 0.9e-5}) {
+            measures["q_output.to"] = share * end;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::pass) << share;
+        }
+        for (double share : {1 - 1.1e-5, 1 + 1.1e-5}) {
+            measures["q_output.to"] = share * end;
+            EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail) << share;
+        }
+        measures.erase("q_output.to");
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail);
+        measures["q_output.to"] = end;
+        measures.erase("q_output");
+        EXPECT_EQ(point_verdict([&] { prepared.evaluate(measures); }), PointVerdict::fail);
+    }
 }
 
 // The writer puts Z's capacitance on the three-state output, refuses an
