@@ -65,7 +65,7 @@ void require_increasing(const LibertyGroup& group, const std::string& name,
             throw std::runtime_error(fmt::format("{}: {} is not increasing", where(group), name));
 }
 
-// Linear in x; outside the index the end segment is extended
+// Linear in x, which the caller keeps within the index
 double interpolate(const std::vector<double>& xs, const std::vector<double>& ys, double x)
 {
     if (xs.size() == 1)
@@ -107,19 +107,6 @@ DriverWaveform read_waveform(const LibertyGroup& library)
                                                  waveform.voltages.size()));
     }
     return waveform;
-}
-
-// Time at a normalized voltage for a slew, by rows then across slews
-double waveform_time(const DriverWaveform& waveform, double slew, double voltage)
-{
-    std::vector<double> column;
-    for (const auto& row : waveform.times)
-        column.push_back(interpolate(waveform.voltages, row, voltage));
-
-    for (std::size_t row = 0; row < waveform.slews.size(); ++row)
-        if (std::abs(waveform.slews[row] - slew) <= slew_match * std::abs(slew))
-            return column[row];
-    return interpolate(waveform.slews, column, slew);
 }
 
 // Function strings
@@ -208,6 +195,49 @@ KitTiming read_timing(const LibertyGroup& library, const LibertyGroup& group)
 }
 
 }  // namespace
+
+// ============================================================================
+// Driver waveform
+// ============================================================================
+double waveform_time(const DriverWaveform& waveform, double slew, double voltage)
+{
+    auto fail = [&](const std::string& reason) {
+        throw std::runtime_error(fmt::format("driver waveform '{}': {}", waveform.waveform_name, reason));
+    };
+
+    // Table shape
+    auto check_index = [&](const char* name, const std::vector<double>& index) {
+        if (index.empty())
+            fail(fmt::format("{} is empty", name));
+        for (std::size_t i = 1; i < index.size(); ++i)
+            if (!(index[i] > index[i - 1]))
+                fail(fmt::format("{} is not increasing", name));
+    };
+    check_index("index_1", waveform.slews);
+    check_index("index_2", waveform.voltages);
+    if (waveform.times.size() != waveform.slews.size())
+        fail(fmt::format("values holds {} rows for {} slews", waveform.times.size(), waveform.slews.size()));
+    for (const auto& row : waveform.times)
+        if (row.size() != waveform.voltages.size())
+            fail(fmt::format("a values row holds {} entries for {} voltages", row.size(), waveform.voltages.size()));
+
+    // The table is never extended, as its end segments need not hold beyond it
+    if (!(voltage >= waveform.voltages.front() && voltage <= waveform.voltages.back()))
+        fail(fmt::format("voltage {} lies outside index_2 ({} to {})", voltage, waveform.voltages.front(),
+                         waveform.voltages.back()));
+
+    std::vector<double> column;
+    for (const auto& row : waveform.times)
+        column.push_back(interpolate(waveform.voltages, row, voltage));
+
+    for (std::size_t row = 0; row < waveform.slews.size(); ++row)
+        if (std::abs(waveform.slews[row] - slew) <= slew_match * std::abs(slew))
+            return column[row];
+    if (!(slew > waveform.slews.front() && slew < waveform.slews.back()))
+        fail(fmt::format("slew {} lies outside index_1 ({} to {})", slew, waveform.slews.front(),
+                         waveform.slews.back()));
+    return interpolate(waveform.slews, column, slew);
+}
 
 // ============================================================================
 // Header

@@ -20,6 +20,11 @@ struct DriverWaveform {
     std::vector<std::vector<double>> times;           // values, one row per slew
 };
 
+// Time at a normalized voltage for a slew: linear along each row, then
+// across slews. A slew within a part in 10^6 of an index_1 value takes
+// that row. Throws on a garbled table and on a slew or voltage outside it.
+double waveform_time(const DriverWaveform& waveform, double slew, double voltage);
+
 struct KitHeader {
     std::string library_name;
 
