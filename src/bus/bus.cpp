@@ -224,15 +224,20 @@ void check_inputs(BusContext& context)
     }
 
     // The output folder must take a file
-    fs::create_directories(context.folder);
+    std::error_code error;
+    fs::create_directories(context.folder, error);
+    if (error || !fs::is_directory(context.folder))
+        throw std::runtime_error(fmt::format("--out: cannot make the folder {}: {}", context.folder,
+                                             error ? error.message() : "a file stands in its path"));
     fs::path probe = fs::path(context.folder) / ".write_check";
     {
         std::ofstream out(probe);
         out << "bus\n";
+        out.close();
         if (!out)
-            throw std::runtime_error(fmt::format("cannot write into {}", context.folder));
+            throw std::runtime_error(fmt::format("--out: cannot write into {}", context.folder));
     }
-    fs::remove(probe);
+    fs::remove(probe, error);
 }
 
 // ----------------------------------------------------------------------------
@@ -679,7 +684,8 @@ BusContext open_context(const BusSettings& settings)
     context.settings = settings;
     context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
     context.corner = kit::parse_corner(settings.corner);
-    context.corner_name = context.corner.name();
+    context.corner_name = kit::corner_label(context.corner,
+                                            kit::read_shipped_corners(context.kit.lib_dir, context.kit.name));
     context.tech_file = kit::magic_tech_path(context.kit.pdk_root);
 
     BenchSetup& setup = context.setup;
@@ -728,6 +734,8 @@ int run_bus(const BusSettings& settings)
 
     // Inputs, geometry and folder
     BusContext context = open_context(settings);
+    if (context.corner_name != settings.corner)
+        std::printf("corner %s is read as %s\n", settings.corner.c_str(), context.corner_name.c_str());
     double length = parse_length_um(settings.length);
     kit::LayerRules rules = kit::read_layer_rules(kit::nominal_tech_lef(context.kit.pdk_root, context.kit.name),
                                                   settings.layer);

@@ -8,6 +8,7 @@
 #include <unistd.h>
 
 #include <cctype>
+#include <cerrno>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -19,6 +20,7 @@
 #include <fmt/format.h>
 
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 
 namespace fs = std::filesystem;
 
@@ -689,9 +691,7 @@ void check_spef_with_opensta(const std::string& folder, const std::vector<std::s
                               {"spef_files", tcl_list(spef_files)}}));
 
     std::string log_path = (fs::path(folder) / "sta.log").string();
-    pid_t child = fork();
-    if (child < 0)
-        throw std::runtime_error("cannot fork OpenSTA");
+    pid_t child = spice::fork_child("sta");
     if (child == 0) {
         int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (log < 0 || chdir(folder.c_str()) != 0)
@@ -705,7 +705,11 @@ void check_spef_with_opensta(const std::string& folder, const std::vector<std::s
         _exit(127);
     }
     int status = 0;
-    if (waitpid(child, &status, 0) != child)
+    pid_t reaped;
+    while ((reaped = waitpid(child, &status, 0)) < 0 && errno == EINTR) {
+    }
+    spice::child_reaped(child);
+    if (reaped != child)
         throw std::runtime_error("lost the OpenSTA process");
 
     std::string log = fs::exists(log_path) ? read_text(log_path) : "";

@@ -8,6 +8,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
@@ -25,6 +26,7 @@
 
 #include "bus/ext_parser.h"
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 
 namespace fs = std::filesystem;
 
@@ -38,7 +40,6 @@ constexpr double strap_width      = 1.0;     // um
 constexpr double tie_depth        = 3.0;     // um, strap run below the bus for the via stack
 constexpr double via_size         = 0.5;     // um
 constexpr double pad_margin       = 0.15;    // um, middle layer around each via
-constexpr int    timeout_seconds  = 900;
 
 // Routing layers of the sky130A Magic tech, bottom up, and the via above each
 struct StackLayer {
@@ -133,7 +134,8 @@ std::string last_lines(const std::string& text, int count)
 }
 
 // Runs a program in folder with its output in log_path. Returns the exit
-// status; throws when it cannot start or runs past the time-out.
+// status; throws when it cannot start. It has no time-out, because no stage
+// gives up on elapsed time.
 int run_logged(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
                const std::string& pdk_root)
 {
@@ -145,12 +147,9 @@ int run_logged(const std::vector<std::string>& arguments, const std::string& fol
         argv.push_back(const_cast<char*>(argument.c_str()));
     argv.push_back(nullptr);
 
-    pid_t pid = fork();
-    if (pid < 0)
-        throw std::runtime_error(fmt::format("cannot fork {}", program));
+    // Own process group, so an interrupt stops Magic and its children
+    pid_t pid = spice::fork_child(program.c_str());
     if (pid == 0) {
-        // Child: own process group, so a time-out stops Magic and its children
-        setpgid(0, 0);
         if (chdir(folder.c_str()) != 0)
             _exit(126);
         int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
@@ -165,17 +164,10 @@ int run_logged(const std::vector<std::string>& arguments, const std::string& fol
         _exit(127);
     }
 
-    auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(timeout_seconds);
     int status = 0;
-    while (waitpid(pid, &status, WNOHANG) == 0) {
-        if (std::chrono::steady_clock::now() > deadline) {
-            kill(-pid, SIGKILL);
-            waitpid(pid, &status, 0);
-            throw std::runtime_error(fmt::format("{} ran past {} s in {}; log {}{}", program, timeout_seconds,
-                                                 folder, log_path, last_lines(read_text(log_path), 10)));
-        }
-        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
     }
+    spice::child_reaped(pid);
     if (WIFSIGNALED(status))
         return 128 + WTERMSIG(status);
     return WEXITSTATUS(status);

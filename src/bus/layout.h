@@ -26,7 +26,7 @@ std::string find_program(const std::string& name);
 
 // Runs Magic on folder/top.mag with templates/bus_extract.tcl and leaves the
 // script, top.ext, top.res.ext, top.spice and magic.log in folder. Throws,
-// with the last lines of the log, on a non-zero exit, a time-out, an error or
+// with the last lines of the log, on a non-zero exit, an error or
 // short warning line, a script that stops early or a missing top.ext, and
 // when the extracted nodes are not exactly b0 .. bN-1 and one VGND.
 void extract_layout(const std::string& folder, const std::string& pdk_root);

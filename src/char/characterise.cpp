@@ -3,10 +3,14 @@
 // ============================================================================
 #include "char/characterise.h"
 
+#include <unistd.h>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <cerrno>
 #include <filesystem>
 #include <fstream>
 #include <memory>
@@ -19,6 +23,7 @@
 #include "char/liberty_writer.h"
 #include "char/slowest.h"
 #include "char/three_state.h"
+#include "spice/interrupt.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
@@ -143,7 +148,7 @@ void write_report(const std::string& path, const CellResult& result, const CharC
                            type);
     };
 
-    std::ofstream out(path);
+    std::ostringstream out;
     out << fmt::format("{} at {}\n", result.cell, context.corner_name);
     out << fmt::format("status           {}\n", result.ok ? "written" : "left out");
     if (!result.ok)
@@ -236,6 +241,7 @@ void write_report(const std::string& path, const CellResult& result, const CharC
             out << fmt::format("{:<5} {:>6}  {:>16.6g}  {:<17}  {:>16.6g}  {}{}\n", pin.pin, pin.states, pin.rise,
                                pin.rise_state, pin.fall, pin.fall_state,
                                list == &result.output_capacitances ? "  (output, driver off)" : "");
+    spice::write_file_whole(path, out.str());
 }
 
 }  // namespace
@@ -259,13 +265,32 @@ double charge_capacitance(double charge, double swing, Edge input_edge)
 
 std::vector<std::string> read_cell_list(const std::string& path)
 {
-    std::ifstream in(path);
+    if (fs::is_directory(path))
+        throw std::runtime_error(fmt::format("cell list {} is a folder", path));
+    std::ifstream in(path, std::ios::binary);
     if (!in)
-        throw std::runtime_error(fmt::format("cannot read cell list {}", path));
+        throw std::runtime_error(fmt::format("cannot read cell list {}: {}", path, std::strerror(errno)));
+    std::ostringstream whole;
+    whole << in.rdbuf();
+    std::string text = whole.str();
+
+    // Control bytes mark a file that is not text; the message names the
+    // byte and never echoes it
+    int number = 1;
+    for (unsigned char byte : text) {
+        if (byte == '\n')
+            ++number;
+        else if ((byte < 0x20 && byte != '\t' && byte != '\r') || byte == 0x7f)
+            throw std::runtime_error(fmt::format("cell list {} is not a text file: byte 0x{:02x} on line {}", path,
+                                                 byte, number));
+    }
+
     std::vector<std::string> cells;
+    std::map<std::string, int> first_line;
+    std::istringstream lines(text);
     std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
+    number = 0;
+    while (std::getline(lines, line)) {
         ++number;
         line = line.substr(0, line.find('#'));
         std::istringstream words(line);
@@ -274,11 +299,41 @@ std::vector<std::string> read_cell_list(const std::string& path)
             continue;
         if (words >> extra)
             throw std::runtime_error(fmt::format("{}:{}: one cell name a line", path, number));
+        bool plain = std::all_of(name.begin(), name.end(), [](char c) {
+            return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+        });
+        if (!plain)
+            throw std::runtime_error(fmt::format("{}:{}: a cell name holds only letters, digits and '_'", path,
+                                                 number));
+        auto [known, added] = first_line.emplace(name, number);
+        if (!added)
+            throw std::runtime_error(fmt::format("cell list {} names {} twice, on lines {} and {}", path, name,
+                                                 known->second, number));
         cells.push_back(name);
     }
     if (cells.empty())
         throw std::runtime_error(fmt::format("cell list {} names no cell", path));
     return cells;
+}
+
+void check_out_folder(const std::string& folder)
+{
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (error || !fs::is_directory(folder))
+        throw std::runtime_error(fmt::format("--out: cannot make the folder {}: {}", folder,
+                                             error ? error.message() : "a file stands in its path"));
+    fs::path probe = fs::path(folder) / fmt::format(".write_check.{}", getpid());
+    {
+        std::ofstream out(probe);
+        out << "char\n";
+        out.close();
+        if (!out) {
+            fs::remove(probe, error);
+            throw std::runtime_error(fmt::format("--out: cannot write into {}", folder));
+        }
+    }
+    fs::remove(probe, error);
 }
 
 std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
@@ -305,19 +360,22 @@ int run_char(const CharSettings& settings)
     CharContext context;
     context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
     context.corner = kit::parse_corner(settings.corner);
-    context.corner_name = settings.corner;
 
-    // Corners
+    // Corners; the corner's one name is set before anything is named or cached
     auto shipped = kit::read_shipped_corners(context.kit.lib_dir, context.kit.name);
+    context.corner_name = kit::corner_label(context.corner, shipped);
     std::string list;
     for (const auto& corner : shipped)
         list += (list.empty() ? "" : ", ") + corner.library_name.substr(context.kit.name.size() + 2);
     std::printf("shipped corners of %s (%zu): %s\n", context.kit.name.c_str(), shipped.size(), list.c_str());
+    if (context.corner_name != settings.corner)
+        std::printf("corner %s is read as %s\n", settings.corner.c_str(), context.corner_name.c_str());
+    const std::string& corner = context.corner_name;
     if (kit::find_shipped(context.corner, shipped))
-        std::printf("corner %s is shipped: it runs as a reference corner\n", settings.corner.c_str());
+        std::printf("corner %s is shipped: it runs as a reference corner\n", corner.c_str());
     else
         std::printf("corner %s is not shipped: no shipped corner lies within 1 mV and 0.5 C of %.3f V, %.1f C\n",
-                    settings.corner.c_str(), context.corner.vdd, context.corner.temp);
+                    corner.c_str(), context.corner.vdd, context.corner.temp);
     const auto& nearest = kit::nearest_shipped(context.corner, shipped);
     std::printf("nearest shipped corner: %s (d = %.2f), header and grids read from %s\n",
                 nearest.library_name.c_str(), kit::corner_distance(context.corner, nearest.corner),
@@ -340,6 +398,13 @@ int run_char(const CharSettings& settings)
     }
     for (const auto& [name, reason] : left_out)
         std::printf("left out %s: %s\n", name.c_str(), reason.c_str());
+    if (built.empty())
+        throw std::runtime_error(fmt::format("no cell of {} can be built yet, so no library would be written",
+                                             settings.cells_file));
+
+    // The output folder is tried before the first simulation
+    fs::path folder = fs::path(settings.out_dir) / corner;
+    check_out_folder(folder.string());
 
     // Plans and jobs, in cell list order
     std::vector<CellPlan> plans;
@@ -454,8 +519,6 @@ int run_char(const CharSettings& settings)
             }
         }
 
-    fs::path folder = fs::path(settings.out_dir) / settings.corner;
-    fs::create_directories(folder);
     int failed = 0;
     for (size_t index = 0; index < plans.size(); ++index) {
         CellResult& result = results[index];
@@ -476,8 +539,7 @@ int run_char(const CharSettings& settings)
         fs::path liberty = folder / (result.cell + ".lib");
         fs::remove(liberty);
         if (result.ok) {
-            write_liberty(liberty.string(), result, *plans[index].cell, context.header, context.corner,
-                          settings.corner);
+            write_liberty(liberty.string(), result, *plans[index].cell, context.header, context.corner, corner);
             std::printf("wrote %s\n", liberty.c_str());
         } else {
             ++failed;
@@ -485,6 +547,8 @@ int run_char(const CharSettings& settings)
         }
         write_report((folder / (result.cell + ".report")).string(), result, context);
     }
+    if (failed == static_cast<int>(plans.size()))
+        std::printf("no library written: every cell of %s was left out\n", settings.cells_file.c_str());
     return failed ? 2 : 0;
 }
 

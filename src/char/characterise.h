@@ -72,7 +72,12 @@ struct CharSettings {
     spice::PoolSettings pool;
 };
 
+// One cell name a line, # comments; a file that is not text, a name given
+// twice or a name that is not a plain identifier throws
 std::vector<std::string> read_cell_list(const std::string& path);
+
+// Makes the folder and writes a file into it, or throws naming --out
+void check_out_folder(const std::string& folder);
 
 // The `char` command; returns the process exit status
 int run_char(const CharSettings& settings);

@@ -12,6 +12,8 @@
 
 #include <fmt/format.h>
 
+#include "spice/interrupt.h"
+
 namespace fs = std::filesystem;
 
 namespace bm::characterise {
@@ -355,14 +357,7 @@ void write_liberty(const std::string& path, const CellResult& result, const kit:
 {
     std::string text = liberty_text(result, cell, header, corner, corner_name);
     fs::create_directories(fs::path(path).parent_path());
-    std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << text;
-        if (!out)
-            throw std::runtime_error(fmt::format("cannot write {}", temporary));
-    }
-    fs::rename(temporary, path);
+    spice::write_file_whole(path, text);
 }
 
 }  // namespace bm::characterise

@@ -1,17 +1,22 @@
 // ============================================================================
 // main.cpp   bay-miller command line
 // ============================================================================
+#include <charconv>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
 #include <string>
 
 #include <CLI/CLI.hpp>
+#include <fmt/format.h>
 
 #include "bus/bus.h"
 #include "bus/study_rule.h"
 #include "bus/switch_factor.h"
+#include "bus/layout.h"
 #include "char/characterise.h"
+#include "spice/interrupt.h"
+#include "spice/session.h"
 
 namespace {
 
@@ -21,12 +26,53 @@ std::string cache_folder()
     return folder && *folder ? folder : "build/cache";
 }
 
+// A whole number within its range, or a message that says what was given
+CLI::Validator count(const std::string& what, int least, int most)
+{
+    return CLI::Validator(
+        [what, least, most](std::string& text) -> std::string {
+            int value = 0;
+            const char* end = text.data() + text.size();
+            auto [stop, error] = std::from_chars(text.data(), end, value);
+            if (error == std::errc() && stop == end && value >= least && value <= most)
+                return "";
+            return fmt::format("takes a whole number of {} from {} to {}, not '{}'", what, least, most, text);
+        },
+        fmt::format("{}..{}", least, most));
+}
+
+// The tool's version and the ngspice it runs; a missing ngspice is an error
+int print_version()
+{
+    std::printf("bay-miller %s\n", BAY_MILLER_VERSION);
+    std::string path = bm::bus::find_program("ngspice");
+    if (path.empty()) {
+        std::printf("ngspice: not found on PATH\n");
+        return 1;
+    }
+    try {
+        std::string line = bm::spice::ngspice_version();
+        line.erase(0, line.find_first_not_of("* "));
+        std::printf("ngspice: %s (%s)\n", line.c_str(), path.c_str());
+        return 0;
+    } catch (const std::exception& error) {
+        std::printf("ngspice: %s (%s)\n", error.what(), path.c_str());
+        return 1;
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
+    // Before any thread, so every thread leaves SIGINT and SIGTERM to the
+    // one that ends the run's children
+    bm::spice::end_children_on_signals();
+
     CLI::App app{"bay-miller: sky130_fd_sc_hd driver characterisation and switch-factor bus models"};
-    app.require_subcommand(1);
+    app.require_subcommand(0, 1);
+    bool version = false;
+    app.add_flag("--version", version, "print the version and the ngspice found, and exit");
 
     // char
     bm::characterise::CharSettings char_settings;
@@ -35,13 +81,14 @@ int main(int argc, char** argv)
     char_command->add_option("--cells", char_settings.cells_file, "file with one cell name a line")->required();
     char_command->add_option("--corner", char_settings.corner, "corner, e.g. tt_1v50_085C")->required();
     char_command->add_option("--out", char_settings.out_dir, "output folder")->required();
-    char_command->add_option("--jobs", jobs, "ngspice workers")->check(CLI::PositiveNumber);
+    char_command->add_option("--jobs", jobs, "ngspice workers (1 to 256)")->check(count("workers", 1, 256));
 
     // bus and check
     bm::bus::BusSettings bus_settings;
     auto* bus_command = app.add_subcommand("bus", "coupled bus from layout to coupled runs and SPEF");
     bus_command->add_option("--layer", bus_settings.layer, "routing layer (met2)");
-    bus_command->add_option("--bits", bus_settings.bits, "wires, 3 to 16");
+    bus_command->add_option("--bits", bus_settings.bits, "wires, 3 to 16")
+        ->check(count("wires", bm::bus::min_bits, bm::bus::max_bits));
     bus_command->add_option("--length", bus_settings.length, "wire length, e.g. 1500um")->required();
     bus_command->add_option("--pitch", bus_settings.pitch, "min, or a pitch in um");
     bus_command->add_option("--driver", bus_settings.driver, "driver cell");
@@ -51,7 +98,7 @@ int main(int argc, char** argv)
     bus_command->add_option("--lib", bus_settings.liberty, "written Liberty folder for the SPEF check (build/lib)");
     bus_command->add_option("--models", bus_settings.models_header, "models header (the kit's tt section)");
     bus_command->add_option("--netlist", bus_settings.cell_netlist, "cell netlist (the kit's SPICE)");
-    bus_command->add_option("--jobs", jobs, "ngspice workers")->check(CLI::PositiveNumber);
+    bus_command->add_option("--jobs", jobs, "ngspice workers (1 to 256)")->check(count("workers", 1, 256));
     bus_command->add_flag("--study", bus_settings.study, "score every switch-factor candidate and sweep a uniform S");
 
     // study
@@ -64,6 +111,12 @@ int main(int argc, char** argv)
     check_command->allow_extras();
 
     CLI11_PARSE(app, argc, argv);
+    if (version)
+        return print_version();
+    if (app.get_subcommands().empty()) {
+        std::fprintf(stderr, "bay-miller: name a command (char, bus, study or check); --help lists them\n");
+        return 1;
+    }
 
     try {
         if (char_command->parsed()) {

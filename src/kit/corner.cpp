@@ -64,7 +64,8 @@ double decimal(const std::string& text)
     return value;
 }
 
-// 1v50, 1v8
+// 1v50, 1v8, 1v505; a name holds the supply to 1 mV, the tolerance of a
+// corner match, so a finer digit that is not zero is refused
 bool parse_supply(const std::string& token, double& vdd)
 {
     std::size_t point = token.find('v');
@@ -74,6 +75,9 @@ bool parse_supply(const std::string& token, double& vdd)
     std::string fraction = token.substr(point + 1);
     if (!all_digits(whole) || !all_digits(fraction))
         return false;
+    std::size_t last = fraction.find_last_not_of('0');
+    if (last != std::string::npos && last >= 3)
+        throw std::runtime_error(fmt::format("supply '{}' is finer than 1 mV", token));
     vdd = decimal(whole + "." + fraction);
     return true;
 }
@@ -144,7 +148,10 @@ Corner split_corner(const std::string& text, std::string& suffix, const std::str
 // ============================================================================
 std::string Corner::name() const
 {
-    std::string supply = fmt::format("{:.2f}", vdd);
+    // Two decimals, and a third only where the supply needs it (1v505)
+    long        millivolts = std::lround(vdd * 1000);
+    std::string supply     = millivolts % 10 == 0 ? fmt::format("{:.2f}", millivolts / 1000.0)
+                                                  : fmt::format("{:.3f}", millivolts / 1000.0);
     std::replace(supply.begin(), supply.end(), '.', 'v');
 
     long        degrees = std::lround(temp);
@@ -173,7 +180,13 @@ Corner parse_corner(const std::string& text)
         double             value = 0;
         if (token.empty())
             throw std::runtime_error(fmt::format("corner '{}': empty token", text));
-        if (parse_supply(token, value)) {
+        bool supply = false;
+        try {
+            supply = parse_supply(token, value);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(fmt::format("corner '{}': {}", text, error.what()));
+        }
+        if (supply) {
             if (have_supply)
                 throw std::runtime_error(fmt::format("corner '{}': second supply token '{}'", text, token));
             corner.vdd  = value;
@@ -291,6 +304,18 @@ std::vector<ShippedCorner> read_shipped_corners(const std::string& lib_dir,
                std::tie(b.corner.process, b.corner.vdd, b.corner.temp);
     });
     return shipped;
+}
+
+std::string corner_label(const Corner& corner, const std::vector<ShippedCorner>& shipped)
+{
+    const ShippedCorner* known = find_shipped(corner, shipped);
+    if (!known)
+        return corner.name();
+    std::size_t split = known->library_name.find("__");
+    if (split == std::string::npos || split + 2 >= known->library_name.size())
+        throw std::runtime_error(fmt::format("shipped library '{}' holds no corner after its kit name",
+                                             known->library_name));
+    return known->library_name.substr(split + 2);
 }
 
 const ShippedCorner* find_shipped(const Corner& corner, const std::vector<ShippedCorner>& shipped)

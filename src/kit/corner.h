@@ -13,7 +13,8 @@ struct Corner {
     double      vdd  = 0;  // V
     double      temp = 0;  // Celsius
 
-    // Canonical spelling, supply first: tt_1v50_085C, ff_1v95_n40C
+    // Canonical spelling, supply first, to 1 mV and 1 C: tt_1v50_085C,
+    // ff_1v95_n40C, tt_1v505_085C
     std::string name() const;
 };
 
@@ -43,6 +44,11 @@ std::vector<ShippedCorner> read_shipped_corners(const std::string& lib_dir,
 
 const ShippedCorner* find_shipped(const Corner& corner,
                                   const std::vector<ShippedCorner>& shipped);
+
+// The one name of a corner for folders, libraries and reports: the kit's
+// own spelling where the kit ships the corner (tt_100C_1v80), else the
+// canonical name (tt_1v50_085C)
+std::string corner_label(const Corner& corner, const std::vector<ShippedCorner>& shipped);
 
 // Least distance within the same process; a tie between distinct corners
 // throws and names both.

@@ -15,6 +15,7 @@
 #include <unistd.h>
 
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 
 namespace fs = std::filesystem;
 
@@ -82,15 +83,8 @@ void Cache::store(const std::string& key, const Measures& measures) const
     for (const auto& [name, value] : measures)
         entry["measures"][name] = value;
 
-    static std::atomic<unsigned> serial{0};
-    std::string temporary = fmt::format("{}.{}.{}.tmp", file, getpid(), serial++);
-    {
-        std::ofstream out(temporary);
-        out << entry.dump(1) << '\n';
-        if (!out)
-            throw std::runtime_error(fmt::format("cannot write cache entry {}", temporary));
-    }
-    fs::rename(temporary, file);
+    // An interrupt removes the temporary file, so no entry is left half written
+    write_file_whole(file, entry.dump(1) + "\n");
 }
 
 }  // namespace bm::spice

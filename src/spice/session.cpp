@@ -23,6 +23,7 @@
 #include <fmt/format.h>
 
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 
 namespace fs = std::filesystem;
 
@@ -36,8 +37,54 @@ std::vector<std::string> within(const std::string& vector, double level, double 
             fmt::format("{} < {}", vector, spice_number(level + margin))};
 }
 
+namespace {
+
+// ngspice reads a command a line, so a value holding a line break would run
+// its second half as a command of its own
+void one_line(const std::string& text, const char* what)
+{
+    if (text.find_first_of("\n\r") != std::string::npos)
+        throw std::runtime_error(fmt::format("the point's {} '{}' holds a line break", what, text));
+}
+
+void check_one_line(const PointRequest& point)
+{
+    for (const auto& alter : point.alters) {
+        one_line(alter.target, "alter target");
+        one_line(alter.value, "alter value");
+    }
+    for (const auto& measure : point.measures) {
+        one_line(measure.name, "measure name");
+        one_line(measure.spec, "measure");
+    }
+    for (const auto& breakpoint : point.stops)
+        for (const auto& condition : breakpoint)
+            one_line(condition, "stop condition");
+    for (const auto& node : point.waveforms)
+        one_line(node, "waveform node");
+    one_line(point.waveform_file, "waveform file");
+}
+
+// The last line of a log
+std::string log_tail(const std::string& log)
+{
+    if (log.empty())
+        return log;
+    size_t start = log.rfind('\n', log.size() - 2);
+    return start == std::string::npos ? log : log.substr(start + 1);
+}
+
+}  // namespace
+
+bool in_block(const std::string& line)
+{
+    size_t depth = line.find_first_not_of('>');
+    return depth != std::string::npos && depth > 0 && line[depth] == ' ';
+}
+
 std::string point_text(const PointRequest& point)
 {
+    check_one_line(point);
     std::string text;
     for (const auto& alter : point.alters)
         text += fmt::format("alter {}={}\n", alter.target, alter.value);
@@ -108,14 +155,24 @@ Session::Session(const std::string& run_dir, const std::string& deck_text,
             throw std::runtime_error(fmt::format("cannot write the deck in {}", run_dir));
     }
 
+    // Close-on-exec, so no session's ngspice holds another's input open
     int to_child[2];
     int from_child[2];
-    if (pipe(to_child) != 0 || pipe(from_child) != 0)
+    if (pipe2(to_child, O_CLOEXEC) != 0)
         throw std::runtime_error("cannot create pipes for ngspice");
+    if (pipe2(from_child, O_CLOEXEC) != 0) {
+        close(to_child[0]);
+        close(to_child[1]);
+        throw std::runtime_error("cannot create pipes for ngspice");
+    }
 
-    pid_ = fork();
-    if (pid_ < 0)
-        throw std::runtime_error("cannot fork ngspice");
+    try {
+        pid_ = fork_child("ngspice");
+    } catch (...) {
+        for (int fd : {to_child[0], to_child[1], from_child[0], from_child[1]})
+            close(fd);
+        throw;
+    }
     if (pid_ == 0) {
         // Child: one thread, run folder, merged output
         dup2(to_child[0], STDIN_FILENO);
@@ -140,30 +197,58 @@ Session::Session(const std::string& run_dir, const std::string& deck_text,
     from_child_ = from_child[0];
     signal(SIGPIPE, SIG_IGN);
 
-    // Circuit loaded
+    // Circuit loaded; a failed load ends the process here, since no
+    // destructor runs for a constructor that throws
     auto start = std::chrono::steady_clock::now();
-    send("echo @@bay-miller-loaded\n");
-    read_until("@@bay-miller-loaded");
+    try {
+        send("echo @@bay-miller-loaded\n");
+        read_until("@@bay-miller-loaded");
+    } catch (...) {
+        end_process();
+        throw;
+    }
     load_seconds_ = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
 Session::~Session()
 {
+    end_process();
+}
+
+// A session that failed is killed, because ngspice left inside an open
+// block prints its prompt without end once its input closes
+void Session::end_process()
+{
+    if (broken_ && pid_ > 0) {
+        kill(-pid_, SIGKILL);
+        kill(pid_, SIGKILL);
+    }
     if (to_child_ >= 0) {
-        const char quit[] = "quit\n";
-        ssize_t ignored = write(to_child_, quit, sizeof(quit) - 1);
-        (void)ignored;
+        if (!broken_) {
+            const char quit[] = "quit\n";
+            ssize_t ignored = write(to_child_, quit, sizeof(quit) - 1);
+            (void)ignored;
+        }
         close(to_child_);
+        to_child_ = -1;
     }
     if (from_child_ >= 0) {
         std::array<char, 4096> buffer;
-        while (read(from_child_, buffer.data(), buffer.size()) > 0) {
+        while (true) {
+            ssize_t got = read(from_child_, buffer.data(), buffer.size());
+            if (got > 0 || (got < 0 && errno == EINTR))
+                continue;
+            break;
         }
         close(from_child_);
+        from_child_ = -1;
     }
     if (pid_ > 0) {
         int status = 0;
-        waitpid(pid_, &status, 0);
+        while (waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
+        }
+        child_reaped(pid_);
+        pid_ = -1;
     }
 }
 
@@ -175,6 +260,7 @@ void Session::send(const std::string& text)
         if (wrote < 0) {
             if (errno == EINTR)
                 continue;
+            broken_ = true;
             throw std::runtime_error("ngspice closed its input");
         }
         done += static_cast<size_t>(wrote);
@@ -197,33 +283,59 @@ std::string Session::read_until(const std::string& sentinel)
                 return log;
             log += line;
             log += '\n';
+            if (in_block(line))
+                break;
         }
+
+        // ngspice prompts with '>' once a line, '>>' two deep, inside an
+        // unclosed control block. The point's own commands open none, so the
+        // sentinel's echo went into the block and will never be printed.
+        if (in_block(log_tail(log)) || in_block(pending_)) {
+            broken_ = true;
+            throw std::runtime_error(fmt::format(
+                "ngspice in {} waits for input inside an unclosed control block, so the point cannot end; "
+                "last output:\n{}{}",
+                run_dir_, log.size() > 2000 ? log.substr(log.size() - 2000) : log, pending_.substr(0, 200)));
+        }
+
         ssize_t got = read(from_child_, buffer.data(), buffer.size());
         if (got < 0 && errno == EINTR)
             continue;
-        if (got <= 0)
+        if (got <= 0) {
+            broken_ = true;
             throw std::runtime_error(fmt::format(
                 "ngspice in {} exited before the point ended; last output:\n{}", run_dir_,
                 log.size() > 2000 ? log.substr(log.size() - 2000) : log));
+        }
         pending_.append(buffer.data(), static_cast<size_t>(got));
     }
 }
 
-std::string Session::run(const PointRequest& point)
+std::string Session::run_commands(const std::string& commands)
 {
+    if (broken_)
+        throw std::runtime_error(fmt::format("the ngspice session in {} has failed and takes no more commands",
+                                             run_dir_));
     ++points_;
     std::string sentinel = fmt::format("@@bay-miller-point-{}", points_);
+    std::string text = commands;
+    if (!text.empty() && text.back() != '\n')
+        text += '\n';
+    text += fmt::format("echo {}\n", sentinel);
+    send(text);
+    return read_until(sentinel);
+}
 
+std::string Session::run(const PointRequest& point)
+{
     // The cache key is this same text, so a point is keyed by what ran; the
     // profile lines follow it and stay out of the key
     std::string commands = point_text(point);
     commands += "echo @@profile\nrusage trantime\nprint time[length(time)-1]\n";
     commands += "destroy all\n";
-    commands += fmt::format("echo {}\n", sentinel);
 
     auto start = std::chrono::steady_clock::now();
-    send(commands);
-    std::string log = read_until(sentinel);
+    std::string log = run_commands(commands);
     last_cost_.wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     // A run that failed before its transient ended has no profile
     if (auto profile = parse_profile(log)) {

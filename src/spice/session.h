@@ -50,8 +50,13 @@ constexpr double print_tolerance = 1e-6;
 // Stop conditions that hold while a vector (v(y)) lies within margin of a level
 std::vector<std::string> within(const std::string& vector, double level, double margin);
 
-// The commands that run a point on the loaded deck, also its cache key
+// The commands that run a point on the loaded deck, also its cache key.
+// Throws when a value holds a line break.
 std::string point_text(const PointRequest& point);
+
+// A line that starts with ngspice's prompt inside an open control block
+// ('> ' one deep, '>> ' two deep)
+bool in_block(const std::string& line);
 
 // Names of the point's measures, in order
 std::vector<std::string> measure_names(const PointRequest& point);
@@ -68,8 +73,15 @@ public:
     Session(const Session&) = delete;
     Session& operator=(const Session&) = delete;
 
-    // Runs one point and returns its part of the log. Throws when ngspice exits.
+    // Runs one point and returns its part of the log. Throws when ngspice
+    // exits or waits inside a control block that the commands left open;
+    // the session then takes no more commands, and its process is killed.
     std::string run(const PointRequest& point);
+
+    // Control commands, one a line, followed by the session's sentinel
+    std::string run_commands(const std::string& commands);
+
+    int pid() const { return pid_; }
 
     const std::string& deck_text() const { return deck_; }
     int points_run() const { return points_; }
@@ -90,6 +102,7 @@ public:
 private:
     std::string read_until(const std::string& sentinel);
     void        send(const std::string& text);
+    void        end_process();
 
     std::string deck_;
     std::string run_dir_;
@@ -97,6 +110,7 @@ private:
     int         to_child_ = -1;
     int         from_child_ = -1;
     int         points_   = 0;
+    bool        broken_   = false;
     std::string pending_;
     double      load_seconds_ = 0;
     double      transient_total_ = 0;   // ngspice's count, which runs on over the session

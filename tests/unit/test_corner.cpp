@@ -68,6 +68,24 @@ TEST(CornerName, NegativeTemperature)
     EXPECT_EQ(parse_corner("ss_1v8_n05C").name(), "ss_1v80_n05C");
 }
 
+// One corner, one name, whatever the order and number of digits
+TEST(CornerName, AliasesGiveOneName)
+{
+    for (const char* alias : {"tt_1v50_085C", "tt_085C_1v50", "tt_1v5_085C", "tt_85C_1v500", "tt_1v500_0085C"})
+        EXPECT_EQ(parse_corner(alias).name(), "tt_1v50_085C") << alias;
+    EXPECT_EQ(parse_corner("tt_1v505_085C").name(), "tt_1v505_085C");
+    EXPECT_EQ(parse_corner("tt_1v5050_085C").name(), "tt_1v505_085C");
+    EXPECT_EQ(parse_corner("ss_n05C_1v8").name(), "ss_1v80_n05C");
+}
+
+// A name holds the supply to 1 mV, the corner match's tolerance
+TEST(CornerName, FinerThanOneMillivoltFails)
+{
+    EXPECT_NO_THROW(parse_corner("tt_1v501_085C"));
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1v5001_085C"); }), "finer than 1 mV"));
+    EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_085C_1v5009"); }), "tt_085C_1v5009"));
+}
+
 TEST(CornerName, GarbledToken)
 {
     EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1x50_085C"); }), "1x50"));
@@ -174,6 +192,18 @@ TEST_F(KitFolder, NearestOfRequestedCorner)
 
     const ShippedCorner& itself = nearest_shipped(parse_corner("tt_025C_1v80"), corners);
     EXPECT_EQ(itself.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
+}
+
+// A shipped corner keeps the kit's spelling, under any alias, and any other
+// corner takes the canonical one
+TEST_F(KitFolder, CornerLabel)
+{
+    auto corners = read_shipped_corners(lib_dir, "sky130_fd_sc_hd");
+    for (const char* alias : {"tt_100C_1v80", "tt_1v80_100C", "tt_1v8_100C"})
+        EXPECT_EQ(corner_label(parse_corner(alias), corners), "tt_100C_1v80") << alias;
+    EXPECT_EQ(corner_label(parse_corner("ff_1v95_n40C"), corners), "ff_n40C_1v95");
+    for (const char* alias : {"tt_085C_1v50", "tt_1v5_085C"})
+        EXPECT_EQ(corner_label(parse_corner(alias), corners), "tt_1v50_085C") << alias;
 }
 
 TEST_F(KitFolder, WrongKitName)

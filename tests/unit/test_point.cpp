@@ -3,8 +3,14 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
-#include "char/characterise.h"
+#include <filesystem>
+#include <fstream>
 
+#include "char/characterise.h"
+#include "scratch.h"
+#include "thrown.h"
+
+namespace fs = std::filesystem;
 using namespace bm::characterise;
 
 namespace {
@@ -199,6 +205,32 @@ TEST(CellList, MissingGarbledAndEmptyListsFail)
     EXPECT_THROW(read_cell_list("tests/cases/char/two_names_a_line.txt"), std::runtime_error);
     EXPECT_THROW(read_cell_list("tests/cases/char/no_cells.txt"), std::runtime_error);
     EXPECT_EQ(read_cell_list("tests/cases/drivers.txt").size(), 6u);
+}
+
+// A list that is not text, or names a cell twice, fails with the fault named
+TEST(CellList, NotTextOrNamedTwiceFails)
+{
+    std::string message = thrown_message([] { read_cell_list("tests/cases/char/cell_twice.txt"); });
+    EXPECT_TRUE(mentions(message, "names sky130_fd_sc_hd__inv_2 twice, on lines 2 and 4")) << message;
+
+    fs::path folder = fresh_folder("cell_list");
+    std::string binary = (folder / "binary.txt").string();
+    {
+        std::ofstream out(binary, std::ios::binary);
+        out << "sky130_fd_sc_hd__inv_2\n" << std::string("\x00\x01", 2) << "\n";
+    }
+    message = thrown_message([&] { read_cell_list(binary); });
+    EXPECT_TRUE(mentions(message, "is not a text file: byte 0x00 on line 2")) << message;
+
+    std::string foreign = (folder / "foreign.txt").string();
+    {
+        std::ofstream out(foreign, std::ios::binary);
+        out << "sky130_fd_sc_hd__inv_2\xc2\xb5\n";
+    }
+    message = thrown_message([&] { read_cell_list(foreign); });
+    EXPECT_TRUE(mentions(message, "only letters, digits and '_'")) << message;
+    EXPECT_EQ(message.find("\xc2"), std::string::npos) << "the message echoes the raw bytes";
+    EXPECT_THROW(read_cell_list(folder.string()), std::runtime_error);
 }
 
 TEST(Units, UnknownUnitFails)

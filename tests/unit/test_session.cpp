@@ -5,9 +5,11 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 
 #include "scratch.h"
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 #include "spice/pool.h"
 
 namespace fs = std::filesystem;
@@ -266,4 +268,88 @@ TEST(MeasuredStop, TracedRunToItsLimitPassesOnAFreshSession)
     auto outcomes = run_jobs(jobs, settings("stop_limit_trace", 1));
     ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
     EXPECT_NEAR(end, 1.23456789e-9, print_tolerance * 1.23456789e-9);
+}
+
+// ----------------------------------------------------------------------------
+// Hung sessions and the interrupt registry
+// ----------------------------------------------------------------------------
+
+// ngspice's prompt inside an open block, one and two deep, and lines that
+// only look alike
+TEST(SessionHang, BlockPromptIsKnown)
+{
+    EXPECT_TRUE(in_block("> "));
+    EXPECT_TRUE(in_block("> echo @@bay-miller-point-3"));
+    EXPECT_TRUE(in_block(">> "));
+    EXPECT_FALSE(in_block(">"));
+    EXPECT_FALSE(in_block(">>"));
+    EXPECT_FALSE(in_block("ngspice 7723 -> alter cload=5e-16"));
+    EXPECT_FALSE(in_block("t_out = 4.7e-11 > limit"));
+    EXPECT_FALSE(in_block(""));
+}
+
+// A command that opens a block swallows the sentinel's echo, and ngspice
+// then waits for input without end. The session must fail the point, and
+// its ngspice must be gone once the session is.
+TEST(SessionHang, OpenBlockFailsThePointAndEndsNgspice)
+{
+    for (const char* opener : {"if 1", "repeat 2\nwhile 1"}) {
+        int before = recorded_children();
+        int pid = 0;
+        {
+            Session session(fresh_folder("hang").string(), rc_deck, "");
+            pid = session.pid();
+            EXPECT_EQ(recorded_children(), before + 1);
+            std::string message;
+            try {
+                session.run_commands(opener);
+                ADD_FAILURE() << "a block left open by '" << opener << "' was not seen";
+            } catch (const std::runtime_error& error) {
+                message = error.what();
+            }
+            EXPECT_NE(message.find("waits for input inside an unclosed control block"), std::string::npos)
+                << message;
+            EXPECT_THROW(session.run(rc_point(1e3)), std::runtime_error);
+        }
+        EXPECT_FALSE(fs::exists(fs::path("/proc") / std::to_string(pid))) << opener;
+        EXPECT_EQ(recorded_children(), before);
+    }
+}
+
+// A value with a line break would run its second half as a command
+TEST(SessionHang, LineBreakInAPointFailsBeforeItRuns)
+{
+    PointRequest point = rc_point(1e3);
+    point.alters.front().value = "1k\nif 1";
+    EXPECT_THROW(point_text(point), std::runtime_error);
+    point = rc_point(1e3);
+    point.measures.front().spec += "\rrepeat 2";
+    EXPECT_THROW(point_text(point), std::runtime_error);
+    point = rc_point(1e3);
+    point.stops = {{"v(out) > 0.5\nif 1"}};
+    EXPECT_THROW(point_text(point), std::runtime_error);
+    EXPECT_NO_THROW(point_text(rc_point(1e3)));
+}
+
+// A file is whole or absent: the temporary name is recorded while it is
+// written and gone after, and a failed move leaves neither
+TEST(Interrupt, FilesAreWrittenWhole)
+{
+    fs::path folder = fresh_folder("whole");
+    int before = recorded_temporaries();
+    write_file_whole((folder / "a.lib").string(), "library (a) { }\n");
+    std::ifstream in(folder / "a.lib");
+    std::string line;
+    std::getline(in, line);
+    EXPECT_EQ(line, "library (a) { }");
+    EXPECT_EQ(recorded_temporaries(), before);
+
+    EXPECT_THROW(write_file_whole((folder / "absent" / "b.lib").string(), "x"), std::runtime_error);
+    fs::create_directories(folder / "c.lib");
+    EXPECT_THROW(write_file_whole((folder / "c.lib").string(), "x"), std::runtime_error);
+    EXPECT_EQ(recorded_temporaries(), before);
+    int files = 0;
+    for (const auto& entry : fs::directory_iterator(folder))
+        files += entry.is_regular_file() ? 1 : 0;
+    EXPECT_EQ(files, 1);
 }
