@@ -39,6 +39,13 @@ files give 16 corners. A requested corner counts as shipped when one lies in the
 within 1 mV and 0.5 C. The nearest shipped corner has the least d = abs(dV) / 0.1 V +
 abs(dT) / 25 C in the same process, and a tie between distinct corners is an error.
 
+The requested corner is read into one name before any folder, library, report or cache entry is
+named. A corner that the kit ships takes the kit's own spelling, so ``tt_1v8_100C`` is written as
+tt_100C_1v80. Any other corner takes the canonical form, supply first to 1 mV and temperature to
+1 C, so ``tt_085C_1v50`` and ``tt_1v5_085C`` are both written as tt_1v50_085C. A supply finer
+than 1 mV, the tolerance of the match, is refused (``CornerName.AliasesGiveOneName``,
+``CornerName.FinerThanOneMillivoltFails``, ``KitFolder.CornerLabel``).
+
 For tt_1v50_085C the tt corners lie at d = 5.4 (tt_025C_1v80) and d = 3.6 (tt_100C_1v80), so
 ``char`` prints that tt_1v50_085C is not shipped and reads its header from tt_100C_1v80. The
 reference corner tt_100C_1v80 is shipped and runs as its own nearest corner.
@@ -120,6 +127,19 @@ rail. A transient that aborts before its stop time is not counted as unsettled, 
 finer step and then Gear as before (``MeasuredStop.OnlyARunThatReachedItsStopTimeIsUnsettled``).
 The three-state disable bench, whose current can cross its threshold again late in the run
 (section 5), keeps its full stop time.
+
+A session fails its point, and its ngspice is killed, when ngspice exits or when it prompts from
+inside a control block (``>`` one deep, ``>>`` two deep). None of a point's commands opens a
+block, so such a prompt means that the point's closing ``echo`` was taken into the block, and
+ngspice would wait for input without end. A value that holds a line break is refused before it
+is sent, because ngspice would run its second half as a command of its own
+(``SessionHang.OpenBlockFailsThePointAndEndsNgspice``,
+``SessionHang.LineBreakInAPointFailsBeforeItRuns``). No stage gives up on elapsed time, Magic
+included. A slow transient ends at its stop time or at ngspice's own abort on a time step that is
+too small, and a test that hangs is ended by the time-out of its ctest entry. The pipes to each ngspice are closed on exec, so no session's ngspice holds
+another's input open, and every child runs in its own process group. SIGINT, SIGTERM or SIGHUP
+kills every ngspice, Magic and OpenSTA process group that the run started, removes the run's
+unfinished files, and ends the run with 128 plus the signal's number (test ``interrupt``).
 
 A slow input no longer stretches the stop time. At tt_100C_1v80, 1.775 ns and 10.8 fF, buf_8
 crosses 418 ps after its input but within the ramp, with a 55 ps edge, so its stop lies 1.1 ns
