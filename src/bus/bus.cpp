@@ -684,8 +684,9 @@ BusContext open_context(const BusSettings& settings)
     context.settings = settings;
     context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
     context.corner = kit::parse_corner(settings.corner);
-    context.corner_name = kit::corner_label(context.corner,
-                                            kit::read_shipped_corners(context.kit.lib_dir, context.kit.name));
+    auto shipped = kit::read_shipped_corners(context.kit.lib_dir, context.kit.name);
+    kit::check_corner_range(context.corner, shipped);
+    context.corner_name = kit::corner_label(context.corner, shipped);
     context.tech_file = kit::magic_tech_path(context.kit.pdk_root);
 
     BenchSetup& setup = context.setup;

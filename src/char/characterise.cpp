@@ -363,6 +363,7 @@ int run_char(const CharSettings& settings)
 
     // Corners; the corner's one name is set before anything is named or cached
     auto shipped = kit::read_shipped_corners(context.kit.lib_dir, context.kit.name);
+    kit::check_corner_range(context.corner, shipped);
     context.corner_name = kit::corner_label(context.corner, shipped);
     std::string list;
     for (const auto& corner : shipped)

@@ -25,6 +25,8 @@ namespace {
 constexpr double supply_tolerance      = 1e-3;
 constexpr double temperature_tolerance = 0.5;
 constexpr double tie_tolerance         = 1e-9;
+constexpr double lowest_temperature    = -40;    // C
+constexpr double highest_temperature   = 150;    // C
 
 const std::vector<std::string> processes = {"tt", "ss", "ff", "sf", "fs"};
 
@@ -304,6 +306,25 @@ std::vector<ShippedCorner> read_shipped_corners(const std::string& lib_dir,
                std::tie(b.corner.process, b.corner.vdd, b.corner.temp);
     });
     return shipped;
+}
+
+void check_corner_range(const Corner& corner, const std::vector<ShippedCorner>& shipped)
+{
+    if (shipped.empty())
+        throw std::runtime_error("no shipped corner to take the supply range from");
+    double lowest = shipped.front().corner.vdd;
+    double highest = lowest;
+    for (const auto& entry : shipped) {
+        lowest = std::min(lowest, entry.corner.vdd);
+        highest = std::max(highest, entry.corner.vdd);
+    }
+    if (corner.vdd < lowest - supply_tolerance - 1e-12 || corner.vdd > highest + supply_tolerance + 1e-12)
+        throw std::runtime_error(fmt::format("corner {}: supply {:.3f} V lies outside the kit's shipped supplies, "
+                                             "{:.2f} to {:.2f} V",
+                                             corner.name(), corner.vdd, lowest, highest));
+    if (corner.temp < lowest_temperature || corner.temp > highest_temperature)
+        throw std::runtime_error(fmt::format("corner {}: temperature {:g} C lies outside {:g} to {:g} C",
+                                             corner.name(), corner.temp, lowest_temperature, highest_temperature));
 }
 
 std::string corner_label(const Corner& corner, const std::vector<ShippedCorner>& shipped)

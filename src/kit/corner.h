@@ -45,6 +45,10 @@ std::vector<ShippedCorner> read_shipped_corners(const std::string& lib_dir,
 const ShippedCorner* find_shipped(const Corner& corner,
                                   const std::vector<ShippedCorner>& shipped);
 
+// A supply within the span of the kit's shipped supplies (1 mV either side)
+// and a temperature within -40 to 150 C, or throws naming the range
+void check_corner_range(const Corner& corner, const std::vector<ShippedCorner>& shipped);
+
 // The one name of a corner for folders, libraries and reports: the kit's
 // own spelling where the kit ships the corner (tt_100C_1v80), else the
 // canonical name (tt_1v50_085C)

@@ -64,6 +64,10 @@ char corner_short   fail "corner 'tt_1v50': missing temperature token (085C)" \
     --cells "$cells/inverter.txt" --corner tt_1v50 --out "$scratch/out"
 char corner_fine    fail "corner 'tt_1v5004_085C': supply '1v5004' is finer than 1 mV" \
     --cells "$cells/inverter.txt" --corner tt_1v5004_085C --out "$scratch/out"
+char corner_supply  fail "corner tt_0v00_085C: supply 0.000 V lies outside the kit's shipped supplies, 1.28 to 1.95 V" \
+    --cells "$cells/inverter.txt" --corner tt_0v00_085C --out "$scratch/out"
+char corner_heat    fail "corner tt_1v50_850C: temperature 850 C lies outside -40 to 150 C" \
+    --cells "$cells/inverter.txt" --corner tt_1v50_850C --out "$scratch/out"
 char corner_process fail "corner 'nokit_1v50_085C': unknown process 'nokit'" \
     --cells "$cells/inverter.txt" --corner nokit_1v50_085C --out "$scratch/out"
 

@@ -206,6 +206,27 @@ TEST_F(KitFolder, CornerLabel)
         EXPECT_EQ(corner_label(parse_corner(alias), corners), "tt_1v50_085C") << alias;
 }
 
+// The supply spans the shipped corners and the temperature -40 to 150 C,
+// each bound just inside and just past
+TEST(CornerRange, JustInsideAndJustPast)
+{
+    std::vector<ShippedCorner> list = {shipped("ss_n40C_1v28"), shipped("ff_n40C_1v95"), shipped("tt_025C_1v80")};
+    for (const char* inside : {"tt_1v281_085C", "tt_1v949_085C", "tt_1v50_n40C", "tt_1v50_150C", "tt_1v279_085C"})
+        EXPECT_NO_THROW(check_corner_range(parse_corner(inside), list)) << inside;
+    for (const char* past : {"tt_1v278_085C", "tt_1v952_085C", "tt_0v00_085C"})
+        EXPECT_TRUE(mentions(thrown_message([&] { check_corner_range(parse_corner(past), list); }),
+                             "outside the kit's shipped supplies, 1.28 to 1.95 V")) << past;
+    for (const char* past : {"tt_1v50_n41C", "tt_1v50_151C", "tt_1v50_850C"})
+        EXPECT_TRUE(mentions(thrown_message([&] { check_corner_range(parse_corner(past), list); }),
+                             "outside -40 to 150 C")) << past;
+
+    // The span does not hang on the order of the list
+    std::vector<ShippedCorner> reversed(list.rbegin(), list.rend());
+    EXPECT_THROW(check_corner_range(parse_corner("tt_1v952_085C"), reversed), std::runtime_error);
+    EXPECT_THROW(check_corner_range(parse_corner("tt_1v278_085C"), reversed), std::runtime_error);
+    EXPECT_THROW(check_corner_range(parse_corner("tt_1v50_085C"), {}), std::runtime_error);
+}
+
 TEST_F(KitFolder, WrongKitName)
 {
     EXPECT_THROW(open_kit("nokit", pdk_root), std::runtime_error);
