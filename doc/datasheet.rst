@@ -44,7 +44,9 @@ named. A corner that the kit ships takes the kit's own spelling, so ``tt_1v8_100
 tt_100C_1v80. Any other corner takes the canonical form, supply first to 1 mV and temperature to
 1 C, so ``tt_085C_1v50`` and ``tt_1v5_085C`` are both written as tt_1v50_085C. A supply finer
 than 1 mV, the tolerance of the match, is refused (``CornerName.AliasesGiveOneName``,
-``CornerName.FinerThanOneMillivoltFails``, ``KitFolder.CornerLabel``).
+``CornerName.FinerThanOneMillivoltFails``, ``KitFolder.CornerLabel``). The supply must lie within
+the span of the kit's shipped supplies (1.28 to 1.95 V) and the temperature within -40 to 150 C,
+or the run stops before its first simulation (``CornerRange.JustInsideAndJustPast``).
 
 For tt_1v50_085C the tt corners lie at d = 5.4 (tt_025C_1v80) and d = 3.6 (tt_100C_1v80), so
 ``char`` prints that tt_1v50_085C is not shipped and reads its header from tt_100C_1v80. The

@@ -67,7 +67,7 @@ come in either order and with any number of digits (`tt_085C_1v50` and `tt_1v5_0
 as `tt_1v50_085C`), the supply to 1 mV. A corner that the kit ships keeps the kit's spelling
 (`tt_1v80_100C` is read as `tt_100C_1v80`), so the library name and folder match the kit's file.
 
-Every input is checked before the first simulation: the corner, the cell list (text only, each
+Every input is checked before the first simulation: the corner (its supply within the kit's shipped supplies, 1.28 to 1.95 V, and its temperature within -40 to 150 C), the cell list (text only, each
 cell once, one a line), the output folder (made and written to), the counts, and whether any cell
 of the list can be built. A run stopped by SIGINT, SIGTERM or SIGHUP kills every ngspice, Magic and
 OpenSTA process that it started, removes its unfinished files, and exits with 128 plus the
