@@ -40,11 +40,13 @@ within 1 mV and 0.5 C. The nearest shipped corner has the least d = abs(dV) / 0.
 abs(dT) / 25 C in the same process, and a tie between distinct corners is an error.
 
 The requested corner is read into one name before any folder, library, report or cache entry is
-named. A corner that the kit ships takes the kit's own spelling, so ``tt_1v8_100C`` is written as
-tt_100C_1v80. Any other corner takes the canonical form, supply first to 1 mV and temperature to
+named. A corner that matches a shipped one (same process, within 1 mV and 0.5 C) is that corner.
+It runs at the shipped supply and temperature under the kit's own spelling, so ``tt_1v8_100C``
+and ``tt_1v801_100C`` both run at 1.80 V and 100 C as tt_100C_1v80, and no two corners share a
+name. Any other corner takes the canonical form, supply first to 1 mV and temperature to
 1 C, so ``tt_085C_1v50`` and ``tt_1v5_085C`` are both written as tt_1v50_085C. A supply finer
 than 1 mV, the tolerance of the match, is refused (``CornerName.AliasesGiveOneName``,
-``CornerName.FinerThanOneMillivoltFails``, ``KitFolder.CornerLabel``). The supply must lie within
+``CornerName.FinerThanOneMillivoltFails``, ``KitFolder.RunCorner``). The supply must lie within
 the span of the kit's shipped supplies (1.28 to 1.95 V) and the temperature within -40 to 150 C,
 or the run stops before its first simulation (``CornerRange.JustInsideAndJustPast``).
 
@@ -141,7 +143,9 @@ included. A slow transient ends at its stop time or at ngspice's own abort on a 
 too small, and a test that hangs is ended by the time-out of its ctest entry. The pipes to each ngspice are closed on exec, so no session's ngspice holds
 another's input open, and every child runs in its own process group. SIGINT, SIGTERM or SIGHUP
 kills every ngspice, Magic and OpenSTA process group that the run started, removes the run's
-unfinished files, and ends the run with 128 plus the signal's number (test ``interrupt``).
+unfinished files, and ends the run with 128 plus the signal's number (test ``interrupt``). A
+signal that the run was started ignoring stays ignored, since a blocked signal would otherwise be
+queued for the waiting thread.
 
 A slow input no longer stretches the stop time. At tt_100C_1v80, 1.775 ns and 10.8 fF, buf_8
 crosses 418 ps after its input but within the ramp, with a 55 ps edge, so its stop lies 1.1 ns

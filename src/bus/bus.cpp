@@ -683,10 +683,12 @@ BusContext open_context(const BusSettings& settings)
     BusContext context;
     context.settings = settings;
     context.kit = kit::open_kit("sky130_fd_sc_hd", pdk_root ? pdk_root : "");
-    context.corner = kit::parse_corner(settings.corner);
     auto shipped = kit::read_shipped_corners(context.kit.lib_dir, context.kit.name);
-    kit::check_corner_range(context.corner, shipped);
-    context.corner_name = kit::corner_label(context.corner, shipped);
+    kit::Corner requested = kit::parse_corner(settings.corner);
+    kit::check_corner_range(requested, shipped);
+    kit::RunCorner run_corner = kit::resolve_corner(requested, shipped);
+    context.corner = run_corner.corner;
+    context.corner_name = run_corner.name;
     context.tech_file = kit::magic_tech_path(context.kit.pdk_root);
 
     BenchSetup& setup = context.setup;

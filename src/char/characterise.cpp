@@ -364,7 +364,9 @@ int run_char(const CharSettings& settings)
     // Corners; the corner's one name is set before anything is named or cached
     auto shipped = kit::read_shipped_corners(context.kit.lib_dir, context.kit.name);
     kit::check_corner_range(context.corner, shipped);
-    context.corner_name = kit::corner_label(context.corner, shipped);
+    kit::RunCorner run_corner = kit::resolve_corner(context.corner, shipped);
+    context.corner = run_corner.corner;
+    context.corner_name = run_corner.name;
     std::string list;
     for (const auto& corner : shipped)
         list += (list.empty() ? "" : ", ") + corner.library_name.substr(context.kit.name.size() + 2);
@@ -372,8 +374,9 @@ int run_char(const CharSettings& settings)
     if (context.corner_name != settings.corner)
         std::printf("corner %s is read as %s\n", settings.corner.c_str(), context.corner_name.c_str());
     const std::string& corner = context.corner_name;
-    if (kit::find_shipped(context.corner, shipped))
-        std::printf("corner %s is shipped: it runs as a reference corner\n", corner.c_str());
+    if (run_corner.shipped)
+        std::printf("corner %s is shipped: it runs as a reference corner at %.3f V, %.1f C\n", corner.c_str(),
+                    context.corner.vdd, context.corner.temp);
     else
         std::printf("corner %s is not shipped: no shipped corner lies within 1 mV and 0.5 C of %.3f V, %.1f C\n",
                     corner.c_str(), context.corner.vdd, context.corner.temp);

@@ -15,6 +15,7 @@
 #include "bus/switch_factor.h"
 #include "bus/layout.h"
 #include "char/characterise.h"
+#include "kit/printable.h"
 #include "spice/interrupt.h"
 #include "spice/session.h"
 
@@ -36,7 +37,8 @@ CLI::Validator count(const std::string& what, int least, int most)
             auto [stop, error] = std::from_chars(text.data(), end, value);
             if (error == std::errc() && stop == end && value >= least && value <= most)
                 return "";
-            return fmt::format("takes a whole number of {} from {} to {}, not '{}'", what, least, most, text);
+            return fmt::format("takes a whole number of {} from {} to {}, not '{}'", what, least, most,
+                               bm::kit::printable(text));
         },
         fmt::format("{}..{}", least, most));
 }
@@ -110,7 +112,12 @@ int main(int argc, char** argv)
     auto* check_command = app.add_subcommand("check", "OpenSTA paths against coupled ngspice runs");
     check_command->allow_extras();
 
-    CLI11_PARSE(app, argc, argv);
+    // Every refused option ends with status 1, as any other bad input does
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        return app.exit(error) == 0 ? 0 : 1;
+    }
     if (version)
         return print_version();
     if (app.get_subcommands().empty()) {

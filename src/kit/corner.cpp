@@ -15,6 +15,7 @@
 #include <fmt/format.h>
 
 #include "kit/liberty_parser.h"
+#include "kit/printable.h"
 
 namespace fs = std::filesystem;
 
@@ -79,7 +80,7 @@ bool parse_supply(const std::string& token, double& vdd)
         return false;
     std::size_t last = fraction.find_last_not_of('0');
     if (last != std::string::npos && last >= 3)
-        throw std::runtime_error(fmt::format("supply '{}' is finer than 1 mV", token));
+        throw std::runtime_error(fmt::format("supply '{}' is finer than 1 mV", printable(token)));
     vdd = decimal(whole + "." + fraction);
     return true;
 }
@@ -162,18 +163,20 @@ std::string Corner::name() const
     return fmt::format("{}_{}_{}", process, supply, temperature);
 }
 
-Corner parse_corner(const std::string& text)
+Corner parse_corner(const std::string& given)
 {
-    std::vector<std::string> tokens = split_underscores(text);
+    // Messages show the name with its control bytes escaped
+    const std::string text = printable(given);
+    std::vector<std::string> tokens = split_underscores(given);
 
     Corner corner;
     corner.process = tokens.front();
     if (std::find(processes.begin(), processes.end(), corner.process) == processes.end())
         throw std::runtime_error(fmt::format("corner '{}': unknown process '{}' (tt, ss, ff, sf, fs)",
-                                             text, corner.process));
+                                             text, printable(corner.process)));
     if (tokens.size() > 3)
         throw std::runtime_error(fmt::format("corner '{}': extra token '{}' after supply and temperature",
-                                             text, tokens[3]));
+                                             text, printable(tokens[3])));
 
     bool have_supply = false;
     bool have_temperature = false;
@@ -190,18 +193,20 @@ Corner parse_corner(const std::string& text)
         }
         if (supply) {
             if (have_supply)
-                throw std::runtime_error(fmt::format("corner '{}': second supply token '{}'", text, token));
+                throw std::runtime_error(
+                    fmt::format("corner '{}': second supply token '{}'", text, printable(token)));
             corner.vdd  = value;
             have_supply = true;
         } else if (parse_temperature(token, value)) {
             if (have_temperature)
-                throw std::runtime_error(fmt::format("corner '{}': second temperature token '{}'", text, token));
+                throw std::runtime_error(
+                    fmt::format("corner '{}': second temperature token '{}'", text, printable(token)));
             corner.temp      = value;
             have_temperature = true;
         } else {
             throw std::runtime_error(fmt::format(
                 "corner '{}': token '{}' is neither a supply (1v50) nor a temperature (085C, n40C)",
-                text, token));
+                text, printable(token)));
         }
     }
 
@@ -327,16 +332,16 @@ void check_corner_range(const Corner& corner, const std::vector<ShippedCorner>& 
                                              corner.name(), corner.temp, lowest_temperature, highest_temperature));
 }
 
-std::string corner_label(const Corner& corner, const std::vector<ShippedCorner>& shipped)
+RunCorner resolve_corner(const Corner& requested, const std::vector<ShippedCorner>& shipped)
 {
-    const ShippedCorner* known = find_shipped(corner, shipped);
+    const ShippedCorner* known = find_shipped(requested, shipped);
     if (!known)
-        return corner.name();
+        return RunCorner{requested, requested.name(), false};
     std::size_t split = known->library_name.find("__");
     if (split == std::string::npos || split + 2 >= known->library_name.size())
         throw std::runtime_error(fmt::format("shipped library '{}' holds no corner after its kit name",
                                              known->library_name));
-    return known->library_name.substr(split + 2);
+    return RunCorner{known->corner, known->library_name.substr(split + 2), true};
 }
 
 const ShippedCorner* find_shipped(const Corner& corner, const std::vector<ShippedCorner>& shipped)

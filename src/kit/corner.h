@@ -49,10 +49,17 @@ const ShippedCorner* find_shipped(const Corner& corner,
 // and a temperature within -40 to 150 C, or throws naming the range
 void check_corner_range(const Corner& corner, const std::vector<ShippedCorner>& shipped);
 
-// The one name of a corner for folders, libraries and reports: the kit's
-// own spelling where the kit ships the corner (tt_100C_1v80), else the
-// canonical name (tt_1v50_085C)
-std::string corner_label(const Corner& corner, const std::vector<ShippedCorner>& shipped);
+// The corner a run uses and its one name for folders, libraries and
+// reports. A shipped corner within 1 mV and 0.5 C is that corner, at its own
+// supply and temperature and under the kit's spelling (tt_1v801_100C runs
+// as tt_100C_1v80 at 1.80 V); any other corner keeps its values under the
+// canonical name (tt_1v50_085C).
+struct RunCorner {
+    Corner      corner;
+    std::string name;
+    bool        shipped = false;
+};
+RunCorner resolve_corner(const Corner& requested, const std::vector<ShippedCorner>& shipped);
 
 // Least distance within the same process; a tie between distinct corners
 // throws and names both.

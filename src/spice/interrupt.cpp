@@ -41,6 +41,22 @@ sigset_t ending_signals()
     return set;
 }
 
+// Signals waited for: a signal that the run was started ignoring (nohup,
+// a script's background job) stays ignored, because a blocked signal is
+// queued for sigwait even when its action is to ignore it
+sigset_t waited_signals()
+{
+    sigset_t set;
+    sigemptyset(&set);
+    for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+        struct sigaction action {};
+        if (sigaction(signal_number, nullptr, &action) == 0 && action.sa_handler == SIG_IGN)
+            continue;
+        sigaddset(&set, signal_number);
+    }
+    return set;
+}
+
 // The lock is kept to the exit, so no thread can start a child or rename a
 // file into place once the children are gone
 [[noreturn]] void end_run(int signal_number)
@@ -58,6 +74,7 @@ sigset_t ending_signals()
     for (const auto& path : temporaries)
         if (unlink(path.c_str()) == 0)
             ++removed;
+    std::fflush(stdout);
     std::fprintf(stderr,
                  "bay-miller: stopped by SIG%s; %zu child processes ended, %d unfinished files removed, and no "
                  "library or cache entry of an unfinished point was written\n",
@@ -144,7 +161,9 @@ void write_file_whole(const std::string& path, const std::string& text)
 
 void end_children_on_signals()
 {
-    sigset_t set = ending_signals();
+    sigset_t set = waited_signals();
+    if (sigisemptyset(&set))
+        return;
     pthread_sigmask(SIG_BLOCK, &set, nullptr);
     std::thread([set] {
         int signal_number = 0;

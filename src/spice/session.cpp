@@ -39,12 +39,12 @@ std::vector<std::string> within(const std::string& vector, double level, double 
 
 namespace {
 
-// ngspice reads a command a line, so a value holding a line break would run
-// its second half as a command of its own
+// ngspice reads a command a line and splits a line at ';', so a value
+// holding either would run its second half as a command of its own
 void one_line(const std::string& text, const char* what)
 {
-    if (text.find_first_of("\n\r") != std::string::npos)
-        throw std::runtime_error(fmt::format("the point's {} '{}' holds a line break", what, text));
+    if (text.find_first_of("\n\r;") != std::string::npos)
+        throw std::runtime_error(fmt::format("the point's {} '{}' holds a line break or ';'", what, text));
 }
 
 void check_one_line(const PointRequest& point)
@@ -402,21 +402,53 @@ const std::string& ngspice_version()
     static std::once_flag once;
     static std::string version;
     std::call_once(once, [] {
-        FILE* pipe = popen("ngspice -v 2>&1", "r");
-        if (!pipe)
-            throw std::runtime_error("cannot run ngspice -v");
-        std::array<char, 512> line;
-        while (fgets(line.data(), line.size(), pipe)) {
-            std::string text(line.data());
-            if (text.find("ngspice-") != std::string::npos) {
-                while (!text.empty() && (text.back() == '\n' || text.back() == '\r'))
-                    text.pop_back();
-                version = text;
+        // Through fork_child, so an interrupt ends this ngspice as well
+        int output[2];
+        if (pipe2(output, O_CLOEXEC) != 0)
+            throw std::runtime_error("cannot create a pipe for ngspice -v");
+        pid_t pid;
+        try {
+            pid = fork_child("ngspice");
+        } catch (...) {
+            close(output[0]);
+            close(output[1]);
+            throw;
+        }
+        if (pid == 0) {
+            int nothing = open("/dev/null", O_RDONLY);
+            if (nothing >= 0)
+                dup2(nothing, STDIN_FILENO);
+            dup2(output[1], STDOUT_FILENO);
+            dup2(output[1], STDERR_FILENO);
+            execlp("ngspice", "ngspice", "-v", static_cast<char*>(nullptr));
+            _exit(127);
+        }
+        close(output[1]);
+        std::string text;
+        std::array<char, 512> buffer;
+        while (true) {
+            ssize_t got = read(output[0], buffer.data(), buffer.size());
+            if (got > 0)
+                text.append(buffer.data(), static_cast<size_t>(got));
+            else if (!(got < 0 && errno == EINTR))
+                break;
+        }
+        close(output[0]);
+        int status = 0;
+        while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+        }
+        child_reaped(pid);
+
+        std::istringstream lines(text);
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.find("ngspice-") != std::string::npos) {
+                while (!line.empty() && line.back() == '\r')
+                    line.pop_back();
+                version = line;
                 break;
             }
-        }
-        int status = pclose(pipe);
-        if (version.empty() || status != 0)
+        if (version.empty() || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
             throw std::runtime_error("ngspice -v printed no version line; is ngspice installed?");
     });
     return version;

@@ -34,6 +34,15 @@ good=(--cells "$cells/inverter.txt" --corner tt_1v50_085C --out "$scratch/out")
 # Counts
 char jobs_zero      fail "--jobs: takes a whole number of workers from 1 to 256, not '0'"   "${good[@]}" --jobs 0
 char jobs_word      fail "--jobs: takes a whole number of workers from 1 to 256, not 'abc'" "${good[@]}" --jobs abc
+char jobs_escape    fail "not '1\\x1b]0;title\\x07'" "${good[@]}" --jobs $'1\e]0;title\a'
+char corner_escape  fail "corner 'tt\\x1b[2J_1v50_085C'" \
+    --cells "$cells/inverter.txt" --corner $'tt\e[2J_1v50_085C' --out "$scratch/out"
+for name in jobs_escape corner_escape; do
+    if grep -q $'\e' "$scratch/$name.out"; then
+        echo "WRONG  $name: the message echoes the escape byte"
+        failures=$((failures + 1))
+    fi
+done
 char jobs_past      fail "--jobs: takes a whole number of workers from 1 to 256, not '257'" "${good[@]}" --jobs 257
 
 # Cell lists

@@ -26,15 +26,19 @@ descendants() {
     done
 }
 
-# interrupt NAME SIGNAL PROGRAM -- ARGUMENTS...; PROGRAM starts the names of
-# the children waited for (Magic runs as magicdnull). A background job of a script ignores SIGINT, so the run starts
-# with the default action restored.
+# interrupt NAME "SIGNALS" PROGRAM -- ARGUMENTS...; PROGRAM starts the names
+# of the children waited for (Magic runs as magicdnull), and the signals are
+# sent in order, the last one ending the run. A background job of a script
+# ignores SIGINT, so the run starts with the default action restored, and
+# IGNORED names signals that the run starts ignoring, as under nohup.
 interrupt() {
-    local name=$1 signal=$2 program=$3
+    local name=$1 signals=$2 program=$3
     shift 4
     local folder="$scratch/$name"
     mkdir -p "$folder"
-    BAY_MILLER_CACHE="$folder/cache" env --default-signal=INT "$tool" "$@" > "$folder/run.out" 2>&1 &
+    local start=(env --default-signal=INT)
+    [ -n "${IGNORED:-}" ] && start=(env --ignore-signal="$IGNORED")
+    BAY_MILLER_CACHE="$folder/cache" "${start[@]}" "$tool" "$@" > "$folder/run.out" 2>&1 &
     local run=$!
 
     # Up to 600 looks, 0.1 s apart, for the first children
@@ -56,8 +60,10 @@ interrupt() {
     local all
     all=$(descendants "$run")
 
-    local before=$failures
-    kill "-$signal" "$run"
+    local before=$failures signal
+    for signal in $signals; do
+        kill "-$signal" "$run"
+    done
     wait "$run"
     local status=$?
     local expected=$((128 + $(kill -l "$signal")))
@@ -92,6 +98,9 @@ char_run=(char --cells tests/cases/char/inverter.txt --corner tt_1v50_085C --job
 interrupt char_int  INT  ngspice -- "${char_run[@]}" --out "$scratch/char_int/lib"
 interrupt char_term TERM ngspice -- "${char_run[@]}" --out "$scratch/char_term/lib"
 interrupt bus_term  TERM magic   -- bus --bits 3 --length 300um --lib samples/lib --jobs 2 --out "$scratch/bus_term/bus"
+
+# A run started ignoring SIGHUP keeps ignoring it, so the SIGTERM after it ends the run
+IGNORED=HUP interrupt char_nohup "HUP TERM" ngspice -- "${char_run[@]}" --out "$scratch/char_nohup/lib"
 
 [ $failures -eq 0 ] || { echo "$failures case(s) wrong"; exit 1; }
 echo "all interrupt cases right"

@@ -86,6 +86,17 @@ TEST(CornerName, FinerThanOneMillivoltFails)
     EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_085C_1v5009"); }), "tt_085C_1v5009"));
 }
 
+// A message shows a control byte of the name as \xNN, never the byte
+TEST(CornerName, ControlBytesAreNotEchoed)
+{
+    std::string message = thrown_message([] { parse_corner("tt\x1b[2J_1v50_085C"); });
+    EXPECT_TRUE(mentions(message, "tt\\x1b[2J")) << message;
+    EXPECT_EQ(message.find('\x1b'), std::string::npos) << message;
+    message = thrown_message([] { parse_corner("tt_1v50_085C\x07"); });
+    EXPECT_TRUE(mentions(message, "085C\\x07")) << message;
+    EXPECT_EQ(message.find('\x07'), std::string::npos) << message;
+}
+
 TEST(CornerName, GarbledToken)
 {
     EXPECT_TRUE(mentions(thrown_message([] { parse_corner("tt_1x50_085C"); }), "1x50"));
@@ -194,16 +205,30 @@ TEST_F(KitFolder, NearestOfRequestedCorner)
     EXPECT_EQ(itself.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
 }
 
-// A shipped corner keeps the kit's spelling, under any alias, and any other
-// corner takes the canonical one
-TEST_F(KitFolder, CornerLabel)
+// A shipped corner keeps the kit's spelling under any alias, and runs at
+// its own values when asked for within the match's tolerance; any other
+// corner takes the canonical name and its own values
+TEST_F(KitFolder, RunCorner)
 {
     auto corners = read_shipped_corners(lib_dir, "sky130_fd_sc_hd");
-    for (const char* alias : {"tt_100C_1v80", "tt_1v80_100C", "tt_1v8_100C"})
-        EXPECT_EQ(corner_label(parse_corner(alias), corners), "tt_100C_1v80") << alias;
-    EXPECT_EQ(corner_label(parse_corner("ff_1v95_n40C"), corners), "ff_n40C_1v95");
+    for (const char* alias : {"tt_100C_1v80", "tt_1v80_100C", "tt_1v8_100C", "tt_1v801_100C", "tt_1v799_100C"}) {
+        RunCorner run = resolve_corner(parse_corner(alias), corners);
+        EXPECT_EQ(run.name, "tt_100C_1v80") << alias;
+        EXPECT_TRUE(run.shipped) << alias;
+        EXPECT_DOUBLE_EQ(run.corner.vdd, 1.80) << alias;
+        EXPECT_DOUBLE_EQ(run.corner.temp, 100.0) << alias;
+    }
+    EXPECT_EQ(resolve_corner(parse_corner("ff_1v95_n40C"), corners).name, "ff_n40C_1v95");
+
+    // Just past the match: a corner of its own
+    for (const char* alias : {"tt_1v802_100C", "tt_1v798_100C", "tt_1v80_101C"}) {
+        RunCorner run = resolve_corner(parse_corner(alias), corners);
+        EXPECT_FALSE(run.shipped) << alias;
+        EXPECT_EQ(run.name, parse_corner(alias).name()) << alias;
+        EXPECT_DOUBLE_EQ(run.corner.vdd, parse_corner(alias).vdd) << alias;
+    }
     for (const char* alias : {"tt_085C_1v50", "tt_1v5_085C"})
-        EXPECT_EQ(corner_label(parse_corner(alias), corners), "tt_1v50_085C") << alias;
+        EXPECT_EQ(resolve_corner(parse_corner(alias), corners).name, "tt_1v50_085C") << alias;
 }
 
 // The supply spans the shipped corners and the temperature -40 to 150 C,

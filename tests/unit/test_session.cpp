@@ -328,6 +328,9 @@ TEST(SessionHang, LineBreakInAPointFailsBeforeItRuns)
     point = rc_point(1e3);
     point.stops = {{"v(out) > 0.5\nif 1"}};
     EXPECT_THROW(point_text(point), std::runtime_error);
+    point = rc_point(1e3);
+    point.alters.back().value += " ; if 1";
+    EXPECT_THROW(point_text(point), std::runtime_error);
     EXPECT_NO_THROW(point_text(rc_point(1e3)));
 }
 

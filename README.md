@@ -64,24 +64,25 @@ prints the tool's version and the ngspice that it finds on PATH, and fails when 
 
 A corner has one name, set before any folder, library or cache entry is named. Its tokens may
 come in either order and with any number of digits (`tt_085C_1v50` and `tt_1v5_085C` are both read
-as `tt_1v50_085C`), the supply to 1 mV. A corner that the kit ships keeps the kit's spelling
-(`tt_1v80_100C` is read as `tt_100C_1v80`), so the library name and folder match the kit's file.
+as `tt_1v50_085C`), the supply to 1 mV. A corner within 1 mV and 0.5 C of one that the kit
+ships is that corner: it runs at the shipped supply and temperature under the kit's spelling
+(`tt_1v80_100C` and `tt_1v801_100C` are read as `tt_100C_1v80`), so the library name and folder
+match the kit's file.
 
 Every input is checked before the first simulation: the corner (its supply within the kit's shipped supplies, 1.28 to 1.95 V, and its temperature within -40 to 150 C), the cell list (text only, each
 cell once, one a line), the output folder (made and written to), the counts, and whether any cell
 of the list can be built. A run stopped by SIGINT, SIGTERM or SIGHUP kills every ngspice, Magic and
 OpenSTA process that it started, removes its unfinished files, and exits with 128 plus the
-signal's number. Libraries, reports and cache entries are written under a temporary name and
+signal's number. A signal that the run was started ignoring (under `nohup`, SIGHUP) stays ignored. Libraries, reports and cache entries are written under a temporary name and
 moved into place, so a stopped run leaves each file whole or absent. The exit status is given
 below.
 
 | status | meaning                                                                  |
 |--------|--------------------------------------------------------------------------|
 | 0      | every cell written (`char`), or every case and check passed (`bus`)     |
-| 1      | bad input or a failed step, with the message on standard error; nothing is simulated after it |
+| 1      | bad input or a failed step, with the message on standard error; nothing is simulated after it. A refused option names itself (`--jobs: takes a whole number of workers from 1 to 256, not '0'`) |
 | 2      | the run ended, but a cell was left out or a case or check failed (FAILED lines), or no library was written |
 | 3      | `check`, not built in this release                                       |
-| 105    | a bad option value, with the option named (`--jobs: takes a whole number of workers from 1 to 256, not '0'`) |
 | 128 + n| stopped by signal n (130 for SIGINT, 143 for SIGTERM)                    |
 
 ## 3. Tools and packages
