@@ -1,7 +1,7 @@
 # ============================================================================
 # Makefile   set-up, build, unit tests and the main job
 # ============================================================================
-PACKAGES := cmake ninja-build g++ make pkg-config libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev libgtest-dev
+PACKAGES := cmake ninja-build g++ make pkg-config jq libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev libgtest-dev
 BUILD    := build/cmake
 TOOL     := $(BUILD)/bay-miller
 WORKERS  ?= 2

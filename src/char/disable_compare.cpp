@@ -148,7 +148,8 @@ CandidateVerdict judge_candidate(const DisableComparison& comparison, size_t can
     if (comparison.points.empty())
         throw std::runtime_error("the disable comparison has no point");
     static const char* edges[2] = {"0 to Z", "1 to Z"};
-    for (const auto& point : comparison.points) {
+    for (size_t index = 0; index < comparison.points.size(); ++index) {
+        const DisablePoint& point = comparison.points[index];
         if (candidate >= point.delay.size())
             throw std::runtime_error(fmt::format("candidate {} has no delay at slew {}", candidate, point.slew));
         const auto& delay = point.delay[candidate];
@@ -158,17 +159,21 @@ CandidateVerdict judge_candidate(const DisableComparison& comparison, size_t can
             if (!std::isfinite(delay[edge]) || !std::isfinite(net))
                 throw std::runtime_error(fmt::format("{} {}: a figure is not a number", at, edges[edge]));
             if (!(net > 0))
-                return {false, fmt::format("{} {}: the driver's release time {:.2f} ps is not positive", at,
-                                           edges[edge], net / 1e-12)};
+                return {false,
+                        fmt::format("{} {}: the driver's release time {:.2f} ps is not positive", at, edges[edge],
+                                    net / 1e-12),
+                        DisableMiss::release, index};
             double ratio = delay[edge] / net;
             if (ratio < disable_ratio_low || ratio > disable_ratio_high)
-                return {false, fmt::format("{} {}: ratio {:.3f} outside {} to {}", at, edges[edge], ratio,
-                                           disable_ratio_low, disable_ratio_high)};
+                return {false,
+                        fmt::format("{} {}: ratio {:.3f} outside {} to {}", at, edges[edge], ratio, disable_ratio_low,
+                                    disable_ratio_high),
+                        DisableMiss::band, index};
         }
         bool candidate_order = delay[1] > delay[0];
         bool release_order = point.release[1].net() > point.release[0].net();
         if (candidate_order != release_order)
-            return {false, fmt::format("{}: the two kinds order the edges differently", at)};
+            return {false, fmt::format("{}: the two kinds order the edges differently", at), DisableMiss::order, index};
     }
     return {true, ""};
 }

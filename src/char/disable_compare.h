@@ -60,14 +60,20 @@ struct DisableComparison {
     std::string               error;    // the run that failed, where one did
 };
 
+// Kind of a candidate's first miss
+enum class DisableMiss { none, band, order, release };
+
 struct CandidateVerdict {
-    bool        pass = false;
-    std::string reason;   // the first miss, where it fails
+    bool        pass  = false;
+    std::string reason;                     // the first miss, where it fails
+    DisableMiss miss  = DisableMiss::none;
+    size_t      point = 0;                  // index of the point of the first miss
 };
 
 // A candidate passes when, at every point, both edges lie within the ratio
-// band of the release and both kinds order the two edges alike. Throws when
-// a point lacks the candidate's figures.
+// band of the release and both kinds order the two edges alike. A release
+// that is not positive gives no ratio and fails as a miss of the release.
+// Throws when a point lacks the candidate's figures.
 CandidateVerdict judge_candidate(const DisableComparison& comparison, size_t candidate);
 
 // Index of the first candidate that passes, or -1

@@ -35,14 +35,17 @@ DisableComparison comparison(const std::vector<std::array<double, 2>>& ratios, i
 
 }  // namespace
 
-// The band is inclusive; a ratio just past either end fails on either edge
+// The band is inclusive; a ratio just past either end fails on either edge,
+// as a miss of the band at the first point
 TEST(DisableVerdict, BandJustInsideAndJustPast)
 {
     for (int edge = 0; edge < 2; ++edge) {
         for (double ratio : {0.8, 1.6, 0.8001, 1.5999}) {
             std::array<double, 2> pair{1.2, 1.2};
             pair[edge] = ratio;
-            EXPECT_TRUE(judge_candidate(comparison({pair}), 0).pass) << edge << " " << ratio;
+            CandidateVerdict verdict = judge_candidate(comparison({pair}), 0);
+            EXPECT_TRUE(verdict.pass) << edge << " " << ratio;
+            EXPECT_EQ(verdict.miss, DisableMiss::none);
         }
         for (double ratio : {0.7999, 1.6001}) {
             std::array<double, 2> pair{1.2, 1.2};
@@ -50,23 +53,30 @@ TEST(DisableVerdict, BandJustInsideAndJustPast)
             CandidateVerdict verdict = judge_candidate(comparison({pair}), 0);
             EXPECT_FALSE(verdict.pass) << edge << " " << ratio;
             EXPECT_TRUE(mentions(verdict.reason, "outside 0.8 to 1.6")) << verdict.reason;
+            EXPECT_EQ(verdict.miss, DisableMiss::band);
+            EXPECT_EQ(verdict.point, 0u);
         }
     }
 }
 
 // The release orders 0 to Z above 1 to Z (40 against 25 ps); a candidate in
-// the band with the other order fails, at one point of three as well, and
-// the same holds with the release's order reversed
+// the band with the other order fails, at one point of three as well (the
+// miss names that point), and the same holds with the release's order reversed
 TEST(DisableVerdict, EdgeOrderInBothSenses)
 {
     EXPECT_TRUE(judge_candidate(comparison({{1.0, 1.0}}), 0).pass);
     CandidateVerdict flipped = judge_candidate(comparison({{0.8, 1.52}}), 0);   // 32 against 38 ps
     EXPECT_FALSE(flipped.pass);
     EXPECT_TRUE(mentions(flipped.reason, "order")) << flipped.reason;
+    EXPECT_EQ(flipped.miss, DisableMiss::order);
+    EXPECT_EQ(flipped.point, 0u);
 
     DisableComparison one_point = comparison({{1.0, 1.0}});
-    std::swap(one_point.points[1].delay[0][0], one_point.points[1].delay[0][1]);
-    EXPECT_FALSE(judge_candidate(one_point, 0).pass);
+    one_point.points[1].delay[0] = {34 * ps, 38 * ps};
+    CandidateVerdict second = judge_candidate(one_point, 0);
+    EXPECT_FALSE(second.pass);
+    EXPECT_EQ(second.miss, DisableMiss::order);
+    EXPECT_EQ(second.point, 1u);
 
     // Release 25 ps (0 to Z) and 40 ps (1 to Z)
     DisableComparison reversed = comparison({{1.0, 1.0}});
@@ -80,7 +90,8 @@ TEST(DisableVerdict, EdgeOrderInBothSenses)
     EXPECT_FALSE(judge_candidate(reversed, 0).pass);
 }
 
-// A release that comes before the threshold gives no ratio
+// A release that comes before the threshold gives no ratio, and the miss is
+// the release's at the last point
 TEST(DisableVerdict, ReleaseNotPositiveFails)
 {
     DisableComparison result = comparison({{1.0, 1.0}});
@@ -88,6 +99,8 @@ TEST(DisableVerdict, ReleaseNotPositiveFails)
     CandidateVerdict verdict = judge_candidate(result, 0);
     EXPECT_FALSE(verdict.pass);
     EXPECT_TRUE(mentions(verdict.reason, "not positive")) << verdict.reason;
+    EXPECT_EQ(verdict.miss, DisableMiss::release);
+    EXPECT_EQ(verdict.point, 2u);
 }
 
 // The first candidate that passes, whichever of two passing ones comes first

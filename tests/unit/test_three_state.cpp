@@ -401,12 +401,30 @@ TEST(DisableCandidate, HoldQuarterAtTheFirstPoint)
     EXPECT_TRUE(judge_first_point(kit, 1).pass);
 }
 
+namespace {
+
+// The LISTED MISS line that the ctest entry of a listed miss requires. It is
+// printed only for the reason that signoff/pending records, a miss of the
+// band or of the edge order at the first point, so a throw, another miss or
+// a pass prints none and fails the entry.
+void print_listed_miss(const CandidateVerdict& verdict)
+{
+    bool recorded = !verdict.pass && verdict.point == 0 &&
+                    (verdict.miss == DisableMiss::band || verdict.miss == DisableMiss::order);
+    if (recorded)
+        std::printf("LISTED MISS project:char:three_state_disable: %s\n", verdict.reason.c_str());
+}
+
+}  // namespace
+
 // Listed misses: these candidates fail at the first point (signoff/pending,
-// project:char:three_state_disable), so ctest expects them to fail
+// project:char:three_state_disable), so ctest expects them to fail, for
+// that reason only
 TEST(ListedMiss, DisableHoldNearRailAgainstRelease)
 {
     KitEbufn kit;
     CandidateVerdict verdict = judge_first_point(kit, 0);
+    print_listed_miss(verdict);
     EXPECT_TRUE(verdict.pass) << verdict.reason;
 }
 
@@ -414,6 +432,7 @@ TEST(ListedMiss, DisableAgainstReleaseThroughOnePull)
 {
     KitEbufn kit;
     CandidateVerdict verdict = judge_first_point(kit, 2);
+    print_listed_miss(verdict);
     EXPECT_TRUE(verdict.pass) << verdict.reason;
 }
 
