@@ -141,9 +141,10 @@ for them. Each is entered as the plan stood.
      - high
      - Z held by an ideal source away from the driven rail, timed to the driver current falling
        to a stated fraction; a driver kept enabled must fail the bench.
-     - ``ThreeStateBench.DisableAgainstReleaseAndKeptEnabledFails`` (TE_B held low fails the
-       measure; one point against Z released through a pull), ``DisableMeasure.*`` (steady
-       current of the driven sense, 10% fraction just inside and just past).
+     - ``ThreeStateBench.DriverKeptEnabledFailsTheDisableMeasure`` (TE_B held low fails the
+       measure), ``DisableCandidate.HoldQuarterAtTheFirstPoint`` (one point against Z released
+       through a pull), ``DisableMeasure.*`` (steady current of the driven sense, 10% fraction
+       just inside and just past).
    * - S4
      - Separate brackets per switch factor can exclude the joint solution and still stop, and a
        per-segment 0.2% limit allows 6.4% over 32 segments.
@@ -371,7 +372,7 @@ pin, edge and state; and the reference corner's own cell list (inv_2 and buf_8).
 
 ebufn_2 brought the three-state benches, a testbench interface that the point runner shares
 between them, a marker before each ``meas`` command, and the Yosys mapping flow (datasheet
-section 5, doc/method.rst section 2). The change was given, with the requirements and the plan,
+section 5, method document section 2). The change was given, with the requirements and the plan,
 to one reviewer who had no part in it. The reviewer read it, ran its unit tests, ran small
 ngspice decks of ebufn_2 at 1.5 V and 85 C (one with a probe copy of the subcircuit that puts
 0 V sources in the rail legs of the enable devices), and ran the mapping flow with a planted
@@ -766,7 +767,8 @@ name, section 2, the time-step limit, the SPEF sentence and the new verdict sect
 
 The revised plan (section 9) entered the disable definition, the output limits, Z's capacitance
 in OpenSTA and the CI sample as W3 to W6 and X5. The rows below give each with what was built
-and the test or run behind it. R1 is a finding of the comparison itself.
+and the test or run behind it. R1 is a finding of the comparison itself, and W7 was found by
+running the listed misses of the comparison with PDK_ROOT unset.
 
 .. list-table::
    :header-rows: 1
@@ -838,6 +840,27 @@ and the test or run behind it. R1 is a finding of the comparison itself.
        nand3_1 and a21oi_2 from their committed files (X5). The bus stages of the budget are
        built by later issues.
      - CI stage times in the datasheet, section 9, and in every closing note.
+   * - W7
+     - The listed misses of the disable comparison passed ctest when they could not run. With
+       PDK_ROOT unset, ``ListedMiss.DisableAgainstReleaseThroughOnePull`` failed on "PDK_ROOT is
+       not set", and its entry, which expected any failure (WILL_FAIL), counted that as the
+       listed miss. No ctest entry had a time-out, and the design review cited a test that does
+       not exist.
+     - medium
+     - A listed miss must fail for its recorded reason, which its output names, and any other
+       failure fails CI. The case prints LISTED MISS with its row of signoff/pending and the
+       judged reason only when the candidate misses the band or the edge order at the first
+       point. Its entry requires that line, gtest's failure of the case's pass expectation and
+       gtest's summary of that one failed case, and fails on a second gtest failure. Every entry
+       carries a time-out of several times its run time on two cores, and the documents are
+       checked against the gtest cases and ctest entries.
+     - ``listed_miss_reason`` (both entries as registered fail with PDK_ROOT unset, naming it;
+       stand-ins under the entry's own properties: the recorded output passes, and a crash, an
+       exit after the line, a throw, a second failure, a passing case and no case fail);
+       ``listed_miss_disable_release``, ``listed_miss_disable_near_rail``; ``DisableVerdict.*``
+       (kind and point of each miss); ``timeout_check`` (an entry without a time-out, one of 0,
+       one from an include file, a run just past its limit); ``citation_check`` (one bad
+       citation of each form in a copy of a document).
    * - X5
      - A CI sample of inv_2, buf_8, nand3_1 and ebufn_2 never runs a multi-state arc or a pin
        with both senses, so a fault in the slowest-state pick or the per-sense grouping would

@@ -104,8 +104,11 @@ figures of every candidate. No band was widened and no candidate was added after
 change of the release is for the plan and its review. At the first grid point the comparison is
 also held by unit tests, one a candidate: ``DisableCandidate.HoldQuarterAtTheFirstPoint`` passes,
 and ``ListedMiss.DisableHoldNearRailAgainstRelease`` and
-``ListedMiss.DisableAgainstReleaseThroughOnePull`` (hold_mid) are listed misses that ctest
-expects to fail.
+``ListedMiss.DisableAgainstReleaseThroughOnePull`` (hold_mid) are listed misses. Each prints a
+LISTED MISS line with its row of signoff/pending and the judged reason when the candidate misses
+the band or the edge order there, and its ctest entry passes only on that line followed by
+gtest's failure of the case, so a missing kit, a throw or a crash fails ctest (design review,
+case W7).
 
 2.3 Shape against the kit
 -------------------------
