@@ -946,3 +946,149 @@ with the legacy files.
      - The CI run of commit 2cec161, whose six Liberty files were byte-identical to the committed
        samples (``rebuilt``); the 1500 um report, identical outside its cost section to that of
        commit f642138.
+
+13. Review of the command line, signals and failed sessions
+===========================================================
+
+An audit of the tests and a run of ``char`` with the inputs of a new user found the cases V1 to
+V9 below. The fixes changed the architecture in three places: every child process is started in
+its own process group and recorded, so that one thread can end them all on a signal, every file
+of a run is written under a temporary name and moved into place, and a session that ngspice can
+no longer serve is killed. Two further cases (V10 and V11) were found while the fixes were built.
+The change was then given to one reviewer who had no part in it. The reviewer built it, ran its
+tests and real ``char`` runs, read every line of their point logs for the block prompt, and
+reported C1 to C5, which were fixed. The plan's rule that no stage gives up on elapsed time
+(section 4.3 of the plan) was kept where the audit asked for a time-out on a hung session: the
+session fails on the hangs that it can decide, and Magic lost its 900 s time-out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - V1
+     - ``--corner tt_085C_1v50`` and ``--corner tt_1v5_085C`` ran with no cache hit and wrote the
+       same corner under two more folder and library names.
+     - medium
+     - The corner is read into one name before anything is named or cached: the canonical
+       supply-first name to 1 mV, or the kit's own spelling for a shipped corner.
+     - ``CornerName.AliasesGiveOneName``, ``CornerName.FinerThanOneMillivoltFails``,
+       ``KitFolder.RunCorner``; ``command_line`` (alias_order, alias_digits, alias_shipped)
+   * - V2
+     - A cell list of cells that cannot be built yet (dfxtp_1) exited 0 with nothing written.
+     - medium
+     - Such a list fails before any simulation, and a run in which every cell is left out
+       exits 2 with a line that says no library was written.
+     - ``command_line`` (nothing_built)
+   * - V3
+     - An unwritable or file-valued ``--out`` failed only after every simulation.
+     - medium
+     - ``char`` makes the corner's folder and writes a file into it before the first
+       simulation, and ``bus`` names ``--out`` in the same check.
+     - ``command_line`` (out_file, out_proc, bus_out)
+   * - V4
+     - ``--jobs 0`` and ``--jobs abc`` printed "Value 0 not in range [2.22507e-308 -
+       1.79769e+308]".
+     - low
+     - ``--jobs`` and ``--bits`` take a whole number in a stated range, and the message names
+       the option, the range and the value.
+     - ``command_line`` (jobs_zero, jobs_word, jobs_past, bus_jobs, bus_bits)
+   * - V5
+     - A binary cell list echoed its raw bytes, and a cell named twice was characterised twice.
+     - low
+     - A control byte fails the list with its code and line, a name holds only letters, digits
+       and '_', and a second naming fails with both line numbers.
+     - ``CellList.NotTextOrNamedTwiceFails``; ``command_line`` (list_not_text, list_twice)
+   * - V6
+     - In 1 of 3 interrupts by Ctrl-C two ngspice processes were left running under init, each
+       holding the other's input pipe open, and SIGTERM left Magic running.
+     - high
+     - The pipes to ngspice are close-on-exec. Every child runs in a process group of its own
+       and is recorded. SIGINT, SIGTERM and SIGHUP are taken by one thread, which kills every
+       recorded group, removes every unfinished file and exits with 128 plus the signal's number.
+       Libraries, reports and cache entries are written under a temporary name and moved into
+       place.
+     - ``interrupt`` (char_int, char_term, bus_term: every child is gone by process id and by
+       group, no .tmp or .lib file is left); ``Interrupt.FilesAreWrittenWhole``
+   * - V7
+     - Nothing ended a hung ngspice session. ngspice left inside an open control block waits for
+       input without end, and once its input closes it prints its block prompt without end, so
+       the session's destructor, which read to end of file, would hang as well.
+     - high
+     - The session fails its point, and is killed, when ngspice prompts from inside a block
+       (``>`` or ``>>``), which no point's commands open. A value with a line break or ';' is
+       refused before it is sent. A hang that cannot be decided (a slow transient) is not timed
+       out, because no stage gives up on elapsed time; every ctest entry has a time-out.
+     - ``SessionHang.BlockPromptIsKnown``, ``SessionHang.OpenBlockFailsThePointAndEndsNgspice``,
+       ``SessionHang.LineBreakInAPointFailsBeforeItRuns``; ``timeout_check``
+   * - V8
+     - There was no ``--version``.
+     - low
+     - ``--version`` prints the tool's version and the ngspice found on PATH, and fails when
+       none is found or it prints no version line.
+     - ``command_line`` (version, version_stand_in, version_none)
+   * - V9
+     - A corner of 0 V or 850 C reached its simulations.
+     - medium
+     - The supply must lie within the kit's shipped supplies (1.28 to 1.95 V) and the
+       temperature within -40 to 150 C, checked before the first simulation.
+     - ``CornerRange.JustInsideAndJustPast``; ``command_line`` (corner_supply, corner_heat)
+   * - V10
+     - A gtest case that skips was counted as not run by ctest, and CI would pass without it.
+       The skip expression that the discovery sets cannot be taken off its entries, since ctest
+       adds a second expression to the first.
+     - medium
+     - A skip is made a failure that names itself, in every test file through the precompiled
+       header.
+     - ``skip_fails`` (a probe case that only skips must be reported failed)
+   * - V11
+     - The driver-waveform interpolation extended its end segments outside the table (slew 0.9
+       ns gave 0.4237 on a table ending at 0.6 ns), returned wrong values on a garbled table and
+       crashed on an empty index.
+     - medium
+     - A query outside the table and a table of the wrong shape fail with the fault named. No
+       kit run changes, since the kit's waveform slews are the delay tables' slews.
+     - ``WaveformTime.ExactGridPoints``, ``WaveformTime.OffTheGridInBothAxes``,
+       ``WaveformTime.OutsideTheTableFails``, ``WaveformTime.GarbledTableFails``,
+       ``WaveformTime.GarbledLibertyTableFails``
+   * - C1
+     - ``--corner tt_1v801_100C`` was read as tt_100C_1v80, since it lies within 1 mV of that
+       shipped corner, but ran at 1.801 V, so a run at 1.80 V into the same folder was replaced
+       by it without a word.
+     - high
+     - A corner that matches a shipped one within 1 mV and 0.5 C is that corner and runs at its
+       supply and temperature. A corner just past the match keeps its own name and values.
+     - ``KitFolder.RunCorner`` (1v801 and 1v799 run at 1.80 V; 1v802, 1v798 and 101 C do not
+       match)
+   * - C2
+     - Under ``nohup`` a run ended on SIGHUP, because a blocked signal is queued for the waiting
+       thread even when its action is to ignore it. A script's background job ended on SIGINT in
+       the same way.
+     - medium
+     - A signal that the run was started ignoring is left out of the blocked and waited set.
+     - ``interrupt`` (char_nohup: a run started ignoring SIGHUP is sent SIGHUP, then SIGTERM,
+       and must end with 143)
+   * - C3
+     - ``ngspice -v`` was started with ``popen``, outside the record, so a SIGTERM while it ran
+       left it alive.
+     - low
+     - The version query runs through the same recorded start as every other child.
+     - ``command_line`` (version, version_stand_in); the reviewer's stand-in that sleeps on
+       ``-v`` was not made a test.
+   * - C4
+     - ``--jobs`` and ``--corner`` echoed control bytes in their messages, so a value could set
+       the terminal's title or clear its screen.
+     - low
+     - Control bytes and bytes past ASCII are shown as \xNN in every message that quotes a
+       value.
+     - ``CornerName.ControlBytesAreNotEchoed``; ``command_line`` (jobs_escape, corner_escape)
+   * - C5
+     - The README's table of exit statuses left out CLI11's own statuses (106 for a missing
+       option, 109 for an extra argument, 114 for an option given twice).
+     - low
+     - Every option that CLI11 refuses ends with status 1, as any other bad input does.
+     - ``command_line`` (jobs_zero and the other refused options fail)

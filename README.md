@@ -103,7 +103,8 @@ The packages that the requirements name are all served by Debian, under the name
 | GoogleTest   | libgtest-dev        |
 | CMake, g++   | cmake, g++          |
 
-The build also uses Ninja (ninja-build), which `make` installs with the others.
+The build also uses Ninja (ninja-build), and the checks of the test entries' time-outs read
+ctest's listing with jq. `make` installs both with the others.
 
 ## 4. CI
 
