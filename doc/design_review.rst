@@ -1011,7 +1011,10 @@ session fails on the hangs that it can decide, and Magic lost its 900 s time-out
        and is recorded. SIGINT, SIGTERM and SIGHUP are taken by one thread, which kills every
        recorded group, removes every unfinished file and exits with 128 plus the signal's number.
        Libraries, reports and cache entries are written under a temporary name and moved into
-       place.
+       place. A child is waited for without being reaped, then reaped and taken off the record
+       in one step, and a temporary file is made while the record is locked, so no reused
+       process id is killed and no unfinished file appears after an interrupt (both were found
+       by the reviewer as traces, not runs).
      - ``interrupt`` (char_int, char_term, bus_term: every child is gone by process id and by
        group, no .tmp or .lib file is left); ``Interrupt.FilesAreWrittenWhole``
    * - V7

@@ -704,13 +704,7 @@ void check_spef_with_opensta(const std::string& folder, const std::vector<std::s
         execlp("sta", "sta", "-no_init", "-no_splash", "-exit", "bus_spef_check.tcl", static_cast<char*>(nullptr));
         _exit(127);
     }
-    int status = 0;
-    pid_t reaped;
-    while ((reaped = waitpid(child, &status, 0)) < 0 && errno == EINTR) {
-    }
-    spice::child_reaped(child);
-    if (reaped != child)
-        throw std::runtime_error("lost the OpenSTA process");
+    int status = spice::wait_child(child);
 
     std::string log = fs::exists(log_path) ? read_text(log_path) : "";
     if (WIFEXITED(status) && WEXITSTATUS(status) == 127)

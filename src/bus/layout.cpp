@@ -164,10 +164,7 @@ int run_logged(const std::vector<std::string>& arguments, const std::string& fol
         _exit(127);
     }
 
-    int status = 0;
-    while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
-    }
-    spice::child_reaped(pid);
+    int status = spice::wait_child(pid);
     if (WIFSIGNALED(status))
         return 128 + WTERMSIG(status);
     return WEXITSTATUS(status);

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "spice/interrupt.h"
 
+#include <fcntl.h>
 #include <signal.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -109,17 +110,34 @@ pid_t fork_child(const char* program)
     return pid;
 }
 
-void child_reaped(pid_t pid)
+int wait_child(pid_t pid)
 {
+    // Wait for the exit without reaping, so the process id cannot be taken
+    // by another process while it is still on the record
+    siginfo_t info {};
+    while (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) < 0 && errno == EINTR) {
+    }
+
     std::lock_guard<std::mutex> lock(registry);
+    int status = 0;
+    pid_t reaped;
+    while ((reaped = waitpid(pid, &status, 0)) < 0 && errno == EINTR) {
+    }
     children.erase(pid);
+    return reaped == pid ? status : -1;
 }
 
+// The file is made while the lock is held, so an interrupt finds every
+// temporary file on the record and no file appears after it
 std::string begin_temporary(const std::string& path)
 {
     static std::atomic<unsigned> serial{0};
     std::string temporary = fmt::format("{}.{}.{}.tmp", path, getpid(), serial++);
     std::lock_guard<std::mutex> lock(registry);
+    int file = open(temporary.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
+    if (file < 0)
+        throw std::runtime_error(fmt::format("cannot write {}: {}", path, std::strerror(errno)));
+    close(file);
     temporaries.insert(temporary);
     return temporary;
 }

@@ -14,8 +14,9 @@ namespace bm::spice {
 // process id in the parent. Throws once an interrupt has begun.
 pid_t fork_child(const char* program);
 
-// Forgets a child that has been reaped
-void child_reaped(pid_t pid);
+// Waits for a child, reaps it and takes it off the record in one step, and
+// returns its wait status, or -1 (no normal exit) for a child already reaped
+int wait_child(pid_t pid);
 
 // Writes text to a recorded temporary file beside path and renames it into
 // place, so that an interrupt leaves either the whole file or none

@@ -244,10 +244,7 @@ void Session::end_process()
         from_child_ = -1;
     }
     if (pid_ > 0) {
-        int status = 0;
-        while (waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
-        }
-        child_reaped(pid_);
+        wait_child(pid_);
         pid_ = -1;
     }
 }
@@ -434,10 +431,7 @@ const std::string& ngspice_version()
                 break;
         }
         close(output[0]);
-        int status = 0;
-        while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
-        }
-        child_reaped(pid);
+        int status = wait_child(pid);
 
         std::istringstream lines(text);
         std::string line;
