@@ -83,7 +83,9 @@ scripts/z-load-sta keeps the whole section.
 
 The input edge is the header's driver waveform, a straight ramp whose 0 to 100% time is the slew
 divided by the slew threshold span (0.6) and the derate (1.0); the reader checks that the kit's
-normalized_driver_waveform is that ramp. The ramp starts at 20 ps. Delay runs from the input's
+normalized_driver_waveform is that ramp at each of its own slews (0.01 to 1.5 ns), so the ramp
+also holds past its last slew (buf_8's 1.775 ns). The waveform itself is read only inside its
+table. The ramp starts at 20 ps. Delay runs from the input's
 50% crossing, known from the ramp, to the output's 50% crossing. Slew is the time between the 20%
 and 80% crossings times the derate.
 

@@ -1053,11 +1053,15 @@ session fails on the hangs that it can decide, and Magic lost its 900 s time-out
        ns gave 0.4237 on a table ending at 0.6 ns), returned wrong values on a garbled table and
        crashed on an empty index.
      - medium
-     - A query outside the table and a table of the wrong shape fail with the fault named. No
-       kit run changes, since the kit's waveform slews are the delay tables' slews.
+     - A query outside the table and a table of the wrong shape fail with the fault named. The
+       first strict version stopped buf_8 in CI, whose slew index reaches 1.775 ns against the
+       waveform's last slew of 1.5 ns. The ramp check now runs on each of the waveform's own
+       rows, and a slew past them takes the straight ramp that every row must follow, which is
+       exact for a waveform whose times grow in proportion to the slew.
      - ``WaveformTime.ExactGridPoints``, ``WaveformTime.OffTheGridInBothAxes``,
        ``WaveformTime.OutsideTheTableFails``, ``WaveformTime.GarbledTableFails``,
-       ``WaveformTime.GarbledLibertyTableFails``
+       ``WaveformTime.GarbledLibertyTableFails``, ``KitHeaderReader.SlewPastTheWaveform``; CI
+       stage char-tt_1v50_085C
    * - C1
      - ``--corner tt_1v801_100C`` was read as tt_100C_1v80, since it lies within 1 mV of that
        shipped corner, but ran at 1.801 V, so a run at 1.80 V into the same folder was replaced

@@ -251,20 +251,26 @@ double KitHeader::ramp_time(double slew, bool rise) const
                                              slew, lower, upper, slew_derate_from_library));
     double ramp = slew / ((upper - lower) / 100.0) / slew_derate_from_library;
 
-    // The kit's waveform must be that same straight ramp
+    // The kit's waveform must be that same straight ramp at each of its own
+    // slews. Its times then grow in proportion to the slew, so the ramp holds
+    // for any slew, one past the waveform's last (buf_8's 1.775 ns against
+    // 1.5 ns) included.
     const DriverWaveform& waveform = driver_waveform;
     if (waveform.slews.empty())
         throw std::runtime_error(fmt::format("{}: no driver waveform to check a ramp against", library_name));
-    double full = waveform_time(waveform, slew, 1.0);
-    double half = waveform_time(waveform, slew, 0.5);
-    if (std::abs(full - ramp) > ramp_tolerance * ramp)
-        throw std::runtime_error(fmt::format(
-            "{}: driver waveform '{}' reaches 1.0 at {:.6g} for slew {}, thresholds give a ramp of {:.6g}",
-            library_name, waveform.waveform_name, full, slew, ramp));
-    if (std::abs(half - ramp / 2) > ramp_tolerance * ramp / 2)
-        throw std::runtime_error(fmt::format(
-            "{}: driver waveform '{}' reaches 0.5 at {:.6g} for slew {}, a straight ramp gives {:.6g}",
-            library_name, waveform.waveform_name, half, slew, ramp / 2));
+    for (double row_slew : waveform.slews) {
+        double row_ramp = ramp * row_slew / slew;
+        double full = waveform_time(waveform, row_slew, 1.0);
+        double half = waveform_time(waveform, row_slew, 0.5);
+        if (std::abs(full - row_ramp) > ramp_tolerance * row_ramp)
+            throw std::runtime_error(fmt::format(
+                "{}: driver waveform '{}' reaches 1.0 at {:.6g} for slew {}, thresholds give a ramp of {:.6g}",
+                library_name, waveform.waveform_name, full, row_slew, row_ramp));
+        if (std::abs(half - row_ramp / 2) > ramp_tolerance * row_ramp / 2)
+            throw std::runtime_error(fmt::format(
+                "{}: driver waveform '{}' reaches 0.5 at {:.6g} for slew {}, a straight ramp gives {:.6g}",
+                library_name, waveform.waveform_name, half, row_slew, row_ramp / 2));
+    }
     return ramp;
 }
 

@@ -133,6 +133,19 @@ TEST(KitHeaderReader, WaveformDisagrees)
     EXPECT_THROW(header.ramp_time(0.1, true), std::runtime_error);
 }
 
+// A slew past the waveform's last row takes the straight ramp, which every
+// row must follow; a bent last row fails even a slew in the first interval
+TEST(KitHeaderReader, SlewPastTheWaveform)
+{
+    KitHeader header = read_kit_header(parse_liberty_file(small_library));
+    EXPECT_NEAR(header.ramp_time(0.5, true), 1.25, 1e-12);
+    EXPECT_NEAR(header.ramp_time(0.05, true), 0.125, 1e-12);
+
+    header.driver_waveform.times[1][1] = 0.45;
+    EXPECT_THROW(header.ramp_time(0.2, true), std::runtime_error);
+    EXPECT_THROW(header.ramp_time(0.5, true), std::runtime_error);
+}
+
 TEST(KitHeaderReader, MissingItemNamed)
 {
     LibertyGroup library = parse_liberty_file(small_library);
