@@ -26,6 +26,7 @@
 #include "kit/magic_tech.h"
 #include "kit/spice_netlist.h"
 #include "spice/deck.h"
+#include "spice/interrupt.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
@@ -224,20 +225,7 @@ void check_inputs(BusContext& context)
     }
 
     // The output folder must take a file
-    std::error_code error;
-    fs::create_directories(context.folder, error);
-    if (error || !fs::is_directory(context.folder))
-        throw std::runtime_error(fmt::format("--out: cannot make the folder {}: {}", context.folder,
-                                             error ? error.message() : "a file stands in its path"));
-    fs::path probe = fs::path(context.folder) / ".write_check";
-    {
-        std::ofstream out(probe);
-        out << "bus\n";
-        out.close();
-        if (!out)
-            throw std::runtime_error(fmt::format("--out: cannot write into {}", context.folder));
-    }
-    fs::remove(probe, error);
+    spice::check_out_folder(context.folder);
 }
 
 // ----------------------------------------------------------------------------

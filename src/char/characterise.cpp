@@ -3,8 +3,6 @@
 // ============================================================================
 #include "char/characterise.h"
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -316,26 +314,6 @@ std::vector<std::string> read_cell_list(const std::string& path)
     return cells;
 }
 
-void check_out_folder(const std::string& folder)
-{
-    std::error_code error;
-    fs::create_directories(folder, error);
-    if (error || !fs::is_directory(folder))
-        throw std::runtime_error(fmt::format("--out: cannot make the folder {}: {}", folder,
-                                             error ? error.message() : "a file stands in its path"));
-    fs::path probe = fs::path(folder) / fmt::format(".write_check.{}", getpid());
-    {
-        std::ofstream out(probe);
-        out << "char\n";
-        out.close();
-        if (!out) {
-            fs::remove(probe, error);
-            throw std::runtime_error(fmt::format("--out: cannot write into {}", folder));
-        }
-    }
-    fs::remove(probe, error);
-}
-
 std::vector<PinCapacitance> measure_capacitances(const CharContext& context, const kit::KitCell& cell,
                                                  const spice::PoolSettings& settings)
 {
@@ -408,7 +386,7 @@ int run_char(const CharSettings& settings)
 
     // The output folder is tried before the first simulation
     fs::path folder = fs::path(settings.out_dir) / corner;
-    check_out_folder(folder.string());
+    spice::check_out_folder(folder.string());
 
     // Plans and jobs, in cell list order
     std::vector<CellPlan> plans;

@@ -76,9 +76,6 @@ struct CharSettings {
 // twice or a name that is not a plain identifier throws
 std::vector<std::string> read_cell_list(const std::string& path);
 
-// Makes the folder and writes a file into it, or throws naming --out
-void check_out_folder(const std::string& folder);
-
 // The `char` command; returns the process exit status
 int run_char(const CharSettings& settings);
 

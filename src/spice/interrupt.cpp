@@ -177,6 +177,20 @@ void write_file_whole(const std::string& path, const std::string& text)
     commit_temporary(temporary, path);
 }
 
+void check_out_folder(const std::string& folder)
+{
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (error || !fs::is_directory(folder))
+        throw std::runtime_error(fmt::format("--out: cannot make the folder {}: {}", folder,
+                                             error ? error.message() : "a file stands in its path"));
+    try {
+        drop_temporary(begin_temporary((fs::path(folder) / ".write_check").string()));
+    } catch (const std::runtime_error&) {
+        throw std::runtime_error(fmt::format("--out: cannot write into {}", folder));
+    }
+}
+
 void end_children_on_signals()
 {
     sigset_t set = waited_signals();

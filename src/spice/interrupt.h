@@ -22,6 +22,9 @@ int wait_child(pid_t pid);
 // place, so that an interrupt leaves either the whole file or none
 void write_file_whole(const std::string& path, const std::string& text);
 
+// Makes an output folder and writes a file into it, or throws naming --out
+void check_out_folder(const std::string& folder);
+
 // Temporary files written by other means (an entry of the cache) are
 // recorded before they are opened, and renamed into place here
 std::string begin_temporary(const std::string& path);

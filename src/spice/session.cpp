@@ -65,15 +65,6 @@ void check_one_line(const PointRequest& point)
     one_line(point.waveform_file, "waveform file");
 }
 
-// The last line of a log
-std::string log_tail(const std::string& log)
-{
-    if (log.empty())
-        return log;
-    size_t start = log.rfind('\n', log.size() - 2);
-    return start == std::string::npos ? log : log.substr(start + 1);
-}
-
 }  // namespace
 
 bool in_block(const std::string& line)
@@ -268,6 +259,7 @@ std::string Session::read_until(const std::string& sentinel)
 {
     std::array<char, 65536> buffer;
     std::string log;
+    bool        blocked = false;
     while (true) {
         // Whole lines only, so the sentinel is matched as a line of its own
         size_t line_end;
@@ -280,14 +272,16 @@ std::string Session::read_until(const std::string& sentinel)
                 return log;
             log += line;
             log += '\n';
-            if (in_block(line))
+            if (in_block(line)) {
+                blocked = true;
                 break;
+            }
         }
 
         // ngspice prompts with '>' once a line, '>>' two deep, inside an
         // unclosed control block. The point's own commands open none, so the
         // sentinel's echo went into the block and will never be printed.
-        if (in_block(log_tail(log)) || in_block(pending_)) {
+        if (blocked || in_block(pending_)) {
             broken_ = true;
             throw std::runtime_error(fmt::format(
                 "ngspice in {} waits for input inside an unclosed control block, so the point cannot end; "
