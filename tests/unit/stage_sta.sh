@@ -1,0 +1,97 @@
+#!/usr/bin/env bash
+# ============================================================================
+# stage_sta.sh   stage-sta on bad inputs and the sample Liberty
+# ============================================================================
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+source tests/unit/script_cases.sh
+
+sample=samples/lib/tt_1v50_085C/sky130_fd_sc_hd__ebufn_2.lib
+
+# What signoff gives a command bench. The kit's tt section is spelt out as
+# its own include lines, because a .lib line costs ngspice about 7 s a deck
+# here against 0.3 s for the same files included directly.
+models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+{
+    awk '$0 == ".endl tt" { inside = 0 } inside { print } $0 == ".lib tt" { inside = 1 }' "$models/sky130.lib.spice" \
+        | sed "s|^\\.include |.include $models/|"
+    echo ".temp 85"
+    echo ".param vdd=1.5"
+} > "$scratch/header.spice"
+grep -q "^\\.include $models/continuous/models_fet.spice" "$scratch/header.spice" \
+    || { echo "WRONG  no tt section in $models/sky130.lib.spice"; exit 1; }
+echo "* no cells" > "$scratch/empty.spice"
+printf '.subckt sky130_fd_sc_hd__ebufn_2 A TE_B VGND VNB VPB VPWR Z\nrdead Z VGND 1k\n.ends\n' > "$scratch/dead.spice"
+mkdir -p "$scratch/run"
+export SIGNOFF_HEADER=$scratch/header.spice
+export SIGNOFF_NETLIST=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+export SIGNOFF_DIR=$scratch/run
+export SIGNOFF_CORNER=tt_1v50_085C
+export SIGNOFF_VDD=1.5
+export SIGNOFF_TEMP=85
+
+# Broken copies of the sample
+sed '/^            \(rise_\|fall_\)\?capacitance : 0\.003[0-9]*;$/d' "$sample" > "$scratch/no_z_cap.lib"
+sed 's/cell ("sky130_fd_sc_hd__ebufn_2")/cell ("sky130_fd_sc_hd__ebufn_1")/' "$sample" > "$scratch/no_cell.lib"
+
+# A PATH that holds python3 alone
+mkdir -p "$scratch/bin"
+ln -s "$(python3 -c 'import sys; print(sys.executable)')" "$scratch/bin/python3"
+
+check() {
+    local name=$1 wanted=$2 text=$3
+    shift 3
+    script_case "$name" "$wanted" "$text" scripts/stage-sta "$@"
+}
+
+# Arguments and environment
+check no_mode      fail "usage: stage-sta path|table"
+check unknown_mode fail "usage: stage-sta path|table" both --liberty "$sample"
+check extra        fail "usage: stage-sta path|table" path --liberty "$sample" extra
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP; do
+    script_case "unset_$name" fail "stage-sta: FAIL: $name is not set" \
+        env -u "$name" scripts/stage-sta path --liberty "$sample"
+done
+script_case no_sta fail "stage-sta: FAIL: sta is not on PATH" \
+    env PATH="$scratch/bin" scripts/stage-sta path --liberty "$sample"
+
+# Liberty files
+check missing     fail "cannot read the Liberty file $scratch/none.lib" path --liberty "$scratch/none.lib"
+check garbled     fail "values of cell_rise of A to Z is not a number: 0.22x338" \
+    path --liberty tests/cases/zload/garbled.lib
+check temperature fail "is at 1.5 V and 25 C, the run at 1.5 V and 85 C" \
+    path --liberty tests/cases/stage/wrong_temperature.lib
+check no_cell     fail "has no cell sky130_fd_sc_hd__ebufn_2" path --liberty "$scratch/no_cell.lib"
+check no_z_cap    fail "pin Z of sky130_fd_sc_hd__ebufn_2 has no capacitance" path --liberty "$scratch/no_z_cap.lib"
+
+# A netlist without the cell, or with a cell whose Z never moves, stops at
+# the first deck
+SIGNOFF_NETLIST=$scratch/empty.spice check no_subckt fail "stage-sta: FAIL: ngspice failed on" \
+    path --liberty "$sample"
+SIGNOFF_NETLIST=$scratch/dead.spice check no_edge fail "stage-sta: FAIL: ngspice failed on" \
+    path --liberty "$sample"
+
+# The sample runs 12 decks (about 20 s)
+check sample pass "stage_delay_error_pct = " path --liberty "$sample"
+count=$(grep -cE '^stage_delay_error_pct = [0-9]+\.[0-9]+$' "$scratch/sample.out")
+[ "$count" -eq 12 ] \
+    || { echo "WRONG  sample: $count stage_delay_error_pct lines, expected 12"; failures=$((failures + 1)); }
+
+# Second simulation: tests/cases/spice/ebufn_2_a_to_z.sp, the hand-built
+# deck that scripts/z-load-sta runs, gives A to Z at 10.8496 fF as 220.36 ps
+# rising and 193.26 ps falling with the kit's tt section, the same model
+# files as the header above. Its figures are compared here, not rerun, to
+# save its 20 s.
+for pair in rise:220.36 fall:193.26; do
+    edge=${pair%%:*}
+    hand=${pair#*:}
+    delay=$(awk -v edge="$edge" '$1 == "A->Z" && $2 == edge && $6 == "0.0108496" { print $9 }' "$scratch/sample.out")
+    if [ -n "$delay" ] && awk -v a="$delay" -v b="$hand" 'BEGIN { d = a - b; exit !(d < 0.5 && d > -0.5) }'; then
+        echo "ok     hand deck $edge: $delay ps against $hand ps"
+    else
+        echo "WRONG  hand deck $edge: ngspice gave \"$delay\" ps, the hand-built deck $hand ps"
+        failures=$((failures + 1))
+    fi
+done
+
+cases_done stage-sta
