@@ -308,10 +308,18 @@ and the least over the output's written slew tables; it is the last load index w
 reaches the limit. The tables keep their full grid. Numbers are written with 6 significant digits,
 and header values copied from the kit with 10.
 
-OpenSTA adds an output pin's own capacitance to the net it drives, while the kit's tables, these
-tables and ``signoff``'s decks take the index value as the external load. A path through ebufn_2
-in OpenSTA therefore carries Z's capacitance twice, with the kit's library as with this one.
-``make z-load`` (scripts/z-load-sta) gives its size.
+index_2 of every table is total_output_net_capacitance, the whole net, which OpenSTA forms as the
+external load plus the driving pin's own capacitance. Each point is simulated with an external
+capacitor on the output. Where the kit writes a capacitance on the output pin (ebufn_2's Z, 2.73
+fF at tt_100C_1v80), that capacitor is the kit's index less the kit's capacitance, so the smallest
+is 0.5003 fF, the kit's 0.5 fF to the rounding of its written capacitance. The table is then
+written with the capacitor plus the pin's own measured capacitance of the table's edge:
+rise_capacitance for cell_rise and rise_transition, fall_capacitance for cell_fall and
+fall_transition. max_capacitance is read on the written index. The other five drivers have no
+output capacitance, so their index is the capacitor simulated. ``signoff``'s arcs check puts the
+index value itself on Z as the external load, so it runs ebufn_2 about 3 fF lighter than the table
+holds, and those items stand in signoff/pending as 'tool:' rows. The stage benches of section 8
+stand in for them.
 
 The Liberty files of the six drivers at tt_1v50_085C and of inv_2 and buf_8 at tt_100C_1v80 are
 committed under samples/lib, written by ``make lib`` with the sources of section 8. The ``rebuilt``
@@ -383,13 +391,14 @@ holds only a linear 5 fF capacitor returns 5 fF within 1% on both edges
 (``ChargeMethod.MultiInputPinAgainstAHandBuiltDeck``). mux2i_1 S gives 3.9789 fF rising and
 3.9634 fF falling, against 3.9781 fF and 3.9476 fF from a hand-built deck in the larger of its two
 states, whose other state gives 3.7624 fF and 3.7252 fF (``ChargeMethod.LargestStateOfAMultiStatePin``).
-ebufn_2 Z with the driver off gives 3.2642 fF rising and 3.0012 fF falling with A high, and
+The ebufn_2 capacitance cases run at 10 ps with 3.23 fF on Z. Z with the driver off gives 3.2642 fF rising
+and 3.0012 fF falling with A high, and
 2.4951 fF and 2.7059 fF with A low, each within 0.01% of a hand-built deck that ramps Z from its
 own operating point (``ThreeStateBench.OutputCapacitanceAgainstAHandBuiltDeck``). The load rule is
 checked on ebufn_2 A to Z at 53.1 ps and 10.85 fF: 220.35 ps and 193.25 ps against 220.36 ps and
 193.26 ps from a hand-built deck with 10.8496 fF on Z (``ThreeStateBench.LoadRuleAgainstAHandBuiltDeck``).
-``signoff`` simulates the enable arcs and passes them; it does not simulate three_state_disable,
-and notes the disable arcs as left out of the library. TE_B gives 3.1620 fF rising and 3.2935 fF
+``signoff`` does not simulate three_state_disable, and notes the disable arcs as left out of the
+library. TE_B gives 3.1620 fF rising and 3.2935 fF
 falling (A high, the larger state), against 3.1624 fF and 3.2897 fF from a hand-built deck that
 ramps TE_B on the kit's cell with Z preset as on the enable bench; the hand deck's two edges
 differ by 3.9%, so a swapped edge fails the 1% bound
@@ -415,14 +424,13 @@ tt_100C_1v80   inv_2     299.06 fF        344.25 fF          86.9%
 tt_100C_1v80   buf_8     1223.25 fF       5000 fF            24.5%
 =============  ========  ===============  =================  =====
 
-The double count of Z's capacitance in OpenSTA (section 7) was measured by ``make z-load`` on the
-ebufn_2 sample at tt_1v50_085C: A to Z at 53.1 ps input slew and an external load of 10.8496 fF,
-a grid point. OpenSTA times the net at C plus Z's own capacitance (14.114 fF rising, 13.851 fF
-falling) and gives 255.90 ps and 205.97 ps, against 220.36 ps and 193.26 ps from ngspice with
-10.8496 fF on Z (tests/cases/spice/ebufn_2_a_to_z.sp). The double count adds 35.5 ps (16.1%) to
-the rise and 12.7 ps (6.6%) to the fall. With set_load reduced by Z's capacitance OpenSTA gives
-220.34 ps and 193.25 ps, within 0.02 ps of ngspice. The kit's library has the same convention and
-so the same effect.
+``make z-load`` times ebufn_2 A to Z in OpenSTA on the sample at tt_1v50_085C, at 53.1 ps input
+slew and an external load of 10.8496 fF, against ngspice with 10.8496 fF on Z
+(tests/cases/spice/ebufn_2_a_to_z.sp). OpenSTA times the net at C plus Z's own capacitance
+(14.114 fF rising, 13.851 fF falling), the index that section 7 writes, and gives 219.83 ps and
+192.48 ps against 220.36 ps and 193.26 ps from ngspice (-0.24% and -0.41%). With set_load
+reduced by Z's capacitance it gives 183.69 ps and 179.14 ps, 16.6% and 7.3% fast, which is how
+far a timer that did not add Z's capacitance would be off.
 
 The step rules of section 3 were introduced in commit efba78f. Against the samples of the point
 runner before them (commit 760fe98), at grid points that both hold, they moved buf_8's transition

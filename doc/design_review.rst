@@ -825,13 +825,11 @@ running the listed misses of the comparison with PDK_ROOT unset.
        ``LibertyWriter.OutputLimitsAndHeaderDefaults``; the max_capacitance table in the
        datasheet, section 8.
    * - W5
-     - OpenSTA adds Z's own pin capacitance to the net that Z drives, while the kit, ``signoff``
-       and this project take the index value as the external load, so a path through ebufn_2
-       carries that capacitance twice.
-     - low
-     - The convention stands, shared with the kit. scripts/z-load-sta measures the effect with
-       OpenSTA against ngspice at one load, and the datasheet states it.
-     - ``z_load_sta`` (ctest); the figures in the datasheet, section 8.
+     - OpenSTA adds Z's own capacitance to the external load, so tables indexed by the external
+       load timed one ebufn_2 stage up to 51% slow.
+     - high
+     - The index is written as the capacitor simulated plus Z's capacitance of that edge.
+     - ``ThreeStateWriter.IndexIsTheWholeNet``; the spec row ebufn_2_stage_delay.
    * - W6
      - CI took 1785 s on two cores with two bus lengths and no solver, check or faults; the
        held-out lengths, the check and three fault runs would pass 60 minutes.

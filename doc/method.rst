@@ -42,11 +42,11 @@ hold_mid        50% of the supply
 2.2 Second simulation
 ---------------------
 
-The second simulation is of another kind. Z is released into the smallest index load through one
+The second simulation is of another kind. Z is released into the smallest load of the grid through one
 pull of 30 kohm to the rail opposite its driven level and timed from the TE_B threshold until it
 has moved 10% of the supply from its driven level. From that is taken the time of the same move
 when the driver is held off and an ideal switch, from a source at the driven level, opens at the
-TE_B threshold. The subtraction removes the pull's own RC (20.69 ps and 26.64 ps here), which a
+TE_B threshold. The subtraction removes the pull's own RC (10.69 ps and 13.87 ps here), which a
 holding source does not see, so both kinds time the driver alone. The release deck is
 templates/three_state_release.sp, and its figures agree within 0.1% with hand-built decks of
 both parts (tests/cases/spice/ebufn_2_release.sp and ebufn_2_switch_release.sp, whose switch is
@@ -57,20 +57,20 @@ within a ratio of 0.8 to 1.6 of the release and both kinds order the two edges a
 is left by a factor of 2 either way, and a swapped edge breaks the order. The first candidate
 that passes is the definition. Every ``char`` run of a three-state cell runs the comparison and
 writes it to the cell's report. The figures below are from the report of ebufn_2 at
-tt_1v50_085C, 3.23 fF, written by ``make lib-drivers`` with five workers on the sources of the
-commit that added this section, and the CI run of datasheet section 9 gave the same figures.
+tt_1v50_085C and its smallest external load, 0.5003 fF (datasheet, section 7), written by ``make
+lib-drivers`` with three workers on the sources of the commit that wrote them.
 
 The release is listed first. The driver's part is the release less the switch move.
 
 ==========  ======  ==========  ==========  ==========  ============
 slew        edge    Z driven    release     switch      driver part
 ==========  ======  ==========  ==========  ==========  ============
-0.01 ns     0 to Z  0.1007 V    59.42 ps    20.69 ps    38.73 ps
-0.01 ns     1 to Z  1.2179 V    51.99 ps    26.64 ps    25.35 ps
-0.1225 ns   0 to Z  0.1007 V    92.83 ps    20.69 ps    72.14 ps
-0.1225 ns   1 to Z  1.2179 V    3.94 ps     26.64 ps    -22.70 ps
-1.5 ns      0 to Z  0.1007 V    184.00 ps   20.69 ps    163.31 ps
-1.5 ns      1 to Z  1.2179 V    -617.57 ps  26.64 ps    -644.22 ps
+0.01 ns     0 to Z  0.1007 V    47.75 ps    10.69 ps    37.06 ps
+0.01 ns     1 to Z  1.2179 V    37.74 ps    13.87 ps    23.87 ps
+0.1225 ns   0 to Z  0.1007 V    81.44 ps    10.69 ps    70.75 ps
+0.1225 ns   1 to Z  1.2179 V    -11.29 ps   13.87 ps    -25.16 ps
+1.5 ns      0 to Z  0.1007 V    173.87 ps   10.69 ps    163.18 ps
+1.5 ns      1 to Z  1.2179 V    -647.13 ps  13.87 ps    -661.00 ps
 ==========  ======  ==========  ==========  ==========  ============
 
 Each candidate against it is listed below, with the ratio to the driver's part.
@@ -78,24 +78,24 @@ Each candidate against it is listed below, with the ratio to the driver's part.
 ==============  =========  =========  ======  ==========  ======  =======
 candidate       slew       0 to Z     ratio   1 to Z      ratio   order
 ==============  =========  =========  ======  ==========  ======  =======
-hold_near_rail  0.01 ns    42.06 ps   1.086   45.61 ps    1.799   differs
-hold_near_rail  0.1225 ns  86.44 ps   1.198   45.70 ps    -2.014  same
-hold_near_rail  1.5 ns     198.08 ps  1.213   -26.90 ps   0.042   same
-hold_quarter    0.01 ns    37.99 ps   0.981   27.86 ps    1.099   same
-hold_quarter    0.1225 ns  80.13 ps   1.111   21.32 ps    -0.939  same
-hold_quarter    1.5 ns     186.04 ps  1.139   -109.77 ps  0.170   same
-hold_mid        0.01 ns    40.48 ps   1.045   47.78 ps    1.885   differs
-hold_mid        0.1225 ns  81.26 ps   1.127   32.34 ps    -1.425  same
-hold_mid        1.5 ns     190.54 ps  1.167   -115.05 ps  0.179   same
+hold_near_rail  0.01 ns    42.06 ps   1.135   45.62 ps    1.911   differs
+hold_near_rail  0.1225 ns  86.44 ps   1.222   45.70 ps    -1.817  same
+hold_near_rail  1.5 ns     198.08 ps  1.214   -26.90 ps   0.041   same
+hold_quarter    0.01 ns    37.99 ps   1.025   27.86 ps    1.167   same
+hold_quarter    0.1225 ns  80.13 ps   1.133   21.32 ps    -0.848  same
+hold_quarter    1.5 ns     186.04 ps  1.140   -109.77 ps  0.166   same
+hold_mid        0.01 ns    40.48 ps   1.092   47.78 ps    2.001   differs
+hold_mid        0.1225 ns  81.26 ps   1.149   32.34 ps    -1.286  same
+hold_mid        1.5 ns     190.54 ps  1.168   -115.05 ps  0.174   same
 ==============  =========  =========  ======  ==========  ======  =======
 
 No candidate passes. hold_near_rail and hold_mid put 1 to Z after 0 to Z at 0.01 ns, where the
-release puts it before, and lie 80% and 89% above the release on that edge. hold_quarter passes at
+release puts it before, and lie 91% and 100% above the release on that edge. hold_quarter passes at
 0.01 ns and every 0 to Z point, but 1 to Z fails at the middle and largest slew for every
 candidate: with the pull at 30 kohm, Z driven high starts at 1.218 V, 19% of the supply below the
 rail, because the two series devices of the pull-up are weak at 1.50 V, and as TE_B ramps slowly
 the partly turned-off pull-up lets Z move 10% of the supply before TE_B reaches its threshold.
-The driver's part of the release is then negative (-22.70 ps and -644.22 ps), and no holding
+The driver's part of the release is then negative (-25.16 ps and -661.00 ps), and no holding
 level can lie within the band of it (design review, case R1).
 
 The disable arcs are therefore characterised with hold_mid and reported, with their tables in the
@@ -117,12 +117,11 @@ ebufn_2 is also characterised at the kit's own corner tt_100C_1v80, into build/s
 shape``), and its disable tables, read from the cell's report, are set beside the kit's by
 scripts/disable-shape. The kit's tables are read for this comparison only. No candidate passed
 section 2.2, so no definition is in force and the tables are hold_mid's. The figures below come
-from ``make shape`` run with four workers on the sources of the commit that added the candidates,
-and they are the same as those of the shape stage of the CI run of datasheet section 8, made
-before the candidates.
+from ``make shape`` run with two workers on the sources of the commit that made the index the
+whole net (datasheet, section 7).
 
 The same run compared the candidates at tt_100C_1v80, and none passes there either: the driver's
-part of the 1 to Z release is -6.95 ps at 0.1225 ns and -378.23 ps at 1.5 ns, with Z driven high
+part of the 1 to Z release is -8.51 ps at 0.1225 ns and -389.20 ps at 1.5 ns, with Z driven high
 at 1.549 V against the pull.
 
 =========  ========  ==================  =================  ========
@@ -130,13 +129,13 @@ table      slew ns   kit (ps over load)  ours               ours/kit
 =========  ========  ==================  =================  ========
 cell_rise  0.01      51.86 to 52.02      32.62 to 32.63     0.629
 cell_rise  0.1225    87.79 to 87.80      59.43 to 59.45     0.677
-cell_rise  1.5       164.94              62.56 to 62.67     0.379
-cell_fall  0.01      39.11 to 39.54      34.84              0.891
-cell_fall  0.1225    44.52 to 44.65      30.82              0.692
-cell_fall  1.5       89.37 to 90.15      66.55 to 66.59     0.745
+cell_rise  1.5       164.94              62.56 to 62.80     0.379
+cell_fall  0.01      39.11 to 39.54      34.83 to 34.84     0.891
+cell_fall  0.1225    44.52 to 44.65      30.82 to 30.88     0.692
+cell_fall  1.5       89.37 to 90.15      66.62 to 67.57     0.745
 =========  ========  ==================  =================  ========
 
-Both sets of tables are flat over load, within 1.37 ps (kit) and 0.11 ps (ours) at every slew of
+Both sets of tables are flat over load, within 1.37 ps (kit) and 0.95 ps (ours) at every slew of
 the grid, as a holding source makes them. The levels differ: ours lie 11% to 62% below the kit's.
 The kit's 0 to Z is slower than its 1 to Z at every slew; ours is too, except at 0.01 ns and
 1.5 ns, the first of which is the point where section 2.2 finds the order reversed at

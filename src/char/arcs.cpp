@@ -287,6 +287,21 @@ std::string state_text(const std::map<std::string, bool>& levels)
     return text.empty() ? "-" : text;
 }
 
+std::vector<double> external_loads(const std::string& cell, const kit::KitPin& output,
+                                   const kit::KitTiming& timing)
+{
+    std::vector<double> loads;
+    for (double index : timing.load_index) {
+        double load = index - output.capacitance;
+        if (!(load > 0))
+            throw std::runtime_error(fmt::format("{} {} to {}: load index {} less the pin's own capacitance {} "
+                                                 "leaves no capacitor to simulate",
+                                                 cell, timing.related_pin, output.name, index, output.capacitance));
+        loads.push_back(load);
+    }
+    return loads;
+}
+
 std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
 {
     std::vector<std::string> inputs;
@@ -345,6 +360,7 @@ std::vector<ArcEdge> plan_arcs(const kit::KitCell& cell)
                 arc.timing_type  = type;
                 arc.output_edge  = output_edge;
                 arc.timing       = &timing;
+                arc.loads        = external_loads(cell.name, *output, timing);
 
                 for (const auto& state : states) {
                     if (enable || disable) {

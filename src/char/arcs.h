@@ -71,7 +71,14 @@ struct ArcEdge {
     bool                  driven_high = false;   // three-state arcs: Z's driven level in the state
     std::vector<ArcState> states;
     const kit::KitTiming* timing = nullptr;
+    std::vector<double>   loads;         // capacitors put on the output pin
 };
+
+// The capacitors a bench puts on the output: the kit's index, the whole net,
+// less the pin's own capacitance that the kit wrote. Throws unless each is
+// positive.
+std::vector<double> external_loads(const std::string& cell, const kit::KitPin& output,
+                                   const kit::KitTiming& timing);
 
 // Side levels as text, such as "A0=0 A1=1", or "-" where there are none
 std::string state_text(const std::map<std::string, bool>& levels);

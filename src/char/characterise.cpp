@@ -59,7 +59,7 @@ spice::Job arc_job(const CharContext& context, const CellPlan& plan, const ArcEd
                                      outcome.value.slew / context.units.time};
                 });
             GridSimulator simulate = slowest_of(std::move(states));
-            result.refinement = refine_grid(arc.timing->slew_index, arc.timing->load_index, simulate, limits);
+            result.refinement = refine_grid(arc.timing->slew_index, arc.loads, simulate, limits);
         });
         result.delay = result.refinement.delay;
         result.slew = result.refinement.slew;
@@ -85,7 +85,7 @@ spice::Job capacitance_job(const CharContext& context, const CellPlan& plan,
             three_state = std::make_unique<LogicFunction>(output->three_state);
         const ArcEdge& reference = plan.arcs.front();
         double slew = reference.timing->slew_index.front();
-        double load = reference.timing->load_index.front();
+        double load = reference.loads.front();
 
         Bench bench = combinational_bench(context, plan);
         steps = run_with_step_control(context, bench, job_context, [&](PointRunner& runner) {

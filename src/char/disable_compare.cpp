@@ -65,7 +65,7 @@ Stimulus disable_stimulus(const ArcEdge& arc, double slew, double load)
 std::vector<std::pair<double, double>> comparison_points(const ArcEdge& arc)
 {
     const auto& slews = arc.timing->slew_index;
-    const auto& loads = arc.timing->load_index;
+    const auto& loads = arc.loads;
     if (slews.empty() || loads.empty())
         throw std::runtime_error("the disable arc has no grid");
     return {{slews.front(), loads.front()}, {slews[slews.size() / 2], loads.front()}, {slews.back(), loads.front()}};

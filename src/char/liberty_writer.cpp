@@ -77,6 +77,28 @@ void table_group(Writer& writer, int depth, const char* kind, const Table& table
     writer.line(depth, "}");
 }
 
+// Tables are simulated with the external capacitor on the output. Their
+// index_2 is written as the whole net, because a timer adds the pin's own
+// written capacitance of that edge to the external load.
+const PinCapacitance* output_capacitance(const CellResult& result, const std::string& pin)
+{
+    auto found = std::find_if(result.output_capacitances.begin(), result.output_capacitances.end(),
+                              [&](const PinCapacitance& entry) { return entry.pin == pin; });
+    return found == result.output_capacitances.end() ? nullptr : &*found;
+}
+
+Table net_indexed(const Table& table, const CellResult& result, const ArcResult& arc)
+{
+    const PinCapacitance* own = output_capacitance(result, arc.arc.output_pin);
+    if (!own)
+        return table;
+    double capacitance = arc.arc.output_edge == Edge::rise ? own->rise : own->fall;
+    Table shifted = table;
+    for (double& load : shifted.index_2)
+        load += capacitance;
+    return shifted;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -269,21 +291,23 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
         writer.line(3, fmt::format("related_power_pin : \"{}\";", pin.related_power_pin));
 
         if (pin.direction != "input") {
-            auto found = std::find_if(result.output_capacitances.begin(), result.output_capacitances.end(),
-                                      [&](const PinCapacitance& entry) { return entry.pin == pin.name; });
-            if (!pin.three_state.empty() && found == result.output_capacitances.end())
+            const PinCapacitance* found = output_capacitance(result, pin.name);
+            if (!pin.three_state.empty() && !found)
                 throw std::runtime_error(fmt::format("{} three-state output {} has no measured capacitance",
                                                      cell.name, pin.name));
-            if (found != result.output_capacitances.end()) {
+            if (found) {
                 writer.line(3, fmt::format("capacitance : {};", number((found->rise + found->fall) / 2)));
                 writer.line(3, fmt::format("rise_capacitance : {};", number(found->rise)));
                 writer.line(3, fmt::format("fall_capacitance : {};", number(found->fall)));
             }
-            std::vector<const Table*> slews;
+            std::vector<Table> net_slews;
             for (const auto& arc : result.arcs)
                 if (arc.arc.output_pin == pin.name && arc.left_out.empty()
                     && arc.arc.timing_type != "three_state_disable")
-                    slews.push_back(&arc.slew);
+                    net_slews.push_back(net_indexed(arc.slew, result, arc));
+            std::vector<const Table*> slews;
+            for (const auto& table : net_slews)
+                slews.push_back(&table);
             if (!slews.empty()) {
                 double limit = header.default_max_transition;
                 writer.line(3, fmt::format("max_capacitance : {};", number(slew_limited_load(slews, limit))));
@@ -312,10 +336,10 @@ std::string liberty_text(const CellResult& result, const kit::KitCell& cell, con
                 writer.line(4, fmt::format("timing_type : \"{}\";", timing.timing_type));
                 if (!timing.when.empty())
                     writer.line(4, fmt::format("when : \"{}\";", timing.when));
-                table_group(writer, 4, "cell_rise", rise->delay);
-                table_group(writer, 4, "rise_transition", rise->slew);
-                table_group(writer, 4, "cell_fall", fall->delay);
-                table_group(writer, 4, "fall_transition", fall->slew);
+                table_group(writer, 4, "cell_rise", net_indexed(rise->delay, result, *rise));
+                table_group(writer, 4, "rise_transition", net_indexed(rise->slew, result, *rise));
+                table_group(writer, 4, "cell_fall", net_indexed(fall->delay, result, *fall));
+                table_group(writer, 4, "fall_transition", net_indexed(fall->slew, result, *fall));
                 writer.line(3, "}");
             }
         }
@@ -344,9 +368,9 @@ std::string left_out_groups(const CellResult& result)
         writer.line(1, fmt::format("timing_sense : \"{}\";", arc.arc.timing_sense));
         writer.line(1, fmt::format("timing_type : \"{}\";", arc.arc.timing_type));
         if (rise)
-            table_group(writer, 1, "cell_rise", rise->delay);
+            table_group(writer, 1, "cell_rise", net_indexed(rise->delay, result, *rise));
         if (fall)
-            table_group(writer, 1, "cell_fall", fall->delay);
+            table_group(writer, 1, "cell_fall", net_indexed(fall->delay, result, *fall));
         writer.line(0, "}");
     }
     return writer.text();

@@ -434,7 +434,7 @@ spice::Job three_state_arc_job(const CharContext& context, const CellPlan& plan,
                     return GridValue{outcome.value.delay / context.units.time, slew_out};
                 });
             GridSimulator simulate = slowest_of(std::move(states));
-            result.refinement = refine_grid(arc.timing->slew_index, arc.timing->load_index, simulate, limits);
+            result.refinement = refine_grid(arc.timing->slew_index, arc.loads, simulate, limits);
         });
         result.delay = result.refinement.delay;
         result.slew = result.refinement.slew;
@@ -449,7 +449,7 @@ namespace {
 std::pair<double, double> first_point(const CellPlan& plan)
 {
     const ArcEdge& reference = plan.arcs.front();
-    return {reference.timing->slew_index.front(), reference.timing->load_index.front()};
+    return {reference.timing->slew_index.front(), reference.loads.front()};
 }
 
 // Largest charge capacitance over states, with the state that gave it

@@ -418,6 +418,12 @@ KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name)
         if (!pin.three_state.empty())
             check_function(cell_name, pin.name, "three_state", pin.three_state, names);
 
+        if ((pin.direction == "output" || pin.direction == "inout") && group_pin->has("capacitance")) {
+            pin.capacitance = group_pin->number("capacitance");
+            if (!std::isfinite(pin.capacitance) || pin.capacitance < 0)
+                throw std::runtime_error(fmt::format("{} pin '{}': capacitance {} is not a capacitance", cell_name,
+                                                     pin.name, pin.capacitance));
+        }
         if (pin.direction == "output" || pin.direction == "inout")
             for (const LibertyGroup* timing : group_pin->children("timing"))
                 pin.timings.push_back(read_timing(library, *timing));

@@ -97,6 +97,7 @@ struct KitPin {
     std::string            related_power_pin;
     std::string            related_ground_pin;
     std::string            power_down_function;
+    double                 capacitance = 0;   // outputs: the kit's own, 0 where none is written
     std::vector<KitTiming> timings;        // on output pins
 };
 

@@ -29,8 +29,8 @@ $4" "$2" > "$scratch/$1/$(basename "$2")"
 # One bad citation in each form, in a copy of a document; the nearest real
 # name of each is given beside it
 review=doc/design_review.rst
-row=$(grep -n '^     - ``z_load_sta`` (ctest)' $review | cut -d: -f1)
-[ -n "$row" ] || { echo "WRONG  the z_load_sta row of the design review is gone"; exit 1; }
+row=$(grep -n '^     - ``ThreeStateWriter.IndexIsTheWholeNet``' $review | cut -d: -f1)
+[ -n "$row" ] || { echo "WRONG  the W5 row of the design review is gone"; exit 1; }
 bad_copy bad_case $review "$row" '       ``ThreeStateBench.DisableAgainstReleaseAndKeptEnabledFails``.'
 check bad_case fail "$scratch/bad_case/design_review.rst:$((row + 1)): ThreeStateBench.DisableAgainstReleaseAndKeptEnabledFails is neither" \
     "$scratch/bad_case/design_review.rst"

@@ -186,3 +186,30 @@ TEST(ArcPlan, GroupWithAWhenConditionIsRefused)
     cell.pins.back().timings[2].when = "!A0&A1";
     EXPECT_TRUE(mentions(unsupported_reason(cell), "when"));
 }
+
+// A bench puts the kit's index less the pin's own capacitance on the output.
+// A capacitance that reaches the first index leaves nothing to simulate, and
+// fails before any run.
+TEST(ArcPlan, LoadsAreTheIndexLessTheOwnCapacitance)
+{
+    auto cell = inverter_cell("own", {0.01, 1.5}, {0.0032303, 0.0108496, 0.134576});
+    for (const auto& arc : plan_arcs(cell))
+        EXPECT_EQ(arc.loads, cell.pins.back().timings.front().load_index);
+
+    cell.pins.back().capacitance = 0.0027303;
+    for (const auto& arc : plan_arcs(cell)) {
+        ASSERT_EQ(arc.loads.size(), 3u);
+        EXPECT_NEAR(arc.loads[0], 0.0005, 1e-15);
+        EXPECT_NEAR(arc.loads[1], 0.0081193, 1e-15);
+        EXPECT_NEAR(arc.loads[2], 0.1318457, 1e-15);
+    }
+
+    cell.pins.back().capacitance = 0.0032303 * (1 - 1e-9);
+    EXPECT_GT(plan_arcs(cell).front().loads.front(), 0);
+    for (double share : {1.0, 1 + 1e-9}) {
+        cell.pins.back().capacitance = 0.0032303 * share;
+        std::string message = thrown_message([&] { plan_arcs(cell); });
+        EXPECT_TRUE(mentions(message, "own A to Y: load index 0.0032303")) << message;
+        EXPECT_TRUE(mentions(message, "leaves no capacitor to simulate")) << message;
+    }
+}

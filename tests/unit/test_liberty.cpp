@@ -212,6 +212,8 @@ TEST_F(KitLiberty, ThreeStateBuffer)
     const KitPin* z = ebufn.pin("Z");
     ASSERT_NE(z, nullptr);
     EXPECT_EQ(z->three_state, "(TE_B)");
+    EXPECT_DOUBLE_EQ(z->capacitance, 0.00273);
+    EXPECT_DOUBLE_EQ(cell("inv_2").pin("Y")->capacitance, 0);
 
     std::vector<std::string> types;
     for (const auto& timing : z->timings)
@@ -259,6 +261,23 @@ TEST(KitCellReader, TemplateIndexAndDefaults)
     EXPECT_EQ(timing.tables, std::vector<std::string>{"cell_fall"});
     EXPECT_EQ(timing.slew_index, (std::vector<double>{0.1, 0.4}));
     EXPECT_EQ(timing.load_index, (std::vector<double>{1, 2}));
+}
+
+// An output's own capacitance is read where the kit writes one, and is 0
+// where it does not
+TEST(KitCellReader, OutputCapacitance)
+{
+    LibertyGroup library = parse_liberty_file(small_library);
+    EXPECT_DOUBLE_EQ(read_kit_cell(library, "small_inv").pin("Y")->capacitance, 0);
+    EXPECT_DOUBLE_EQ(read_kit_cell(library, "own_capacitance").pin("Y")->capacitance, 0.5);
+    EXPECT_DOUBLE_EQ(read_kit_cell(library, "own_capacitance").pin("A")->capacitance, 0);
+
+    std::string message = thrown_message([&] { read_kit_cell(library, "garbled_capacitance"); });
+    EXPECT_TRUE(mentions(message, "'capacitance'")) << message;
+    EXPECT_TRUE(mentions(message, "0.5x1")) << message;
+    message = thrown_message([&] { read_kit_cell(library, "negative_capacitance"); });
+    EXPECT_TRUE(mentions(message, "pin 'Y'")) << message;
+    EXPECT_TRUE(mentions(message, "is not a capacitance")) << message;
 }
 
 TEST(KitCellReader, GarbledFunction)

@@ -108,7 +108,8 @@ TEST(SlewLimitedLoad, UnusableTablesFail)
 
 // The small inverter written with the crossing table as its rise slew: the
 // output's max_capacitance is the crossing, max_transition the header's
-// default on every pin, and the corner-independent defaults are kept
+// default on every pin, and the corner-independent defaults are kept. An
+// output with no capacitance of its own keeps the index as simulated.
 TEST(LibertyWriter, OutputLimitsAndHeaderDefaults)
 {
     auto library = bm::kit::parse_liberty_file("tests/cases/kit/small_library.lib");
@@ -135,6 +136,7 @@ TEST(LibertyWriter, OutputLimitsAndHeaderDefaults)
     size_t output = text.find("pin (\"Y\")");
     ASSERT_NE(output, std::string::npos);
     EXPECT_NE(text.find("max_capacitance : 0.15;", output), std::string::npos) << text;
+    EXPECT_NE(text.find("index_2 (\"0.001, 0.01, 0.1, 0.3\");", output), std::string::npos) << text;
     EXPECT_NE(text.find("max_transition : 1.5;", output), std::string::npos);
     size_t input = text.find("pin (\"A\")");
     ASSERT_NE(input, std::string::npos);

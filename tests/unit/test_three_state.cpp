@@ -459,12 +459,18 @@ namespace {
 // the disable comparison of `char` takes them
 DisableComparison first_point_comparison(KitEbufn& kit, size_t candidate)
 {
+    auto disable = std::find_if(kit.plan.arcs.begin(), kit.plan.arcs.end(),
+                                [](const ArcEdge& arc) { return arc.timing_type == "three_state_disable"; });
+    if (disable == kit.plan.arcs.end())
+        throw std::runtime_error("ebufn_2 has no disable arc");
+    double load = disable->loads.front();
+
     DisablePoint point;
     point.slew = first_slew;
-    point.load = first_load;
+    point.load = load;
     point.delay.assign(std::size(disable_candidates), {NAN, NAN});
-    auto stimulus = [](bool high) {
-        return Stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew, first_load};
+    auto stimulus = [load](bool high) {
+        return Stimulus{"TE_B", Edge::rise, high ? Edge::fall : Edge::rise, {{"A", high}}, first_slew, load};
     };
     const DisableCandidate& hold = disable_candidates[candidate];
     kit.run(kit.three_state.disable_deck, [&](bm::spice::JobContext& job) {
@@ -948,6 +954,61 @@ TEST(ThreeStateWriter, OutputCapacitanceAndLeftOutGroup)
     EXPECT_TRUE(mentions(message, "three-state output Z has no measured capacitance")) << message;
 }
 
+// The tables are simulated with the external capacitor on Z and written with
+// the whole net as their index: each edge's tables add Z's capacitance of
+// that edge, and max_capacitance is the least crossing on the written index,
+// whichever edge has the larger capacitance
+TEST(ThreeStateWriter, IndexIsTheWholeNet)
+{
+    KitEbufn kit;
+    const auto& cell = kit.library.cells.at("sky130_fd_sc_hd__ebufn_2");
+
+    // The 1.5 ns row reaches 1.5 ns halfway between the last two loads, at
+    // 0.0081193 + 0.5 * 0.1237264 = 0.0699825 pF external
+    Table delay, slew;
+    delay.index_1 = slew.index_1 = {0.01, 1.5};
+    delay.index_2 = slew.index_2 = {0.0005, 0.0081193, 0.1318457};
+    delay.values = {{0.1, 0.2, 0.9}, {0.3, 0.4, 1.1}};
+    slew.values = {{0.05, 0.2, 1.0}, {0.5, 1.0, 2.0}};
+
+    for (auto [rise, fall] : {std::pair{0.0032, 0.0030}, std::pair{0.0030, 0.0032}}) {
+        CellResult result;
+        result.cell = cell.name;
+        for (const auto& arc : kit.plan.arcs) {
+            ArcResult entry;
+            entry.arc = arc;
+            entry.delay = delay;
+            entry.slew = slew;
+            entry.left_out = arc.timing_type == "three_state_disable" ? "no candidate passes" : "";
+            result.arcs.push_back(entry);
+        }
+        result.capacitances = {{"A", 0.0013, 0.0014, "", "", 1}, {"TE_B", 0.0031, 0.0033, "", "", 2}};
+        result.output_capacitances = {{"Z", rise, fall, "", "", 2}};
+
+        std::string text = liberty_text(result, cell, kit.context.header, kit.context.corner, "tt_1v50_085C");
+        auto library = bm::kit::parse_liberty_text(text, "written");
+        const auto* z = library.child("cell", cell.name)->child("pin", "Z");
+        ASSERT_NE(z, nullptr);
+        EXPECT_NEAR(z->number("max_capacitance"), 0.0699825 + 0.0030, 1e-9) << rise << " " << fall;
+
+        auto timings = z->children("timing");
+        ASSERT_EQ(timings.size(), 2u);
+        for (const auto* timing : timings)
+            for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+                bool rising = table == std::string("cell_rise") || table == std::string("rise_transition");
+                double own = rising ? rise : fall;
+                const auto* group = timing->children(table).at(0);
+                // Six significant digits, as written
+                auto index = bm::kit::parse_number_list(group->find("index_2")->values.at(0));
+                ASSERT_EQ(index.size(), 3u);
+                for (size_t column = 0; column < index.size(); ++column)
+                    EXPECT_NEAR(index[column], delay.index_2[column] + own, 5e-6 * index[column])
+                        << timing->text("timing_type") << " " << table << " " << column;
+                EXPECT_EQ(bm::kit::parse_number_list(group->find("index_1")->values.at(0)), delay.index_1);
+            }
+    }
+}
+
 // Z with the driver off, as `char` takes it, against a hand-built deck in
 // each state of A (tests/cases/spice/ebufn_2_z_cap.sp)
 TEST(ThreeStateBench, OutputCapacitanceAgainstAHandBuiltDeck)
@@ -977,7 +1038,7 @@ TEST(ThreeStateBench, OutputCapacitanceAgainstAHandBuiltDeck)
     }
 }
 
-// The deck load at index value C is C itself: A to Z at one grid point
+// The stimulus load C is the capacitor on Z: A to Z at one point
 // against a hand-built deck with 10.8496 fF on Z (tests/cases/spice/ebufn_2_a_to_z.sp)
 TEST(ThreeStateBench, LoadRuleAgainstAHandBuiltDeck)
 {

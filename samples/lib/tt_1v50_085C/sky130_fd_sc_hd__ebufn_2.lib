@@ -48,11 +48,17 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("del_1_8_10") {
+    lu_table_template ("del_1_8_8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("del_1_8_9") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -101,9 +107,9 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00130879;
-            rise_capacitance : 0.00130876;
-            fall_capacitance : 0.00130882;
+            capacitance : 0.00130902;
+            rise_capacitance : 0.00130905;
+            fall_capacitance : 0.001309;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -111,9 +117,9 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
         pin ("TE_B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00322779;
-            rise_capacitance : 0.00316205;
-            fall_capacitance : 0.00329353;
+            capacitance : 0.00322162;
+            rise_capacitance : 0.00315333;
+            fall_capacitance : 0.00328991;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -125,109 +131,111 @@ library ("sky130_fd_sc_hd__ebufn_2__tt_1v50_085C") {
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.00313271;
-            rise_capacitance : 0.00326425;
-            fall_capacitance : 0.00300117;
-            max_capacitance : 0.0993279;
+            capacitance : 0.00313254;
+            rise_capacitance : 0.00326413;
+            fall_capacitance : 0.00300095;
+            max_capacitance : 0.102577;
             max_transition : 1.5;
             timing () {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.115422, 0.124625, 0.147312, 0.202389, 0.337478, 0.675464, 1.53101", \
-                            "0.120849, 0.130073, 0.152798, 0.20804, 0.343234, 0.680526, 1.5353", \
-                            "0.133293, 0.142443, 0.165059, 0.220338, 0.355877, 0.693983, 1.54575", \
-                            "0.161252, 0.170241, 0.192611, 0.24782, 0.383882, 0.722429, 1.57318", \
-                            "0.212473, 0.221322, 0.243429, 0.298198, 0.434344, 0.7741, 1.6292", \
-                            "0.291374, 0.300146, 0.32189, 0.376083, 0.511846, 0.851695, 1.70724", \
-                            "0.403271, 0.412731, 0.435033, 0.488527, 0.622752, 0.962032, 1.81766");
+                cell_rise ("del_1_8_8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.07537, 1.5");
+                    index_2 ("0.00376443, 0.00453058, 0.00550065, 0.00647072, 0.0113837, 0.0238249, 0.05533, 0.13511");
+                    values ("0.0802839, 0.0906879, 0.103137, 0.115116, 0.17209, 0.308056, 0.646172, 1.50181", \
+                            "0.0857385, 0.0961399, 0.108581, 0.12056, 0.17763, 0.313779, 0.651267, 1.50611", \
+                            "0.0985024, 0.108832, 0.121147, 0.133007, 0.189873, 0.326375, 0.664747, 1.51665", \
+                            "0.127443, 0.137432, 0.149387, 0.16097, 0.217334, 0.354273, 0.693453, 1.54402", \
+                            "0.178907, 0.188977, 0.200802, 0.212197, 0.267895, 0.40465, 0.744778, 1.59932", \
+                            "0.25611, 0.267304, 0.27963, 0.291101, 0.346044, 0.482166, 0.822342, 1.67802", \
+                            "0.31565, 0.32886, 0.342542, 0.35463, 0.409652, 0.544762, 0.884788, 1.74037", \
+                            "0.359347, 0.374463, 0.389843, 0.402969, 0.458998, 0.593294, 0.932684, 1.78839");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.0724096, 0.0836698, 0.112155, 0.184063, 0.365465, 0.824081, 1.98486", \
-                            "0.0724079, 0.0836779, 0.112153, 0.184066, 0.365463, 0.824087, 1.9848", \
-                            "0.0724142, 0.0836783, 0.112159, 0.184059, 0.365485, 0.824093, 1.98483", \
-                            "0.0724619, 0.0837058, 0.112163, 0.184061, 0.365485, 0.824069, 1.98482", \
-                            "0.0737619, 0.0847403, 0.112792, 0.184282, 0.365488, 0.824092, 1.98489", \
-                            "0.0777957, 0.0881572, 0.115143, 0.185639, 0.366303, 0.82425, 1.98478", \
-                            "0.092566, 0.101257, 0.124581, 0.190036, 0.368042, 0.825573, 1.98526");
+                rise_transition ("del_1_8_8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.07537, 1.5");
+                    index_2 ("0.00376443, 0.00453058, 0.00550065, 0.00647072, 0.0113837, 0.0238249, 0.05533, 0.13511");
+                    values ("0.0324316, 0.0435939, 0.0578103, 0.0720635, 0.144148, 0.325702, 0.784315, 1.94514", \
+                            "0.0324298, 0.0435965, 0.0578082, 0.0720608, 0.144145, 0.325715, 0.784367, 1.94509", \
+                            "0.0324358, 0.0436018, 0.0578134, 0.072069, 0.144151, 0.325702, 0.784367, 1.94511", \
+                            "0.0326027, 0.0437214, 0.0578899, 0.0721064, 0.144148, 0.325705, 0.784354, 1.9451", \
+                            "0.0353143, 0.0458862, 0.0595056, 0.0734164, 0.144525, 0.325705, 0.78433, 1.94517", \
+                            "0.0430968, 0.0525728, 0.0647805, 0.0774855, 0.146258, 0.326666, 0.784562, 1.94514", \
+                            "0.052313, 0.061692, 0.072852, 0.084299, 0.148996, 0.327536, 0.785265, 1.94524", \
+                            "0.060778, 0.070578, 0.081602, 0.092313, 0.152825, 0.328546, 0.785878, 1.94562");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.134988, 0.139624, 0.150289, 0.173773, 0.226372, 0.353319, 0.672578", \
-                            "0.140639, 0.145281, 0.155961, 0.179481, 0.232165, 0.35919, 0.677682", \
-                            "0.154398, 0.159036, 0.169715, 0.19325, 0.245984, 0.373181, 0.692676", \
-                            "0.18744, 0.192054, 0.202702, 0.226246, 0.279062, 0.406408, 0.726275", \
-                            "0.26409, 0.268686, 0.279328, 0.302966, 0.356035, 0.483656, 0.803735", \
-                            "0.405839, 0.411161, 0.423151, 0.448738, 0.503638, 0.631802, 0.951797", \
-                            "0.627807, 0.634844, 0.650259, 0.680953, 0.740665, 0.870805, 1.19118");
+                    index_2 ("0.00350125, 0.0042674, 0.00620754, 0.0111206, 0.0235618, 0.0550669, 0.134847");
+                    values ("0.11423, 0.121106, 0.134839, 0.161142, 0.215146, 0.342391, 0.661639", \
+                            "0.119854, 0.126736, 0.140489, 0.166835, 0.220929, 0.348244, 0.666754", \
+                            "0.133658, 0.140522, 0.154249, 0.180595, 0.234738, 0.36222, 0.681744", \
+                            "0.166834, 0.173657, 0.187292, 0.213578, 0.267801, 0.395438, 0.715334", \
+                            "0.243599, 0.2504, 0.263943, 0.290237, 0.344732, 0.47267, 0.792797", \
+                            "0.380481, 0.389224, 0.405667, 0.435097, 0.492112, 0.620829, 0.940852", \
+                            "0.593284, 0.605303, 0.627577, 0.664939, 0.728537, 0.859791, 1.18023");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.0375497, 0.0414768, 0.0513202, 0.0761631, 0.140206, 0.307055, 0.733859", \
-                            "0.0375468, 0.0414719, 0.0513192, 0.076154, 0.140206, 0.307031, 0.733816", \
-                            "0.0375582, 0.0414873, 0.051331, 0.0761646, 0.140207, 0.307055, 0.733843", \
-                            "0.0376364, 0.0415712, 0.0514189, 0.0762228, 0.140222, 0.307053, 0.733837", \
-                            "0.0385575, 0.0424257, 0.0521278, 0.0766691, 0.140376, 0.307059, 0.733817", \
-                            "0.0498036, 0.0533098, 0.062125, 0.0848276, 0.145419, 0.308479, 0.733857", \
-                            "0.073472, 0.077015, 0.085325, 0.105426, 0.159897, 0.315646, 0.736635");
+                    index_2 ("0.00350125, 0.0042674, 0.00620754, 0.0111206, 0.0235618, 0.0550669, 0.134847");
+                    values ("0.0227458, 0.0271579, 0.0374285, 0.062348, 0.126007, 0.292477, 0.719254", \
+                            "0.0227464, 0.0271576, 0.0374267, 0.0623463, 0.12599, 0.292474, 0.719189", \
+                            "0.0227451, 0.0271649, 0.0374388, 0.0623498, 0.126004, 0.292486, 0.719248", \
+                            "0.022764, 0.027203, 0.0375174, 0.0624297, 0.126029, 0.292492, 0.719237", \
+                            "0.024153, 0.0284031, 0.0384451, 0.0630066, 0.126204, 0.292485, 0.719214", \
+                            "0.0359698, 0.0403578, 0.049707, 0.0721136, 0.131816, 0.294097, 0.719236", \
+                            "0.057389, 0.062861, 0.073373, 0.094281, 0.147429, 0.301622, 0.722062");
                 }
             }
             timing () {
                 related_pin : "TE_B";
                 timing_sense : "negative_unate";
                 timing_type : "three_state_enable";
-                cell_rise ("del_1_8_10") {
+                cell_rise ("del_1_8_9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.07537, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00496652, 0.00593659, 0.00839309, 0.0108496, 0.0170702, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.0788067, 0.0870577, 0.0974937, 0.10791, 0.134202, 0.160426, 0.226813, 0.29329, 0.630102, 1.48297", \
-                            "0.0853692, 0.0936482, 0.104106, 0.114532, 0.140883, 0.167177, 0.233672, 0.300111, 0.636274, 1.48936", \
-                            "0.0998306, 0.108116, 0.118574, 0.129009, 0.155389, 0.18172, 0.248298, 0.314838, 0.651475, 1.50264", \
-                            "0.129492, 0.13781, 0.14829, 0.158737, 0.185124, 0.211463, 0.278064, 0.344606, 0.681433, 1.53336", \
-                            "0.18793, 0.198345, 0.210856, 0.222765, 0.250834, 0.277414, 0.344211, 0.41085, 0.747805, 1.60041", \
-                            "0.286603, 0.302289, 0.320661, 0.337751, 0.377002, 0.412322, 0.491457, 0.561813, 0.899925, 1.75313", \
-                            "0.369191, 0.390883, 0.415966, 0.438972, 0.49066, 0.535913, 0.634146, 0.718974, 1.07402, 1.92839", \
-                            "0.432806, 0.460184, 0.491681, 0.520408, 0.584299, 0.639428, 0.756396, 0.854952, 1.24674, 2.10313");
+                    index_2 ("0.00376443, 0.00453058, 0.00647072, 0.0113837, 0.0176043, 0.0238249, 0.0395775, 0.05533, 0.13511");
+                    values ("0.0487467, 0.0574127, 0.0785357, 0.131286, 0.197666, 0.264183, 0.432259, 0.600849, 1.45379", \
+                            "0.0552902, 0.0639552, 0.0851152, 0.137953, 0.204499, 0.270949, 0.439032, 0.607009, 1.46018", \
+                            "0.0697326, 0.0783996, 0.0995736, 0.152458, 0.219082, 0.285635, 0.453982, 0.622242, 1.47346", \
+                            "0.0977033, 0.107537, 0.129232, 0.18219, 0.248848, 0.315411, 0.48385, 0.652232, 1.50444", \
+                            "0.144197, 0.158131, 0.187599, 0.247836, 0.314932, 0.381615, 0.550192, 0.718624, 1.57122", \
+                            "0.215588, 0.239117, 0.286091, 0.372857, 0.458133, 0.531751, 0.701877, 0.870697, 1.72395", \
+                            "0.268058, 0.302095, 0.368493, 0.485266, 0.593234, 0.682936, 0.874258, 1.04467, 1.89918", \
+                            "0.302992, 0.347073, 0.431898, 0.57767, 0.708098, 0.813313, 1.03151, 1.21664, 2.07394");
                 }
-                rise_transition ("del_1_8_10") {
+                rise_transition ("del_1_8_9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.07537, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00496652, 0.00593659, 0.00839309, 0.0108496, 0.0170702, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.072167, 0.083429, 0.097726, 0.112003, 0.148068, 0.184014, 0.274824, 0.36549, 0.824083, 1.98484", \
-                            "0.072185, 0.083451, 0.097746, 0.112028, 0.148088, 0.184022, 0.274809, 0.365472, 0.824061, 1.98479", \
-                            "0.072201, 0.083473, 0.097763, 0.112041, 0.148089, 0.184041, 0.274811, 0.365484, 0.824077, 1.9848", \
-                            "0.073846, 0.084584, 0.098387, 0.112396, 0.14817, 0.184062, 0.274819, 0.365481, 0.824077, 1.98486", \
-                            "0.091611, 0.100931, 0.112955, 0.125277, 0.157299, 0.190229, 0.276475, 0.365595, 0.824108, 1.98487", \
-                            "0.139062, 0.150118, 0.163527, 0.17649, 0.207516, 0.236949, 0.310323, 0.388963, 0.824722, 1.98489", \
-                            "0.192593, 0.205008, 0.219952, 0.234243, 0.267975, 0.299584, 0.374512, 0.445454, 0.84552, 1.98491", \
-                            "0.244669, 0.258408, 0.274785, 0.290371, 0.326761, 0.360409, 0.438995, 0.512772, 0.886036, 1.98597");
+                    index_2 ("0.00376443, 0.00453058, 0.00647072, 0.0113837, 0.0176043, 0.0238249, 0.0395775, 0.05533, 0.13511");
+                    values ("0.032725, 0.043657, 0.071818, 0.144068, 0.23499, 0.325701, 0.555103, 0.784366, 1.9451", \
+                            "0.032664, 0.043608, 0.071834, 0.144065, 0.234997, 0.325717, 0.555111, 0.784355, 1.94505", \
+                            "0.032694, 0.043624, 0.071853, 0.144071, 0.235011, 0.32571, 0.555114, 0.784321, 1.94507", \
+                            "0.037165, 0.047153, 0.073521, 0.144182, 0.235019, 0.3257, 0.555109, 0.784326, 1.94513", \
+                            "0.054008, 0.065254, 0.091327, 0.153685, 0.238192, 0.326151, 0.555078, 0.784331, 1.94512", \
+                            "0.093927, 0.107839, 0.138761, 0.204158, 0.277348, 0.353931, 0.563832, 0.785617, 1.94519", \
+                            "0.140205, 0.156617, 0.192212, 0.264435, 0.342313, 0.414733, 0.602728, 0.808652, 1.94508", \
+                            "0.185972, 0.204534, 0.244331, 0.322908, 0.405378, 0.480871, 0.660283, 0.851522, 1.94653");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.0912847, 0.0953747, 0.105096, 0.127549, 0.179586, 0.306397, 0.625965", \
-                            "0.0966592, 0.10074, 0.110464, 0.132932, 0.185045, 0.311872, 0.630766", \
-                            "0.11068, 0.114762, 0.124489, 0.146965, 0.199115, 0.326168, 0.645898", \
-                            "0.144308, 0.148392, 0.158124, 0.180609, 0.232779, 0.359882, 0.679672", \
-                            "0.208988, 0.213272, 0.223389, 0.246458, 0.299076, 0.426338, 0.746263", \
-                            "0.311868, 0.316736, 0.327977, 0.352798, 0.407498, 0.536073, 0.856285", \
-                            "0.469566, 0.475832, 0.48982, 0.5189, 0.578374, 0.709759, 1.03101");
+                    index_2 ("0.00350125, 0.0042674, 0.00620754, 0.0111206, 0.0235618, 0.0550669, 0.134847");
+                    values ("0.0745187, 0.0797577, 0.0911647, 0.115346, 0.168428, 0.295525, 0.614916", \
+                            "0.0798842, 0.0851212, 0.0965292, 0.12072, 0.17386, 0.300937, 0.619809", \
+                            "0.0939026, 0.0991396, 0.110551, 0.134749, 0.187924, 0.315202, 0.634969", \
+                            "0.127509, 0.132757, 0.144178, 0.168388, 0.221581, 0.348921, 0.668778", \
+                            "0.190884, 0.196668, 0.208852, 0.233963, 0.287832, 0.415374, 0.735342", \
+                            "0.289976, 0.297277, 0.311712, 0.339459, 0.395961, 0.525052, 0.845348", \
+                            "0.439729, 0.449955, 0.469359, 0.503525, 0.566152, 0.698669, 1.02004");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0032303, 0.00399645, 0.00593659, 0.0108496, 0.0232908, 0.0547959, 0.134576");
-                    values ("0.034359, 0.038728, 0.049395, 0.075272, 0.140065, 0.30708, 0.733855", \
-                            "0.034344, 0.038725, 0.049393, 0.075277, 0.140076, 0.307053, 0.733855", \
-                            "0.034347, 0.038728, 0.049395, 0.075277, 0.140076, 0.307081, 0.733859", \
-                            "0.034364, 0.038738, 0.049405, 0.075282, 0.14007, 0.307045, 0.733859", \
-                            "0.036168, 0.040473, 0.050991, 0.076492, 0.140676, 0.307176, 0.733863", \
-                            "0.041748, 0.045875, 0.056018, 0.080938, 0.143975, 0.308669, 0.734087", \
-                            "0.05454, 0.05864, 0.068517, 0.092219, 0.152076, 0.312191, 0.735304");
+                    index_2 ("0.00350125, 0.0042674, 0.00620754, 0.0111206, 0.0235618, 0.0550669, 0.134847");
+                    values ("0.016882, 0.022236, 0.034207, 0.061004, 0.1258, 0.292514, 0.71924", \
+                            "0.016873, 0.022232, 0.034205, 0.061003, 0.125788, 0.292485, 0.71924", \
+                            "0.016874, 0.022235, 0.034209, 0.061004, 0.125798, 0.29252, 0.719246", \
+                            "0.016925, 0.022269, 0.034223, 0.061013, 0.1258, 0.292516, 0.719247", \
+                            "0.019246, 0.024394, 0.036039, 0.06242, 0.126485, 0.292634, 0.719236", \
+                            "0.025452, 0.030454, 0.04162, 0.067159, 0.130041, 0.294227, 0.719452", \
+                            "0.037853, 0.043055, 0.054431, 0.079163, 0.138772, 0.297971, 0.720752");
                 }
             }
         }

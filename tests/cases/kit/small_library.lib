@@ -93,4 +93,45 @@ library ("small_library") {
             function : "(A # B)";
         }
     }
+    cell ("own_capacitance") {
+        area : 2.5;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            capacitance : 0.5;
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_fall ("delay_2_2") {
+                    index_1("0.1, 0.4");
+                    values("1, 2", "3, 4");
+                }
+            }
+        }
+    }
+    cell ("garbled_capacitance") {
+        area : 2.5;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            capacitance : 0.5x1;
+        }
+    }
+    cell ("negative_capacitance") {
+        area : 2.5;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            capacitance : -0.5;
+        }
+    }
 }
