@@ -7,6 +7,7 @@ cd "$(dirname "$0")/../.."
 source tests/unit/script_cases.sh
 
 sample=samples/lib/tt_1v50_085C/sky130_fd_sc_hd__ebufn_2.lib
+inverter=samples/lib/tt_1v50_085C/sky130_fd_sc_hd__inv_2.lib
 
 # What signoff gives a command bench. The kit's tt section is spelt out as
 # its own include lines, because a .lib line costs ngspice about 7 s a deck
@@ -30,9 +31,23 @@ export SIGNOFF_CORNER=tt_1v50_085C
 export SIGNOFF_VDD=1.5
 export SIGNOFF_TEMP=85
 
-# Broken copies of the sample
+# Broken copies of the samples
 sed '/^            \(rise_\|fall_\)\?capacitance : 0\.003[0-9]*;$/d' "$sample" > "$scratch/no_z_cap.lib"
 sed 's/cell ("sky130_fd_sc_hd__ebufn_2")/cell ("sky130_fd_sc_hd__ebufn_1")/' "$sample" > "$scratch/no_cell.lib"
+sed 's/input_threshold_pct_rise : 50;/input_threshold_pct_rise : 40;/' "$inverter" > "$scratch/threshold.lib"
+sed 's/^library ("sky130_fd_sc_hd__inv_2/library ("sky130_fd_sc_hd__ebufn_2/' "$inverter" > "$scratch/same_name.lib"
+for copy in threshold same_name; do
+    cmp -s "$inverter" "$scratch/$copy.lib" && { echo "WRONG  $copy.lib is the inverter sample unchanged"; exit 1; }
+done
+
+# Netlists for the chain, one without inv_2 and one whose inv_2 never moves
+sed -n '/^\.subckt sky130_fd_sc_hd__ebufn_2 /,/^\.ends/p' "$SIGNOFF_NETLIST" > "$scratch/ebufn_only.spice"
+grep -q '^\.subckt sky130_fd_sc_hd__ebufn_2 ' "$scratch/ebufn_only.spice" \
+    || { echo "WRONG  no ebufn_2 in $SIGNOFF_NETLIST"; exit 1; }
+{
+    cat "$scratch/ebufn_only.spice"
+    printf '.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\nrdead Y VGND 1k\n.ends\n'
+} > "$scratch/dead_inverter.spice"
 
 # A PATH that holds python3 alone
 mkdir -p "$scratch/bin"
@@ -45,9 +60,12 @@ check() {
 }
 
 # Arguments and environment
-check no_mode      fail "usage: stage-sta path|table"
-check unknown_mode fail "usage: stage-sta path|table" both --liberty "$sample"
-check extra        fail "usage: stage-sta path|table" path --liberty "$sample" extra
+usage="usage: stage-sta path|table|chain"
+check no_mode        fail "$usage"
+check unknown_mode   fail "$usage" both --liberty "$sample"
+check extra          fail "$usage" path --liberty "$sample" extra
+check twice          fail "$usage" chain --liberty "$sample" --liberty "$sample"
+check path_inverter  fail "$usage" path --liberty "$sample" --inverter-liberty "$inverter"
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP; do
     script_case "unset_$name" fail "stage-sta: FAIL: $name is not set" \
         env -u "$name" scripts/stage-sta path --liberty "$sample"
@@ -70,6 +88,22 @@ SIGNOFF_NETLIST=$scratch/empty.spice check no_subckt fail "stage-sta: FAIL: ngsp
     path --liberty "$sample"
 SIGNOFF_NETLIST=$scratch/dead.spice check no_edge fail "stage-sta: FAIL: ngspice failed on" \
     path --liberty "$sample"
+
+# Chain inputs. Each stops before or at the first simulation.
+check chain_missing   fail "cannot read the Liberty file $scratch/none.lib" \
+    chain --liberty "$sample" --inverter-liberty "$scratch/none.lib"
+SIGNOFF_CORNER=no_corner check chain_default fail \
+    "cannot read the Liberty file build/lib/no_corner/sky130_fd_sc_hd__inv_2.lib" chain --liberty "$sample"
+check chain_no_cell   fail "has no cell sky130_fd_sc_hd__inv_2" \
+    chain --liberty "$sample" --inverter-liberty "$sample"
+check chain_threshold fail "thresholds differ from those of $sample" \
+    chain --liberty "$sample" --inverter-liberty "$scratch/threshold.lib"
+check chain_warning   fail "stage-sta: FAIL: OpenSTA reported a warning or error" \
+    chain --liberty "$sample" --inverter-liberty "$scratch/same_name.lib"
+SIGNOFF_NETLIST=$scratch/ebufn_only.spice check chain_no_subckt fail "stage-sta: FAIL: ngspice failed on" \
+    chain --liberty "$sample" --inverter-liberty "$inverter"
+SIGNOFF_NETLIST=$scratch/dead_inverter.spice check chain_no_edge fail "stage-sta: FAIL: ngspice failed on" \
+    chain --liberty "$sample" --inverter-liberty "$inverter"
 
 # The sample runs 12 decks (about 20 s)
 check sample pass "stage_delay_error_pct = " path --liberty "$sample"
