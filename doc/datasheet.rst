@@ -333,14 +333,17 @@ The figures below come from the CI run of ``.ci/run`` on a clean clone of commit
 cores (``taskset -c 2,3``) with an empty cache and an empty HOME. Its eight Liberty files are
 byte-identical to those of a separate fresh run of ``make lib`` with four workers on other cores,
 which are the committed samples. The five cells other than ebufn_2 gave the same points and files
-as the CI run of commit 660524d.
+as the CI run of commit 660524d. The ebufn_2 figures come from the CI run of commit fbe5edb
+(``taskset -c 0,1``, empty cache, empty HOME), the first with the index written as the whole net
+(section 7). Its eight Liberty files are byte-identical to the committed samples, and
+``make lib-drivers`` with three workers wrote the five other drivers byte-identical to theirs.
 
 The work per cell is listed below. Points are the grid points that refinement asked for, over
 every arc edge of the cell; each is run in every state of its group, so runs count every ngspice
 run of the cell's jobs, with edge reruns, step checks and the pin-capacitance points. Inserted
 counts the slews and loads that refinement added. No point failed, no job needed a finer step,
-and no table mixed states, so no crossing midpoint was run. ebufn_2 loads each of its three decks
-once a worker. Its disable arcs are run and refined like the others but not written (section 5).
+and no table mixed states, so no crossing midpoint was run. ebufn_2 loads each of its four decks
+at most once a worker. Its disable arcs are run and refined like the others but not written (section 5).
 
 =============  ========  ======  ========  =====  ===========  ========================================
 corner         cell      points  inserted  runs   model loads  worst unseen point (share of the bound)
@@ -350,7 +353,8 @@ tt_1v50_085C   nand3_1   2212    41        2297   2            A to Y rise slew 
 tt_1v50_085C   a21oi_2   2036    37        3819   2            A1 to Y rise slew 2.35% (1.64 ps), 0.47
 tt_1v50_085C   mux2i_1   2384    36        4100   2            S to Y rise delay 2.33% (12.9 ps), 0.47
 tt_1v50_085C   buf_8     650     15        728    2            A to X fall slew 2.18% (8.32 ps), 0.44
-tt_1v50_085C   ebufn_2   1136    8         1268   6            A to Z rise delay 2.14% (7.59 ps), 0.43
+tt_1v50_085C   ebufn_2   1150    9         1350   7            TE_B to Z rise enable delay 2.50%
+                                                               (7.02 ps), 0.50
 tt_100C_1v80   inv_2     902     26        939    2            A to Y rise slew 6.51% (0.92 ps), 0.46
 tt_100C_1v80   buf_8     604     16        681    2            A to X fall slew 3.06% (0.99 ps), 0.50
 =============  ========  ======  ========  =====  ===========  ========================================
@@ -374,10 +378,36 @@ tt_1v50_085C   a21oi_2   slew A1-Y rise between: 1.65% (0.71 ps)             0.3
 tt_1v50_085C   mux2i_1   delay S-Y negative_unate rise between: 2.21%        0.44
                          (15.7 ps)
 tt_1v50_085C   buf_8     slew A-X fall between: 1.67% (1.21 ps)              0.33
-tt_1v50_085C   ebufn_2   delay TE_B-Z enable fall: 2.89% (3.22 ps)           0.58
+tt_1v50_085C   ebufn_2   13 of 16 delay and slew items fail, 'tool:' rows    -
+                         of signoff/pending (section 7)
 tt_100C_1v80   inv_2     slew A-Y rise between: 2.07% (4.04 ps)              0.41
 tt_100C_1v80   buf_8     slew A-X fall between: 1.94% (0.59 ps)              0.29
 =============  ========  ==================================================  ======================
+
+The stage benches (scripts/stage-sta, the spec rows of signoff/drivers.toml) stand in for
+``signoff``'s ebufn_2 items. Each times ebufn_2 in OpenSTA on the written libraries against ngspice
+on the kit's netlists, with the same capacitor on every net and the input an ideal ramp of the
+library's driver waveform. ebufn_2_stage_delay takes one stage at 53.1 ps and 0.5, 3.23 and 10.85
+fF on Z, on A to Z and on the enable arc, both Z edges. ebufn_2_tables runs each of the eight
+written tables at two grid points and two points between, with the index less Z's capacitance of
+that edge on Z, and takes the error over 5% or 2 ps, whichever is larger. ebufn_2_path_delay takes
+two paths at 50 ps, inv_2, 3 fF, ebufn_2, 4 fF and two inv_2 (fanout), and inv_2, 5 fF, ebufn_2,
+5 fF, inv_2, 3 fF, ebufn_2, 5 fF (series), both input edges. Their worst figures are listed below,
+before (``signoff run --only spec`` on the samples of commit 499ab81) and in the CI run whose
+stage times README section 4 gives.
+
+===================  =====  ======================  ======================================
+row                  limit  499ab81                 CI run, worst case
+===================  =====  ======================  ======================================
+ebufn_2_stage_delay  10%    51.45% (10 of 12 past)  0.40%, A to Z fall at 10.85 fF
+ebufn_2_tables       1      23.94 (20 of 32 past)   0.25, A to Z fall delay between, 1.075
+                                                    ns and 94.96 fF index
+ebufn_2_path_delay   10%    12.79% (3 of 4 past)    2.69%, fanout with a rising input
+===================  =====  ======================  ======================================
+
+The ngspice side of the stage bench gives 220.355 ps and 193.257 ps for A to Z at 10.85 fF,
+against 220.36 ps and 193.26 ps from the hand-built deck tests/cases/spice/ebufn_2_a_to_z.sp
+(``stage_sta``).
 
 The median error of inv_2 and buf_8 against the kit's own tables at tt_100C_1v80
 (kit_median_error_tt_100C_1v80_plain_pct) is 11.65%, against the 25% limit for plain netlists.
@@ -406,7 +436,8 @@ differ by 3.9%, so a swapped edge fails the 1% bound
 
 The written max_capacitance of every output is listed below against the last load index of its
 tables, from the samples written by ``make lib`` with the sources of the commit that added this
-table. The row read is the input slew of 1.5 ns, except buf_8, whose grid has 1.20237 ns as its
+table, and for ebufn_2 with those of commit fbe5edb. ebufn_2's last index is 134.85 fF on its
+fall tables and 135.11 fF on its rise tables, Z's own capacitance of each edge added (section 7). The row read is the input slew of 1.5 ns, except buf_8, whose grid has 1.20237 ns as its
 largest slew at or below it. buf_8 at tt_1v50_085C was worked by hand from its rise_transition
 row: 0.40963 ns at 232.079 fF and 1.85245 ns at 1077.22 fF cross 1.5 ns at 870.77 fF, the value
 written.
@@ -419,7 +450,7 @@ tt_1v50_085C   nand3_1   91.19 fF         128.18 fF          71.1%
 tt_1v50_085C   a21oi_2   100.46 fF        134.59 fF          74.6%
 tt_1v50_085C   mux2i_1   50.08 fF         72.34 fF           69.2%
 tt_1v50_085C   buf_8     870.77 fF        5000 fF            17.4%
-tt_1v50_085C   ebufn_2   99.33 fF         134.58 fF          73.8%
+tt_1v50_085C   ebufn_2   102.58 fF        134.85 fF          76.1%
 tt_100C_1v80   inv_2     299.06 fF        344.25 fF          86.9%
 tt_100C_1v80   buf_8     1223.25 fF       5000 fF            24.5%
 =============  ========  ===============  =================  =====
