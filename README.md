@@ -114,26 +114,25 @@ ctest's listing with jq. `make` installs both with the others.
 ## 4. CI
 
 `.ci/run` must end within 60 minutes on two cores. The stage times below were measured by
-`.ci/run` on a clean clone of commit 3de4a96, on two cores (`taskset -c 0,1`) with an empty cache
-and an empty HOME. The run passed in 950 s. The plan's budget of each stage is beside it.
+`.ci/run` on a clean clone of commit 89f4c14, on two cores (`taskset -c 0,1`) with an empty cache
+and an empty HOME. The run passed in 723 s. The plan's budget of each stage is beside it.
 
 | stage             | seconds | budget            | contents                                                        |
 |-------------------|---------|-------------------|-----------------------------------------------------------------|
-| tests             | 267     | 300               | package check, Ninja build, 392 ctest entries two at a time (130 s) |
-| char-tt_1v50_085C | 312     | 480               | the sample of four drivers and two committed files              |
+| tests             | 201     | 300               | package check, Ninja build, 396 ctest entries two at a time (111 s) |
+| char-tt_1v50_085C | 238     | 480               | the sample of four drivers and two committed files              |
 | map               | 1       |                   | Yosys mapping, proof and OpenSTA timing of the bus driver       |
-| char-tt_100C_1v80 | 91      | 360 with shape    | inv_2 and buf_8                                                 |
-| shape             | 168     |                   | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
-| bus               | 86      | 960 for 3 lengths | 1500 um with the frozen switch factor                           |
-| signoff-reference | 6       |                   | SIGNOFF PASS                                                    |
-| signoff-drivers   | 18      |                   | SIGNOFF PASS, with the planted mapping fault caught             |
+| char-tt_100C_1v80 | 72      | 360 with shape    | inv_2 and buf_8                                                 |
+| shape             | 105     |                   | ebufn_2 at tt_100C_1v80 and its disable tables beside the kit's |
+| bus               | 57      | 960 for 3 lengths | 1500 um with the frozen switch factor                           |
+| signoff-reference | 4       |                   | SIGNOFF PASS                                                    |
+| signoff-drivers   | 44      |                   | SIGNOFF OPEN, ebufn_2's arc items under 'tool:' rows; the three stage-bench rows met; the planted mapping fault caught |
 | signoff-bus       | 1       |                   | SIGNOFF OPEN, every bus row pending                             |
 
-The same stages took 718 s at commit 2cec161. ngspice's own transient time of each cell was 20%
-to 45% longer in the run above (buf_8 138.0 s against 95.0 s), so the machine itself ran slower.
-An alternating run of commits fe8b1de and 3de4a96 on inv_2 and buf_8, two rounds each on
-the same two cores, took 79.7 and 70.5 s against 80.8 and 65.9 s, so the change between them
-costs no measurable time.
+The same stages took 718 s at commit 2cec161 and 950 s at commit 3de4a96. In the run of 3de4a96
+ngspice's own transient time of each cell was 20% to 45% longer than at 2cec161 (buf_8 138.0 s
+against 95.0 s), while an alternating run of commits fe8b1de and 3de4a96 on inv_2 and buf_8 on
+the same two cores took 79.7 and 70.5 s against 80.8 and 65.9 s, so the machine itself ran slower.
 
 Every stage is within its budget. Three changes brought them there, each with no measured value
 changed: decks carry only the continuous models of the kit's tt section where that defines every
