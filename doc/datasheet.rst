@@ -60,7 +60,8 @@ reference corner tt_100C_1v80 is shipped and runs as its own nearest corner.
 One deck is rendered per cell from templates/cell_arc.sp. Every input is an ideal PWL source, the
 rails VPWR and VPB are at the corner's supply and VGND and VNB at 0 V, and the output carries an
 ideal capacitor. The session loads the deck once and never resets it. Each point sets the
-capacitor to the table's index value and every input's PWL vector with ``alter``, runs ``tran``,
+capacitor to the external load of the point (section 7) and every input's PWL vector with
+``alter``, runs ``tran``,
 and sends its measures as ``meas`` commands with the point's thresholds. The measure parser reads
 the line that each echoed ``meas`` command prints. No stage of the characteriser uses
 ``alterparam`` or ``reset``, because every value of a point is an instance value. The cache key is
@@ -317,9 +318,9 @@ written with the capacitor plus the pin's own measured capacitance of the table'
 rise_capacitance for cell_rise and rise_transition, fall_capacitance for cell_fall and
 fall_transition. max_capacitance is read on the written index. The other five drivers have no
 output capacitance, so their index is the capacitor simulated. ``signoff``'s arcs check puts the
-index value itself on Z as the external load, so it runs ebufn_2 about 3 fF lighter than the table
-holds, and those items stand in signoff/pending as 'tool:' rows. The stage benches of section 8
-stand in for them.
+index value itself on Z as the external load, so each of its runs carries about 3 fF more than
+the table point, and those items stand in signoff/pending as 'tool:' rows. The stage benches of
+section 8 stand in for them.
 
 The Liberty files of the six drivers at tt_1v50_085C and of inv_2 and buf_8 at tt_100C_1v80 are
 committed under samples/lib, written by ``make lib`` with the sources of section 8. The ``rebuilt``
@@ -392,7 +393,9 @@ fF on Z, on A to Z and on the enable arc, both Z edges. ebufn_2_tables runs each
 written tables at two grid points and two points between, with the index less Z's capacitance of
 that edge on Z, and takes the error over 5% or 2 ps, whichever is larger. ebufn_2_path_delay takes
 two paths at 50 ps, inv_2, 3 fF, ebufn_2, 4 fF and two inv_2 (fanout), and inv_2, 5 fF, ebufn_2,
-5 fF, inv_2, 3 fF, ebufn_2, 5 fF (series), both input edges. Their worst figures are listed below,
+5 fF, inv_2, 3 fF, ebufn_2, 5 fF (series), both input edges, and holds the arrival at the path's
+end to the bound, printing the arrival and slew of each stage beside it. Their worst figures are
+listed below,
 before (``signoff run --only spec`` on the samples of commit 499ab81) and in the CI run whose
 stage times README section 4 gives.
 

@@ -34,7 +34,8 @@ its test; that part stands in signoff/pending.
      - ebufn_2 A to Z with the Z pin capacitance taken off the index load gives 80.3 ps against
        115.4 ps with the index load itself.
      - high
-     - The deck load at index value C is C itself (built for every cell in ``cell_arc.sp``).
+     - The deck load is the external capacitor of the point, which for an output with its own
+       capacitance is the index less it (W5).
      - ``ThreeStateBench.LoadRuleAgainstAHandBuiltDeck`` (ebufn_2 A to Z at 53.1 ps and
        10.85 fF against a hand-built deck with 10.8496 fF on Z, within 1%).
    * - R3

@@ -200,7 +200,9 @@ void write_report(const std::string& path, const CellResult& result, const CharC
     }
 
     out << "\nRefinement. The worst miss left is the unseen point with the largest share of the arc\n"
-           "bound (5% or 2 ps, whichever is larger), and the state that set its simulated value.\n";
+           "bound (5% or 2 ps, whichever is larger), and the state that set its simulated value. Loads\n"
+           "here and in the disable comparison are the external capacitor on the output; a written\n"
+           "index adds the output's own capacitance where it has one.\n";
     out << "arc                    unseen  worst miss left (table, error, at slew, load, state)\n";
     for (const auto& arc : result.arcs) {
         const auto& refinement = arc.refinement;
@@ -492,7 +494,7 @@ int run_char(const CharSettings& settings)
             if (results[index].ok && !refinement.within_bound) {
                 results[index].ok = false;
                 results[index].error += fmt::format(
-                    "{}->{} {} ({}): unseen point at slew {:.6g} ns, load {:.6g} pF misses by {:.2f}% ({:.3f} ps) "
+                    "{}->{} {} ({}): unseen point at slew {:.6g} ns, external load {:.6g} pF misses by {:.2f}% ({:.3f} ps) "
                     "on {}",
                     arc.arc.related_pin, arc.arc.output_pin, edge_name(arc.arc.output_edge), arc.arc.timing_sense,
                     refinement.worst.slew * context.units.time / 1e-9,

@@ -418,7 +418,15 @@ KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name)
         if (!pin.three_state.empty())
             check_function(cell_name, pin.name, "three_state", pin.three_state, names);
 
-        if ((pin.direction == "output" || pin.direction == "inout") && group_pin->has("capacitance")) {
+        // The index less the pin's capacitance is simulated, so an edge's own
+        // value without the one the index was formed from cannot be used
+        bool output = pin.direction == "output" || pin.direction == "inout";
+        if (output && !group_pin->has("capacitance")
+            && (group_pin->has("rise_capacitance") || group_pin->has("fall_capacitance")))
+            throw std::runtime_error(fmt::format("{} pin '{}': rise_capacitance or fall_capacitance without "
+                                                 "capacitance",
+                                                 cell_name, pin.name));
+        if (output && group_pin->has("capacitance")) {
             pin.capacitance = group_pin->number("capacitance");
             if (!std::isfinite(pin.capacitance) || pin.capacitance < 0)
                 throw std::runtime_error(fmt::format("{} pin '{}': capacitance {} is not a capacitance", cell_name,

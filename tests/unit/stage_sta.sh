@@ -32,10 +32,11 @@ export SIGNOFF_VDD=1.5
 export SIGNOFF_TEMP=85
 
 # Broken copies of the samples
-sed '/^            \(rise_\|fall_\)\?capacitance : 0\.003[0-9]*;$/d' "$sample" > "$scratch/no_z_cap.lib"
+sed '/^        pin ("Z") {$/,/^        }$/{/^            \(rise_\|fall_\)\?capacitance : /d}' "$sample" > "$scratch/no_z_cap.lib"
 sed 's/cell ("sky130_fd_sc_hd__ebufn_2")/cell ("sky130_fd_sc_hd__ebufn_1")/' "$sample" > "$scratch/no_cell.lib"
 sed 's/input_threshold_pct_rise : 50;/input_threshold_pct_rise : 40;/' "$inverter" > "$scratch/threshold.lib"
 sed 's/^library ("sky130_fd_sc_hd__inv_2/library ("sky130_fd_sc_hd__ebufn_2/' "$inverter" > "$scratch/same_name.lib"
+sed 's/slew_derate_from_library : 1;/slew_derate_from_library : 0.5;/' "$sample" > "$scratch/derate.lib"
 for copy in threshold same_name; do
     cmp -s "$inverter" "$scratch/$copy.lib" && { echo "WRONG  $copy.lib is the inverter sample unchanged"; exit 1; }
 done
@@ -81,6 +82,7 @@ check temperature fail "is at 1.5 V and 25 C, the run at 1.5 V and 85 C" \
     path --liberty tests/cases/stage/wrong_temperature.lib
 check no_cell     fail "has no cell sky130_fd_sc_hd__ebufn_2" path --liberty "$scratch/no_cell.lib"
 check no_z_cap    fail "pin Z of sky130_fd_sc_hd__ebufn_2 has no capacitance" path --liberty "$scratch/no_z_cap.lib"
+check derate      fail "slew_derate_from_library is 0.5" path --liberty "$scratch/derate.lib"
 
 # A netlist without the cell, or with a cell whose Z never moves, stops at
 # the first deck
@@ -110,6 +112,12 @@ check sample pass "stage_delay_error_pct = " path --liberty "$sample"
 count=$(grep -cE '^stage_delay_error_pct = [0-9]+\.[0-9]+$' "$scratch/sample.out")
 [ "$count" -eq 12 ] \
     || { echo "WRONG  sample: $count stage_delay_error_pct lines, expected 12"; failures=$((failures + 1)); }
+
+# The chain on the samples runs 4 decks (about 8 s)
+check chain pass "path_delay_error_pct = " chain --liberty "$sample" --inverter-liberty "$inverter"
+count=$(grep -cE '^path_delay_error_pct = [0-9]+\.[0-9]+$' "$scratch/chain.out")
+[ "$count" -eq 4 ] \
+    || { echo "WRONG  chain: $count path_delay_error_pct lines, expected 4"; failures=$((failures + 1)); }
 
 # Second simulation: tests/cases/spice/ebufn_2_a_to_z.sp, the hand-built
 # deck that scripts/z-load-sta runs, gives A to Z at 10.8496 fF as 220.36 ps

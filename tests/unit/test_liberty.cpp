@@ -278,6 +278,8 @@ TEST(KitCellReader, OutputCapacitance)
     message = thrown_message([&] { read_kit_cell(library, "negative_capacitance"); });
     EXPECT_TRUE(mentions(message, "pin 'Y'")) << message;
     EXPECT_TRUE(mentions(message, "is not a capacitance")) << message;
+    message = thrown_message([&] { read_kit_cell(library, "edge_capacitance_only"); });
+    EXPECT_TRUE(mentions(message, "pin 'Y': rise_capacitance or fall_capacitance without capacitance")) << message;
 }
 
 TEST(KitCellReader, GarbledFunction)

@@ -525,7 +525,7 @@ CandidateVerdict judge_first_point(KitEbufn& kit, size_t candidate)
 
 }  // namespace
 
-// The product's release and switch move at the first point against the
+// The product's release and switch move at 10 ps and 3.23 fF against the
 // hand-built decks tests/cases/spice/ebufn_2_release.sp and
 // ebufn_2_switch_release.sp, within 1% each
 TEST(DisableRelease, AgainstHandBuiltDecks)
@@ -1006,7 +1006,48 @@ TEST(ThreeStateWriter, IndexIsTheWholeNet)
                         << timing->text("timing_type") << " " << table << " " << column;
                 EXPECT_EQ(bm::kit::parse_number_list(group->find("index_1")->values.at(0)), delay.index_1);
             }
+
+        // The disable tables of the report carry the same index
+        auto groups = bm::kit::parse_liberty_text("library (report) {\n" + left_out_groups(result) + "}\n", "report");
+        auto disable = groups.children("timing");
+        ASSERT_EQ(disable.size(), 1u);
+        for (const char* table : {"cell_rise", "cell_fall"}) {
+            double own = table == std::string("cell_rise") ? rise : fall;
+            auto index = bm::kit::parse_number_list(disable[0]->children(table).at(0)->find("index_2")->values.at(0));
+            ASSERT_EQ(index.size(), 3u);
+            for (size_t column = 0; column < index.size(); ++column)
+                EXPECT_NEAR(index[column], delay.index_2[column] + own, 5e-6 * index[column]) << table << column;
+        }
     }
+}
+
+// The committed sample at tt_1v50_085C was simulated at the kit's index less
+// the kit's Z capacitance: each written index less Z's written capacitance of
+// its edge gives the kit's external load back, to six digits
+TEST(ThreeStateWriter, SampleIndexLessZIsTheKitsExternalLoad)
+{
+    KitEbufn kit;
+    std::vector<double> external;
+    for (const auto& arc : kit.plan.arcs)
+        if (arc.timing_type == "combinational")
+            external = arc.loads;
+    ASSERT_FALSE(external.empty());
+    EXPECT_NEAR(external.front(), 0.0005003, 1e-12);
+
+    auto sample = bm::kit::parse_liberty_file("samples/lib/tt_1v50_085C/sky130_fd_sc_hd__ebufn_2.lib");
+    const auto* z = sample.child("cell", "sky130_fd_sc_hd__ebufn_2")->child("pin", "Z");
+    ASSERT_NE(z, nullptr);
+    int tables = 0;
+    for (const auto* timing : z->children("timing"))
+        for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+            bool rising = table == std::string("cell_rise") || table == std::string("rise_transition");
+            double own = z->number(rising ? "rise_capacitance" : "fall_capacitance");
+            auto index = bm::kit::parse_number_list(timing->children(table).at(0)->find("index_2")->values.at(0));
+            EXPECT_NEAR(index.front() - own, external.front(), 2e-8) << timing->text("timing_type") << " " << table;
+            EXPECT_NEAR(index.back() - own, external.back(), 2e-6) << timing->text("timing_type") << " " << table;
+            ++tables;
+        }
+    EXPECT_EQ(tables, 8);
 }
 
 // Z with the driver off, as `char` takes it, against a hand-built deck in

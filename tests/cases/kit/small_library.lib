@@ -134,4 +134,15 @@ library ("small_library") {
             capacitance : -0.5;
         }
     }
+    cell ("edge_capacitance_only") {
+        area : 2.5;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            rise_capacitance : 0.5;
+        }
+    }
 }

@@ -94,8 +94,8 @@ that every failure stands in `signoff/pending`, and CI fails on `SIGNOFF FAIL` o
 The drivers configuration ends `SIGNOFF OPEN`. Its arcs check puts each table's index on
 ebufn_2's Z as the external load, while the index is the whole net with Z's own capacitance
 (datasheet, section 7), so ebufn_2's delay and slew items stand in `signoff/pending` as `tool:`
-rows. The project's stage benches, the spec rows ebufn_2_stage_delay and ebufn_2_tables of
-signoff/drivers.toml, stand in for them.
+rows. The project's stage benches, the spec rows ebufn_2_stage_delay, ebufn_2_tables and
+ebufn_2_path_delay of signoff/drivers.toml, stand in for them.
 
 The packages that the requirements name are all served by Debian, under the names below.
 
