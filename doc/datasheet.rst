@@ -22,8 +22,8 @@ bus        layout, extraction, chains, coupled runs and coupled SPEF     every p
 check      OpenSTA min and max delay against coupled ngspice runs        not built
 =========  ==========================================================  ================================
 
-``char`` builds inv_2, buf_8, nand3_1, a21oi_2 and mux2i_1 at tt_1v50_085C, and inv_2 and buf_8
-at the reference corner tt_100C_1v80. ebufn_2 waits for its three-state benches.
+``char`` builds the six drivers at tt_1v50_085C, ebufn_2 without its disable arcs (section 5), and
+inv_2 and buf_8 at the reference corner tt_100C_1v80.
 
 The stages run in one direction. The kit is read, decks are rendered from templates/cell_arc.sp,
 a pool of ngspice sessions runs the points, the measure parser reads each point's log, and the
@@ -345,9 +345,13 @@ run of the cell's jobs, with edge reruns, step checks and the pin-capacitance po
 counts the slews and loads that refinement added. No point failed, no job needed a finer step,
 and no table mixed states, so no crossing midpoint was run. ebufn_2 loads each of its four decks
 at most once a worker. Its disable arcs are run and refined like the others but not written (section 5).
+The last column gives the worst of the midpoints that refinement ran and did not insert, which its
+insertion rule keeps within about half the bound. The midpoints of the final grid's intervals were
+not all run.
 
 =============  ========  ======  ========  =====  ===========  ========================================
-corner         cell      points  inserted  runs   model loads  worst unseen point (share of the bound)
+corner         cell      points  inserted  runs   model loads  worst rejected refinement midpoint
+                                                               (share of the bound)
 =============  ========  ======  ========  =====  ===========  ========================================
 tt_1v50_085C   inv_2     910     21        948    2            A to Y rise slew 2.28% (10.5 ps), 0.46
 tt_1v50_085C   nand3_1   2212    41        2297   2            A to Y rise slew 3.79% (0.84 ps), 0.42
