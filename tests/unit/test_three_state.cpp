@@ -917,26 +917,38 @@ TEST(ThreeStateBench, OutputChargeWindowJustInsideAndJustPast)
 
 // The writer puts Z's capacitance on the three-state output, refuses an
 // output without one, and leaves out a group whose arcs are not written
-TEST(ThreeStateWriter, OutputCapacitanceAndLeftOutGroup)
+namespace {
+
+// ebufn_2 as char would hand it to the writer: every arc with the same two
+// tables, the disable arcs left out, and Z's capacitance of each edge
+CellResult ebufn_result(const KitEbufn& kit, const Table& delay, const Table& slew, double rise, double fall)
 {
-    KitEbufn kit;
-    const auto& cell = kit.library.cells.at("sky130_fd_sc_hd__ebufn_2");
     CellResult result;
-    result.cell = cell.name;
-    Table table;
-    table.index_1 = {0.01, 1.5};
-    table.index_2 = {0.0032303, 0.134576};
-    table.values = {{0.1, 0.2}, {0.3, 0.4}};
+    result.cell = "sky130_fd_sc_hd__ebufn_2";
     for (const auto& arc : kit.plan.arcs) {
         ArcResult entry;
         entry.arc = arc;
-        entry.delay = table;
-        entry.slew = table;
+        entry.delay = delay;
+        entry.slew = slew;
         entry.left_out = arc.timing_type == "three_state_disable" ? "no candidate passes" : "";
         result.arcs.push_back(entry);
     }
     result.capacitances = {{"A", 0.0013, 0.0014, "", "", 1}, {"TE_B", 0.0031, 0.0033, "", "", 2}};
-    result.output_capacitances = {{"Z", 0.0032, 0.0030, "", "", 2}};
+    result.output_capacitances = {{"Z", rise, fall, "", "", 2}};
+    return result;
+}
+
+}  // namespace
+
+TEST(ThreeStateWriter, OutputCapacitanceAndLeftOutGroup)
+{
+    KitEbufn kit;
+    const auto& cell = kit.library.cells.at("sky130_fd_sc_hd__ebufn_2");
+    Table table;
+    table.index_1 = {0.01, 1.5};
+    table.index_2 = {0.0032303, 0.134576};
+    table.values = {{0.1, 0.2}, {0.3, 0.4}};
+    CellResult result = ebufn_result(kit, table, table, 0.0032, 0.0030);
 
     std::string text = liberty_text(result, cell, kit.context.header, kit.context.corner, "tt_1v50_085C");
     size_t z = text.find("pin (\"Z\")");
@@ -972,18 +984,7 @@ TEST(ThreeStateWriter, IndexIsTheWholeNet)
     slew.values = {{0.05, 0.2, 1.0}, {0.5, 1.0, 2.0}};
 
     for (auto [rise, fall] : {std::pair{0.0032, 0.0030}, std::pair{0.0030, 0.0032}}) {
-        CellResult result;
-        result.cell = cell.name;
-        for (const auto& arc : kit.plan.arcs) {
-            ArcResult entry;
-            entry.arc = arc;
-            entry.delay = delay;
-            entry.slew = slew;
-            entry.left_out = arc.timing_type == "three_state_disable" ? "no candidate passes" : "";
-            result.arcs.push_back(entry);
-        }
-        result.capacitances = {{"A", 0.0013, 0.0014, "", "", 1}, {"TE_B", 0.0031, 0.0033, "", "", 2}};
-        result.output_capacitances = {{"Z", rise, fall, "", "", 2}};
+        CellResult result = ebufn_result(kit, delay, slew, rise, fall);
 
         std::string text = liberty_text(result, cell, kit.context.header, kit.context.corner, "tt_1v50_085C");
         auto library = bm::kit::parse_liberty_text(text, "written");
