@@ -16,7 +16,7 @@ STUDY_RUNS := $(STUDY_LENGTHS:%=study-%)
 STUDY_LIB ?= samples/lib
 KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 
-.PHONY: all deps build test lib lib-drivers lib-sample lib-reference signoff map shape z-load bus study $(STUDY_RUNS)
+.PHONY: all deps build test lib lib-drivers lib-sample lib-reference signoff map shape bus study $(STUDY_RUNS)
 
 # Main job
 all: signoff
@@ -73,12 +73,6 @@ shape: build
 	$(TOOL) char --cells $(SHAPE_CELLS) --corner tt_100C_1v80 --out build/shape --jobs $(WORKERS)
 	scripts/disable-shape build/shape/tt_100C_1v80/sky130_fd_sc_hd__ebufn_2.report $(KIT_REFERENCE) \
 		sky130_fd_sc_hd__ebufn_2
-
-# ebufn_2 A to Z in OpenSTA with set_load C and C - C_Z, against ngspice
-# with C alone on Z
-z-load: Z_LOAD_LIB ?= samples/lib/tt_1v50_085C/sky130_fd_sc_hd__ebufn_2.lib
-z-load:
-	scripts/z-load-sta $(Z_LOAD_LIB)
 
 # Coupled met2 bus with the frozen switch factor, from layout to playback
 bus: build

@@ -80,7 +80,6 @@ defined only in the legacy part. The bus command includes a header given by ``--
 The hand-built decks of the tests take the model lines of their own cells, and
 ``ModelLines.SevenDriversMatchTheWholeSection`` runs seven drivers on one ramp with the kept lines
 and with the whole section, which gave all 28 delays and slews equal to every printed digit.
-scripts/z-load-sta keeps the whole section.
 
 The input edge is the header's driver waveform, a straight ramp whose 0 to 100% time is the slew
 divided by the slew threshold span (0.6) and the derate (1.0); the reader checks that the kit's
@@ -413,8 +412,8 @@ ebufn_2_path_delay   10%    12.79% (3 of 4 past)    2.69%, fanout with a rising 
 ===================  =====  ======================  ======================================
 
 The ngspice side of the stage bench gives 220.355 ps and 193.257 ps for A to Z at 10.85 fF,
-against 220.36 ps and 193.26 ps from the hand-built deck tests/cases/spice/ebufn_2_a_to_z.sp
-(``stage_sta``).
+against 220.360 ps and 193.263 ps from the hand-built deck tests/cases/spice/ebufn_2_a_to_z.sp on
+the same models, which ``stage_sta`` runs beside it.
 
 The median error of inv_2 and buf_8 against the kit's own tables at tt_100C_1v80
 (kit_median_error_tt_100C_1v80_plain_pct) is 11.65%, against the 25% limit for plain netlists.
@@ -462,13 +461,10 @@ tt_100C_1v80   inv_2     299.06 fF        344.25 fF          86.9%
 tt_100C_1v80   buf_8     1223.25 fF       5000 fF            24.5%
 =============  ========  ===============  =================  =====
 
-``make z-load`` times ebufn_2 A to Z in OpenSTA on the sample at tt_1v50_085C, at 53.1 ps input
-slew and an external load of 10.8496 fF, against ngspice with 10.8496 fF on Z
-(tests/cases/spice/ebufn_2_a_to_z.sp). OpenSTA times the net at C plus Z's own capacitance
-(14.114 fF rising, 13.851 fF falling), the index that section 7 writes, and gives 219.83 ps and
-192.48 ps against 220.36 ps and 193.26 ps from ngspice (-0.24% and -0.41%). With set_load
-reduced by Z's capacitance it gives 183.69 ps and 179.14 ps, 16.6% and 7.3% fast, which is how
-far a timer that did not add Z's capacitance would be off.
+The stage bench's case of A to Z at 10.85 fF shows the net as OpenSTA forms it. OpenSTA times Z
+at 14.114 fF rising and 13.851 fF falling, set_load plus Z's own capacitance, the index that
+section 7 writes, and gives 219.83 ps and 192.48 ps against 220.36 ps and 193.26 ps from ngspice
+(-0.24% and -0.40%).
 
 The step rules of section 3 were introduced in commit efba78f. Against the samples of the point
 runner before them (commit 760fe98), at grid points that both hold, they moved buf_8's transition

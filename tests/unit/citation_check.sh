@@ -38,8 +38,8 @@ bad_copy bad_suite $review "$row" '       ``DisableVerdicts.*``.'              #
 check bad_suite fail "DisableVerdicts.* is neither" "$scratch/bad_suite/design_review.rst"
 bad_copy bad_prefix $review "$row" '       ``Extr*``.'                          # Ext*
 check bad_prefix fail "Extr* is neither" "$scratch/bad_prefix/design_review.rst"
-bad_copy bad_entry $review "$row" '       ``z_load_sta_check``.'               # z_load_sta
-check bad_entry fail "z_load_sta_check is neither" "$scratch/bad_entry/design_review.rst"
+bad_copy bad_entry $review "$row" '       ``stage_sta_check``.'                # stage_sta
+check bad_entry fail "stage_sta_check is neither" "$scratch/bad_entry/design_review.rst"
 bad_copy bad_readme README.md '$' 'Covered by `MeasuredStop.EndsOnceSettled`.'
 check bad_readme fail "MeasuredStop.EndsOnceSettled is neither" "$scratch/bad_readme/README.md" doc/method.rst
 

@@ -77,7 +77,7 @@ script_case no_sta fail "stage-sta: FAIL: sta is not on PATH" \
 # Liberty files
 check missing     fail "cannot read the Liberty file $scratch/none.lib" path --liberty "$scratch/none.lib"
 check garbled     fail "values of cell_rise of A to Z is not a number: 0.22x338" \
-    path --liberty tests/cases/zload/garbled.lib
+    path --liberty tests/cases/stage/garbled.lib
 check temperature fail "is at 1.5 V and 25 C, the run at 1.5 V and 85 C" \
     path --liberty tests/cases/stage/wrong_temperature.lib
 check no_cell     fail "has no cell sky130_fd_sc_hd__ebufn_2" path --liberty "$scratch/no_cell.lib"
@@ -119,19 +119,25 @@ count=$(grep -cE '^path_delay_error_pct = [0-9]+\.[0-9]+$' "$scratch/chain.out")
 [ "$count" -eq 4 ] \
     || { echo "WRONG  chain: $count path_delay_error_pct lines, expected 4"; failures=$((failures + 1)); }
 
-# Second simulation: tests/cases/spice/ebufn_2_a_to_z.sp, the hand-built
-# deck that scripts/z-load-sta runs, gives A to Z at 10.8496 fF as 220.36 ps
-# rising and 193.26 ps falling with the kit's tt section, the same model
-# files as the header above. Its figures are compared here, not rerun, to
-# save its 20 s.
-for pair in rise:220.36 fall:193.26; do
-    edge=${pair%%:*}
-    hand=${pair#*:}
-    delay=$(awk -v edge="$edge" '$1 == "A->Z" && $2 == edge && $6 == "0.0108496" { print $9 }' "$scratch/sample.out")
-    if [ -n "$delay" ] && awk -v a="$delay" -v b="$hand" 'BEGIN { d = a - b; exit !(d < 0.5 && d > -0.5) }'; then
-        echo "ok     hand deck $edge: $delay ps against $hand ps"
+# Second simulation: the hand-built deck tests/cases/spice/ebufn_2_a_to_z.sp
+# on the same header, A at 50% at 64.2774 ps and 3.0642774 ns
+mkdir -p "$scratch/hand"
+sed -e "s|^@MODEL_LINES@\$|.include \"$SIGNOFF_HEADER\"|" -e "s|@CELLS@|$SIGNOFF_NETLIST|" \
+    tests/cases/spice/ebufn_2_a_to_z.sp > "$scratch/hand/deck.sp"
+printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$scratch/hand/.spiceinit"
+(cd "$scratch/hand" && ngspice -b deck.sp > deck.log 2>&1)
+for edge in rise:64.2774e-12 fall:3.0642774e-9; do
+    name=${edge%%:*}
+    start=${edge#*:}
+    hand=$(awk -v name="t_$name" -v start="$start" '$1 == name && $2 == "=" { printf "%.3f", ($3 - start) / 1e-12 }' \
+        "$scratch/hand/deck.log")
+    delay=$(awk -v edge="$name" '$1 == "A->Z" && $2 == edge && $6 == "0.0108496" { print $9 }' "$scratch/sample.out")
+    if [ -n "$hand" ] && [ -n "$delay" ] \
+        && awk -v a="$delay" -v b="$hand" 'BEGIN { d = a - b; exit !(d < 0.5 && d > -0.5) }'; then
+        echo "ok     hand deck $name: $delay ps against $hand ps"
     else
-        echo "WRONG  hand deck $edge: ngspice gave \"$delay\" ps, the hand-built deck $hand ps"
+        echo "WRONG  hand deck $name: the bench gave \"$delay\" ps, the hand-built deck \"$hand\" ps"
+        head -c 2000 "$scratch/hand/deck.log"
         failures=$((failures + 1))
     fi
 done
